@@ -1,0 +1,11 @@
+# ------------------------------------------------------------------------------
+# gopsat.tcl: loads the GOPSAT stages
+# ------------------------------------------------------------------------------
+
+namespace eval gopsat {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+foreach stage {magic} {
+    source [file join $gopsat::root gopsat $stage.tcl]
+}

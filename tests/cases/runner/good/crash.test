@@ -1,0 +1,5 @@
+# ------------------------------------------------------------------------------
+# crash.test: exits before its summary
+# ------------------------------------------------------------------------------
+
+exit 3

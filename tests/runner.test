@@ -1,0 +1,36 @@
+# ------------------------------------------------------------------------------
+# runner.test: the test runner's counting
+# ------------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] common.tcl]
+
+set runner [file join $gopsat::root tests all.tcl]
+set cases  [file join $gopsat::root tests cases runner]
+
+proc run_all {folder args} {
+    set code [catch {exec [info nameofexecutable] $::runner --dir $folder {*}$args 2>@1} output]
+    regsub {\n?child process exited abnormally$} $output {} output
+    list $code [lindex [split [string trim $output] \n] end] $output
+}
+
+test runner-count {a listed miss is kept apart, a crash and an unlisted failure fail} -body {
+    lassign [run_all $cases/good] code last output
+    list $code $last [regexp {listed miss: listed} $output] [regexp {failed: crash.test \(no summary\)} $output] [regexp {failed: unlisted} $output]
+} -result {1 {1 passed, 2 failed} 1 1 1}
+
+test runner-pass {only passing files} -body {
+    lrange [run_all $cases/good pass] 0 1
+} -result {0 {1 passed, 0 failed}}
+
+test runner-garbled {a garbled misses list fails} -body {
+    lassign [run_all $cases/garbled] code last
+    list $code [string match {*misses.tsv:1: expected a test name and a reason*} $last]
+} -result {1 1}
+
+test runner-empty {a folder with no test file fails} -body {
+    lassign [run_all [makeDirectory empty]] code last
+    list $code [string match {*no test file*} $last]
+} -result {1 1}
+
+cleanupTests
+file delete -force $tmp
