@@ -1,0 +1,159 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst: design review findings and what covers each
+.. ----------------------------------------------------------------------------
+
+=============================
+int1 design review findings
+=============================
+
+1. Findings of the first review
+===============================
+
+The plan was reviewed once before design work started. The nine findings are
+given in the following table with their failing case, severity, fix and the
+test or run that covers each. Where the part that covers a finding is not
+built yet, the pending row that stands for it is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The prediction check exits 0 with or without the ln(eps) and Cin
+       patches, and neither patch moves a checked figure.
+     - high
+     - Known misses go in a committed list with reasons. Any other miss
+       prints ``PREDICTION MISS`` and exits 1. t_s and beta are checked, and
+       tau_amp and gain_error call beta.
+     - not built yet (``gopsat:check-predict``, ``gopsat:fault:ln_eps_inverted``,
+       ``gopsat:fault:cin_dropped_from_beta``)
+   * - DR2
+     - With S1 at W/8 the sampled charge is about 30 % short, yet the output
+       still settles to the short value in time. A W/8 finger can fall under
+       the 0.42 um W bin.
+     - high
+     - Settle is timed against the same circuit with both phases stretched
+       to 500 ns. The patch divides the finger count and keeps every finger
+       inside the bins.
+     - the swfinger cells refuse a W under 0.42 um (``tests/swfinger.test``);
+       the bench is not built yet (``int1:spec:settle``,
+       ``gopsat:fault:switch_w_div8``)
+   * - DR3
+     - One open Ci unit moves the differential coefficient by 1/(2(N - 1)),
+       which finite gain can cancel, so the coef row may still pass.
+     - medium
+     - The tool predicts each fault's shift, and a fault that stays inside
+       the row is listed as a miss with its figure. The design is not changed
+       to show it.
+     - not built yet (``gopsat:fault:open_fb_unit:coef``,
+       ``gopsat:check-predict``)
+   * - DR4
+     - Swapping p1 and p1e moved the coefficient of a bottom-plate sampler
+       only from -0.26 % to -0.46 % at ss and 1.08 V.
+     - medium
+     - The tool predicts the shift and the coef bench takes the worst level.
+       A fault inside the row is listed with its figure, and switches are not
+       enlarged to show it.
+     - not built yet (``gopsat:fault:early_phase_swapped``)
+   * - DR5
+     - A native nfet_03v3_nvt conducts 34 uA at tt with its gate, source and
+       body at 0 V, so a native switch near ground stays on.
+     - high
+     - Off current is tabulated from VGS = 0 V down to -VDD, off_leak uses
+       it, and a native switch is allowed only where both terminals stay
+       above its off bound at ff.
+     - not built yet (``gopsat:tables``, ``gopsat:equations``)
+   * - DR6
+     - nfet_03v3_nvt has model bins only from L = 0.5 um to 0.908 um, and one
+       out-of-bin instance stops the whole extraction deck.
+     - high
+     - Sizes are swept only inside the bins read from the model files, and
+       the sizer clamps to them. A test instantiates every device the tool
+       can emit.
+     - the swfinger cells refuse sizes outside the bins
+       (``tests/swfinger.test``); the extraction is not built yet
+       (``gopsat:tables``)
+   * - DR7
+     - The sampled integrator output is a random walk, so its variance about
+       the mean reads about 15 dB high, and flicker was not counted.
+     - high
+     - The output is referred to the input through the pole and a1, the
+       white part comes from trnoise sources and the flicker part from the
+       .noise density. Clock edges stay off the trnoise grid, and the sizing
+       keeps 53 uVrms.
+     - not built yet (``int1:spec:noise``, ``gopsat:benches``)
+   * - DR8
+     - Seven corners need about 95 minutes on 2 cores against 60 for CI.
+     - high
+     - The lock holds three corners, the other crossings run outside CI, and
+       CI fails past 60 minutes.
+     - ``.ci/run`` stops with a failure past 3600 s; the crossings are not
+       run yet (``gopsat:crossings``)
+   * - DR9
+     - An ideal second-order loop gives about 55 dB at -6 dBFS and OSR 32, so
+       the 60 dB row can never gate, and the loop ignores swing.
+     - high
+     - The sndr bench prints the ideal loop's SNDR, a goal keeps the loss at
+       1 dB or less, full scale follows the ss_lv swing, and the loop uses
+       gain and coefficient at the largest output.
+     - not built yet (``int1:spec:sndr``, ``gopsat:sndr-study``)
+
+2. Cases of the second review
+=============================
+
+A second reading of the plan and the specification gave four more cases. No
+simulation was run for them, because none of the benches they concern exists
+yet. Each case holds for the plan as written, so each rule is carried in the
+pending row of the part that must obey it. The cases are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Rule for the part
+     - Covered by
+   * - SR1
+     - When the tool leaves p2 high for less than 11 ns, an output that never
+       enters the 0.1 % band is printed as the end of the p2 window and
+       passes the settle row. switch_w_div8 would pass the same way.
+     - high
+     - An output that is outside the band at the end of p2 is printed as one
+       full clock period (25 ns), which always fails the row.
+     - not built yet (``int1:spec:settle``)
+   * - SR2
+     - The coef bench divides the step by the sampled input alone, so d and
+       db exchanged at S3 pass every row, and the settle step never meets the
+       DAC at the opposite reference.
+     - high
+     - The coef bench runs with refp apart from refn and both decisions, and
+       checks sign and size of the step against Cs/Ci times the input minus
+       the DAC level. The settle bench steps a full-scale input against the
+       opposite DAC level.
+     - not built yet (``int1:spec:coef``, ``int1:spec:settle``)
+   * - SR3
+     - int1 is sized and benched without the sampling capacitors of int2.
+       With 0.25 pF per side, tau_amp grows from 0.76 pF/gm to 1.16 pF/gm, so
+       a 10 ns settle becomes about 15 ns in the modulator.
+     - high
+     - int2's sampling capacitance, wiring and sampling phase become design
+       targets, the sizing includes them, and every int1 bench connects that
+       switched load.
+     - not built yet (``gopsat:sizing``, ``gopsat:benches``)
+   * - SR4
+     - A coefficient that falls with the square of the input (0 % to -1.9 %
+       at full scale) passes the coef row, but its third harmonic at
+       -6 dBFS is -58.5 dB, which the behavioural loop never sees.
+     - medium
+     - The sndr bench measures the extracted step at several input levels
+       with both decisions and uses that curve as int1's characteristic in
+       the loop.
+     - not built yet (``int1:spec:sndr``)

@@ -1,0 +1,65 @@
+# GOPSAT
+
+GOPSAT sizes and lays out switched-capacitor integrators for sigma-delta
+modulators on SKY130. It is a Tcl tool that runs under tclsh and inside Magic
+8.3, and it drives ngspice 45 and netgen. Its first block is int1, the first
+integrator of a fully differential, second-order, 1-bit modulator at 1.2 V
++-10 %, fs = 40 MHz and OSR 32.
+
+## 1. Use
+
+Two commands do all of the set-up on a fresh machine. Both first run
+`.ci/setup`, which installs the Debian packages that are missing (make, patch,
+rsync, tcl, tcllib) and stops with a message naming any tool below that is not
+on PATH.
+
+```
+make          # draws the leaf cells and runs the whole sign-off
+make test     # runs the tests
+```
+
+`make test` ends with a line `N passed, N failed`. Failing cases that are kept
+on purpose are listed with a reason in `tests/misses.tsv` and are counted
+apart.
+
+## 2. Tools
+
+The tools that GOPSAT needs are given in the following table.
+
+| Tool | Use |
+|---|---|
+| tclsh 8.6 with tcllib | the tool itself and its tests |
+| Magic 8.3 | leaf cells and tiles, extraction |
+| netgen | LVS |
+| ngspice 45 | device extraction, benches |
+| KLayout | the kit's DRC deck, run by signoff |
+| signoff | the project's sign-off |
+| SKY130 in `$PDK_ROOT/sky130A` | models, Magic and netgen set-up |
+
+`signoff run signoff/int1.toml` judges the design. Its last line is the
+verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed is on the list in `signoff/pending`. The sign-off, the
+EDA tools and the kit come with the machine and are not served by a package
+registry, so none of them stands in for another.
+
+## 3. Files
+
+The repository keeps one folder per view, as listed in the following table.
+
+| Folder | Contents |
+|---|---|
+| bin/ | `gopsat`, the command-line entry |
+| gopsat/ | the Tcl stages |
+| mag/ | leaf cells, the Magic Tcl that draws each, and `cells.tsv` |
+| netlist/ | schematics for LVS |
+| signoff/ | `int1.toml`, the locked `int1.limits.toml`, and `pending` |
+| doc/ | design review table, reports |
+| tests/ | `all.tcl`, test files, `cases/` (own inputs) |
+
+`gopsat leaf [CELL ...]` redraws the leaf cells listed in `mag/cells.tsv`. A
+view whose content is unchanged is not rewritten.
+
+## 4. Status
+
+`signoff/pending` lists every row, cell, bench, view and fault of the mission
+that is not built or not met yet, with its reason.
