@@ -1,0 +1,28 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1798170981
+<< checkpaint >>
+rect -1140 -1140 2406 2478
+<< metal3 >>
+rect 120 120 1146 1218
+<< mimcap >>
+rect 148 1150 1118 1190
+rect 148 260 188 1150
+rect 1078 260 1118 1150
+rect 148 220 1118 260
+<< mimcapcontact >>
+rect 188 260 1078 1150
+<< metal4 >>
+rect 187 1150 1079 1151
+rect 187 260 188 1150
+rect 1078 260 1079 1150
+rect 187 259 1079 260
+<< labels >>
+rlabel metal4 187 259 1079 1151 0 top
+port 1 nsew
+rlabel metal3 120 120 1146 220 0 bot
+port 2 nsew
+<< properties >>
+string generator gopsat leaf, mag/unitcap.tcl
+<< end >>
