@@ -118,6 +118,10 @@ proc gopsat::leaf::read_table {path} {
 proc gopsat::leaf::draw {table outdir {cells {}}} {
     set rows [read_table $table]
     set source [file dirname [file normalize $table]]
+    return [draw_rows $rows $source $table $outdir $cells]
+}
+
+proc gopsat::leaf::draw_rows {rows source table outdir cells} {
     if {[llength $cells] == 0} {
         set cells [dict keys $rows]
     }

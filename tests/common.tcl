@@ -22,3 +22,23 @@ proc scratch {} {
 proc mags {folder} {
     lsort [lmap file [glob -nocomplain -directory $folder *.mag] {file tail $file}]
 }
+
+# one leaf cell with other parameters
+# Returns the error message, empty when the cell was drawn, and the views left
+# in the output folder.
+proc draw_one {cell params} {
+    set table [file join $::gopsat::root mag cells.tsv]
+    set rows [gopsat::leaf::read_table $table]
+    dict set rows $cell params $params
+    set folder [scratch]
+    set message ""
+    catch {
+        gopsat::leaf::draw_rows $rows [file dirname $table] $table $folder [list $cell]
+    } message
+    if {[regexp {failed: (.*) \(log [^)]*\)$} $message -> inner]} {
+        set message $inner
+    } elseif {[dict exists $rows $cell] && [file exists [file join $folder $cell.mag]]} {
+        set message ""
+    }
+    list $message [mags $folder]
+}

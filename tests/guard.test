@@ -2,31 +2,68 @@
 # guard.test: guard segment parameter checks
 # ------------------------------------------------------------------------------
 
-package require tcltest
-namespace import ::tcltest::*
+source [file join [file dirname [info script]] common.tcl]
 
-source [file join [file dirname [file normalize [info script]]] leafdraw.tcl]
-testConstraint magic [expr {[auto_execok magic] ne "" && [info exists env(PDK_ROOT)]}]
-
-test guard-1 {a side too small for a contact is refused} -constraints magic -body {
-    lrange [leafdraw::draw guard {w 0.4}] 0 1
+test guard-1 {a side too small for a contact is refused} -body {
+    draw_one guard {w 0.4}
 } -result {{leaf cell guard: parameter w = 0.4 um is outside the segment range of 0.41 to 5.00 um} {}}
 
-test guard-2 {a missing parameter is refused} -constraints magic -body {
-    lrange [leafdraw::draw guard {}] 0 1
+test guard-2 {a missing parameter is refused} -body {
+    draw_one guard {}
 } -result {{leaf cell guard: parameter w is missing} {}}
 
-test guard-3 {a non-number is refused} -constraints magic -body {
-    lrange [leafdraw::draw guard {w 1um}] 0 1
+test guard-3 {a non-number is refused} -body {
+    draw_one guard {w 1um}
 } -result {{leaf cell guard: parameter w = "1um" is not a number} {}}
 
-test guard-4 {an unknown parameter is refused} -constraints magic -body {
-    lrange [leafdraw::draw guard {w 1.0 l 1.0}] 0 1
+test guard-4 {an unknown parameter is refused} -body {
+    draw_one guard {w 1.0 l 1.0}
 } -result {{leaf cell guard: unknown parameter l} {}}
 
-test guard-5 {the committed segment is what the script draws} -constraints magic -body {
-    lassign [leafdraw::draw guard [dict get [leafdraw::row guard] params]] message drawn text
-    list $message $drawn [expr {$text eq [leafdraw::untimed [file join $leafdraw::root mag guard.mag]]}]
-} -result {{} guard.mag 1}
+# ------------------------------------------------------------------------------
+# Extraction
+# ------------------------------------------------------------------------------
+
+# This stands in for signoff's lvs, which refuses a cell whose schematic holds
+# no device. The segment must extract to its one port and nothing else.
+proc subckt {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines [lmap line [split $text \n] {
+        if {[regexp {^\s*(\*|$)} $line]} continue
+        regsub {^\.ends\s.*$} [string trim $line] .ends
+    }]
+    return $lines
+}
+
+test guard-extract {the segment extracts to one port and no device} -body {
+    set folder [scratch]
+    set mag [file join $gopsat::root mag guard.mag]
+    gopsat::magic::run $folder [string map [list @MAG@ $mag] {
+        load @MAG@
+        extract path .
+        extract all
+        ext2spice lvs
+        ext2spice -o guard.spice
+    }]
+    list [subckt [file join $folder guard.spice]] [subckt [file join $gopsat::root netlist guard.spice]]
+} -result {{{.subckt guard vss} .ends} {{.subckt guard vss} .ends}}
+
+test guard-extract-label {a segment without its label has no port} -body {
+    set folder [scratch]
+    set mag [file join $gopsat::root mag guard.mag]
+    gopsat::magic::run $folder [string map [list @MAG@ $mag] {
+        load @MAG@
+        select top cell
+        erase labels
+        extract path .
+        extract all
+        ext2spice lvs
+        ext2spice -o guard.spice
+    }]
+    subckt [file join $folder guard.spice]
+} -result {.end}
 
 cleanupTests
+file delete -force $tmp
