@@ -1,0 +1,7 @@
+* ------------------------------------------------------------------------------
+* swfinger_nvt.spice: native NMOS switch finger, hand-written schematic
+* ------------------------------------------------------------------------------
+
+.subckt swfinger_nvt d g s b
+XM1 d g s b sky130_fd_pr__nfet_03v3_nvt W=2 L=0.5 nf=1
+.ends swfinger_nvt

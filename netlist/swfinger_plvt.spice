@@ -1,0 +1,7 @@
+* ------------------------------------------------------------------------------
+* swfinger_plvt.spice: lvt PMOS switch finger, hand-written schematic
+* ------------------------------------------------------------------------------
+
+.subckt swfinger_plvt d g s b
+XM1 d g s b sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1
+.ends swfinger_plvt
