@@ -9,7 +9,7 @@ int1 design review findings
 1. Findings of the first review
 ===============================
 
-The plan was reviewed once before design work started. The nine findings are
+Three reviewers read the plan once before design work started. Their nine findings are
 given in the following table with their failing case, severity, fix and the
 test or run that covers each. Where the part that covers a finding is not
 built yet, the pending row that stands for it is named.

@@ -37,6 +37,18 @@ proc leaf::track_y {x y0 y1 width} {
         [expr {$x + $half}] [expr {$y1 + $half}]
 }
 
+# tracks of one kind, drains or gates
+# The upper outer track and the lower inner track join at -x_out and carry one
+# side of the pair. The other two join at +x_out and carry the other side.
+proc leaf::cross_tracks {x_out outer_left outer_right inner_upper inner_lower y_outer y_inner track} {
+    track_x [expr {-$x_out}] $outer_right $y_outer $track
+    track_x $outer_left $x_out [expr {-$y_outer}] $track
+    track_x $inner_upper $x_out $y_inner $track
+    track_x [expr {-$x_out}] $inner_lower [expr {-$y_inner}] $track
+    track_y [expr {-$x_out}] [expr {-$y_inner}] $y_outer $track
+    track_y $x_out [expr {-$y_outer}] $y_inner $track
+}
+
 proc leaf::quad {cell params} {
     variable quad_device
     require $cell $params {w l}
@@ -122,12 +134,7 @@ proc leaf::quad {cell params} {
     }
     via1_at $column(2) $y_b $track
     via1_at $column(2) [expr {-$y_b}] $track
-    track_x [expr {-$x_drain}] $column(4) $y_a $track
-    track_x $column(0) $x_drain [expr {-$y_a}] $track
-    track_x $column(2) $x_drain $y_b $track
-    track_x [expr {-$x_drain}] $column(2) [expr {-$y_b}] $track
-    track_y [expr {-$x_drain}] [expr {-$y_b}] $y_a $track
-    track_y $x_drain [expr {-$y_a}] $y_b $track
+    cross_tracks $x_drain $column(0) $column(4) $column(2) $column(2) $y_a $y_b $track
 
     # gates, A B B A over B A A B
     foreach k {0 3} {
@@ -143,12 +150,7 @@ proc leaf::quad {cell params} {
         via1_at $gate($k) $pad_y $track
         via1_at $gate($k) [expr {-$pad_y}] $track
     }
-    track_x [expr {-$x_gate}] $gate(3) $y_gate $track
-    track_x $gate(0) $x_gate [expr {-$y_gate}] $track
-    track_x $gate(1) $x_gate $pad_y $track
-    track_x [expr {-$x_gate}] $gate(2) [expr {-$pad_y}] $track
-    track_y [expr {-$x_gate}] [expr {-$pad_y}] $y_gate $track
-    track_y $x_gate [expr {-$y_gate}] $pad_y $track
+    cross_tracks $x_gate $gate(0) $gate(3) $gate(1) $gate(2) $y_gate $pad_y $track
 
     # ports on plain met1
     set half  [expr {$cut / 2}]
