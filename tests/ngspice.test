@@ -1,0 +1,88 @@
+# ------------------------------------------------------------------------------
+# ngspice.test: batch runs and output readers
+# ------------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] common.tcl]
+
+set cases [file join $gopsat::root tests cases ngspice]
+
+set divider {* divider
+v1 a 0 1
+r1 a b 1k
+r2 b 0 3k
+.control
+op
+print v(b)
+echo GOPSAT DONE
+.endc
+.end
+}
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+test run-good {a divider runs on one thread} -body {
+    set folder [scratch]
+    set log [gopsat::ngspice::run $folder divider $divider]
+    list [dict get [gopsat::ngspice::read_values $log divider] v(b)] \
+        [string trim [gopsat::ngspice::read_file $folder/.spiceinit]]
+} -result {0.75 {set num_threads=1}}
+
+test run-unknown-device {an unknown model stops the run} -body {
+    gopsat::ngspice::run [scratch] bad [string map {"r2 b 0 3k" "m2 b a 0 0 nokit_nfet w=1u l=1u"} $divider]
+} -returnCodes error -match glob -result {ngspice deck */bad.sp failed in *: *}
+
+test run-missing-vector {a missing vector stops the run} -body {
+    gopsat::ngspice::run [scratch] bad [string map {"print v(b)" "print v(nosuch)"} $divider]
+} -returnCodes error -match glob -result {*failed in *: *not available*}
+
+test run-truncated {a run without the end marker fails} -body {
+    gopsat::ngspice::run [scratch] cut [string map {"echo GOPSAT DONE" ""} $divider]
+} -returnCodes error -match glob -result {*cut.sp in * stopped before its end*}
+
+test run-nokit {a missing kit is named} -setup {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) /nonexistent/nokit
+} -body {
+    gopsat::ngspice::library
+} -cleanup {
+    set ::env(PDK_ROOT) $saved
+} -returnCodes error -result {no model library at /nonexistent/nokit/sky130A/libs.tech/combined/sky130.lib.spice}
+
+# ------------------------------------------------------------------------------
+# Data files
+# ------------------------------------------------------------------------------
+
+test data-good {columns by name} -body {
+    set data [gopsat::ngspice::read_data $cases/good.txt {i(vd) gm}]
+    list [dict get $data v-sweep] [dict get $data gm]
+} -result {{0.0 0.5} {2e-8 2e-5}}
+
+foreach {name file columns pattern} {
+    missing     gone.txt         {}      {*gone.txt: no such ngspice output}
+    truncated   truncated.txt    {}      {*truncated.txt:3: expected 3 values, found 2}
+    garbled     garbled.txt      {}      {*garbled.txt:3: i(vd) is 'oops', not a number}
+    nan         nan.txt          {}      {*nan.txt:2: i(vd) is 'nan', not a number}
+    empty       header_only.txt  {}      {*header_only.txt: ngspice output has no data rows}
+    column      good.txt         {gds}   {*good.txt: ngspice output has no column gds}
+} {
+    test data-$name "refuses $file" -body {
+        gopsat::ngspice::read_data $cases/$file $columns
+    } -returnCodes error -match glob -result $pattern
+}
+
+# ------------------------------------------------------------------------------
+# Printed values
+# ------------------------------------------------------------------------------
+
+test values-nan {a NaN value fails} -body {
+    gopsat::ngspice::read_values "gain = nan\n" deck.sp
+} -returnCodes error -result {deck.sp: gain is 'nan', not a number}
+
+test values-twice {a name printed twice fails} -body {
+    gopsat::ngspice::read_values "gain = 1\ngain = 2\n" deck.sp
+} -returnCodes error -result {deck.sp: gain is printed twice}
+
+cleanupTests
+file delete -force $tmp
