@@ -6,6 +6,6 @@ namespace eval gopsat {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
-foreach stage {magic ngspice} {
+foreach stage {devices magic ngspice} {
     source [file join $gopsat::root gopsat $stage.tcl]
 }

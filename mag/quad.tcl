@@ -54,7 +54,7 @@ proc leaf::quad {cell params} {
     require $cell $params {w l}
     set w [length $cell w [dict get $params w]]
     set l [length $cell l [dict get $params l]]
-    check_mos $cell $quad_device $w $l
+    gopsat::devices::check $cell $quad_device $w $l
 
     # spacings
     set channel  [internal 0.60]

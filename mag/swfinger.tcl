@@ -24,7 +24,7 @@ proc leaf::swfinger {cell params} {
     set device [dict get $params device]
     set w      [length $cell w [dict get $params w]]
     set l      [length $cell l [dict get $params l]]
-    check_mos $cell $device $w $l
+    gopsat::devices::check $cell $device $w $l
 
     # device and tap ring
     new_cell $cell
