@@ -1,8 +1,6 @@
 magic
 tech sky130A
-timestamp 1798170981
-<< checkpaint >>
-rect -630 -630 730 730
+timestamp 1798172059
 << psubdiff >>
 rect 0 88 100 100
 rect 0 12 12 88

@@ -3,62 +3,17 @@
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] gopsat devices.tcl]
+source [file join [file dirname [file normalize [info script]]] leaf.tcl]
 
+# A length must sit on the 0.01 um grid, so that the generator's half
+# widths land on the 5 nm manufacturing grid.
 namespace eval leaf {
     variable grid 0.01
 }
 
 # ------------------------------------------------------------------------------
-# Parameter dictionary
-# ------------------------------------------------------------------------------
-
-# keys present and known
-proc leaf::require {cell params keys} {
-    if {[catch {dict size $params}]} {
-        error "$cell: parameters \"$params\" are not a list of name value pairs"
-    }
-    foreach key $keys {
-        if {![dict exists $params $key]} {
-            error "$cell: parameter $key is missing (needs [join $keys {, }])"
-        }
-    }
-    foreach key [dict keys $params] {
-        if {$key ni $keys} {
-            error "$cell: parameter $key is unknown (takes [join $keys {, }])"
-        }
-    }
-    return $params
-}
-
-# A length must sit on the 0.01 um grid, so that the generator's half
-# widths land on the 5 nm manufacturing grid.
-proc leaf::length {cell key value} {
-    variable grid
-    if {![string is double -strict $value] || $value <= 0} {
-        error "$cell: parameter $key = \"$value\" is not a positive length in um"
-    }
-    set steps [expr {$value / $grid}]
-    if {abs($steps - round($steps)) > 1e-6} {
-        error "$cell: parameter $key = $value um is not a multiple of $grid um"
-    }
-    return [expr {round($steps) * $grid}]
-}
-
-# ------------------------------------------------------------------------------
 # Drawing helpers
 # ------------------------------------------------------------------------------
-
-# The cell is created before it is loaded, so that an older $cell.mag in
-# the folder is overwritten rather than read in and drawn over.
-proc leaf::new_cell {cell} {
-    if {[lsearch -exact [cellname list allcells] $cell] >= 0} {
-        error "$cell: a cell of this name is already loaded"
-    }
-    cellname create $cell
-    load $cell
-    units internal
-    box values 0 0 0 0
-}
 
 # kit generator, about the origin
 proc leaf::draw_mos {device settings} {
@@ -117,18 +72,3 @@ proc leaf::port_label {name index layer x0 y0 x1 y1} {
     port make $index
 }
 
-# property and save
-proc leaf::finish {cell script} {
-    select top cell
-    property generator "gopsat leaf, mag/$script"
-
-    # Pending DRC areas are saved with the cell and differ from one session
-    # to the next, so they are checked off first.
-    set state [drc status]
-    drc on
-    drc catchup
-    if {!$state} {
-        drc off
-    }
-    save $cell
-}

@@ -51,9 +51,10 @@ proc leaf::cross_tracks {x_out outer_left outer_right inner_upper inner_lower y_
 
 proc leaf::quad {cell params} {
     variable quad_device
+    variable grid
     require $cell $params {w l}
-    set w [length $cell w [dict get $params w]]
-    set l [length $cell l [dict get $params l]]
+    set w [length $cell w [dict get $params w] $grid]
+    set l [length $cell l [dict get $params l] $grid]
     gopsat::devices::check $cell $quad_device $w $l
 
     # spacings

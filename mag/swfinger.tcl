@@ -20,10 +20,11 @@ namespace eval leaf {
 
 proc leaf::swfinger {cell params} {
     variable finger_settings
+    variable grid
     require $cell $params {device w l}
     set device [dict get $params device]
-    set w      [length $cell w [dict get $params w]]
-    set l      [length $cell l [dict get $params l]]
+    set w      [length $cell w [dict get $params w] $grid]
+    set l      [length $cell l [dict get $params l] $grid]
     gopsat::devices::check $cell $device $w $l
 
     # device and tap ring

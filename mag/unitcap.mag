@@ -1,9 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1798170981
-<< checkpaint >>
-rect -1140 -1140 2406 2478
+timestamp 1798172059
 << metal3 >>
 rect 120 120 1146 1218
 << mimcap >>

@@ -7,6 +7,8 @@
 # 0.09 % per unit and the met3 bottom plate adds 1.2 fF (2.4 %) to substrate,
 # while 120 units of 6.33 um by 6.69 um stay near 5100 um2.
 
+source [file join [file dirname [file normalize [info script]]] leaf.tcl]
+
 namespace eval leaf {
     # Unit capacitor rules in um
     variable unitcap_rule [dict create \
@@ -25,70 +27,25 @@ namespace eval leaf {
 # Parameters
 # ------------------------------------------------------------------------------
 
+# sides inside the generator's MIM range
 proc leaf::unitcap_check {cell params} {
     variable unitcap_rule
+    if {[info commands ::sky130::sky130_fd_pr__cap_mim_m3_1_defaults] eq ""} {
+        error "$cell: the sky130 device generators are not loaded"
+    }
+    set kit  [::sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
     set grid [dict get $unitcap_rule grid]
 
-    if {[info commands ::sky130::sky130_fd_pr__cap_mim_m3_1_defaults] eq ""} {
-        error "leaf cell $cell: the sky130 device generators are not loaded"
-    }
-    set kit [::sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-
-    if {[catch {dict size $params}]} {
-        error "leaf cell $cell: parameters \"$params\" are not name and value pairs"
-    }
-    foreach name [dict keys $params] {
-        if {$name ni {w l}} {
-            error "leaf cell $cell: unknown parameter $name"
-        }
-    }
-
-    foreach name {w l} {
-        if {![dict exists $params $name]} {
-            error "leaf cell $cell: parameter $name is missing"
-        }
-        set value [dict get $params $name]
-        if {![string is double -strict $value]} {
-            error "leaf cell $cell: parameter $name = \"$value\" is not a number"
-        }
-        set low  [dict get $kit ${name}min]
-        set high [dict get $kit ${name}max]
-        if {!($value >= $low && $value <= $high)} {
-            error "leaf cell $cell: parameter $name = $value um is outside the MIM range of $low to $high um"
-        }
-        if {abs($value / $grid - round($value / $grid)) > 1e-6} {
-            error "leaf cell $cell: parameter $name = $value um is off the $grid um grid"
-        }
+    require $cell $params {w l}
+    foreach key {w l} {
+        length $cell $key [dict get $params $key] $grid \
+            [dict get $kit ${key}min] [dict get $kit ${key}max] MIM
     }
 }
 
 # ------------------------------------------------------------------------------
 # Drawing
 # ------------------------------------------------------------------------------
-
-proc leaf::unitcap_paint {layer x1 y1 x2 y2} {
-    box values {*}[lmap value [list $x1 $y1 $x2 $y2] {format %.3fum $value}]
-    paint $layer
-}
-
-proc leaf::unitcap_label {name layer x1 y1 x2 y2 index} {
-    box values {*}[lmap value [list $x1 $y1 $x2 $y2] {format %.3fum $value}]
-    label $name c $layer
-    port make $index
-}
-
-proc leaf::unitcap_start {cell} {
-    if {$cell in [cellname list allcells]} {
-        error "leaf cell $cell: a cell of that name is already in memory"
-    }
-    cellname create $cell
-    load $cell
-}
-
-proc leaf::unitcap_finish {cell} {
-    property generator "gopsat leaf, mag/unitcap.tcl"
-    save $cell
-}
 
 # The bottom plate stops half the 1.2 um plate spacing (capm.2b) short of every
 # cell edge, so units of different nets abut without a gap. Magic's bounding box
@@ -115,15 +72,15 @@ proc leaf::unitcap_body {params} {
     set y2 [expr {$y1 + [dict get $params l]}]
 
     # Bottom plate and tab
-    unitcap_paint m3 $margin $margin [expr {$width - $margin}] [expr {$height - $margin}]
+    paint_um m3 $margin $margin [expr {$width - $margin}] [expr {$height - $margin}]
 
     # Capacitor and top contact
-    unitcap_paint mimcap $x1 $y1 $x2 $y2
-    unitcap_paint mimcc [expr {$x1 + $via_inset}] [expr {$y1 + $via_inset}] \
+    paint_um mimcap $x1 $y1 $x2 $y2
+    paint_um mimcc [expr {$x1 + $via_inset}] [expr {$y1 + $via_inset}] \
         [expr {$x2 - $via_inset}] [expr {$y2 - $via_inset}]
     set top [list [expr {$x1 + $via_inset - $top_m4}] [expr {$y1 + $via_inset - $top_m4}] \
         [expr {$x2 - $via_inset + $top_m4}] [expr {$y2 - $via_inset + $top_m4}]]
-    unitcap_paint m4 {*}$top
+    paint_um m4 {*}$top
 
     # Tab via row
     set via_row [list [expr {$x1 + $via_inset}] [expr {$y1 - $tab_gap - $via}] \
@@ -139,14 +96,14 @@ proc leaf::unitcap_body {params} {
 
 proc leaf::unitcap {cell params} {
     unitcap_check $cell $params
-    unitcap_start $cell
+    new_cell $cell
     set geometry [unitcap_body $params]
 
     # Ports
-    unitcap_label top m4 {*}[dict get $geometry top] 1
-    unitcap_label bot m3 {*}[dict get $geometry tab] 2
+    port_um top 1 m4 {*}[dict get $geometry top]
+    port_um bot 2 m3 {*}[dict get $geometry tab]
 
-    unitcap_finish $cell
+    finish $cell unitcap.tcl
 }
 
 proc leaf::unitcap_dummy {cell params} {
@@ -154,17 +111,17 @@ proc leaf::unitcap_dummy {cell params} {
     set via_m4 [dict get $unitcap_rule via_m4]
 
     unitcap_check $cell $params
-    unitcap_start $cell
+    new_cell $cell
     set geometry [unitcap_body $params]
 
     # Plate tie
     lassign [dict get $geometry via_row] x1 y1 x2 y2
-    unitcap_paint via3 $x1 $y1 $x2 $y2
+    paint_um via3 $x1 $y1 $x2 $y2
     lassign [dict get $geometry top] top_x1 top_y1 top_x2 top_y2
-    unitcap_paint m4 $top_x1 [expr {$y1 - $via_m4}] $top_x2 $top_y1
+    paint_um m4 $top_x1 [expr {$y1 - $via_m4}] $top_x2 $top_y1
 
     # Port
-    unitcap_label dummy m4 {*}[dict get $geometry top] 1
+    port_um dummy 1 m4 {*}[dict get $geometry top]
 
-    unitcap_finish $cell
+    finish $cell unitcap.tcl
 }

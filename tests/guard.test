@@ -6,19 +6,19 @@ source [file join [file dirname [info script]] common.tcl]
 
 test guard-1 {a side too small for a contact is refused} -body {
     draw_one guard {w 0.4}
-} -result {{leaf cell guard: parameter w = 0.4 um is outside the segment range of 0.41 to 5.00 um} {}}
+} -result {{guard: parameter w = 0.4 um is outside the segment range of 0.41 to 5.00 um} {}}
 
 test guard-2 {a missing parameter is refused} -body {
     draw_one guard {}
-} -result {{leaf cell guard: parameter w is missing} {}}
+} -result {{guard: parameter w is missing (needs w)} {}}
 
 test guard-3 {a non-number is refused} -body {
     draw_one guard {w 1um}
-} -result {{leaf cell guard: parameter w = "1um" is not a number} {}}
+} -result {{guard: parameter w = "1um" is not a positive length in um} {}}
 
 test guard-4 {an unknown parameter is refused} -body {
     draw_one guard {w 1.0 l 1.0}
-} -result {{leaf cell guard: unknown parameter l} {}}
+} -result {{guard: parameter l is unknown (takes w)} {}}
 
 # ------------------------------------------------------------------------------
 # Extraction
