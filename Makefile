@@ -6,7 +6,7 @@ TCLSH   ?= tclsh
 SIGNOFF ?= signoff
 CONFIG  := signoff/int1.toml
 
-.PHONY: all setup leaf test signoff clean
+.PHONY: all setup leaf tables bench-extract test signoff clean
 
 all: leaf signoff
 
@@ -16,6 +16,14 @@ setup:
 # leaf cells
 leaf: setup
 	$(TCLSH) bin/gopsat leaf
+
+# device tables
+tables: setup
+	$(TCLSH) bin/gopsat extract
+
+# one corner timed, written outside tables/
+bench-extract: setup
+	$(TCLSH) bin/gopsat extract --corner tt --out build/bench-extract
 
 # tests
 test: setup

@@ -6,6 +6,6 @@ namespace eval gopsat {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
-foreach stage {devices magic ngspice} {
+foreach stage {devices magic ngspice fit extract tables} {
     source [file join $gopsat::root gopsat $stage.tcl]
 }

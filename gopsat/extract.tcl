@@ -1,0 +1,667 @@
+# ------------------------------------------------------------------------------
+# extract.tcl: device sweeps per corner and their tables
+# ------------------------------------------------------------------------------
+
+namespace eval gopsat::extract {
+    variable corners     {tt ss ff sf fs}
+    variable temp        27
+
+    # Sweeps, volts as magnitudes
+    variable sweep       {-0.8 1.8 0.005}
+    variable triode_vds  0.05
+    variable vsb_steps   {0 0.2 0.4 0.6 0.8 1.0 1.2}
+    variable sat_vds     0.6
+    variable sat_step    0.005
+    variable table_top   1.3
+    variable table_step  0.05
+    variable leak_vgs    {-1.32 0 0.33}
+    variable leak_vds    {0.05 0.66 1.32}
+    variable noise_vgs   {0.6 0.8 1.0}
+    variable noise_sweep {1 1e8 5}
+    variable noise_band  100
+    variable probe       1e6
+
+    # Lowest tabulated VGS per device. The native device is already on at
+    # 0 V, so its table starts lower.
+    variable table_low {
+        sky130_fd_pr__nfet_01v8_lvt  0.1
+        sky130_fd_pr__pfet_01v8_lvt  0.1
+        sky130_fd_pr__nfet_03v3_nvt  -0.4
+    }
+
+    # Off-state gate biases for the overlap capacitance
+    variable cov_vgs {
+        sky130_fd_pr__nfet_01v8_lvt  {0 -1.0}
+        sky130_fd_pr__pfet_01v8_lvt  {0 -1.0}
+        sky130_fd_pr__nfet_03v3_nvt  {-1.0}
+    }
+
+    # MIM sizes in um, two for the fit and one to check it
+    variable mim        sky130_fd_pr__cap_mim_m3_1
+    variable mim_fit    {{4.85 4.85} {20 20}}
+    variable mim_check  {10 4.85}
+
+    # Library sections that hold the MIM at its high and low passive corners
+    variable passive {high hh low ll}
+
+    variable cache  [dict create]
+    variable worst  [dict create]
+    variable header "device\tl_um\tquantity\tvgs\tvds\tvsb\tvalue\tunit"
+}
+
+# ------------------------------------------------------------------------------
+# Instances
+# ------------------------------------------------------------------------------
+
+# One MOS instance per device and L, named by polarity and index (xn1, xp2, xv1).
+proc gopsat::extract::instances {owner} {
+    set w $gopsat::devices::sweep_w
+    set list {}
+    dict for {device lengths} $gopsat::devices::sweep_l {
+        set letter [expr {[string match *pfet* $device] ? "p" : ([string match *nvt* $device] ? "v" : "n")}]
+        set index 0
+        foreach l $lengths {
+            gopsat::devices::check $owner $device $w $l
+            incr index
+            lappend list [dict create name x$letter$index tag $letter$index \
+                device $device w $w l $l sign [expr {$letter eq "p" ? -1 : 1}]]
+        }
+    }
+    return $list
+}
+
+proc gopsat::extract::mim_sizes {} {
+    variable mim_fit
+    variable mim_check
+    return [concat $mim_fit [list $mim_check]]
+}
+
+# drain biases of the saturation sweeps, for slopes about sat_vds
+proc gopsat::extract::sat_points {} {
+    variable sat_vds
+    variable sat_step
+    lmap offset {-1 0 1} {format %.3f [expr {$sat_vds + $offset * $sat_step}]}
+}
+
+# off-state gate biases of the deck, highest first
+proc gopsat::extract::cov_points {} {
+    variable cov_vgs
+    lsort -real -decreasing -unique [concat {*}[dict values $cov_vgs]]
+}
+
+proc gopsat::extract::internal {instance quantity} {
+    return "@m.[dict get $instance name].m[dict get $instance device]\[$quantity\]"
+}
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+# table VGS points of one device, or of all when device is empty
+proc gopsat::extract::grid {{device ""}} {
+    variable table_low
+    variable table_top
+    variable table_step
+    set low [expr {$device eq "" ? [tcl::mathfunc::min {*}[dict values $table_low]] \
+        : [dict get $table_low $device]}]
+    set points {}
+    for {set i 0} {$low + $i * $table_step <= $table_top + 1e-9} {incr i} {
+        lappend points [format %.2f [expr {$low + $i * $table_step}]]
+    }
+    return $points
+}
+
+proc gopsat::extract::deck {corner instances} {
+    variable temp
+    variable sweep
+    variable triode_vds
+    variable vsb_steps
+    variable sat_vds
+    variable leak_vgs
+    variable leak_vds
+    variable noise_vgs
+    variable noise_sweep
+    variable probe
+
+    # gmin is lowered from 1e-12 S because it would add about 1 pA at 1.32 V
+    # to off currents that start near 0.1 pA/um.
+    set text "* gopsat extract, corner $corner\n"
+    append text ".lib \"[gopsat::ngspice::library]\" $corner\n"
+    append text ".temp $temp\n"
+    append text ".option gmin=1e-15\n"
+
+    # PMOS nodes mirror the NMOS ones, so one source sweeps both polarities
+    # and every voltage reads as a magnitude.
+    append text "\n* bias sources\n"
+    append text "vg g 0 0 ac 1\n"
+    append text "vd d 0 0\n"
+    append text "vb 0 b 0\n"
+    append text "eg gp 0 g 0 -1\n"
+    append text "ed dp 0 d 0 -1\n"
+    append text "eb bp 0 b 0 -1\n"
+
+    # Each transistor has its own drain and gate ammeters. The current-
+    # controlled source turns the drain current into a noise output.
+    append text "\n* transistors\n"
+    set drains {}
+    set gates {}
+    set gms {}
+    foreach instance $instances {
+        dict with instance {
+            set side [expr {$sign > 0 ? "" : "p"}]
+            append text "$name d$tag g$tag 0 b$side $device w=$w l=$l\n"
+            append text "vd$tag d$side d$tag 0\n"
+            append text "vg$tag g$side g$tag 0\n"
+            append text "h$tag o$tag 0 vd$tag 1\n"
+            lappend drains "i(vd$tag)"
+            lappend gates "i(vg$tag)"
+        }
+        lappend gms [internal $instance gm]
+    }
+    set currents [join [concat $drains $gms]]
+    set drains [join $drains]
+
+    append text [mim_netlist]
+
+    lassign $sweep start stop step
+    append text "\n.control\n"
+    append text "set wr_singlescale\n"
+    append text "set wr_vecnames\n"
+
+    append text "\n* triode sweeps\n"
+    append text "save $currents\n"
+    append text "alter vd dc = $triode_vds\n"
+    append text "foreach vsb $vsb_steps\n"
+    append text "  alter vb dc = \$vsb\n"
+    append text "  dc vg $start $stop $step\n"
+    append text "  wrdata triode_\$vsb $currents\n"
+    append text "  destroy all\n"
+    append text "end\n"
+    append text "alter vb dc = 0\n"
+
+    append text "\n* saturation sweeps\n"
+    append text "delete all\n"
+    append text "save $currents\n"
+    append text "foreach vds [sat_points]\n"
+    append text "  alter vd dc = \$vds\n"
+    append text "  dc vg $start $stop $step\n"
+    append text "  wrdata sat_\$vds $currents\n"
+    append text "  destroy all\n"
+    append text "end\n"
+
+    append text "\n* gate capacitance\n"
+    append text "delete all\n"
+    append text "save [join $gates]\n"
+    append text "alter vd dc = $sat_vds\n"
+    append text "foreach vgs [grid]\n"
+    append text "  alter vg dc = \$vgs\n"
+    append text "  ac lin 1 $probe $probe\n"
+    set names {}
+    foreach instance $instances {
+        set tag [dict get $instance tag]
+        append text "  let cg_$tag = imag(i(vg$tag))\n"
+        lappend names cg_$tag
+    }
+    append text "  wrdata cgg_\$vgs [join $names]\n"
+    append text "  destroy all\n"
+    append text "end\n"
+
+    append text "\n* off-state and MIM capacitance\n"
+    append text "delete all\n"
+    append text "save $drains [join [mim_currents]]\n"
+    append text "alter vd dc = 0\n"
+    append text "foreach vgs [cov_points]\n"
+    append text "  alter vg dc = \$vgs\n"
+    append text "  ac lin 1 $probe $probe\n"
+    set names {}
+    foreach instance $instances {
+        set tag [dict get $instance tag]
+        append text "  let cd_$tag = imag(i(vd$tag))\n"
+        lappend names cd_$tag
+    }
+    append text [mim_probes "  "]
+    append text "  wrdata capacitance_\$vgs [join $names] [join [mim_names]]\n"
+    append text "  destroy all\n"
+    append text "end\n"
+
+    lassign $leak_vgs leak_start leak_stop leak_step
+    append text "\n* off current\n"
+    append text "delete all\n"
+    append text "save $drains\n"
+    append text "foreach vds $leak_vds\n"
+    append text "  alter vd dc = \$vds\n"
+    append text "  dc vg $leak_start $leak_stop $leak_step\n"
+    append text "  wrdata leak_\$vds $drains\n"
+    append text "  destroy all\n"
+    append text "end\n"
+
+    # A noise run leaves its integrated noise as the current plot, and the
+    # spectrum is the plot before it.
+    lassign $noise_sweep noise_start noise_stop noise_points
+    append text "\n* flicker noise\n"
+    append text "delete all\n"
+    append text "alter vd dc = $sat_vds\n"
+    append text "foreach vgs $noise_vgs\n"
+    append text "  alter vg dc = \$vgs\n"
+    foreach instance $instances {
+        set tag [dict get $instance tag]
+        append text "  noise v(o$tag) vg dec $noise_points $noise_start $noise_stop\n"
+        append text "  setplot previous\n"
+        append text "  wrdata noise_${tag}_\$vgs inoise_spectrum\n"
+        append text "  destroy all\n"
+    }
+    append text "end\n"
+
+    append text "\necho GOPSAT DONE\n"
+    append text ".endc\n"
+    append text ".end\n"
+    return $text
+}
+
+# ------------------------------------------------------------------------------
+# MIM capacitors
+# ------------------------------------------------------------------------------
+
+# Each capacitor hangs on the gate source through its own ammeter.
+proc gopsat::extract::mim_netlist {} {
+    variable mim
+    set text "\n* MIM capacitors\n"
+    set index 0
+    foreach size [mim_sizes] {
+        lassign $size w l
+        incr index
+        append text "xc$index c$index 0 $mim w=$w l=$l\n"
+        append text "vc$index g c$index 0\n"
+    }
+    return $text
+}
+
+proc gopsat::extract::mim_currents {} {
+    set index 0
+    lmap size [mim_sizes] {string cat "i(vc" [incr index] ")"}
+}
+
+proc gopsat::extract::mim_names {} {
+    set index 0
+    lmap size [mim_sizes] {string cat cm_ [incr index]}
+}
+
+proc gopsat::extract::mim_probes {indent} {
+    set text ""
+    set index 0
+    foreach size [mim_sizes] {
+        incr index
+        append text "${indent}let cm_$index = imag(i(vc$index))\n"
+    }
+    return $text
+}
+
+# MIM alone at one library section, for the passive corners
+proc gopsat::extract::passive_deck {section} {
+    variable temp
+    variable probe
+    set text "* gopsat extract, MIM at library section $section\n"
+    append text ".lib \"[gopsat::ngspice::library]\" $section\n"
+    append text ".temp $temp\n"
+    append text "\nvg g 0 0 ac 1\n"
+    append text [mim_netlist]
+    append text "\n.control\n"
+    append text "set wr_singlescale\n"
+    append text "set wr_vecnames\n"
+    append text "save [join [mim_currents]]\n"
+    append text "ac lin 1 $probe $probe\n"
+    append text [mim_probes ""]
+    append text "wrdata capacitance [join [mim_names]]\n"
+    append text "echo GOPSAT DONE\n"
+    append text ".endc\n"
+    append text ".end\n"
+    return $text
+}
+
+# ------------------------------------------------------------------------------
+# Fits
+# ------------------------------------------------------------------------------
+
+# Runs body and prefixes any error with the corner, device, L and quantity.
+proc gopsat::extract::guard {corner device l quantity body} {
+    if {[catch {uplevel 1 $body} result options]} {
+        if {[dict get $options -code] == 1} {
+            set size [expr {$l eq "-" ? "" : ", L = $l um"}]
+            error "corner $corner, $device$size, $quantity: $result"
+        }
+        return -options $options $result
+    }
+    return $result
+}
+
+# Each output is read once per corner, because every device reads the
+# same sweep files.
+proc gopsat::extract::load {path} {
+    variable cache
+    if {![dict exists $cache $path]} {
+        dict set cache $path [gopsat::ngspice::read_data $path]
+    }
+    return [dict get $cache $path]
+}
+
+# Checks a figure against its limit and keeps the worst one of the run.
+proc gopsat::extract::check {what value name} {
+    variable worst
+    set lower [expr {$name eq "dominance"}]
+    if {![dict exists $worst $name]
+        || ($lower ? $value < [dict get $worst $name] : $value > [dict get $worst $name])} {
+        dict set worst $name $value
+    }
+    if {$lower} {
+        gopsat::fit::at_least $what $value $name
+    } else {
+        gopsat::fit::within $what $value $name
+    }
+}
+
+proc gopsat::extract::column {data path name} {
+    if {![dict exists $data $name]} {
+        error "$path: ngspice output has no column $name"
+    }
+    return [dict get $data $name]
+}
+
+# signed column, as a magnitude for PMOS
+proc gopsat::extract::scaled {data path name factor} {
+    lmap value [column $data $path $name] {expr {$factor * $value}}
+}
+
+proc gopsat::extract::row {device l quantity vgs vds vsb value unit} {
+    list $device $l $quantity $vgs $vds $vsb [format %.6g $value] $unit
+}
+
+proc gopsat::extract::mos_rows {corner folder instance} {
+    variable triode_vds
+    variable vsb_steps
+    variable sat_vds
+    variable sat_step
+    variable cov_vgs
+    variable leak_vds
+    variable noise_vgs
+    variable noise_band
+    variable probe
+    dict with instance {}
+    set rows {}
+    set omega [expr {2 * acos(-1) * $probe}]
+    set gm_name [internal $instance gm]
+
+    # threshold against VSB
+    set vths {}
+    foreach vsb $vsb_steps {
+        set path [file join $folder triode_$vsb]
+        guard $corner $device $l "VTH at VSB = $vsb V" {
+            set data [load $path]
+            set vgs [column $data $path v-sweep]
+            set id [scaled $data $path i(vd$tag) $sign]
+            set fit [gopsat::fit::triode $vgs $id [column $data $path $gm_name] $triode_vds]
+            check "peak-gm tangent error" [dict get $fit residual] triode
+            if {$vsb == 0} {
+                set mucox [gopsat::fit::mucox [dict get $fit gm_peak] $w $l $triode_vds]
+            }
+        }
+        lappend vths [dict get $fit vth]
+        lappend rows [row $device $l vth - $triode_vds $vsb [dict get $fit vth] V]
+    }
+    guard $corner $device $l "body effect" {
+        set body [gopsat::fit::body $vsb_steps $vths]
+        check "VTH line residual (V)" [dict get $body residual] body
+    }
+    lappend rows [row $device $l vth0 - $triode_vds - [dict get $body vth0] V]
+    lappend rows [row $device $l gamma - $triode_vds - [dict get $body gamma] V0.5]
+    lappend rows [row $device $l 2phif - $triode_vds - [dict get $body phi] V]
+    lappend rows [row $device $l mucox - $triode_vds 0 $mucox A/V2]
+
+    # saturation figures
+    # gm and gds are slopes of the terminal current, so they include the series
+    # resistance that the model's internal gm leaves out.
+    set sweeps {}
+    foreach vds [sat_points] {
+        guard $corner $device $l "saturation sweep at VDS = $vds V" {
+            set path [file join $folder sat_$vds]
+            set data [load $path]
+            lappend sweeps [scaled $data $path i(vd$tag) $sign]
+        }
+    }
+    lassign $sweeps id_low id id_high
+    set vgs [column $data $path v-sweep]
+    set gm [column $data $path $gm_name]
+    foreach point [grid $device] {
+        guard $corner $device $l "saturation at VGS = $point V" {
+            set i [gopsat::fit::index_of $vgs $point]
+            set current [lindex $id $i]
+            if {$current <= 0} {
+                error "drain current $current A is not positive"
+            }
+            set slope [gopsat::fit::slope_at $vgs $id $i]
+            check "model gm against the sweep slope" \
+                [expr {abs([lindex $gm $i] / $slope - 1)}] series
+            set output [expr {([lindex $id_high $i] - [lindex $id_low $i]) / (2 * $sat_step)}]
+            if {$output <= 0} {
+                error "output conductance $output S is not positive"
+            }
+
+            set path [file join $folder cgg_$point]
+            set data [load $path]
+            set cgg [expr {$sign * [lindex [column $data $path cg_$tag] 0] / $omega}]
+            if {$cgg <= 0} {
+                error "gate capacitance $cgg F is not positive"
+            }
+        }
+        lappend rows [row $device $l gm_id $point $sat_vds 0 [expr {$slope / $current}] 1/V]
+        lappend rows [row $device $l id_w $point $sat_vds 0 [expr {$current / $w}] A/um]
+        lappend rows [row $device $l gm_gds $point $sat_vds 0 [expr {$slope / $output}] 1]
+        lappend rows [row $device $l ft $point $sat_vds 0 [expr {$slope / (2 * acos(-1) * $cgg)}] Hz]
+    }
+
+    # overlap capacitance
+    foreach point [dict get $cov_vgs $device] {
+        guard $corner $device $l "Cov at VGS = $point V" {
+            set path [file join $folder capacitance_$point]
+            set data [load $path]
+            set cov [expr {-$sign * [lindex [column $data $path cd_$tag] 0] / $omega / $w}]
+            if {$cov <= 0} {
+                error "gate-drain capacitance $cov F/um is not positive"
+            }
+        }
+        lappend rows [row $device $l cov $point 0 0 $cov F/um]
+    }
+
+    # off current
+    foreach vds $leak_vds {
+        guard $corner $device $l "off current at VDS = $vds V" {
+            set path [file join $folder leak_$vds]
+            set data [load $path]
+            set leak [scaled $data $path i(vd$tag) $sign]
+            set points [column $data $path v-sweep]
+            foreach value $leak {
+                if {$value <= 0} {
+                    error "drain current $value A is not positive"
+                }
+            }
+        }
+        foreach point $points value $leak {
+            lappend rows [row $device $l ioff [format %.2f $point] $vds 0 [expr {$value / $w}] A/um]
+        }
+    }
+
+    # flicker noise
+    foreach point $noise_vgs {
+        guard $corner $device $l "flicker at VGS = $point V" {
+            set path [file join $folder noise_${tag}_$point]
+            set data [load $path]
+            set density [lmap value [column $data $path inoise_spectrum] {expr {$value * $value}}]
+            set fit [gopsat::fit::flicker [column $data $path frequency] $density $w $l $noise_band]
+            check "K/f line residual (ln)" [dict get $fit residual] flicker
+            check "flicker over white at $noise_band Hz" [dict get $fit ratio] dominance
+        }
+        lappend rows [row $device $l flicker_k $point $sat_vds 0 [dict get $fit k] V2um2]
+        lappend rows [row $device $l flicker_af $point $sat_vds 0 [dict get $fit af] 1]
+    }
+    return $rows
+}
+
+# MIM fit from the capacitance file of one run; suffix names the passive corner
+proc gopsat::extract::mim_rows {corner path suffix} {
+    variable mim
+    variable mim_fit
+    variable mim_check
+    variable probe
+    guard $corner $mim - "capacitance$suffix" {
+        set data [load $path]
+        set values [lmap name [mim_names] {
+            expr {[lindex [column $data $path $name] 0] / (2 * acos(-1) * $probe)}
+        }]
+        set fit [gopsat::fit::capacitance $mim_fit [lrange $values 0 end-1]]
+        set check [gopsat::fit::capacitance_at $fit {*}$mim_check]
+        check "relative error at $mim_check um" \
+            [expr {abs($check / [lindex $values end] - 1)}] capacitance
+    }
+    list [row $mim - c_area$suffix - - - [dict get $fit area] F/um2] \
+        [row $mim - c_perim$suffix - - - [dict get $fit perimeter] F/um]
+}
+
+# ------------------------------------------------------------------------------
+# Bottom plate
+# ------------------------------------------------------------------------------
+
+# The kit's MIM model has no bottom-plate parasitic, so it is taken from a
+# Magic extraction of the unit cell at each MIM size.
+proc gopsat::extract::bottom_plate {folder} {
+    variable mim
+    variable mim_fit
+    variable mim_check
+    file delete -force $folder
+    set script [file join $gopsat::root mag unitcap.tcl]
+    set body [list source $script]\n
+    set index 0
+    foreach size [mim_sizes] {
+        lassign $size w l
+        set cell unitcap_size[incr index]
+        append body [list leaf::unitcap $cell [list w $w l $l]] \n
+        append body "load $cell\nextract all\next2spice cthresh 0\next2spice -o $cell.spice\n"
+    }
+    gopsat::magic::run $folder $body
+
+    set values {}
+    set index 0
+    foreach size [mim_sizes] {
+        set path [file join $folder unitcap_size[incr index].spice]
+        lappend values [substrate $path bot]
+    }
+    guard magic $mim - "bottom-plate capacitance" {
+        set fit [gopsat::fit::capacitance $mim_fit [lrange $values 0 end-1]]
+        set check [gopsat::fit::capacitance_at $fit {*}$mim_check]
+        check "relative error at $mim_check um" \
+            [expr {abs($check / [lindex $values end] - 1)}] parasitic
+    }
+    list [row $mim - cbot_area - - - [dict get $fit area] F/um2] \
+        [row $mim - cbot_perim - - - [dict get $fit perimeter] F/um]
+}
+
+# capacitance from a net to VSUBS in an ext2spice netlist
+proc gopsat::extract::substrate {path net} {
+    if {![file readable $path]} {
+        error "$path: no such Magic extraction"
+    }
+    set scale {a 1e-18 f 1e-15 p 1e-12 n 1e-9}
+    set total 0.0
+    set found 0
+    foreach line [split [gopsat::ngspice::read_file $path] \n] {
+        if {![regexp {^C\S*\s+(\S+)\s+(\S+)\s+([-+0-9.eE]+)([afpn]?)\s*$} $line -> a b value unit]} {
+            continue
+        }
+        if {[lsort [list $a $b]] ne [lsort [list $net VSUBS]]} {
+            continue
+        }
+        set factor [expr {$unit eq "" ? 1.0 : [dict get $scale $unit]}]
+        set total [expr {$total + $value * $factor}]
+        set found 1
+    }
+    if {!$found} {
+        error "$path: no capacitance from $net to VSUBS"
+    }
+    return $total
+}
+
+# ------------------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------------------
+
+proc gopsat::extract::table {corner rows} {
+    variable header
+    variable passive
+    variable temp
+    set model [file join sky130A libs.tech combined sky130.lib.spice]
+    set text "# generated by gopsat extract from $model, corner $corner\n"
+    append text "# PMOS voltages, currents and gm are magnitudes. Sweeps use zero junction areas.\n"
+    append text "# Rows come from ngspice at $temp C, the MIM _high and _low rows from library\
+        sections [dict get $passive high] and [dict get $passive low], and cbot rows from a Magic extraction of unitcap.\n"
+    append text $header\n
+    foreach row $rows {
+        append text [join $row \t]\n
+    }
+    return $text
+}
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+# Extracts the corners into <corner>.tsv in the tables folder. A table is
+# replaced only after its whole corner has run and fitted. Returns the wall
+# and ngspice times in ms of the shared runs and of each corner.
+proc gopsat::extract::run {names tables build} {
+    variable corners
+    variable passive
+    variable cache
+    variable worst
+    foreach name $names {
+        if {$name ni $corners} {
+            error "unknown corner '$name' (corners are [join $corners {, }])"
+        }
+    }
+    set instances [instances "extraction deck"]
+    set times [dict create]
+    set worst [dict create]
+
+    # passive corners and bottom plate
+    set start [clock milliseconds]
+    set spice 0
+    set shared {}
+    dict for {suffix section} $passive {
+        set folder [file join $build mim_$section]
+        file delete -force $folder
+        set before [clock milliseconds]
+        gopsat::ngspice::run $folder mim [passive_deck $section]
+        incr spice [expr {[clock milliseconds] - $before}]
+        lappend shared {*}[mim_rows $section [file join $folder capacitance] _$suffix]
+    }
+    lappend shared {*}[bottom_plate [file join $build unitcap]]
+    dict set times shared [list [expr {[clock milliseconds] - $start}] $spice]
+
+    foreach name $names {
+        set cache [dict create]
+        set start [clock milliseconds]
+        set folder [file join $build $name]
+        file delete -force $folder
+        gopsat::ngspice::run $folder extract [deck $name $instances]
+        set spice [expr {[clock milliseconds] - $start}]
+
+        set rows {}
+        foreach instance $instances {
+            lappend rows {*}[mos_rows $name $folder $instance]
+        }
+        set path [file join $folder capacitance_[lindex [cov_points] 0]]
+        lappend rows {*}[mim_rows $name $path ""] {*}$shared
+
+        file mkdir $tables
+        gopsat::ngspice::write_file [file join $tables $name.tsv] [table $name $rows]
+        dict set times $name [list [expr {[clock milliseconds] - $start}] $spice]
+    }
+    return $times
+}

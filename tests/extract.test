@@ -1,0 +1,270 @@
+# ------------------------------------------------------------------------------
+# extract.test: device extraction against ngspice
+# ------------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] common.tcl]
+
+set cases  [file join $gopsat::root tests cases extract]
+set gopsat [file join $gopsat::root bin gopsat]
+
+# One tt extraction serves the comparison and residual cases below.
+set fresh_tables [scratch]
+set fresh_build  [scratch]
+set fresh_failed [catch {gopsat::extract::run tt $fresh_tables $fresh_build} fresh_result]
+set fresh_worst  $gopsat::extract::worst
+
+proc fresh {} {
+    if {$::fresh_failed} {
+        error "the tt extraction failed: $::fresh_result"
+    }
+}
+
+proc data_lines {path} {
+    lmap line [split [string trim [gopsat::ngspice::read_file $path]] \n] {
+        if {[string index $line 0] eq "#"} continue
+        split $line \t
+    }
+}
+
+proc comments {path} {
+    lmap line [split [gopsat::ngspice::read_file $path] \n] {
+        if {[string index $line 0] ne "#"} continue
+        set line
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Fresh tt extraction
+# ------------------------------------------------------------------------------
+
+# Values are printed to six digits, so a fresh run must agree to 1e-5.
+test fresh-1 {the committed tt table equals a fresh extraction} -body {
+    fresh
+    set committed [gopsat::tables::path tt]
+    set new [file join $fresh_tables tt.tsv]
+    set differ {}
+    set old_rows [data_lines $committed]
+    set new_rows [data_lines $new]
+    foreach old $old_rows row $new_rows {
+        set old_value [lindex $old 6]
+        set new_value [lindex $row 6]
+        if {[lreplace $old 6 6] ne [lreplace $row 6 6] || ($old_value ne $new_value
+            && abs($old_value - $new_value) > 1e-5 * max(abs($old_value), abs($new_value)))} {
+            lappend differ [list $old $row]
+        }
+    }
+    list [expr {[comments $committed] eq [comments $new]}] [llength $old_rows] \
+        [expr {[llength $old_rows] == [llength $new_rows]}] [lrange $differ 0 4]
+} -match glob -result {1 * 1 {}}
+
+test fresh-2 {every fit meets its limit on its own sweep} -body {
+    fresh
+    set outside {}
+    foreach name {triode body series flicker dominance capacitance parasitic} {
+        if {![dict exists $fresh_worst $name]} {
+            lappend outside "$name not checked"
+            continue
+        }
+        set value [dict get $fresh_worst $name]
+        set limit [dict get $gopsat::fit::limits $name]
+        if {$name eq "dominance" ? $value < $limit : $value > $limit} {
+            lappend outside "$name $value"
+        }
+    }
+    set outside
+} -result {}
+
+test fresh-3 {each corner run stays in its own folder} -body {
+    fresh
+    list [file exists [file join $fresh_build tt extract.sp]] [file exists [file join $fresh_build tt .spiceinit]] \
+        [lsort [glob -nocomplain -tails -directory $fresh_tables *]]
+} -result {1 1 tt.tsv}
+
+# ------------------------------------------------------------------------------
+# Second measurement
+# ------------------------------------------------------------------------------
+
+# One device per type at L = 0.5 um, biased at its fitted VTH + 0.3 V with
+# VDS = 50 mV, without the extraction deck's mirrored PMOS nodes. BSIM4 gives
+# the PMOS vth as a magnitude, like the table. The model's vth is 14 mV (nfet lvt), 71 mV (nvt) and 218 mV (pfet lvt, whose gm peaks
+# near 1.3 V) below the extrapolated VTH at tt, so VTH may differ by 0.25 V.
+# That still catches a wrong sign and a doubled VTH of every device. A halved
+# VTH moves the bias, and the current check catches it together with any
+# factor of 2 in muCox, as the predicted current must be within 25 %.
+test second-1 {fitted VTH and muCox against a second ngspice measurement} -body {
+    fresh
+    set table [gopsat::tables::read tt $fresh_tables]
+    set devices {
+        sky130_fd_pr__nfet_01v8_lvt   1
+        sky130_fd_pr__pfet_01v8_lvt  -1
+        sky130_fd_pr__nfet_03v3_nvt   1
+    }
+    set deck "* second measurement of VTH and muCox\n"
+    append deck ".lib \"[gopsat::ngspice::library]\" tt\n.temp 27\n"
+    set index 0
+    foreach {device sign} $devices {
+        incr index
+        set vgs [expr {[gopsat::tables::value $table $device 0.5 vth0] + 0.3}]
+        append deck "x$index d$index g$index 0 0 $device w=2 l=0.5\n"
+        append deck "vd$index d$index 0 [expr {$sign * 0.05}]\n"
+        append deck "vg$index g$index 0 [expr {$sign * $vgs}]\n"
+    }
+    append deck ".control\nop\n"
+    set index 0
+    foreach {device sign} $devices {
+        incr index
+        append deck "let vth$index = @m.x$index.m$device\[vth\]\n"
+        append deck "let id$index = i(vd$index)\n"
+        append deck "print vth$index id$index\n"
+    }
+    append deck "echo GOPSAT DONE\n.endc\n.end\n"
+    set log [gopsat::ngspice::run [scratch] second $deck]
+    set values [gopsat::ngspice::read_values $log second]
+
+    set outside {}
+    set index 0
+    foreach {device sign} $devices {
+        incr index
+        set vth [gopsat::tables::value $table $device 0.5 vth0]
+        set mucox [gopsat::tables::value $table $device 0.5 mucox]
+        set model [dict get $values vth$index]
+        set current [expr {-$sign * [dict get $values id$index]}]
+        set predicted [expr {$mucox * 2 / 0.5 * (0.3 - 0.025) * 0.05}]
+        if {abs($vth - $model) > 0.25} {
+            lappend outside "$device VTH $vth against $model V"
+        }
+        if {!($current > 0) || abs($predicted / $current - 1) > 0.25} {
+            lappend outside "$device current $predicted against $current A"
+        }
+    }
+    set outside
+} -result {}
+
+# ------------------------------------------------------------------------------
+# Refused inputs
+# ------------------------------------------------------------------------------
+
+test refuse-corner {an unknown corner is named} -body {
+    gopsat::extract::run nokit [scratch] [scratch]
+} -returnCodes error -result {unknown corner 'nokit' (corners are tt, ss, ff, sf, fs)}
+
+test refuse-cli {the command line refuses an unknown corner} -body {
+    set code [catch {exec [info nameofexecutable] $gopsat extract --corner nokit_tt --out [scratch] 2>@1} output]
+    list $code [lindex [split $output \n] 0]
+} -result {1 {gopsat: unknown corner 'nokit_tt' (corners are tt, ss, ff, sf, fs)}}
+
+test refuse-kit {a PDK_ROOT without sky130A is named and writes nothing} -setup {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) /nonexistent/nokit
+    set bins $gopsat::devices::bins
+    set gopsat::devices::bins [dict create]
+} -body {
+    set tables [scratch]
+    set code [catch {gopsat::extract::run tt $tables [scratch]} message]
+    list $code [string match {*/nonexistent/nokit/sky130A/*} $message] [glob -nocomplain -directory $tables *]
+} -cleanup {
+    set ::env(PDK_ROOT) $saved
+    set gopsat::devices::bins $bins
+} -result {1 1 {}}
+
+test refuse-bins {a sweep L outside the model bins stops the deck before ngspice} -setup {
+    set saved $gopsat::devices::sweep_l
+    dict set gopsat::devices::sweep_l sky130_fd_pr__nfet_03v3_nvt {0.5 1}
+} -body {
+    gopsat::extract::instances "extraction deck"
+} -cleanup {
+    set gopsat::devices::sweep_l $saved
+} -returnCodes error -match glob -result {extraction deck: parameter l = 1 um is outside the model bins of sky130_fd_pr__nfet_03v3_nvt (0.5 to 0.908 um*}
+
+foreach {name pattern} {
+    garbled    {corner tt, sky130_fd_pr__nfet_01v8_lvt, L = 0.35 um, VTH at VSB = 0 V: */garbled/triode_0:4: i(vdn1) is 'oops', not a number}
+    truncated  {corner tt, sky130_fd_pr__nfet_01v8_lvt, L = 0.35 um, VTH at VSB = 0 V: */truncated/triode_0:4: expected 23 values, found *}
+} {
+    test refuse-$name "a $name sweep is named with its device" -body {
+        gopsat::extract::mos_rows tt [file join $cases $name] [lindex [gopsat::extract::instances test] 0]
+    } -returnCodes error -match glob -result $pattern
+}
+
+test refuse-nan {a NaN capacitance is named} -body {
+    gopsat::extract::mim_rows hh [file join $cases nan capacitance] _high
+} -returnCodes error -match glob -result {corner hh, sky130_fd_pr__cap_mim_m3_1, capacitance_high: */nan/capacitance:2: cm_2 is 'nan', not a number}
+
+# A limit no sweep can meet fails the corner after ngspice has run.
+test refuse-keeps-table {a failed corner leaves the old table untouched} -setup {
+    set saved $gopsat::fit::limits
+    dict set gopsat::fit::limits dominance 1e9
+} -body {
+    set tables [scratch]
+    gopsat::ngspice::write_file [file join $tables tt.tsv] "old table\n"
+    set code [catch {gopsat::extract::run tt $tables [scratch]} message]
+    list $code [string match {corner tt, sky130_fd_pr__nfet_01v8_lvt, L = 0.35 um, flicker at VGS = 0.6 V: *below its limit of 1e9} $message] \
+        [gopsat::ngspice::read_file [file join $tables tt.tsv]] [glob -nocomplain -tails -directory $tables *]
+} -cleanup {
+    set gopsat::fit::limits $saved
+} -result {1 1 {old table
+} tt.tsv}
+
+# ------------------------------------------------------------------------------
+# Every size the tool can emit (DR6)
+# ------------------------------------------------------------------------------
+
+# The sweep sizes, and every MOS row of the leaf-cell table. A row without a
+# device parameter takes the device its script names, and a row with neither
+# is no transistor.
+proc emitted_sizes {} {
+    set sizes {}
+    dict for {device lengths} $gopsat::devices::sweep_l {
+        foreach l $lengths {
+            lappend sizes [list $device $gopsat::devices::sweep_w $l sweep]
+        }
+    }
+    set table [file join $gopsat::root mag cells.tsv]
+    dict for {cell row} [gopsat::leaf::read_table $table] {
+        set params [dict get $row params]
+        if {[dict exists $params device]} {
+            set device [dict get $params device]
+        } else {
+            set child [interp create]
+            $child eval [list source [file join $gopsat::root mag [dict get $row script]]]
+            set name leaf::[dict get $row proc]_device
+            set device [expr {[$child eval [list info exists $name]] ? [$child eval [list set $name]] : ""}]
+            interp delete $child
+        }
+        if {$device ne ""} {
+            lappend sizes [list $device [dict get $params w] [dict get $params l] $cell]
+        }
+    }
+    return $sizes
+}
+
+test sizes-list {the emitted sizes hold the sweep and the leaf cells} -body {
+    lmap size [emitted_sizes] {lindex $size 3}
+} -result {sweep sweep sweep sweep sweep sweep sweep sweep sweep sweep sweep swfinger_nlvt swfinger_plvt swfinger_nvt quad}
+
+foreach corner $gopsat::extract::corners {
+    test sizes-$corner "every emitted size has an operating point at $corner" -body {
+        set deck "* every emitted size at $corner\n"
+        append deck ".lib \"[gopsat::ngspice::library]\" $corner\n"
+        append deck "vd d 0 0.6\nvp p 0 -0.6\n"
+        set index 0
+        set names {}
+        foreach size [emitted_sizes] {
+            lassign $size device w l source
+            gopsat::devices::check "$source at $corner" $device $w $l
+            set node [expr {[string match *pfet* $device] ? "p" : "d"}]
+            append deck "x[incr index] $node $node 0 0 $device w=$w l=$l\n"
+            lappend names "@m.x$index.m$device\[vth\]"
+        }
+        append deck ".control\nop\n"
+        set index 0
+        foreach name $names {
+            append deck "let vth[incr index] = $name\nprint vth$index\n"
+        }
+        append deck "echo GOPSAT DONE\n.endc\n.end\n"
+        set log [gopsat::ngspice::run [scratch] sizes $deck]
+        dict size [gopsat::ngspice::read_values $log sizes]
+    } -result 15
+}
+
+cleanupTests
+file delete -force $tmp

@@ -1,0 +1,259 @@
+# ------------------------------------------------------------------------------
+# fit.test: least-squares fits on synthetic sweeps
+# ------------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] common.tcl]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+proc relative {value expected tolerance} {
+    expr {abs($value / $expected - 1) <= $tolerance}
+}
+
+# ------------------------------------------------------------------------------
+# Synthetic devices
+# ------------------------------------------------------------------------------
+
+# Square law with mobility degradation theta, in triode at small VDS. gm peaks
+# where the overdrive equals VDS, and the tangent there meets the VGS axis
+# within theta VDS^2/4 of VTH (0.06 mV here).
+proc square_law {vth mucox w l vds theta {step 0.001}} {
+    set k [expr {$mucox * $w / $l}]
+    set vgs {}
+    set id {}
+    set gm {}
+    for {set i 0} {$i <= 1200} {incr i} {
+        set v [expr {-0.2 + $i * $step}]
+        set over [expr {$v - $vth}]
+        set degrade [expr {1 + $theta * max($over, 0)}]
+        if {$over <= 0} {
+            set current 0.0
+            set slope 0.0
+        } elseif {$over < $vds} {
+            set current [expr {$k * $over * $over / 2 / $degrade}]
+            set slope [expr {$k * $over / $degrade - $theta * $current / $degrade}]
+        } else {
+            set current [expr {$k * ($over * $vds - $vds * $vds / 2) / $degrade}]
+            set slope [expr {$k * $vds / $degrade - $theta * $current / $degrade}]
+        }
+        lappend vgs $v
+        lappend id $current
+        lappend gm $slope
+    }
+    list $vgs $id $gm
+}
+
+proc body_curve {vth0 gamma phi vsbs} {
+    lmap vsb $vsbs {expr {$vth0 + $gamma * (sqrt($phi + $vsb) - sqrt($phi))}}
+}
+
+# K/(W L f^af) + white, five points a decade from 1 Hz to 100 MHz
+proc noise_density {k af white w l} {
+    set frequency {}
+    set density {}
+    for {set i 0} {$i <= 40} {incr i} {
+        set f [expr {10 ** ($i / 5.0)}]
+        lappend frequency $f
+        lappend density [expr {$k / ($w * $l * $f ** $af) + $white}]
+    }
+    list $frequency $density
+}
+
+# MIM of the kit's form: C = ca (w + dw) (l + dw)
+proc mim_values {ca dw sizes} {
+    lmap size $sizes {
+        lassign $size w l
+        expr {$ca * ($w + $dw) * ($l + $dw)}
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Straight line
+# ------------------------------------------------------------------------------
+
+test line-1 {a known line is recovered} -body {
+    set fit [gopsat::fit::line {0 1 2 3 4} {1.5 3.5 5.5 7.5 9.5}]
+    list [near [dict get $fit slope] 2 1e-12] [near [dict get $fit intercept] 1.5 1e-12] \
+        [near [dict get $fit residual] 0 1e-12]
+} -result {1 1 1}
+
+test line-2 {points in either order give the same line} -body {
+    set xs {0.1 0.4 0.9 1.3 2.2 3.1}
+    set ys {0.31 0.52 1.01 1.29 2.05 3.02}
+    set forward [gopsat::fit::line $xs $ys]
+    set backward [gopsat::fit::line [lreverse $xs] [lreverse $ys]]
+    list [near [dict get $forward slope] [dict get $backward slope] 1e-12] \
+        [near [dict get $forward intercept] [dict get $backward intercept] 1e-12]
+} -result {1 1}
+
+test line-3 {one point is too few} -body {
+    gopsat::fit::line {1} {2}
+} -returnCodes error -result {line fit: needs at least 2 points, got 1}
+
+test line-4 {a flat sweep is degenerate} -body {
+    gopsat::fit::line {0.5 0.5 0.5} {1 2 3}
+} -returnCodes error -result {line fit: degenerate sweep, every x is 0.5}
+
+test line-5 {a NaN is refused} -body {
+    gopsat::fit::line {0 1 2} {1 nan 3}
+} -returnCodes error -result {line fit: 'nan' is not a finite number}
+
+test line-6 {sweeps of different lengths are refused} -body {
+    gopsat::fit::line {0 1 2} {1 2}
+} -returnCodes error -result {line fit: the sweeps differ in length (3 and 2 points)}
+
+test lsq-1 {a singular system is named} -body {
+    gopsat::fit::lsq "two columns" {{1 2} {2 4} {3 6}} {1 2 3}
+} -returnCodes error -result {two columns: degenerate sweep, the points do not fix every parameter}
+
+# ------------------------------------------------------------------------------
+# Threshold, mobility and body effect
+# ------------------------------------------------------------------------------
+
+test triode-1 {VTH within 1 mV and muCox within 1 % of a square-law device} -body {
+    lassign [square_law 0.45 250e-6 2 0.5 0.05 0.1] vgs id gm
+    set fit [gopsat::fit::triode $vgs $id $gm 0.05]
+    set mucox [gopsat::fit::mucox [dict get $fit gm_peak] 2 0.5 0.05]
+    list [near [dict get $fit vth] 0.45 1e-3] [relative $mucox 250e-6 0.01]
+} -result {1 1}
+
+test triode-2 {the sweep order does not matter} -body {
+    lassign [square_law 0.45 250e-6 2 0.5 0.05 0.1] vgs id gm
+    set forward [gopsat::fit::triode $vgs $id $gm 0.05]
+    set backward [gopsat::fit::triode [lreverse $vgs] [lreverse $id] [lreverse $gm] 0.05]
+    near [dict get $forward vth] [dict get $backward vth] 1e-12
+} -result 1
+
+test triode-3 {a peak at the end of the sweep fails} -body {
+    lassign [square_law 0.45 250e-6 2 0.5 0.05 0.1] vgs id gm
+    gopsat::fit::triode [lrange $vgs 0 690] [lrange $id 0 690] [lrange $gm 0 690] 0.05
+} -returnCodes error -match glob -result {triode fit: gm peaks at the end of the sweep*}
+
+test triode-4 {a device that never turns on fails} -body {
+    gopsat::fit::triode {0 0.1 0.2 0.3} {0 0 0 0} {0 0 0 0} 0.05
+} -returnCodes error -result {triode fit: degenerate sweep, gm never rises above zero}
+
+test triode-5 {two points are too few} -body {
+    gopsat::fit::triode {0 0.1} {0 1e-6} {0 1e-5} 0.05
+} -returnCodes error -result {triode fit: needs at least 3 points, got 2}
+
+test mucox-1 {a zero VDS is refused} -body {
+    gopsat::fit::mucox 1e-4 2 0.5 0
+} -returnCodes error -result {muCox: gm, W, L and VDS must be positive}
+
+test body-1 {VTH0, gamma and 2phiF of a known curve} -body {
+    set vsbs {0 0.2 0.4 0.6 0.8 1.0 1.2}
+    set fit [gopsat::fit::body $vsbs [body_curve 0.45 0.4 0.8 $vsbs]]
+    list [near [dict get $fit vth0] 0.45 1e-4] [near [dict get $fit gamma] 0.4 1e-3] \
+        [near [dict get $fit phi] 0.8 1e-2] [dict get $fit bound]
+} -result {1 1 1 0}
+
+test body-2 {the sweep order does not matter} -body {
+    set vsbs {0 0.3 0.6 0.9 1.2}
+    set vths [body_curve 0.5 0.3 0.7 $vsbs]
+    set forward [gopsat::fit::body $vsbs $vths]
+    set backward [gopsat::fit::body [lreverse $vsbs] [lreverse $vths]]
+    near [dict get $forward phi] [dict get $backward phi] 1e-9
+} -result 1
+
+test body-3 {a curve bent the other way keeps the bound and says so} -body {
+    set vsbs {0 0.2 0.4 0.6 0.8 1.0 1.2}
+    set vths [lmap vsb $vsbs {expr {0.5 + 0.07 * $vsb + 0.005 * $vsb * $vsb}}]
+    set fit [gopsat::fit::body $vsbs $vths]
+    list [dict get $fit phi] [dict get $fit bound]
+} -result {1.2 1}
+
+test body-4 {one VSB step is degenerate} -body {
+    gopsat::fit::body {0.2 0.2 0.2} {0.5 0.5 0.5}
+} -returnCodes error -result {body-effect fit: degenerate sweep, every VSB is 0.2}
+
+test body-5 {two steps are too few} -body {
+    gopsat::fit::body {0 0.6} {0.5 0.6}
+} -returnCodes error -result {body-effect fit: needs at least 3 points, got 2}
+
+# ------------------------------------------------------------------------------
+# Flicker noise
+# ------------------------------------------------------------------------------
+
+test flicker-1 {K within 1 % and af within 0.005 under a white floor} -body {
+    lassign [noise_density 2e-10 1.1 1e-16 2 0.5] frequency density
+    set fit [gopsat::fit::flicker $frequency $density 2 0.5 100]
+    list [relative [dict get $fit k] 2e-10 0.01] [near [dict get $fit af] 1.1 0.005] \
+        [expr {[dict get $fit residual] < [dict get $gopsat::fit::limits flicker]}]
+} -result {1 1 1}
+
+test flicker-2 {the order of the spectrum does not matter} -body {
+    lassign [noise_density 3e-11 0.88 2e-16 2 1] frequency density
+    set forward [gopsat::fit::flicker $frequency $density 2 1 100]
+    set backward [gopsat::fit::flicker [lreverse $frequency] [lreverse $density] 2 1 100]
+    relative [dict get $forward k] [dict get $backward k] 1e-9
+} -result 1
+
+test flicker-3 {a white spectrum has no flicker to fit} -body {
+    set frequency {1 10 100 1000}
+    gopsat::fit::flicker $frequency {1e-16 1e-16 1e-16 1e-16} 2 0.5 100
+} -returnCodes error -result {flicker fit: the density at 1 Hz is not above the white part}
+
+test flicker-4 {a band of two points is too narrow} -body {
+    lassign [noise_density 2e-10 1.1 1e-16 2 0.5] frequency density
+    gopsat::fit::flicker $frequency $density 2 0.5 1.6
+} -returnCodes error -result {flicker fit band: needs at least 3 points, got 2}
+
+test flicker-5 {a negative density is refused} -body {
+    gopsat::fit::flicker {1 10 100 1e8} {1e-9 -1e-10 1e-11 1e-16} 2 0.5 100
+} -returnCodes error -result {flicker fit: density -1e-10 is not positive}
+
+# ------------------------------------------------------------------------------
+# Capacitance
+# ------------------------------------------------------------------------------
+
+# The kit's form has a dw^2 term that area and perimeter cannot hold, so the
+# fit lands within 0.05 % at a third size.
+test mim-1 {area and perimeter of the kit's MIM form} -body {
+    set sizes {{4.85 4.85} {20 20}}
+    set fit [gopsat::fit::capacitance $sizes [mim_values 2e-15 0.15 $sizes]]
+    set check [gopsat::fit::capacitance_at $fit 10 4.85]
+    list [relative [dict get $fit area] 2e-15 1e-3] [relative [dict get $fit perimeter] 1.5e-16 0.05] \
+        [relative $check [lindex [mim_values 2e-15 0.15 {{10 4.85}}] 0] 5e-4]
+} -result {1 1 1}
+
+test mim-2 {the sizes in either order give the same fit} -body {
+    set sizes {{4.85 4.85} {20 20} {10 4.85}}
+    set values [mim_values 2e-15 0.15 $sizes]
+    set forward [gopsat::fit::capacitance $sizes $values]
+    set backward [gopsat::fit::capacitance [lreverse $sizes] [lreverse $values]]
+    relative [dict get $forward area] [dict get $backward area] 1e-9
+} -result 1
+
+test mim-3 {one size twice is degenerate} -body {
+    gopsat::fit::capacitance {{5 5} {5 5}} {5e-14 5e-14}
+} -returnCodes error -result {capacitance fit: degenerate sweep, the points do not fix every parameter}
+
+test mim-4 {one size is too few} -body {
+    gopsat::fit::capacitance {{5 5}} {5e-14}
+} -returnCodes error -result {capacitance fit: needs at least 2 points, got 1}
+
+# ------------------------------------------------------------------------------
+# Limits and helpers
+# ------------------------------------------------------------------------------
+
+test limit-1 {a residual above its limit is named} -body {
+    gopsat::fit::within "VTH line residual (V)" 0.02 body
+} -returnCodes error -result {VTH line residual (V) 0.02 is above its limit of 0.01}
+
+test limit-2 {a ratio below its limit is named} -body {
+    gopsat::fit::at_least "flicker over white" 3 dominance
+} -returnCodes error -result {flicker over white 3 is below its limit of 10}
+
+test slope-1 {an end point has no central difference} -body {
+    gopsat::fit::slope_at {0 1 2} {0 1 4} 2
+} -returnCodes error -result {slope: index 2 has no neighbour on both sides}
+
+test index-1 {a bias off the sweep grid is named} -body {
+    gopsat::fit::index_of {0 0.005 0.01} 0.007
+} -returnCodes error -result {sweep has no point at 0.007}
+
+cleanupTests
+file delete -force $tmp
