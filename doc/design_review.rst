@@ -67,7 +67,9 @@ built yet, the pending row that stands for it is named.
      - Off current is tabulated from VGS = 0 V down to -VDD, off_leak uses
        it, and a native switch is allowed only where both terminals stay
        above its off bound at ff.
-     - not built yet (``gopsat:tables``, ``gopsat:equations``)
+     - the tables hold the off current from VGS = 0 V down to -VDD
+       (``tests/tables.test``); off_leak is not built yet
+       (``gopsat:equations``)
    * - DR6
      - nfet_03v3_nvt has model bins only from L = 0.5 um to 0.908 um, and one
        out-of-bin instance stops the whole extraction deck.
@@ -76,8 +78,9 @@ built yet, the pending row that stands for it is named.
        the sizer clamps to them. A test instantiates every device the tool
        can emit.
      - the swfinger cells refuse sizes outside the bins
-       (``tests/swfinger.test``); the extraction is not built yet
-       (``gopsat:tables``)
+       (``tests/swfinger.test``); the extraction checks its sizes before it
+       writes the deck, and every size the tool can emit runs at each corner
+       (``tests/extract.test``)
    * - DR7
      - The sampled integrator output is a random walk, so its variance about
        the mean reads about 15 dB high, and flicker was not counted.
