@@ -51,9 +51,11 @@ The repository keeps one folder per view, as listed in the following table.
 | bin/ | `gopsat`, the command-line entry |
 | gopsat/ | the Tcl stages |
 | mag/ | leaf cells, the Magic Tcl that draws each, and `cells.tsv` |
+| tables/ | device fits per corner, written by `gopsat extract` (`make tables`) |
 | netlist/ | schematics for LVS |
 | signoff/ | `int1.toml`, the locked `int1.limits.toml`, and `pending` |
 | doc/ | design review table, reports |
+| doc/extraction.md | how the device tables are extracted, and their values |
 | tests/ | `all.tcl`, test files, `cases/` (own inputs) |
 
 `gopsat leaf [CELL ...]` redraws the leaf cells listed in `mag/cells.tsv`. A

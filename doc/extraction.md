@@ -1,0 +1,218 @@
+# Device extraction
+
+## 1. Design
+
+GOPSAT takes its device figures from ngspice runs of the SKY130 models, not
+from the model cards. One deck per process corner (tt, ss, ff, sf, fs) loads
+`libs.tech/combined/sky130.lib.spice` once at 27 C and sweeps every device in
+that run. The sweeps are fitted in Tcl by least squares and written to
+`tables/<corner>.tsv`, which the sizing equations read through
+`gopsat::tables::value`.
+
+Every transistor is drawn at W = 2 um. The swept sizes are given in the
+following table.
+
+| Device | L (um) | Note |
+|---|---|---|
+| sky130_fd_pr__nfet_01v8_lvt | 0.35, 0.5, 1, 2 | |
+| sky130_fd_pr__pfet_01v8_lvt | 0.35, 0.5, 1, 2 | |
+| sky130_fd_pr__nfet_03v3_nvt | 0.5, 0.6, 0.8 | model bins end at 0.908 um |
+| sky130_fd_pr__cap_mim_m3_1 | 4.85 x 4.85 and 20 x 20 | fitted, and checked at 10 x 4.85 |
+
+Every size is checked against the bins of the model file before the deck is
+written. All transistors share one gate, one drain and one body source, and
+each has its own drain and gate ammeter. The PMOS nodes are driven through
+unity inverting controlled sources, so one sweep serves both polarities and
+every PMOS voltage, current and gm in the tables is a magnitude. Junction
+areas are left at zero.
+
+The measurements are listed in the following table.
+
+| Quantity | Bias | Method |
+|---|---|---|
+| VTH | VDS = 50 mV, VSB = 0 to 1.2 V in 0.2 V steps | VGS at peak gm minus ID/gm minus VDS/2, from a 5 mV VGS sweep |
+| VTH0, gamma, 2phiF | as VTH | straight line of VTH against sqrt(2phiF + VSB), 2phiF searched from 0.4 to 1.2 V |
+| muCox | VDS = 50 mV, VSB = 0 | gm at its peak times L/(W VDS), with drawn W and L |
+| Cov | VDS = 0, VGS = 0 (lvt) and -1.0 V (all) | gate-drain capacitance per um of W from a 1 MHz AC run |
+| gm/ID, ID/W, gm/gds, fT | VDS = 0.6 V, VGS in 0.05 V steps up to 1.3 V | slopes of the terminal current, and Cgg from the AC gate current |
+| K, af | VDS = 0.6 V, VGS = 0.6, 0.8 and 1.0 V | input-referred `.noise` density from 1 Hz to 100 Hz, less the white part read at 100 MHz, as a line in log-log |
+| Ioff | VGS = 0 to -1.32 V in 0.33 V steps, VDS = 0.05, 0.66 and 1.32 V | drain current per um of W |
+| MIM | library sections of the corner, hh and ll | capacitance per area and per perimeter from a 1 MHz AC run |
+| bottom plate | Magic extraction of `unitcap` | capacitance from the bottom plate to substrate per area and per perimeter |
+
+The gm/ID tables start at VGS = 0.1 V for the lvt devices and at -0.4 V for
+the native device. The flicker density is K/(W L f^af) in V2/Hz, with W and L
+in um and f in Hz, so K is given in V2um2.
+
+## 2. Tables
+
+Each table starts with a line naming the generator, the model file relative
+to `PDK_ROOT` and the corner, followed by two comment lines on the sign
+convention and the source of the rows. The columns are listed in the
+following table.
+
+| Column | Content |
+|---|---|
+| device | kit device name |
+| l_um | drawn L in um, `-` for the MIM |
+| quantity | vth, vth0, gamma, 2phif, mucox, cov, gm_id, id_w, gm_gds, ft, ioff, flicker_k, flicker_af, c_area, c_perim, c_area_high, c_perim_high, c_area_low, c_perim_low, cbot_area, cbot_perim |
+| vgs, vds, vsb | bias in V, `-` where it does not apply |
+| value | SI value, six digits |
+| unit | unit of the value |
+
+`gopsat::tables::value table device l quantity ?vgs V? ?vds V? ?vsb V?`
+interpolates linearly in VGS and never extrapolates. VDS and VSB must match a
+tabulated bias. A missing file, a garbled row, a missing column or a NaN is
+an error that names the file and line.
+
+## 3. Fitted values
+
+The threshold and mobility figures at L = 0.5 um are given in the following
+table.
+
+| Device | Corner | VTH0 (V) | gamma (V0.5) | 2phiF (V) | muCox (uA/V2) |
+|---|---|---|---|---|---|
+| nfet_01v8_lvt | tt | 0.535 | 0.295 | 0.71 | 258.8 |
+| nfet_01v8_lvt | ss | 0.560 | 0.295 | 0.72 | 246.4 |
+| nfet_01v8_lvt | ff | 0.510 | 0.293 | 0.71 | 271.5 |
+| nfet_01v8_lvt | sf | 0.498 | 0.294 | 0.71 | 260.2 |
+| nfet_01v8_lvt | fs | 0.572 | 0.295 | 0.71 | 257.0 |
+| pfet_01v8_lvt | tt | 0.592 | 0.268 | 1.20 | 77.4 |
+| pfet_01v8_lvt | ss | 0.632 | 0.331 | 1.20 | 72.0 |
+| pfet_01v8_lvt | ff | 0.565 | 0.206 | 1.20 | 83.0 |
+| pfet_01v8_lvt | sf | 0.661 | 0.369 | 1.20 | 73.3 |
+| pfet_01v8_lvt | fs | 0.562 | 0.165 | 1.20 | 81.9 |
+| nfet_03v3_nvt | tt | -0.116 | 0.179 | 1.20 | 349.8 |
+| nfet_03v3_nvt | ss | -0.080 | 0.196 | 1.20 | 312.4 |
+| nfet_03v3_nvt | ff | -0.154 | 0.162 | 1.20 | 393.6 |
+| nfet_03v3_nvt | sf | -0.182 | 0.180 | 1.20 | 374.0 |
+| nfet_03v3_nvt | fs | -0.051 | 0.178 | 1.20 | 328.9 |
+
+The overlap capacitance, the flicker figures at VGS = 0.8 V and the off
+current at VGS = 0 and VDS = 1.32 V, all at L = 0.5 um, are given in the
+following table.
+
+| Device | Corner | Cov at 0 V (fF/um) | Cov at -1.0 V (fF/um) | K (V2um2) | af | Ioff (A/um) |
+|---|---|---|---|---|---|---|
+| nfet_01v8_lvt | tt | 0.357 | 0.242 | 1.26e-09 | 1.20 | 8.42e-13 |
+| nfet_01v8_lvt | ss | 0.330 | 0.233 | 1.05e-09 | 1.20 | 3.90e-13 |
+| nfet_01v8_lvt | ff | 0.386 | 0.251 | 1.50e-09 | 1.20 | 1.82e-12 |
+| nfet_01v8_lvt | sf | 0.387 | 0.242 | 1.64e-09 | 1.20 | 2.40e-12 |
+| nfet_01v8_lvt | fs | 0.333 | 0.242 | 9.36e-10 | 1.20 | 2.97e-13 |
+| pfet_01v8_lvt | tt | 0.036 | 0.020 | 3.37e-11 | 0.88 | 2.05e-10 |
+| pfet_01v8_lvt | ss | 0.026 | 0.019 | 3.77e-11 | 0.88 | 1.74e-11 |
+| pfet_01v8_lvt | ff | 0.061 | 0.021 | 2.99e-11 | 0.88 | 2.22e-09 |
+| pfet_01v8_lvt | sf | 0.024 | 0.020 | 4.02e-11 | 0.88 | 4.38e-12 |
+| pfet_01v8_lvt | fs | 0.095 | 0.020 | 2.75e-11 | 0.88 | 8.58e-09 |
+| nfet_03v3_nvt | tt | | 0.270 | 8.84e-10 | 1.00 | 2.26e-05 |
+| nfet_03v3_nvt | ss | | 0.258 | 8.57e-10 | 1.00 | 1.52e-05 |
+| nfet_03v3_nvt | ff | | 0.283 | 9.16e-10 | 1.00 | 3.15e-05 |
+| nfet_03v3_nvt | sf | | 0.271 | 9.06e-10 | 1.00 | 3.40e-05 |
+| nfet_03v3_nvt | fs | | 0.269 | 8.65e-10 | 1.00 | 1.29e-05 |
+
+The native device is on at VGS = 0 V, so it has no Cov at 0 V, and its off
+current there is a channel current. At tt it conducts 3.2 uA/um at
+VDS = 50 mV. At VDS = 1.32 V it still leaks 0.10 uA/um at VGS = -0.33 V and
+26 pA/um at -0.66 V.
+
+## 4. MIM capacitor
+
+The MIM figures are the same in every corner table, because the five
+process sections all load the nominal capacitor parameters. The high and low
+figures come from the sections `hh` and `ll`, which load
+`parameters_cap_high.spice` and `parameters_cap_low.spice`. They are given
+in the following table, together with the 4.85 um unit cell of `unitcap`.
+
+| Figure | Source | Value | Unit cell |
+|---|---|---|---|
+| c_area | ngspice, nominal | 2.000 fF/um2 | 50.0 fF |
+| c_perim | ngspice, nominal | 0.153 fF/um | |
+| c_area_high | ngspice, section hh | 2.229 fF/um2 | 57.9 fF |
+| c_perim_high | ngspice, section hh | 0.282 fF/um | |
+| c_area_low | ngspice, section ll | 1.780 fF/um2 | 42.8 fF |
+| c_perim_low | ngspice, section ll | 0.049 fF/um | |
+| cbot_area | Magic extraction | 0.0116 fF/um2 | 1.22 fF |
+| cbot_perim | Magic extraction | 0.0488 fF/um | |
+
+The kit's model holds no bottom-plate parasitic. It is taken from Magic
+extractions of `unitcap` drawn by `mag/unitcap.tcl` at the three MIM sizes,
+with area and perimeter counted on the MIM itself, so the met3 margin of the
+cell is folded into both figures. The same extractions report 2.15 fF from
+the top plate to the bottom plate beyond the device and 0.62 fF from the top
+plate to substrate for the unit cell. They are not tabulated.
+
+## 5. Fit limits
+
+Every fit is checked against its own sweep, and a figure outside its limit
+stops the corner with an error that names the corner, the device, L and the
+quantity. The limits and the worst figures over the five corners are given
+in the following table.
+
+| Check | Limit | Worst |
+|---|---|---|
+| ID against the peak-gm tangent within 50 mV of the peak, relative | 2 % | 1.74 % |
+| VTH against its line in sqrt(2phiF + VSB) | 10 mV | 5.96 mV |
+| model gm against the slope of the terminal current | 10 % | 6.88 % |
+| flicker density against its line, in ln | 0.02 | 0.0025 |
+| flicker over white at 100 Hz | 10 or more | 47.1 |
+| MIM capacitance at the check size, relative | 0.5 % | 0.046 % |
+| bottom-plate capacitance at the check size, relative | 2 % | 0.99 % |
+
+## 6. Second measurement
+
+A separate ngspice deck at tt biases one device of each type at L = 0.5 um
+with VDS = 50 mV and VGS at its fitted VTH0 + 0.3 V, without the mirrored
+PMOS nodes of the extraction deck. The fitted VTH0 is compared with the
+model's own `vth`, and the triode current muCox (W/L) (VGS - VTH0 - VDS/2) VDS
+with the simulated current. The results are given in the following table.
+
+| Device | Fitted VTH0 (V) | Model vth (V) | Predicted ID (uA) | Simulated ID (uA) | Ratio |
+|---|---|---|---|---|---|
+| nfet_01v8_lvt | 0.535 | 0.522 | 14.23 | 14.17 | 1.005 |
+| pfet_01v8_lvt | 0.592 | 0.374 | 4.25 | 4.69 | 0.908 |
+| nfet_03v3_nvt | -0.116 | -0.187 | 19.24 | 18.15 | 1.060 |
+
+VTH0 may differ from the model's `vth` by 0.25 V and the current by 25 %.
+The PMOS gm peaks near |VGS| = 1.3 V, so its extrapolated VTH sits 0.22 V
+above the model's value. Both limits still catch a wrong sign, and a doubled
+VTH0 is caught by the first. A halved VTH0 moves the bias of the second check,
+which catches it together with any factor of 2 in muCox.
+
+## 7. Special cases
+
+- The library section `sf` gives a fast NMOS and a slow PMOS in these
+  models, and `fs` the reverse, although the header of `sky130.lib.spice`
+  says otherwise. `parameters_fet_sf.spice` lowers the lvt NMOS VTH0 by
+  27 mV and raises the PMOS magnitude by 149 mV. The tables keep the section
+  names.
+- The PMOS VTH rises slightly faster than sqrt(2phiF + VSB), so the best
+  2phiF lies above the search range. The 1.2 V bound is then kept for every
+  PMOS length and for the native device at L = 0.5 um, and the VTH line still
+  holds within 6 mV.
+- The PMOS overlap capacitance is mostly bias dependent in the kit's model,
+  and in the off state it is an order of magnitude below the NMOS value.
+- The off currents leave out junction leakage, because the junction areas
+  are zero. Values under about 1e-14 A/um are set by the model's floor.
+- gm and gds are slopes of the terminal current. The model's internal gm is
+  up to 6.9 % higher, by the source and drain series resistance.
+- Linear interpolation in VGS overestimates the off current between its
+  0.33 V steps.
+
+## 8. Run
+
+The tables were made with `make tables` (`gopsat extract`) on this machine on
+2026-12-25 at 04:23 UTC, with ngspice 45 on one thread per run. The wall
+times are given in the following table.
+
+| Part | Wall (s) | ngspice (s) |
+|---|---|---|
+| MIM at hh and ll, Magic bottom plate | 7.8 | 7.4 |
+| tt | 4.2 | 3.8 |
+| ss | 4.3 | 3.8 |
+| ff | 4.5 | 4.0 |
+| sf | 4.6 | 4.1 |
+| fs | 4.5 | 4.0 |
+| total | 29.9 | |
+
+`make bench-extract` times the shared runs and tt alone, and writes its table
+to `build/bench-extract`.
