@@ -322,12 +322,13 @@ proc gopsat::extract::passive_deck {section} {
 # Fits
 # ------------------------------------------------------------------------------
 
-# Runs body and prefixes any error with the corner, device, L and quantity.
-proc gopsat::extract::guard {corner device l quantity body} {
+# Runs body and prefixes any error with the corner (or source), device, L
+# and quantity.
+proc gopsat::extract::guard {where device l quantity body} {
     if {[catch {uplevel 1 $body} result options]} {
         if {[dict get $options -code] == 1} {
             set size [expr {$l eq "-" ? "" : ", L = $l um"}]
-            error "corner $corner, $device$size, $quantity: $result"
+            error "$where, $device$size, $quantity: $result"
         }
         return -options $options $result
     }
@@ -347,16 +348,14 @@ proc gopsat::extract::load {path} {
 # Checks a figure against its limit and keeps the worst one of the run.
 proc gopsat::extract::check {what value name} {
     variable worst
-    set lower [expr {$name eq "dominance"}]
-    if {![dict exists $worst $name]
-        || ($lower ? $value < [dict get $worst $name] : $value > [dict get $worst $name])} {
+    if {![dict exists $worst $name]} {
         dict set worst $name $value
-    }
-    if {$lower} {
-        gopsat::fit::at_least $what $value $name
+    } elseif {$name in $gopsat::fit::floors} {
+        dict set worst $name [expr {min($value, [dict get $worst $name])}]
     } else {
-        gopsat::fit::within $what $value $name
+        dict set worst $name [expr {max($value, [dict get $worst $name])}]
     }
+    gopsat::fit::check $what $value $name
 }
 
 proc gopsat::extract::column {data path name} {
@@ -394,7 +393,7 @@ proc gopsat::extract::mos_rows {corner folder instance} {
     set vths {}
     foreach vsb $vsb_steps {
         set path [file join $folder triode_$vsb]
-        guard $corner $device $l "VTH at VSB = $vsb V" {
+        guard "corner $corner" $device $l "VTH at VSB = $vsb V" {
             set data [load $path]
             set vgs [column $data $path v-sweep]
             set id [scaled $data $path i(vd$tag) $sign]
@@ -407,7 +406,7 @@ proc gopsat::extract::mos_rows {corner folder instance} {
         lappend vths [dict get $fit vth]
         lappend rows [row $device $l vth - $triode_vds $vsb [dict get $fit vth] V]
     }
-    guard $corner $device $l "body effect" {
+    guard "corner $corner" $device $l "body effect" {
         set body [gopsat::fit::body $vsb_steps $vths]
         check "VTH line residual (V)" [dict get $body residual] body
     }
@@ -421,7 +420,7 @@ proc gopsat::extract::mos_rows {corner folder instance} {
     # resistance that the model's internal gm leaves out.
     set sweeps {}
     foreach vds [sat_points] {
-        guard $corner $device $l "saturation sweep at VDS = $vds V" {
+        guard "corner $corner" $device $l "saturation sweep at VDS = $vds V" {
             set path [file join $folder sat_$vds]
             set data [load $path]
             lappend sweeps [scaled $data $path i(vd$tag) $sign]
@@ -431,7 +430,7 @@ proc gopsat::extract::mos_rows {corner folder instance} {
     set vgs [column $data $path v-sweep]
     set gm [column $data $path $gm_name]
     foreach point [grid $device] {
-        guard $corner $device $l "saturation at VGS = $point V" {
+        guard "corner $corner" $device $l "saturation at VGS = $point V" {
             set i [gopsat::fit::index_of $vgs $point]
             set current [lindex $id $i]
             if {$current <= 0} {
@@ -460,7 +459,7 @@ proc gopsat::extract::mos_rows {corner folder instance} {
 
     # overlap capacitance
     foreach point [dict get $cov_vgs $device] {
-        guard $corner $device $l "Cov at VGS = $point V" {
+        guard "corner $corner" $device $l "Cov at VGS = $point V" {
             set path [file join $folder capacitance_$point]
             set data [load $path]
             set cov [expr {-$sign * [lindex [column $data $path cd_$tag] 0] / $omega / $w}]
@@ -473,7 +472,7 @@ proc gopsat::extract::mos_rows {corner folder instance} {
 
     # off current
     foreach vds $leak_vds {
-        guard $corner $device $l "off current at VDS = $vds V" {
+        guard "corner $corner" $device $l "off current at VDS = $vds V" {
             set path [file join $folder leak_$vds]
             set data [load $path]
             set leak [scaled $data $path i(vd$tag) $sign]
@@ -491,7 +490,7 @@ proc gopsat::extract::mos_rows {corner folder instance} {
 
     # flicker noise
     foreach point $noise_vgs {
-        guard $corner $device $l "flicker at VGS = $point V" {
+        guard "corner $corner" $device $l "flicker at VGS = $point V" {
             set path [file join $folder noise_${tag}_$point]
             set data [load $path]
             set density [lmap value [column $data $path inoise_spectrum] {expr {$value * $value}}]
@@ -508,21 +507,29 @@ proc gopsat::extract::mos_rows {corner folder instance} {
 # MIM fit from the capacitance file of one run; suffix names the passive corner
 proc gopsat::extract::mim_rows {corner path suffix} {
     variable mim
-    variable mim_fit
-    variable mim_check
     variable probe
-    guard $corner $mim - "capacitance$suffix" {
+    guard "corner $corner" $mim - capacitance$suffix {
         set data [load $path]
         set values [lmap name [mim_names] {
             expr {[lindex [column $data $path $name] 0] / (2 * acos(-1) * $probe)}
         }]
+    }
+    area_rows "corner $corner" capacitance$suffix $values capacitance c_area$suffix c_perim$suffix
+}
+
+# Area and perimeter figures from the fit sizes, checked at the last size
+proc gopsat::extract::area_rows {where quantity values limit area perimeter} {
+    variable mim
+    variable mim_fit
+    variable mim_check
+    guard $where $mim - $quantity {
         set fit [gopsat::fit::capacitance $mim_fit [lrange $values 0 end-1]]
         set check [gopsat::fit::capacitance_at $fit {*}$mim_check]
         check "relative error at $mim_check um" \
-            [expr {abs($check / [lindex $values end] - 1)}] capacitance
+            [expr {abs($check / [lindex $values end] - 1)}] $limit
     }
-    list [row $mim - c_area$suffix - - - [dict get $fit area] F/um2] \
-        [row $mim - c_perim$suffix - - - [dict get $fit perimeter] F/um]
+    list [row $mim - $area - - - [dict get $fit area] F/um2] \
+        [row $mim - $perimeter - - - [dict get $fit perimeter] F/um]
 }
 
 # ------------------------------------------------------------------------------
@@ -532,10 +539,6 @@ proc gopsat::extract::mim_rows {corner path suffix} {
 # The kit's MIM model has no bottom-plate parasitic, so it is taken from a
 # Magic extraction of the unit cell at each MIM size.
 proc gopsat::extract::bottom_plate {folder} {
-    variable mim
-    variable mim_fit
-    variable mim_check
-    file delete -force $folder
     set script [file join $gopsat::root mag unitcap.tcl]
     set body [list source $script]\n
     set index 0
@@ -553,14 +556,8 @@ proc gopsat::extract::bottom_plate {folder} {
         set path [file join $folder unitcap_size[incr index].spice]
         lappend values [substrate $path bot]
     }
-    guard magic $mim - "bottom-plate capacitance" {
-        set fit [gopsat::fit::capacitance $mim_fit [lrange $values 0 end-1]]
-        set check [gopsat::fit::capacitance_at $fit {*}$mim_check]
-        check "relative error at $mim_check um" \
-            [expr {abs($check / [lindex $values end] - 1)}] parasitic
-    }
-    list [row $mim - cbot_area - - - [dict get $fit area] F/um2] \
-        [row $mim - cbot_perim - - - [dict get $fit perimeter] F/um]
+    area_rows "Magic extraction of unitcap" "bottom-plate capacitance" $values parasitic \
+        cbot_area cbot_perim
 }
 
 # capacitance from a net to VSUBS in an ext2spice netlist
@@ -641,7 +638,9 @@ proc gopsat::extract::run {names tables build} {
         incr spice [expr {[clock milliseconds] - $before}]
         lappend shared {*}[mim_rows $section [file join $folder capacitance] _$suffix]
     }
-    lappend shared {*}[bottom_plate [file join $build unitcap]]
+    set folder [file join $build unitcap]
+    file delete -force $folder
+    lappend shared {*}[bottom_plate $folder]
     dict set times shared [list [expr {[clock milliseconds] - $start}] $spice]
 
     foreach name $names {

@@ -16,6 +16,9 @@ namespace eval gopsat::fit {
 
     # 2phiF search range in V, about the physical span of well dopings
     variable phi_range {0.4 1.2}
+
+    # limits that a figure must reach rather than stay under
+    variable floors {dominance}
 }
 
 # ------------------------------------------------------------------------------
@@ -149,12 +152,16 @@ proc gopsat::fit::line {xs ys} {
     }
 
     # centred x keeps the normal equations well conditioned
-    set mean [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    set mean [expr {($low + $high) / 2.0}]
     set basis [lmap x $xs {list 1.0 [expr {$x - $mean}]}]
     lassign [lsq "line fit" $basis $ys] coefficients residuals
     lassign $coefficients offset slope
+    set squares 0.0
+    foreach residual $residuals {
+        set squares [expr {$squares + $residual * $residual}]
+    }
     dict create slope $slope intercept [expr {$offset - $slope * $mean}] \
-        residual [largest $residuals]
+        residual [largest $residuals] squares $squares
 }
 
 # ------------------------------------------------------------------------------
@@ -262,14 +269,7 @@ proc gopsat::fit::body {vsb vth} {
 }
 
 proc gopsat::fit::body_cost {vsb vth phi} {
-    set fit [line [lmap v $vsb {expr {sqrt($phi + $v)}}] $vth]
-    set slope [dict get $fit slope]
-    set intercept [dict get $fit intercept]
-    set sum 0.0
-    foreach v $vsb t $vth {
-        set sum [expr {$sum + ($t - $intercept - $slope * sqrt($phi + $v)) ** 2}]
-    }
-    return $sum
+    dict get [line [lmap v $vsb {expr {sqrt($phi + $v)}}] $vth] squares
 }
 
 # ------------------------------------------------------------------------------
@@ -382,18 +382,15 @@ proc gopsat::fit::index_of {xs x} {
 }
 
 # Throws when a figure passes its limit; the caller names the device.
-proc gopsat::fit::within {what value name} {
+proc gopsat::fit::check {what value name} {
     variable limits
+    variable floors
     set limit [dict get $limits $name]
-    if {!($value <= $limit)} {
+    if {$name in $floors} {
+        if {!($value >= $limit)} {
+            error "$what [format %.3g $value] is below its limit of $limit"
+        }
+    } elseif {!($value <= $limit)} {
         error "$what [format %.3g $value] is above its limit of $limit"
-    }
-}
-
-proc gopsat::fit::at_least {what value name} {
-    variable limits
-    set limit [dict get $limits $name]
-    if {!($value >= $limit)} {
-        error "$what [format %.3g $value] is below its limit of $limit"
     }
 }

@@ -65,10 +65,8 @@ test fresh-2 {every fit meets its limit on its own sweep} -body {
             lappend outside "$name not checked"
             continue
         }
-        set value [dict get $fresh_worst $name]
-        set limit [dict get $gopsat::fit::limits $name]
-        if {$name eq "dominance" ? $value < $limit : $value > $limit} {
-            lappend outside "$name $value"
+        if {[catch {gopsat::fit::check $name [dict get $fresh_worst $name] $name} message]} {
+            lappend outside $message
         }
     }
     set outside

@@ -240,11 +240,11 @@ test mim-4 {one size is too few} -body {
 # ------------------------------------------------------------------------------
 
 test limit-1 {a residual above its limit is named} -body {
-    gopsat::fit::within "VTH line residual (V)" 0.02 body
+    gopsat::fit::check "VTH line residual (V)" 0.02 body
 } -returnCodes error -result {VTH line residual (V) 0.02 is above its limit of 0.01}
 
 test limit-2 {a ratio below its limit is named} -body {
-    gopsat::fit::at_least "flicker over white" 3 dominance
+    gopsat::fit::check "flicker over white" 3 dominance
 } -returnCodes error -result {flicker over white 3 is below its limit of 10}
 
 test slope-1 {an end point has no central difference} -body {
