@@ -1,0 +1,8 @@
+# ------------------------------------------------------------------------------
+# no_vdd.limits.toml: a corner without its supply
+# ------------------------------------------------------------------------------
+
+[[corner]]
+name    = "tt"
+process = "tt"
+temp    = 27

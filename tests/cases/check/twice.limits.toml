@@ -1,0 +1,15 @@
+# ------------------------------------------------------------------------------
+# twice.limits.toml: one corner name given twice
+# ------------------------------------------------------------------------------
+
+[[corner]]
+name    = "tt"
+process = "tt"
+vdd     = 1.2
+temp    = 27
+
+[[corner]]
+name    = "tt"
+process = "ss"
+vdd     = 1.08
+temp    = 27
