@@ -362,7 +362,8 @@ proc gopsat::check::deck {corner cases} {
 # Judging
 # ------------------------------------------------------------------------------
 
-# Prediction of one point, from the corner's table and the point's variables
+# Prediction of one point, from the corner's table and the point's variables.
+# Inf is kept, because the Ron procs return it for a switch that is off.
 proc gopsat::check::predict {case corner table point} {
     set variables [dict merge [dict get $point variables] [dict create table $table \
         corner [dict get $corner name] process [dict get $corner process]]]
@@ -371,8 +372,8 @@ proc gopsat::check::predict {case corner table point} {
         dict with __variables {}
         expr $__expression
     }} $variables [dict get $case predict]]
-    if {![gopsat::ngspice::number $value]} {
-        error "prediction is '$value', not a finite number"
+    if {![string is double -strict $value] || $value != $value} {
+        error "prediction is '$value', not a number"
     }
     return [expr {double($value)}]
 }
