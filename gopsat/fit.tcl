@@ -141,6 +141,17 @@ proc gopsat::fit::largest {values} {
     return $top
 }
 
+# index of the greatest value, the first one on a tie
+proc gopsat::fit::argmax {values} {
+    set best 0
+    for {set i 1} {$i < [llength $values]} {incr i} {
+        if {[lindex $values $i] > [lindex $values $best]} {
+            set best $i
+        }
+    }
+    return $best
+}
+
 # straight line
 proc gopsat::fit::line {xs ys} {
     set count [numbers "line fit" $xs $ys]
@@ -178,12 +189,7 @@ proc gopsat::fit::triode {vgs id gm vds} {
         error "triode fit: VDS must be positive, got $vds"
     }
 
-    set peak 0
-    for {set i 1} {$i < $count} {incr i} {
-        if {[lindex $gm $i] > [lindex $gm $peak]} {
-            set peak $i
-        }
-    }
+    set peak [argmax $gm]
     set gm_peak [lindex $gm $peak]
     if {$gm_peak <= 0} {
         error "triode fit: degenerate sweep, gm never rises above zero"
@@ -292,12 +298,7 @@ proc gopsat::fit::flicker {frequency density w l fmax} {
         error "flicker fit: W and L must be positive"
     }
 
-    set top 0
-    for {set i 1} {$i < $count} {incr i} {
-        if {[lindex $frequency $i] > [lindex $frequency $top]} {
-            set top $i
-        }
-    }
+    set top [argmax $frequency]
     set white [lindex $density $top]
 
     set xs {}

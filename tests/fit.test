@@ -73,6 +73,14 @@ proc mim_values {ca dw sizes} {
 # Straight line
 # ------------------------------------------------------------------------------
 
+test argmax-1 {the greatest of unequal values in both orders} -body {
+    list [gopsat::fit::argmax {1 3 2}] [gopsat::fit::argmax {2 3 1}] [gopsat::fit::argmax {3 1 2}] [gopsat::fit::argmax {2 1 3}]
+} -result {1 1 0 2}
+
+test argmax-2 {the first of two equal greatest values} -body {
+    gopsat::fit::argmax {1 4 4 2}
+} -result {1}
+
 test line-1 {a known line is recovered} -body {
     set fit [gopsat::fit::line {0 1 2 3 4} {1.5 3.5 5.5 7.5 9.5}]
     list [near [dict get $fit slope] 2 1e-12] [near [dict get $fit intercept] 1.5 1e-12] \
