@@ -17,6 +17,7 @@ namespace eval gopsat::extract {
     variable leak_vgs    {-1.32 0 0.33}
     variable leak_vds    {0.05 0.66 1.32}
     variable noise_vgs   {0.6 0.8 1.0}
+    variable cox_vgs     1.2
     variable noise_sweep {1 1e8 5}
     variable noise_band  100
     variable probe       1e6
@@ -121,6 +122,7 @@ proc gopsat::extract::deck {corner instances} {
     variable leak_vds
     variable noise_vgs
     variable noise_sweep
+    variable cox_vgs
     variable probe
 
     # gmin is lowered from 1e-12 S because it would add about 1 pA at 1.32 V
@@ -223,6 +225,21 @@ proc gopsat::extract::deck {corner instances} {
     append text "  wrdata capacitance_\$vgs [join $names] [join [mim_names]]\n"
     append text "  destroy all\n"
     append text "end\n"
+
+    append text "\n* inversion capacitance\n"
+    append text "delete all\n"
+    append text "save [join $gates]\n"
+    append text "alter vd dc = 0\n"
+    append text "alter vg dc = $cox_vgs\n"
+    append text "ac lin 1 $probe $probe\n"
+    set names {}
+    foreach instance $instances {
+        set tag [dict get $instance tag]
+        append text "let ci_$tag = imag(i(vg$tag))\n"
+        lappend names ci_$tag
+    }
+    append text "wrdata inversion [join $names]\n"
+    append text "destroy all\n"
 
     lassign $leak_vgs leak_start leak_stop leak_step
     append text "\n* off current\n"
@@ -504,6 +521,35 @@ proc gopsat::extract::mos_rows {corner folder instance} {
     return $rows
 }
 
+# One Cox per device, fitted over its swept lengths at VDS = 0
+proc gopsat::extract::cox_rows {corner folder instances} {
+    variable cox_vgs
+    variable probe
+    set omega [expr {2 * acos(-1) * $probe}]
+    set path [file join $folder inversion]
+    set lengths [dict create]
+    set values [dict create]
+    foreach instance $instances {
+        dict with instance {
+            guard "corner $corner" $device $l "Cgg at VGS = $cox_vgs V" {
+                set data [load $path]
+                dict lappend values $device [expr {$sign * [lindex [column $data $path ci_$tag] 0] / $omega}]
+            }
+            dict lappend lengths $device $l
+        }
+    }
+
+    set rows {}
+    dict for {device cgg} $values {
+        guard "corner $corner" $device - "Cox" {
+            set fit [gopsat::fit::cox [dict get $lengths $device] $cgg $gopsat::devices::sweep_w]
+            check "Cgg/W line residual, relative" [dict get $fit residual] inversion
+        }
+        lappend rows [row $device - cox $cox_vgs 0 0 [dict get $fit cox] F/um2]
+    }
+    return $rows
+}
+
 # MIM fit from the capacitance file of one run; suffix names the passive corner
 proc gopsat::extract::mim_rows {corner path suffix} {
     variable mim
@@ -655,6 +701,7 @@ proc gopsat::extract::run {names tables build} {
         foreach instance $instances {
             lappend rows {*}[mos_rows $name $folder $instance]
         }
+        lappend rows {*}[cox_rows $name $folder $instances]
         set path [file join $folder capacitance_[lindex [cov_points] 0]]
         lappend rows {*}[mim_rows $name $path ""] {*}$shared
 

@@ -12,7 +12,8 @@ namespace eval gopsat::fit {
         dominance   10     \
         series      0.1    \
         capacitance 0.005  \
-        parasitic   0.02   ]
+        parasitic   0.02   \
+        inversion   0.02   ]
 
     # 2phiF search range in V, about the physical span of well dopings
     variable phi_range {0.4 1.2}
@@ -350,6 +351,31 @@ proc gopsat::fit::capacitance {sizes values} {
 
 proc gopsat::fit::capacitance_at {fit w l} {
     expr {[dict get $fit area] * $w * $l + [dict get $fit perimeter] * 2.0 * ($w + $l)}
+}
+
+# Cox as the slope of Cgg/W against L in strong inversion, L in um. The
+# overlaps, the fringe and any offset between drawn and electrical L add the
+# same amount at every L, so they fall into the intercept. The residual is
+# relative to the smallest Cgg/W.
+proc gopsat::fit::cox {lengths cgg w} {
+    set count [numbers "Cox fit" $lengths $cgg]
+    enough "Cox fit" $count 2
+    if {$w <= 0} {
+        error "Cox fit: W must be positive, got $w"
+    }
+    foreach value $cgg {
+        if {$value <= 0} {
+            error "Cox fit: gate capacitance $value F is not positive"
+        }
+    }
+    set per_width [lmap value $cgg {expr {$value / $w}}]
+    set fit [line $lengths $per_width]
+    set cox [dict get $fit slope]
+    if {$cox <= 0} {
+        error "Cox fit: Cgg does not rise with L (slope [format %.3g $cox] F/um2)"
+    }
+    dict create cox $cox edge [dict get $fit intercept] \
+        residual [expr {[dict get $fit residual] / [tcl::mathfunc::min {*}$per_width]}]
 }
 
 # ------------------------------------------------------------------------------

@@ -60,7 +60,7 @@ test fresh-1 {the committed tt table equals a fresh extraction} -body {
 test fresh-2 {every fit meets its limit on its own sweep} -body {
     fresh
     set outside {}
-    foreach name {triode body series flicker dominance capacitance parasitic} {
+    foreach name {triode body series flicker dominance capacitance parasitic inversion} {
         if {![dict exists $fresh_worst $name]} {
             lappend outside "$name not checked"
             continue
@@ -138,6 +138,52 @@ test second-1 {fitted VTH and muCox against a second ngspice measurement} -body 
     set outside
 } -result {}
 
+# Cgg of each device at W = 5 um and two lengths off the sweep, in strong
+# inversion at VDS = 0. Their difference holds the channel alone, so it must
+# give the tabulated Cox within 5 % (1.8 % for the lvt NMOS at tt).
+test second-2 {Cox against the Cgg step between two other sizes} -body {
+    fresh
+    set table [gopsat::tables::read tt $fresh_tables]
+    set devices {
+        sky130_fd_pr__nfet_01v8_lvt   1  0.75  1.5
+        sky130_fd_pr__pfet_01v8_lvt  -1  0.75  1.5
+        sky130_fd_pr__nfet_03v3_nvt   1  0.55  0.85
+    }
+    set deck "* second measurement of Cox\n"
+    append deck ".lib \"[gopsat::ngspice::library]\" tt\n.temp 27\n"
+    append deck "vg g 0 $gopsat::extract::cox_vgs ac 1\neg gp 0 g 0 -1\n"
+    set index 0
+    foreach {device sign short long} $devices {
+        set gate [expr {$sign > 0 ? "g" : "gp"}]
+        foreach l [list $short $long] {
+            incr index
+            gopsat::devices::check "second measurement" $device 5 $l
+            append deck "x$index 0 c$index 0 0 $device w=5 l=$l\n"
+            append deck "vc$index $gate c$index 0\n"
+        }
+    }
+    append deck ".control\nac lin 1 1e6 1e6\n"
+    for {set i 1} {$i <= $index} {incr i} {
+        append deck "let c$i = imag(i(vc$i)) / (2 * pi * 1e6)\nprint c$i\n"
+    }
+    append deck "echo GOPSAT DONE\n.endc\n.end\n"
+    set log [gopsat::ngspice::run [scratch] cox $deck]
+    set values [gopsat::ngspice::read_values $log cox]
+
+    set outside {}
+    set index 0
+    foreach {device sign short long} $devices {
+        set low  [expr {$sign * [dict get $values c[incr index]]}]
+        set high [expr {$sign * [dict get $values c[incr index]]}]
+        set measured [expr {($high - $low) / (5 * ($long - $short))}]
+        set cox [gopsat::tables::value $table $device - cox]
+        if {!($measured > 0) || abs($cox / $measured - 1) > 0.05} {
+            lappend outside "$device Cox $cox against $measured F/um2"
+        }
+    }
+    set outside
+} -result {}
+
 # ------------------------------------------------------------------------------
 # Refused inputs
 # ------------------------------------------------------------------------------
@@ -180,6 +226,16 @@ foreach {name pattern} {
 } {
     test refuse-$name "a $name sweep is named with its device" -body {
         gopsat::extract::mos_rows tt [file join $cases $name] [lindex [gopsat::extract::instances test] 0]
+    } -returnCodes error -match glob -result $pattern
+}
+
+# The truncated run stopped before its inversion capacitance was written.
+foreach {name folder pattern} {
+    garbled  garbled    {corner tt, sky130_fd_pr__nfet_01v8_lvt, L = 0.35 um, Cgg at VGS = 1.2 V: */garbled/inversion:2: ci_p2 is 'oops', not a number}
+    missing  truncated  {corner tt, sky130_fd_pr__nfet_01v8_lvt, L = 0.35 um, Cgg at VGS = 1.2 V: */truncated/inversion: no such ngspice output}
+} {
+    test refuse-inversion-$name "a $name inversion capacitance is named" -body {
+        gopsat::extract::cox_rows tt [file join $cases $folder] [gopsat::extract::instances test]
     } -returnCodes error -match glob -result $pattern
 }
 

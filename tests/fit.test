@@ -235,6 +235,31 @@ test mim-4 {one size is too few} -body {
     gopsat::fit::capacitance {{5 5}} {5e-14}
 } -returnCodes error -result {capacitance fit: needs at least 2 points, got 1}
 
+# Cgg = W (Cox L + edge), with the edge holding both overlaps
+test cox-1 {Cox and the edge term of a known device} -body {
+    set lengths {0.35 0.5 1 2}
+    set cgg [lmap l $lengths {expr {2 * (7.4e-15 * $l + 0.3e-15)}}]
+    set fit [gopsat::fit::cox $lengths $cgg 2]
+    list [relative [dict get $fit cox] 7.4e-15 1e-9] [relative [dict get $fit edge] 0.3e-15 1e-9] \
+        [near [dict get $fit residual] 0 1e-9]
+} -result {1 1 1}
+
+test cox-2 {the lengths in either order give the same Cox} -body {
+    set lengths {0.5 0.6 0.8}
+    set cgg {3.4e-15 4.1e-15 5.0e-15}
+    set forward [gopsat::fit::cox $lengths $cgg 2]
+    set backward [gopsat::fit::cox [lreverse $lengths] [lreverse $cgg] 2]
+    relative [dict get $forward cox] [dict get $backward cox] 1e-9
+} -result 1
+
+test cox-3 {a Cgg that falls with L is refused} -body {
+    gopsat::fit::cox {0.5 1} {4e-15 3e-15} 2
+} -returnCodes error -result {Cox fit: Cgg does not rise with L (slope -1e-15 F/um2)}
+
+test cox-4 {a zero capacitance is refused} -body {
+    gopsat::fit::cox {0.5 1} {0 3e-15} 2
+} -returnCodes error -result {Cox fit: gate capacitance 0 F is not positive}
+
 # ------------------------------------------------------------------------------
 # Limits and helpers
 # ------------------------------------------------------------------------------

@@ -34,11 +34,17 @@ The measurements are listed in the following table.
 | VTH0, gamma, 2phiF | as VTH | straight line of VTH against sqrt(2phiF + VSB), 2phiF searched from 0.4 to 1.2 V |
 | muCox | VDS = 50 mV, VSB = 0 | gm at its peak times L/(W VDS), with drawn W and L |
 | Cov | VDS = 0, VGS = 0 (lvt) and -1.0 V (all) | gate-drain capacitance per um of W from a 1 MHz AC run |
+| Cox | VDS = VSB = 0, VGS = 1.2 V | slope of Cgg/W against L over the swept lengths, from a 1 MHz AC run |
 | gm/ID, ID/W, gm/gds, fT | VDS = 0.6 V, VGS in 0.05 V steps up to 1.3 V | slopes of the terminal current, and Cgg from the AC gate current |
 | K, af | VDS = 0.6 V, VGS = 0.6, 0.8 and 1.0 V | input-referred `.noise` density from 1 Hz to 100 Hz, less the white part read at 100 MHz, as a line in log-log |
 | Ioff | VGS = 0 to -1.32 V in 0.33 V steps, VDS = 0.05, 0.66 and 1.32 V | drain current per um of W |
 | MIM | library sections of the corner, hh and ll | capacitance per area and per perimeter from a 1 MHz AC run |
 | bottom plate | Magic extraction of `unitcap` | capacitance from the bottom plate to substrate per area and per perimeter |
+
+Cox is the gate capacitance per area of the channel in strong inversion.
+The overlaps, the fringe and any offset between drawn and electrical L add
+the same Cgg/W at every L, so the slope leaves them out without a model of
+their bias dependence. One value per device is tabulated, with `-` as L.
 
 The gm/ID tables start at VGS = 0.1 V for the lvt devices and at -0.4 V for
 the native device. The flicker density is K/(W L f^af) in V2/Hz, with W and L
@@ -54,8 +60,8 @@ following table.
 | Column | Content |
 |---|---|
 | device | kit device name |
-| l_um | drawn L in um, `-` for the MIM |
-| quantity | vth, vth0, gamma, 2phif, mucox, cov, gm_id, id_w, gm_gds, ft, ioff, flicker_k, flicker_af, c_area, c_perim, c_area_high, c_perim_high, c_area_low, c_perim_low, cbot_area, cbot_perim |
+| l_um | drawn L in um, `-` for the MIM and for cox |
+| quantity | vth, vth0, gamma, 2phif, mucox, cov, cox, gm_id, id_w, gm_gds, ft, ioff, flicker_k, flicker_af, c_area, c_perim, c_area_high, c_perim_high, c_area_low, c_perim_low, cbot_area, cbot_perim |
 | vgs, vds, vsb | bias in V, `-` where it does not apply |
 | value | SI value, six digits |
 | unit | unit of the value |
@@ -110,6 +116,15 @@ following table.
 | nfet_03v3_nvt | sf | | 0.271 | 9.06e-10 | 1.00 | 3.40e-05 |
 | nfet_03v3_nvt | fs | | 0.269 | 8.65e-10 | 1.00 | 1.29e-05 |
 
+The gate capacitance per area in strong inversion, Cox in fF/um2, is given
+in the following table.
+
+| Device | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| nfet_01v8_lvt | 7.44 | 7.43 | 7.45 | 7.45 | 7.43 |
+| pfet_01v8_lvt | 7.47 | 7.41 | 7.52 | 7.36 | 7.55 |
+| nfet_03v3_nvt | 2.82 | 2.82 | 2.82 | 2.82 | 2.81 |
+
 The native device is on at VGS = 0 V, so it has no Cov at 0 V, and its off
 current there is a channel current. At tt it conducts 3.2 uA/um at
 VDS = 50 mV. At VDS = 1.32 V it still leaks 0.10 uA/um at VGS = -0.33 V and
@@ -155,6 +170,7 @@ in the following table.
 | model gm against the slope of the terminal current | 10 % | 6.88 % |
 | flicker density against its line, in ln | 0.02 | 0.0025 |
 | flicker over white at 100 Hz | 10 or more | 47.1 |
+| Cgg/W against its line in L, relative to the least Cgg/W | 2 % | 1.19 % |
 | MIM capacitance at the check size, relative | 0.5 % | 0.046 % |
 | bottom-plate capacitance at the check size, relative | 2 % | 0.99 % |
 
@@ -177,6 +193,17 @@ The PMOS gm peaks near |VGS| = 1.3 V, so its extrapolated VTH sits 0.22 V
 above the model's value. Both limits still catch a wrong sign, and a doubled
 VTH0 is caught by the first. A halved VTH0 moves the bias of the second check,
 which catches it together with any factor of 2 in muCox.
+
+Cox is checked in the same way against devices of W = 5 um at two lengths
+outside the sweep, biased at VGS = 1.2 V and VDS = 0. The step in Cgg between
+the two lengths, divided by W and the step in L, must match the tabulated Cox
+within 5 %. The results at tt are given in the following table.
+
+| Device | Lengths (um) | Measured Cox (fF/um2) | Tabulated Cox (fF/um2) | Ratio |
+|---|---|---|---|---|
+| nfet_01v8_lvt | 0.75, 1.5 | 7.58 | 7.44 | 0.982 |
+| pfet_01v8_lvt | 0.75, 1.5 | 7.47 | 7.47 | 1.001 |
+| nfet_03v3_nvt | 0.55, 0.85 | 2.82 | 2.82 | 0.999 |
 
 ## 7. Special cases
 
@@ -201,18 +228,18 @@ which catches it together with any factor of 2 in muCox.
 ## 8. Run
 
 The tables were made with `make tables` (`gopsat extract`) on this machine on
-2026-12-25 at 04:23 UTC, with ngspice 45 on one thread per run. The wall
+2026-12-25 at 04:37 UTC, with ngspice 45 on one thread per run. The wall
 times are given in the following table.
 
 | Part | Wall (s) | ngspice (s) |
 |---|---|---|
-| MIM at hh and ll, Magic bottom plate | 7.8 | 7.4 |
-| tt | 4.2 | 3.8 |
-| ss | 4.3 | 3.8 |
-| ff | 4.5 | 4.0 |
-| sf | 4.6 | 4.1 |
-| fs | 4.5 | 4.0 |
-| total | 29.9 | |
+| MIM at hh and ll, Magic bottom plate | 9.6 | 8.9 |
+| tt | 5.9 | 5.4 |
+| ss | 4.8 | 4.3 |
+| ff | 5.1 | 4.6 |
+| sf | 5.4 | 4.9 |
+| fs | 5.4 | 4.4 |
+| total | 36.2 | |
 
 `make bench-extract` times the shared runs and tt alone, and writes its table
 to `build/bench-extract`.
