@@ -68,8 +68,9 @@ built yet, the pending row that stands for it is named.
        it, and a native switch is allowed only where both terminals stay
        above its off bound at ff.
      - the tables hold the off current from VGS = 0 V down to -VDD
-       (``tests/tables.test``); off_leak is not built yet
-       (``gopsat:equations``)
+       (``tests/tables.test``), and off_leak reads it at the worst L
+       (``tests/equations.test``); the sizing rule and the prediction case
+       are not built yet (``gopsat:sizing``, ``gopsat:check-predict``)
    * - DR6
      - nfet_03v3_nvt has model bins only from L = 0.5 um to 0.908 um, and one
        out-of-bin instance stops the whole extraction deck.

@@ -181,3 +181,35 @@ proc gopsat::tables::unit {table device l quantity} {
     }
     lindex [dict get $table rows $key] 0 4
 }
+
+# tabulated lengths of a quantity, in um
+proc gopsat::tables::lengths {table device quantity} {
+    set found {}
+    foreach key [dict keys [dict get $table rows]] {
+        lassign $key name l what
+        if {$name eq $device && $what eq $quantity && $l ne "-"} {
+            lappend found $l
+        }
+    }
+    if {![llength $found]} {
+        error "[dict get $table file]: no $quantity for $device at any L"
+    }
+    lsort -real $found
+}
+
+# tabulated levels of one bias (vgs, vds or vsb) of a quantity
+proc gopsat::tables::levels {table device l quantity name} {
+    variable biases
+    set column [lsearch -exact $biases $name]
+    if {$column < 0} {
+        error "[dict get $table file]: unknown bias $name (takes [join $biases {, }])"
+    }
+    set key [list $device [length $l] $quantity]
+    if {![dict exists $table rows $key]} {
+        error "[dict get $table file]: no $quantity for $device at L = $l"
+    }
+    lsort -real -unique [lmap row [dict get $table rows $key] {
+        if {[lindex $row $column] eq "-"} continue
+        lindex $row $column
+    }]
+}

@@ -50,6 +50,24 @@ foreach {name arguments pattern} {
     } -returnCodes error -match glob -result $pattern
 }
 
+test lengths-1 {the lengths of a quantity, sorted} -body {
+    gopsat::tables::lengths [gopsat::tables::read tt] sky130_fd_pr__nfet_03v3_nvt ioff
+} -result {0.5 0.6 0.8}
+
+test lengths-2 {a device without the quantity is named} -body {
+    gopsat::tables::lengths [gopsat::tables::read good $cases] nokit ioff
+} -returnCodes error -match glob -result {*good.tsv: no ioff for nokit at any L}
+
+test levels-1 {the tabulated levels of one bias} -body {
+    set table [gopsat::tables::read good $cases]
+    list [gopsat::tables::levels $table $nlvt 0.5 ioff vds] [gopsat::tables::levels $table $nlvt 0.5 vth vsb] \
+        [gopsat::tables::levels $table $nlvt 0.5 vth0 vgs]
+} -result {{0.05 1.32} {0.0 0.4} {}}
+
+test levels-2 {an unknown bias is named} -body {
+    gopsat::tables::levels [gopsat::tables::read good $cases] $nlvt 0.5 ioff vbs
+} -returnCodes error -match glob -result {*good.tsv: unknown bias vbs (takes vgs, vds, vsb)}
+
 # Cox is fitted across L, so it has no L of its own.
 test cox-1 {Cox per device in every corner} -body {
     set outside {}

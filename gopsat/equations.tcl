@@ -1,0 +1,288 @@
+# ------------------------------------------------------------------------------
+# equations.tcl: sizing equations of the SC integrator
+# ------------------------------------------------------------------------------
+
+# W and L are in um and Cov in F/um, as in the device tables. Every other
+# argument and result is in SI units. PMOS voltages are magnitudes.
+namespace eval gopsat::eq {
+    variable k     1.380649e-23
+
+    # transmission gate
+    variable tg_n  sky130_fd_pr__nfet_01v8_lvt
+    variable tg_p  sky130_fd_pr__pfet_01v8_lvt
+}
+
+# ------------------------------------------------------------------------------
+# Argument checks
+# ------------------------------------------------------------------------------
+
+# require caller kind name value ?name value ...?
+proc gopsat::eq::require {caller kind args} {
+    foreach {name value} $args {
+        set number [string is double -strict $value]
+        switch -- $kind {
+            positive {
+                set good [expr {$number && $value > 0 && $value < Inf}]
+                set rule "a positive finite number"
+            }
+            finite {
+                set good [expr {$number && abs($value) < Inf}]
+                set rule "a finite number"
+            }
+            magnitude {
+                set good [expr {$number && $value >= 0 && $value < Inf}]
+                set rule "zero or a positive finite number"
+            }
+            resistance {
+                set good [expr {$number && $value >= 0}]
+                set rule "zero or positive (Inf for an open switch)"
+            }
+            time {
+                set good [expr {$number && $value > 0}]
+                set rule "positive (Inf for a path that never settles)"
+            }
+            fraction {
+                set good [expr {$number && $value > 0 && $value < 1}]
+                set rule "between 0 and 1, both excluded"
+            }
+            share {
+                set good [expr {$number && $value >= 0 && $value <= 1}]
+                set rule "from 0 to 1"
+            }
+            default {
+                error "$caller: unknown argument kind $kind"
+            }
+        }
+        if {!$good} {
+            error "$caller: $name = '$value' must be $rule"
+        }
+    }
+}
+
+# table value, with errors named by the caller
+proc gopsat::eq::lookup {caller table device l quantity args} {
+    if {[catch {gopsat::tables::value $table $device $l $quantity {*}$args} value]} {
+        error "$caller: $value"
+    }
+    return $value
+}
+
+# ------------------------------------------------------------------------------
+# Switches
+# ------------------------------------------------------------------------------
+
+proc gopsat::eq::threshold {caller table device l vsb} {
+    set vth0  [lookup $caller $table $device $l vth0]
+    set gamma [lookup $caller $table $device $l gamma]
+    set phi   [lookup $caller $table $device $l 2phif]
+    if {$phi + $vsb < 0} {
+        error "$caller: vsb = $vsb V forward-biases $device past 2phiF = $phi V"
+    }
+    expr {$vth0 + $gamma * (sqrt($phi + $vsb) - sqrt($phi))}
+}
+
+# deep triode, Inf when the channel is off
+proc gopsat::eq::resistance {caller table device w l overdrive} {
+    set mucox [lookup $caller $table $device $l mucox]
+    if {$overdrive <= 0} {
+        return Inf
+    }
+    expr {$l / ($mucox * $w * $overdrive)}
+}
+
+proc gopsat::eq::vth {table device l vsb} {
+    require vth positive l $l
+    require vth finite vsb $vsb
+    threshold vth $table $device $l $vsb
+}
+
+# Source and drain at vin, body at 0
+proc gopsat::eq::ron_n {table device w l vg vin} {
+    require ron_n positive w $w l $l
+    require ron_n finite vg $vg vin $vin
+    if {[string match *pfet* $device]} {
+        error "ron_n: $device is a PMOS (ron_p takes it)"
+    }
+    set overdrive [expr {$vg - $vin - [threshold ron_n $table $device $l $vin]}]
+    resistance ron_n $table $device $w $l $overdrive
+}
+
+# Source and drain at vin, gate at vg (0 when on), body at vbody
+proc gopsat::eq::ron_p {table device w l vg vin vbody} {
+    require ron_p positive w $w l $l
+    require ron_p finite vg $vg vin $vin vbody $vbody
+    if {[string match *nfet* $device]} {
+        error "ron_p: $device is an NMOS (ron_n takes it)"
+    }
+    set overdrive [expr {$vin - $vg - [threshold ron_p $table $device $l [expr {$vbody - $vin}]]}]
+    resistance ron_p $table $device $w $l $overdrive
+}
+
+# lvt pair, NMOS gate and PMOS body at vdd
+proc gopsat::eq::ron_tg {table wn ln wp lp vdd vin} {
+    variable tg_n
+    variable tg_p
+    require ron_tg positive wn $wn ln $ln wp $wp lp $lp vdd $vdd
+    require ron_tg finite vin $vin
+    if {[catch {
+        set rn [ron_n $table $tg_n $wn $ln $vdd $vin]
+        set rp [ron_p $table $tg_p $wp $lp 0 $vin $vdd]
+    } message]} {
+        error "ron_tg: $message"
+    }
+    if {$rn == Inf && $rp == Inf} {
+        return Inf
+    }
+    expr {1.0 / (1.0 / $rn + 1.0 / $rp)}
+}
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+
+# The result is checked as well as the arguments, so that a wrong sign in the
+# logarithm stops the sizing instead of passing a negative time on.
+proc gopsat::eq::t_settle {tau eps} {
+    require t_settle time tau $tau
+    require t_settle fraction eps $eps
+    set time [expr {$tau * log(1.0 / $eps)}]
+    if {!($time > 0)} {
+        error "t_settle: settling time $time s (tau = $tau s, eps = $eps) is not positive"
+    }
+    return $time
+}
+
+# top-plate sampling through the OTA input, 1/gm to ground
+proc gopsat::eq::tau_samp {ron gm cs} {
+    require tau_samp resistance ron $ron
+    require tau_samp positive gm $gm cs $cs
+    expr {($ron + 1.0 / $gm) * $cs}
+}
+
+proc gopsat::eq::tau_samp_bottom {ron1 ron2 cs} {
+    require tau_samp_bottom resistance ron1 $ron1 ron2 $ron2
+    require tau_samp_bottom positive cs $cs
+    expr {($ron1 + $ron2) * $cs}
+}
+
+proc gopsat::eq::slew_time {dv cl i} {
+    require slew_time finite dv $dv
+    require slew_time positive cl $cl i $i
+    expr {abs($dv) * $cl / $i}
+}
+
+# ------------------------------------------------------------------------------
+# Feedback
+# ------------------------------------------------------------------------------
+
+proc gopsat::eq::beta {c2 c1 cin} {
+    require beta positive c2 $c2 c1 $c1 cin $cin
+    expr {$c2 / ($c2 + $c1 + $cin)}
+}
+
+# (CL (Cin + C1) + (Cin + C1) C2 + C2 CL)/(gm C2), with C1 and Cin taken
+# through beta
+proc gopsat::eq::tau_amp {cl c2 c1 cin gm} {
+    require tau_amp positive cl $cl c2 $c2 c1 $c1 cin $cin gm $gm
+    set feedback [beta $c2 $c1 $cin]
+    expr {($cl + (1.0 - $feedback) * $c2) / ($feedback * $gm)}
+}
+
+# closed-loop gain = ideal (1 - gain_error), to first order in 1/(beta Av)
+proc gopsat::eq::gain_error {av c2 c1 cin} {
+    require gain_error positive av $av c2 $c2 c1 $c1 cin $cin
+    expr {1.0 / ([beta $c2 $c1 $cin] * $av)}
+}
+
+# ------------------------------------------------------------------------------
+# Precision
+# ------------------------------------------------------------------------------
+
+# Step on c when the switch opens, negative for the electrons of an NMOS. A
+# PMOS needs its body voltage for the threshold. An off switch injects nothing.
+proc gopsat::eq::injection {table device w l vg vin c share {vbody ""}} {
+    require injection positive w $w l $l c $c
+    require injection finite vg $vg vin $vin
+    require injection share share $share
+    set cox [lookup injection $table $device - cox]
+    if {[string match *pfet* $device]} {
+        if {$vbody eq ""} {
+            error "injection: $device is a PMOS, so vbody must be given"
+        }
+        require injection finite vbody $vbody
+        set vth [threshold injection $table $device $l [expr {$vbody - $vin}]]
+        set overdrive [expr {$vin - $vg - $vth}]
+        set sign 1
+    } else {
+        set overdrive [expr {$vg - $vin - [threshold injection $table $device $l $vin]}]
+        set sign -1
+    }
+    if {$overdrive <= 0} {
+        return 0.0
+    }
+    expr {$sign * $share * $w * $l * $cox * $overdrive / $c}
+}
+
+# vclk is the signed gate swing
+proc gopsat::eq::feedthrough {vclk w cov c} {
+    require feedthrough finite vclk $vclk
+    require feedthrough positive w $w cov $cov c $c
+    expr {$vclk * $w * $cov / ($w * $cov + $c)}
+}
+
+# Two phases and two halves put 4 kT/Cs on the differential input. It is
+# spread evenly up to fs/2, so 1/OSR of it falls in band.
+proc gopsat::eq::ktc_in {temperature cs osr} {
+    variable k
+    require ktc_in positive temperature $temperature cs $cs osr $osr
+    expr {sqrt(4.0 * $k * $temperature / ($cs * $osr))}
+}
+
+# ------------------------------------------------------------------------------
+# Leakage
+# ------------------------------------------------------------------------------
+
+# The call carries no L, so the L that leaks most is taken. For a PMOS, vgs
+# and vds are source to gate and source to drain, as in the tables.
+proc gopsat::eq::off_leak {table device w vgs vds} {
+    require off_leak positive w $w
+    require off_leak finite vgs $vgs
+    require off_leak magnitude vds $vds
+    if {[catch {gopsat::tables::lengths $table $device ioff} lengths]} {
+        error "off_leak: $lengths"
+    }
+    set worst 0.0
+    foreach l $lengths {
+        set worst [expr {max($worst, [leak_per_width $table $device $l $vgs $vds])}]
+    }
+    expr {$w * $worst}
+}
+
+# VDS is interpolated linearly between tabulated levels. Under the lowest
+# level that level's row is used, which bounds the current from above because
+# the off current rises with VDS.
+proc gopsat::eq::leak_per_width {table device l vgs vds} {
+    if {[catch {gopsat::tables::levels $table $device $l ioff vds} levels]} {
+        error "off_leak: $levels"
+    }
+    set top [lindex $levels end]
+    if {$vds > $top + 1e-9} {
+        error "off_leak: vds = $vds V is above the off-current table of $device (up to $top V)"
+    }
+
+    set low [lindex $levels 0]
+    set high $low
+    foreach level $levels {
+        set high $level
+        if {$level >= $vds - 1e-9} {
+            break
+        }
+        set low $level
+    }
+    set current [lookup off_leak $table $device $l ioff vgs $vgs vds $low]
+    if {$high == $low} {
+        return $current
+    }
+    set upper [lookup off_leak $table $device $l ioff vgs $vgs vds $high]
+    expr {$current + ($upper - $current) * ($vds - $low) / ($high - $low)}
+}
