@@ -50,6 +50,43 @@ foreach {name arguments pattern} {
     } -returnCodes error -match glob -result $pattern
 }
 
+test lengths-1 {the lengths of a quantity, sorted} -body {
+    gopsat::tables::lengths [gopsat::tables::read tt] sky130_fd_pr__nfet_03v3_nvt ioff
+} -result {0.5 0.6 0.8}
+
+test lengths-2 {a device without the quantity is named} -body {
+    gopsat::tables::lengths [gopsat::tables::read good $cases] nokit ioff
+} -returnCodes error -match glob -result {*good.tsv: no ioff for nokit at any L}
+
+test levels-1 {the tabulated levels of one bias} -body {
+    set table [gopsat::tables::read good $cases]
+    list [gopsat::tables::levels $table $nlvt 0.5 ioff vds] [gopsat::tables::levels $table $nlvt 0.5 vth vsb] \
+        [gopsat::tables::levels $table $nlvt 0.5 vth0 vgs]
+} -result {{0.05 1.32} {0.0 0.4} {}}
+
+test levels-2 {an unknown bias is named} -body {
+    gopsat::tables::levels [gopsat::tables::read good $cases] $nlvt 0.5 ioff vbs
+} -returnCodes error -match glob -result {*good.tsv: unknown bias vbs (takes vgs, vds, vsb)}
+
+# Cox is fitted across L, so it has no L of its own.
+test cox-1 {Cox per device in every corner} -body {
+    set outside {}
+    foreach corner $gopsat::extract::corners {
+        set table [gopsat::tables::read $corner]
+        foreach {device low high} {
+            sky130_fd_pr__nfet_01v8_lvt  6e-15    9e-15
+            sky130_fd_pr__pfet_01v8_lvt  6e-15    9e-15
+            sky130_fd_pr__nfet_03v3_nvt  2.3e-15  3.4e-15
+        } {
+            set cox [gopsat::tables::value $table $device - cox]
+            if {!($cox > $low && $cox < $high) || [gopsat::tables::unit $table $device - cox] ne "F/um2"} {
+                lappend outside "$corner $device $cox"
+            }
+        }
+    }
+    set outside
+} -result {}
+
 # ------------------------------------------------------------------------------
 # Refused tables
 # ------------------------------------------------------------------------------
@@ -94,7 +131,7 @@ test committed-2 {every corner holds the same rows} -body {
         }
     }
     list [llength $reference] $differ
-} -result {151 {}}
+} -result {154 {}}
 
 test committed-3 {every device and L of the sweep is tabulated} -body {
     set table [gopsat::tables::read tt]
@@ -114,6 +151,9 @@ test committed-3 {every device and L of the sweep is tabulated} -body {
             if {[catch {gopsat::tables::value $table $device $l ioff vgs 0 vds 1.32}]} {
                 lappend missing "$device $l ioff"
             }
+        }
+        if {[catch {gopsat::tables::value $table $device - cox}]} {
+            lappend missing "$device cox"
         }
     }
     set missing
