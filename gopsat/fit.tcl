@@ -12,7 +12,8 @@ namespace eval gopsat::fit {
         dominance   10     \
         series      0.1    \
         capacitance 0.005  \
-        parasitic   0.02   ]
+        parasitic   0.02   \
+        inversion   0.02   ]
 
     # 2phiF search range in V, about the physical span of well dopings
     variable phi_range {0.4 1.2}
@@ -141,6 +142,17 @@ proc gopsat::fit::largest {values} {
     return $top
 }
 
+# index of the greatest value, the first one on a tie
+proc gopsat::fit::argmax {values} {
+    set best 0
+    for {set i 1} {$i < [llength $values]} {incr i} {
+        if {[lindex $values $i] > [lindex $values $best]} {
+            set best $i
+        }
+    }
+    return $best
+}
+
 # straight line
 proc gopsat::fit::line {xs ys} {
     set count [numbers "line fit" $xs $ys]
@@ -178,12 +190,7 @@ proc gopsat::fit::triode {vgs id gm vds} {
         error "triode fit: VDS must be positive, got $vds"
     }
 
-    set peak 0
-    for {set i 1} {$i < $count} {incr i} {
-        if {[lindex $gm $i] > [lindex $gm $peak]} {
-            set peak $i
-        }
-    }
+    set peak [argmax $gm]
     set gm_peak [lindex $gm $peak]
     if {$gm_peak <= 0} {
         error "triode fit: degenerate sweep, gm never rises above zero"
@@ -292,12 +299,7 @@ proc gopsat::fit::flicker {frequency density w l fmax} {
         error "flicker fit: W and L must be positive"
     }
 
-    set top 0
-    for {set i 1} {$i < $count} {incr i} {
-        if {[lindex $frequency $i] > [lindex $frequency $top]} {
-            set top $i
-        }
-    }
+    set top [argmax $frequency]
     set white [lindex $density $top]
 
     set xs {}
@@ -350,6 +352,31 @@ proc gopsat::fit::capacitance {sizes values} {
 
 proc gopsat::fit::capacitance_at {fit w l} {
     expr {[dict get $fit area] * $w * $l + [dict get $fit perimeter] * 2.0 * ($w + $l)}
+}
+
+# Cox as the slope of Cgg/W against L in strong inversion, L in um. The
+# overlaps, the fringe and any offset between drawn and electrical L add the
+# same amount at every L, so they fall into the intercept. The residual is
+# relative to the smallest Cgg/W.
+proc gopsat::fit::cox {lengths cgg w} {
+    set count [numbers "Cox fit" $lengths $cgg]
+    enough "Cox fit" $count 2
+    if {$w <= 0} {
+        error "Cox fit: W must be positive, got $w"
+    }
+    foreach value $cgg {
+        if {$value <= 0} {
+            error "Cox fit: gate capacitance $value F is not positive"
+        }
+    }
+    set per_width [lmap value $cgg {expr {$value / $w}}]
+    set fit [line $lengths $per_width]
+    set cox [dict get $fit slope]
+    if {$cox <= 0} {
+        error "Cox fit: Cgg does not rise with L (slope [format %.3g $cox] F/um2)"
+    }
+    dict create cox $cox edge [dict get $fit intercept] \
+        residual [expr {[dict get $fit residual] / [tcl::mathfunc::min {*}$per_width]}]
 }
 
 # ------------------------------------------------------------------------------

@@ -73,6 +73,14 @@ proc mim_values {ca dw sizes} {
 # Straight line
 # ------------------------------------------------------------------------------
 
+test argmax-1 {the greatest of unequal values in both orders} -body {
+    list [gopsat::fit::argmax {1 3 2}] [gopsat::fit::argmax {2 3 1}] [gopsat::fit::argmax {3 1 2}] [gopsat::fit::argmax {2 1 3}]
+} -result {1 1 0 2}
+
+test argmax-2 {the first of two equal greatest values} -body {
+    gopsat::fit::argmax {1 4 4 2}
+} -result {1}
+
 test line-1 {a known line is recovered} -body {
     set fit [gopsat::fit::line {0 1 2 3 4} {1.5 3.5 5.5 7.5 9.5}]
     list [near [dict get $fit slope] 2 1e-12] [near [dict get $fit intercept] 1.5 1e-12] \
@@ -234,6 +242,31 @@ test mim-3 {one size twice is degenerate} -body {
 test mim-4 {one size is too few} -body {
     gopsat::fit::capacitance {{5 5}} {5e-14}
 } -returnCodes error -result {capacitance fit: needs at least 2 points, got 1}
+
+# Cgg = W (Cox L + edge), with the edge holding both overlaps
+test cox-1 {Cox and the edge term of a known device} -body {
+    set lengths {0.35 0.5 1 2}
+    set cgg [lmap l $lengths {expr {2 * (7.4e-15 * $l + 0.3e-15)}}]
+    set fit [gopsat::fit::cox $lengths $cgg 2]
+    list [relative [dict get $fit cox] 7.4e-15 1e-9] [relative [dict get $fit edge] 0.3e-15 1e-9] \
+        [near [dict get $fit residual] 0 1e-9]
+} -result {1 1 1}
+
+test cox-2 {the lengths in either order give the same Cox} -body {
+    set lengths {0.5 0.6 0.8}
+    set cgg {3.4e-15 4.1e-15 5.0e-15}
+    set forward [gopsat::fit::cox $lengths $cgg 2]
+    set backward [gopsat::fit::cox [lreverse $lengths] [lreverse $cgg] 2]
+    relative [dict get $forward cox] [dict get $backward cox] 1e-9
+} -result 1
+
+test cox-3 {a Cgg that falls with L is refused} -body {
+    gopsat::fit::cox {0.5 1} {4e-15 3e-15} 2
+} -returnCodes error -result {Cox fit: Cgg does not rise with L (slope -1e-15 F/um2)}
+
+test cox-4 {a zero capacitance is refused} -body {
+    gopsat::fit::cox {0.5 1} {0 3e-15} 2
+} -returnCodes error -result {Cox fit: gate capacitance 0 F is not positive}
 
 # ------------------------------------------------------------------------------
 # Limits and helpers
