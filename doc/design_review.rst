@@ -30,7 +30,9 @@ built yet, the pending row that stands for it is named.
      - Known misses go in a committed list with reasons. Any other miss
        prints ``PREDICTION MISS`` and exits 1. t_s and beta are checked, and
        tau_amp and gain_error call beta.
-     - not built yet (``gopsat:check-predict``, ``gopsat:fault:ln_eps_inverted``,
+     - ``make check-predict`` with its t_s, beta, tau_amp and gain-error
+       cases, and ``tests/check.test`` for the list and the exit status; the
+       faults are not built yet (``gopsat:fault:ln_eps_inverted``,
        ``gopsat:fault:cin_dropped_from_beta``)
    * - DR2
      - With S1 at W/8 the sampled charge is about 30 % short, yet the output
@@ -51,7 +53,7 @@ built yet, the pending row that stands for it is named.
        the row is listed as a miss with its figure. The design is not changed
        to show it.
      - not built yet (``gopsat:fault:open_fb_unit:coef``,
-       ``gopsat:check-predict``)
+       ``gopsat:check-predict:open_unit``)
    * - DR4
      - Swapping p1 and p1e moved the coefficient of a bottom-plate sampler
        only from -0.26 % to -0.46 % at ss and 1.08 V.
@@ -69,8 +71,10 @@ built yet, the pending row that stands for it is named.
        above its off bound at ff.
      - the tables hold the off current from VGS = 0 V down to -VDD
        (``tests/tables.test``), and off_leak reads it at the worst L
-       (``tests/equations.test``); the sizing rule and the prediction case
-       are not built yet (``gopsat:sizing``, ``gopsat:check-predict``)
+       (``tests/equations.test``); the prediction case holds a native switch
+       off across the input range at ff_hv and is a listed miss, 2.5 times
+       high because the rows leave out the body effect (``make
+       check-predict``); the sizing rule is not built yet (``gopsat:sizing``)
    * - DR6
      - nfet_03v3_nvt has model bins only from L = 0.5 um to 0.908 um, and one
        out-of-bin instance stops the whole extraction deck.

@@ -388,13 +388,13 @@ proc gopsat::check::simulated {text source id} {
     dict get $values $id
 }
 
-# Relative error against the simulated value. A prediction of the wrong
-# sign is off by 2 or more, and a zero simulated value allows only zero.
+# Relative error, predicted over simulated less one. A prediction of the
+# wrong sign is off by -2 or more, and a zero simulated value allows only zero.
 proc gopsat::check::relative {predicted simulated} {
     if {$simulated == 0} {
         return [expr {$predicted == 0 ? 0.0 : Inf}]
     }
-    expr {($predicted - $simulated) / abs($simulated)}
+    expr {$predicted / double($simulated) - 1.0}
 }
 
 # Index of the worst point: a failure first, then a prediction that raised,
@@ -456,6 +456,9 @@ proc gopsat::check::number_text {value} {
     if {![string is double -strict $value]} {
         return $value
     }
+    if {abs($value) == Inf} {
+        return [expr {$value > 0 ? "Inf" : "-Inf"}]
+    }
     format %.4g $value
 }
 
@@ -465,6 +468,9 @@ proc gopsat::check::percent {value} {
     }
     if {abs($value) < 5e-5} {
         return +0.00%
+    }
+    if {abs($value) == Inf} {
+        return [expr {$value > 0 ? "Inf" : "-Inf"}]
     }
     if {abs($value) > 100} {
         return [format %.3g%% [expr {100 * $value}]]

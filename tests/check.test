@@ -142,6 +142,12 @@ test worst-zero {a zero simulated value allows only a zero prediction} -body {
     list [gopsat::check::relative 0.0 0.0] [gopsat::check::relative 1e-30 0.0]
 } -result {0.0 Inf}
 
+test worst-negative {a negative figure is judged by its magnitude ratio} -body {
+    list [gopsat::check::judge [list [point -0.71 -1.0]] 0.3] \
+        [gopsat::check::judge [list [point -0.69 -1.0]] 0.3] \
+        [gopsat::check::judge [list [point 1.0 -1.0]] 0.3]
+} -result {{pass 0} {miss 0} {miss 0}}
+
 # ------------------------------------------------------------------------------
 # Misses list
 # ------------------------------------------------------------------------------
