@@ -24,10 +24,6 @@ namespace eval gopsat::check {
 
     # The gmin of the device tables, so that off currents compare like for like
     variable options {gmin=1e-15}
-
-    # Printed lines go to stdout unless quiet is set, and are kept in output.
-    variable quiet  0
-    variable output {}
 }
 
 # ------------------------------------------------------------------------------
@@ -38,7 +34,6 @@ namespace eval gopsat::check {
 # of corner_keys with a quoted string or a number.
 proc gopsat::check::read_corners {path} {
     variable corner_keys
-    variable corner_required
     if {![file readable $path]} {
         error "$path: no limits file"
     }
@@ -443,13 +438,8 @@ proc gopsat::check::judge {points tolerance} {
 # ------------------------------------------------------------------------------
 
 proc gopsat::check::say {line} {
-    variable quiet
-    variable output
-    lappend output $line
-    if {!$quiet} {
-        puts $line
-        flush stdout
-    }
+    puts $line
+    flush stdout
 }
 
 proc gopsat::check::number_text {value} {
@@ -478,16 +468,13 @@ proc gopsat::check::percent {value} {
     format %+.2f%% [expr {100 * $value}]
 }
 
-# run ?-limits file? ?-cases folder? ?-misses file? ?-build folder?
-#     ?-tables folder? ?-corners names?
+# run ?-limits file? ?-cases folder? ?-misses file? ?-build folder? ?-corners names?
 # Returns 0 when every case passes or is a listed miss, else 1.
 proc gopsat::check::run {args} {
     variable limits
     variable cases
     variable build
-    variable output
-    set options [dict create -limits $limits -cases $cases -misses "" -build $build \
-        -tables "" -corners {}]
+    set options [dict create -limits $limits -cases $cases -misses "" -build $build -corners {}]
     foreach {name value} $args {
         if {![dict exists $options $name]} {
             error "check-predict: unknown option $name (takes [join [dict keys $options] {, }])"
@@ -498,12 +485,17 @@ proc gopsat::check::run {args} {
     if {${-misses} eq ""} {
         set -misses [file join ${-cases} misses.tsv]
     }
-    set output {}
     set start [clock milliseconds]
 
     set corners [read_corners ${-limits}]
     set all_cases [read_cases ${-cases} $corners]
     set misses [read_misses ${-misses}]
+    set names [lmap corner $corners {dict get $corner name}]
+    foreach name ${-corners} {
+        if {$name ni $names} {
+            error "${-limits}: no corner $name (has [join $names {, }])"
+        }
+    }
 
     # listed cases must exist
     set ids {}
@@ -538,7 +530,7 @@ proc gopsat::check::run {args} {
         # one deck for every case of this corner
         set began [clock milliseconds]
         set failure ""
-        if {[catch {gopsat::tables::read [dict get $corner process] ${-tables}} table]} {
+        if {[catch {gopsat::tables::read [dict get $corner process]} table]} {
             set failure $table
             set table ""
         }
@@ -590,6 +582,10 @@ proc gopsat::check::run {args} {
         dict set timing $name [expr {([clock milliseconds] - $began) / 1000.0}]
     }
 
+    if {![llength $results]} {
+        error "check-predict: no case in ${-cases} runs at [join ${-corners} {, }]"
+    }
+
     # misses and failures
     set counts [dict create pass 0 listed 0 miss 0 fail 0]
     say ""
@@ -621,10 +617,6 @@ proc gopsat::check::run {args} {
             }
         }
     }
-    if {![llength $results]} {
-        error "check-predict: no case runs at [join ${-corners} {, }]"
-    }
-
     set times {}
     dict for {name seconds} $timing {
         lappend times "$name [format %.1f $seconds] s"

@@ -107,6 +107,24 @@ test case-deck {one deck loads the models once and sets the corner's supply} -bo
         [regexp -all -line {^echo GOPSAT DONE$} $deck]
 } -result {1 1 2 1}
 
+test case-committed {the committed cases read against the locked limits, and every listed miss is one of them} -body {
+    set locked [gopsat::check::read_corners [file join $gopsat::root signoff int1.limits.toml]]
+    set folder [file join $gopsat::root tests cases predict]
+    set ids {}
+    set tolerances {}
+    foreach case [gopsat::check::read_cases $folder $locked] {
+        foreach corner [dict get $case corners] {
+            lappend ids [dict get $case name]_$corner
+        }
+        lappend tolerances [dict get $case tolerance]
+    }
+    set stray [lmap id [dict keys [gopsat::check::read_misses [file join $folder misses.tsv]]] {
+        if {$id in $ids} continue
+        set id
+    }]
+    list [llength $ids] [lsort -unique $tolerances] $stray
+} -result {26 {0.1 0.3} {}}
+
 # ------------------------------------------------------------------------------
 # Tolerance and worst point
 # ------------------------------------------------------------------------------
@@ -173,6 +191,10 @@ test misses-garbled-run {a garbled list stops the check before any run} -body {
 test misses-no-case {a listed case that does not exist stops the check} -body {
     check_run unlisted --misses [file join $cases no_case.tsv]
 } -match glob -result {1 {{gopsat: *no_case.tsv: nosuch_tt is listed but there is no such case}}}
+
+test run-corner {a corner that the limits file lacks stops the check} -body {
+    check_run unlisted --corner nokit
+} -match glob -result {1 {{gopsat: *tt.limits.toml: no corner nokit (has tt)}}}
 
 # ------------------------------------------------------------------------------
 # Runs

@@ -15,12 +15,14 @@ on PATH.
 
 ```
 make          # draws the leaf cells and runs the whole sign-off
-make test     # runs the tests
+make test     # runs the tests and the prediction check
 ```
 
-`make test` ends with a line `N passed, N failed`. Failing cases that are kept
-on purpose are listed with a reason in `tests/misses.tsv` and are counted
-apart.
+The Tcl tests end with a line `N passed, N failed`. Failing cases that are
+kept on purpose are listed with a reason in `tests/misses.tsv` and are counted
+apart. `make check-predict` compares the sizing equations with small ngspice
+circuits. It exits 1 on a miss that `tests/cases/predict/misses.tsv` does not
+list, and `make test` runs it after the Tcl tests.
 
 ## 2. Tools
 
@@ -56,6 +58,7 @@ The repository keeps one folder per view, as listed in the following table.
 | signoff/ | `int1.toml`, the locked `int1.limits.toml`, and `pending` |
 | doc/ | design review table, reports |
 | doc/extraction.md | how the device tables are extracted, and their values |
+| doc/predictions.md | the sizing equations against ngspice, and the known misses |
 | tests/ | `all.tcl`, test files, `cases/` (own inputs) |
 
 `gopsat leaf [CELL ...]` redraws the leaf cells listed in `mag/cells.tsv`. A

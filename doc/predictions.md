@@ -1,0 +1,234 @@
+# Prediction check
+
+## 1. Design
+
+The prediction check compares every sizing equation of `gopsat::eq` with a
+direct ngspice run of a small circuit, built so that the quantity under test
+dominates. `make check-predict` (`gopsat check-predict`) reads the corners
+from the `[[corner]]` tables of the locked limits file and the cases from
+`tests/cases/predict/*.case`. It writes one deck per corner that loads the
+models once, runs it on one thread in `build/check/<corner>`, and prints the
+predicted and simulated value of every case and sweep point side by side.
+The predictions read `tables/<process>.tsv` of the corner.
+
+The corners are given in the following table.
+
+| Corner | Process | VDD (V) | Temp (C) | Table |
+|---|---|---|---|---|
+| tt | tt | 1.2 | 27 | tables/tt.tsv |
+| ss_lv | ss | 1.08 | 27 | tables/ss.tsv |
+| ff_hv | ff | 1.32 | 27 | tables/ff.tsv |
+
+The `res` and `cap` keys of a corner are read but not used, because the
+resistors and capacitors of every testbench are ideal. Each deck sets
+`.option gmin=1e-15`, as the device extraction does, so that off currents
+compare like for like.
+
+The error of a point is the predicted value over the simulated value, less
+one. A case passes when the largest error magnitude over its points is
+within its tolerance. The tolerance is 10 % for a testbench of ideal elements
+and 30 % where a kit device sets the value. Both catch a factor of 2 (+100 %
+or -50 %) and a sign swap (-200 % or beyond), and the case reader refuses a
+tolerance of 50 % or more. The verdicts and the exit status are given in the
+following table.
+
+| Outcome | Printed | Exit status |
+|---|---|---|
+| pass | `pass` on the worst point | 0 |
+| miss named in `tests/cases/predict/misses.tsv` | `listed miss <figure> <case> predicted <p> simulated <s>: <reason>` | 0 |
+| miss not named there | `PREDICTION MISS <figure> <case> predicted <p> simulated <s>` | 1 |
+| prediction that raises an error | a miss with predicted `error` and the message | 1 unless listed |
+| no value, a value that is not a number, or a deck that ngspice refuses | `PREDICTION FAIL <figure> <case>: <message>` | 1, listed or not |
+
+Every miss is printed, listed or not. The misses list holds one case and its
+reason a line, tab separated. A garbled line, a case named twice or a case
+that does not exist stops the check before any run. A listed case that
+passes is reported so that its line can be removed.
+
+`make test` runs the Tcl tests and then the check, and fails when either
+fails.
+
+## 2. Case files
+
+A case file holds keywords, each followed by its arguments in braces. The
+file is read as Tcl lists and never evaluated. The keywords are given in the
+following table.
+
+| Keyword | Content |
+|---|---|
+| figure | figure name printed with a miss |
+| corners | corner names of the limits file |
+| tolerance | relative, above 0 and below 0.5 |
+| sweep | variable name and its values, one point each (optional) |
+| netlist | SPICE lines of one point |
+| analysis | control lines run once for the case, before its points (optional) |
+| measure | control lines of one point, which print `<point> = <value>` |
+| predict | Tcl expression of the prediction |
+
+A case runs at each corner it names, as `<file name>_<corner>`, for example
+`ron_nlvt_ss_lv`. A swept point adds its index (`ron_nlvt_ss_lv_2`). The
+templates may use the placeholders `@point@`, `@vdd@`, `@temp@` and
+`@<sweep variable>@`. Every node and element name starts with `@point@`, so
+all cases of a corner share one deck. The prediction sees `$table`, `$vdd`,
+`$temp`, `$corner`, `$process` and the sweep variable.
+
+Note that every analysis of a deck solves the circuits of all its cases, and
+that an ngspice error or a failed `meas` anywhere in a deck fails every case
+of that corner.
+
+## 3. Cases
+
+The cases are listed in the following table. Switch sizes are W by L in um,
+and the swept points are the input levels at which each switch type is meant
+to conduct.
+
+| Case | Figure | Corners | Testbench | Prediction | Tol. |
+|---|---|---|---|---|---|
+| ron_nlvt | ron | all | nfet_01v8_lvt 10 by 0.35, gate at VDD, 1 mV across the channel, Vin = 0.1, 0.2, 0.3 V | ron_n | 30 % |
+| ron_plvt | ron | all | pfet_01v8_lvt 10 by 0.35, gate at 0, body at VDD, Vin = VDD - 0.1, 0.2, 0.3 V | ron_p | 30 % |
+| ron_tg | ron | all | both lvt devices 10 by 0.35 in parallel, Vin = VDD/4, VDD/2, 3 VDD/4 | ron_tg | 30 % |
+| ron_nvt | ron | all | nfet_03v3_nvt 10 by 0.5, gate at VDD, Vin = 0.3, 0.5, 0.7 V | ron_n | 30 % |
+| ts_rc_bottom | t_settle | tt | 1 V step through 5 kOhm and 5 kOhm into 1 pF | t_settle of tau_samp_bottom at 0.1 % | 10 % |
+| ts_rc_gm | t_settle | tt | 1 V step through 5 kOhm into 1 pF, whose far plate sees a 0.2 mS VCCS to ground | t_settle of tau_samp at 0.1 % | 10 % |
+| ts_amp | t_settle | tt | C1 = 1 pF stepped from 1 V to 0, C2 = 2 pF, Cin = 0.5 pF, VCCS of 1 mS with 1 MOhm, CL = 4 pF | t_settle of tau_amp at 0.1 % | 10 % |
+| beta_divider | beta | tt | 1 V step on C2 = 1 pF into C1 = 0.1 pF and Cin = 1 pF | beta | 10 % |
+| gain_error_amp | gain_error | tt | C1 = 1 pF stepped from 1 V to 0, C2 = 2 pF, Cin = 0.5 pF, VCVS of gain 100 | gain_error | 10 % |
+| slew_follower | slew_time | tt | follower of 20 uA tanh(1 mS verr/20 uA) into 1 pF, time to move 0.5 V | slew_time | 10 % |
+| injection_nlvt | injection | all | nfet_01v8_lvt 10 by 1 samples Vin = 0.1, 0.2, 0.3 V onto 1 pF, gate falls in 50 ps | injection with share 0.5, plus feedthrough of the gate swing below Vin + VTH | 30 % |
+| feedthrough_nlvt | feedthrough | all | nfet_01v8_lvt 20 by 0.35 held off with its source at VDD, 50 fF on its drain, gate falls in 50 ps | feedthrough of VDD, Cov at VGS = -VDD/2 | 30 % |
+| ktc_switch | ktc_in | tt | two nfet_01v8_lvt 10 by 0.35 (on, at 0.3 V) and two 1 pF | ktc_in at OSR 32 | 30 % |
+| leak_nvt | off_leak | ff_hv | nfet_03v3_nvt 10 by 0.5, gate and body at 0, source at 0.33 V, drain at 0.38 or 0.99 V | off_leak | 30 % |
+
+The settling time runs from the input step to the last time the output is
+more than 0.1 % of its end value away from it. In ts_amp the step reaches
+the output through C2 first, so the output starts 0.118 V on the wrong side
+of zero and needs ln(1.235) time constants beyond the 6.91 of the equation.
+
+The kT/C figure comes from `.noise`, not from a transient with trnoise
+sources. The output noise between the two capacitors, integrated from 1 kHz
+to 1 THz, is the kT/C of both halves. The measurement doubles it for the two
+phases and keeps 1/32 of it for the band at OSR 32, as `ktc_in` assumes, so
+the case checks the kT/C of a real switch and not that bookkeeping. The same
+bench with 420 Ohm resistors in place of the switches gives kT/C within
+0.04 %.
+
+The input range of leak_nvt is taken as VDD/4 to 3 VDD/4, which is 0.33 to
+0.99 V at ff_hv.
+
+## 4. Results
+
+The results below come from `make check-predict` on this machine on
+2026-12-25 at 04:54 UTC, with ngspice 45 on one thread. The run printed
+`check-predict: 26 cases, 20 pass, 6 listed misses, 0 unlisted misses,
+0 failures` and took 15.3 s of wall time (tt 6.3 s, ss_lv 4.8 s, ff_hv
+4.1 s). Values are rounded from the printed four digits, and the errors are
+taken at full precision.
+
+The switch on resistances are given in the following table.
+
+| Case | Vin | Corner | Predicted (Ohm) | Simulated (Ohm) | Error |
+|---|---|---|---|---|---|
+| ron_nlvt | 0.1 V | tt | 259 | 249 | +4.2 % |
+| ron_nlvt | 0.2 V | tt | 332 | 310 | +7.1 % |
+| ron_nlvt | 0.3 V | tt | 461 | 420 | +9.7 % |
+| ron_nlvt | 0.1 V | ss_lv | 380 | 343 | +10.7 % |
+| ron_nlvt | 0.2 V | ss_lv | 546 | 481 | +13.5 % |
+| ron_nlvt | 0.3 V | ss_lv | 966 | 825 | +17.0 % |
+| ron_nlvt | 0.1 V | ff_hv | 192 | 196 | -1.8 % |
+| ron_nlvt | 0.2 V | ff_hv | 232 | 229 | +1.2 % |
+| ron_nlvt | 0.3 V | ff_hv | 292 | 281 | +3.9 % |
+| ron_plvt | VDD - 0.1 V | tt | 862 | 786 | +9.7 % |
+| ron_plvt | VDD - 0.2 V | tt | 1072 | 962 | +11.4 % |
+| ron_plvt | VDD - 0.3 V | tt | 1415 | 1238 | +14.3 % |
+| ron_plvt | VDD - 0.1 V | ss_lv | 1321 | 1183 | +11.7 % |
+| ron_plvt | VDD - 0.2 V | ss_lv | 1849 | 1621 | +14.1 % |
+| ron_plvt | VDD - 0.3 V | ss_lv | 3072 | 2516 | +22.1 % |
+| ron_plvt | VDD - 0.1 V | ff_hv | 632 | 588 | +7.6 % |
+| ron_plvt | VDD - 0.2 V | ff_hv | 744 | 681 | +9.1 % |
+| ron_plvt | VDD - 0.3 V | ff_hv | 903 | 812 | +11.2 % |
+| ron_tg | VDD/4 | tt | 461 | 420 | +9.7 % |
+| ron_tg | VDD/2 | tt | 30730 | 3270 | +840 % (listed) |
+| ron_tg | 3 VDD/4 | tt | 1415 | 1238 | +14.3 % |
+| ron_tg | VDD/4 | ss_lv | 785 | 679 | +15.6 % |
+| ron_tg | VDD/2 | ss_lv | Inf | 18830 | Inf (listed) |
+| ron_tg | 3 VDD/4 | ss_lv | 2564 | 2165 | +18.4 % |
+| ron_tg | VDD/4 | ff_hv | 316 | 301 | +5.0 % |
+| ron_tg | VDD/2 | ff_hv | 1873 | 1153 | +62.5 % (listed) |
+| ron_tg | 3 VDD/4 | ff_hv | 964 | 861 | +12.0 % |
+| ron_nvt | 0.3 V | tt | 144 | 214 | -32.8 % (listed) |
+| ron_nvt | 0.5 V | tt | 184 | 248 | -26.2 % |
+| ron_nvt | 0.7 V | tt | 253 | 306 | -17.4 % |
+| ron_nvt | 0.3 V | ss_lv | 192 | 252 | -23.9 % |
+| ron_nvt | 0.5 V | ss_lv | 259 | 308 | -16.0 % |
+| ron_nvt | 0.7 V | ss_lv | 396 | 417 | -5.0 % |
+| ron_nvt | 0.3 V | ff_hv | 110 | 186 | -40.8 % (listed) |
+| ron_nvt | 0.5 V | ff_hv | 135 | 209 | -35.2 % |
+| ron_nvt | 0.7 V | ff_hv | 175 | 243 | -28.1 % |
+
+The settling, feedback and slewing figures at tt are given in the following
+table.
+
+| Case | Figure | Predicted | Simulated | Error |
+|---|---|---|---|---|
+| ts_rc_bottom | t_settle | 69.08 ns | 69.07 ns | +0.0 % |
+| ts_rc_gm | t_settle | 69.08 ns | 69.07 ns | +0.0 % |
+| ts_amp | t_settle | 58.72 ns | 60.41 ns | -2.8 % |
+| beta_divider | beta | 0.4762 | 0.4762 | +0.0 % |
+| gain_error_amp | gain_error | 1.750 % | 1.720 % | +1.75 % |
+| slew_follower | slew_time | 25.00 ns | 25.00 ns | +0.0 % |
+
+The gain error of the equation is the first-order 1/(beta Av), against
+1/(1 + beta Av) of the circuit, hence its +1.75 %.
+
+The steps left on the sampling capacitor are given in the following table.
+
+| Case | Vin | Corner | Predicted (mV) | Simulated (mV) | Error |
+|---|---|---|---|---|---|
+| injection_nlvt | 0.1 V | tt | -24.60 | -29.11 | -15.5 % |
+| injection_nlvt | 0.2 V | tt | -20.81 | -24.97 | -16.7 % |
+| injection_nlvt | 0.3 V | tt | -17.05 | -20.85 | -18.2 % |
+| injection_nlvt | 0.1 V | ss_lv | -19.14 | -23.71 | -19.3 % |
+| injection_nlvt | 0.2 V | ss_lv | -15.30 | -19.61 | -22.0 % |
+| injection_nlvt | 0.3 V | ss_lv | -11.49 | -15.61 | -26.4 % |
+| injection_nlvt | 0.1 V | ff_hv | -30.10 | -34.57 | -12.9 % |
+| injection_nlvt | 0.2 V | ff_hv | -26.36 | -30.43 | -13.4 % |
+| injection_nlvt | 0.3 V | ff_hv | -22.65 | -26.26 | -13.8 % |
+| feedthrough_nlvt | - | tt | -117.7 | -106.8 | +10.2 % |
+| feedthrough_nlvt | - | ss_lv | -102.6 | -92.6 | +10.8 % |
+| feedthrough_nlvt | - | ff_hv | -133.3 | -122.0 | +9.3 % |
+
+The simulated injection step is 13 % to 26 % larger than half the channel
+charge and the overlap coupling together. The shortfall grows as the
+overdrive falls, and ss_lv at Vin = 0.3 V comes within 4 % of the
+tolerance.
+
+The noise and off-current figures are given in the following table.
+
+| Case | Point | Corner | Predicted | Simulated | Error |
+|---|---|---|---|---|---|
+| ktc_switch | - | tt | 22.76 uVrms | 21.24 uVrms | +7.1 % |
+| leak_nvt | drain at 0.38 V | ff_hv | 175.8 nA | 70.9 nA | +148 % (listed) |
+| leak_nvt | drain at 0.99 V | ff_hv | 1572 nA | 657 nA | +139 % |
+
+The switch's channel noise in the kit's model integrates to 87 % of kT/C,
+so the prediction is 7 % high.
+
+## 5. Known misses
+
+The six listed misses are given in the following table. Each is a limit of
+the equation, not of its testbench, and the reasons in the misses list give
+the biases.
+
+| Case | Worst error | Cause |
+|---|---|---|
+| ron_nvt_tt | -32.8 % at Vin = 0.3 V | the muCox fitted at the gm peak leaves out the fall of mobility and the series resistance at about 1 V of overdrive |
+| ron_nvt_ff_hv | -40.8 % at Vin = 0.3 V | as ron_nvt_tt, at 1.15 V of overdrive |
+| ron_tg_tt | +840 % at VDD/2 | the square law puts both devices within 50 mV of threshold, where the gate conducts in weak and moderate inversion |
+| ron_tg_ss_lv | Inf at VDD/2 | both devices are 0.1 V below threshold by the square law, and the gate conducts 18.8 kOhm |
+| ron_tg_ff_hv | +62.5 % at VDD/2 | both devices are within 0.12 V of threshold |
+| leak_nvt_ff_hv | +148 % with the drain at 0.38 V | the off-current rows are at VSB = 0, and the body effect at VSB = 0.33 V cuts the current 2.3 times |
+
+The native Ron misses are on the fast side, so a native switch sized from
+`ron_n` settles slower than predicted. The transmission-gate misses and the
+off-current miss are on the safe side. The two Ron misses bear on the settle
+row and stand in the pending list with its figure.
