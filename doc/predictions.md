@@ -118,10 +118,10 @@ The input range of leak_nvt is taken as VDD/4 to 3 VDD/4, which is 0.33 to
 ## 4. Results
 
 The results below come from `make check-predict` on this machine on
-2026-12-25 at 04:54 UTC, with ngspice 45 on one thread. The run printed
+2026-12-25 at 04:59 UTC, with ngspice 45 on one thread. The run printed
 `check-predict: 26 cases, 20 pass, 6 listed misses, 0 unlisted misses,
-0 failures` and took 15.3 s of wall time (tt 6.3 s, ss_lv 4.8 s, ff_hv
-4.1 s). Values are rounded from the printed four digits, and the errors are
+0 failures` and took 13.3 s of wall time (tt 5.0 s, ss_lv 3.9 s, ff_hv
+4.4 s). Values are rounded from the printed four digits, and the errors are
 taken at full precision.
 
 The switch on resistances are given in the following table.
