@@ -31,9 +31,9 @@ built yet, the pending row that stands for it is named.
        prints ``PREDICTION MISS`` and exits 1. t_s and beta are checked, and
        tau_amp and gain_error call beta.
      - ``make check-predict`` with its t_s, beta, tau_amp and gain-error
-       cases, and ``tests/check.test`` for the list and the exit status; the
-       faults are not built yet (``gopsat:fault:ln_eps_inverted``,
-       ``gopsat:fault:cin_dropped_from_beta``)
+       cases, ``tests/check.test`` for the list and the exit status, and the
+       faults ``ln_eps_inverted`` and ``cin_dropped_from_beta`` in the
+       sign-off configuration
    * - DR2
      - With S1 at W/8 the sampled charge is about 30 % short, yet the output
        still settles to the short value in time. A W/8 finger can fall under
