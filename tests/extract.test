@@ -184,6 +184,61 @@ test second-2 {Cox against the Cgg step between two other sizes} -body {
     set outside
 } -result {}
 
+# Input-referred flicker density of each device at W = 20 um, ten times the
+# swept width, at the tabulated bias. K/(W L f^af) from the table must give it
+# within 30 % at 10 Hz, which catches a wrong W L scaling or a factor of 2.
+test second-3 {flicker K and af against a device ten times as wide} -body {
+    fresh
+    set table [gopsat::tables::read tt $fresh_tables]
+    set devices {
+        sky130_fd_pr__nfet_01v8_lvt   1
+        sky130_fd_pr__pfet_01v8_lvt  -1
+        sky130_fd_pr__nfet_03v3_nvt   1
+    }
+    set outside {}
+    set index 0
+    foreach {device sign} $devices {
+        incr index
+        set deck "* second measurement of flicker noise\n"
+        append deck ".lib \"[gopsat::ngspice::library]\" tt\n.temp 27\n"
+        append deck "x1 d g 0 0 $device w=20 l=0.5\n"
+        append deck "vd d 0 [expr {$sign * 0.6}]\n"
+        append deck "vg g 0 [expr {$sign * 0.8}] ac 1\n"
+        append deck "h1 out 0 vd 1\n"
+        append deck ".control\nnoise v(out) vg dec 1 10 100\nsetplot previous\n"
+        append deck "let density = inoise_spectrum\[0\] * inoise_spectrum\[0\]\nprint density\n"
+        append deck "echo GOPSAT DONE\n.endc\n.end\n"
+        set log [gopsat::ngspice::run [scratch] flicker$index $deck]
+        set measured [dict get [gopsat::ngspice::read_values $log flicker$index] density]
+
+        set k  [gopsat::tables::value $table $device 0.5 flicker_k vgs 0.8 vds 0.6 vsb 0]
+        set af [gopsat::tables::value $table $device 0.5 flicker_af vgs 0.8 vds 0.6 vsb 0]
+        set predicted [expr {$k / (20 * 0.5 * pow(10, $af))}]
+        if {!($measured > 0) || abs($predicted / $measured - 1) > 0.3} {
+            lappend outside "$device flicker $predicted against $measured V2/Hz"
+        }
+    }
+    set outside
+} -result {}
+
+# The bottom plate's capacitance to substrate against the met3 area and
+# perimeter figures of the kit's Magic technology file, which the extraction
+# does not read. They must agree within 30 %.
+test second-4 {bottom-plate figures against the kit's met3 capacitances} -body {
+    set table [gopsat::tables::read tt]
+    set tech [gopsat::ngspice::read_file [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.tech]]
+    regexp -line {^\s*defaultareacap\s+allm3\s+metal3\s+(\S+)} $tech -> area
+    regexp -line {^\s*defaultperimeter\s+allm3\s+metal3\s+(\S+)} $tech -> perimeter
+    set outside {}
+    foreach {quantity kit} [list cbot_area [expr {$area * 1e-18}] cbot_perim [expr {$perimeter * 1e-18}]] {
+        set value [gopsat::tables::value $table sky130_fd_pr__cap_mim_m3_1 - $quantity]
+        if {abs($value / $kit - 1) > 0.3} {
+            lappend outside "$quantity $value against $kit"
+        }
+    }
+    set outside
+} -result {}
+
 # ------------------------------------------------------------------------------
 # Refused inputs
 # ------------------------------------------------------------------------------

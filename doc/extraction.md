@@ -205,6 +205,23 @@ within 5 %. The results at tt are given in the following table.
 | pfet_01v8_lvt | 0.75, 1.5 | 7.47 | 7.47 | 1.001 |
 | nfet_03v3_nvt | 0.55, 0.85 | 2.82 | 2.82 | 0.999 |
 
+The flicker figures are checked against a device ten times the swept width
+(W = 20 um, L = 0.5 um) at VGS = 0.8 V and VDS = 0.6 V. K/(W L f^af) at 10 Hz
+must match the input-referred `.noise` density within 30 %. The bottom-plate
+figures are checked against the met3 area and perimeter capacitances of the
+kit's Magic technology file within 30 %. The results at tt are given in the
+following table.
+
+| Figure | Predicted | Second source | Ratio |
+|---|---|---|---|
+| nfet_01v8_lvt flicker at 10 Hz (V2/Hz) | 7.95e-12 | 8.52e-12 | 0.93 |
+| pfet_01v8_lvt flicker at 10 Hz (V2/Hz) | 4.44e-13 | 5.44e-13 | 0.82 |
+| nfet_03v3_nvt flicker at 10 Hz (V2/Hz) | 8.84e-12 | 8.58e-12 | 1.03 |
+| bottom plate per area (aF/um2) | 11.6 | 12.37 | 0.94 |
+
+These figures come from `tclsh tests/extract.test` (cases second-3 and
+second-4), run on 2026-12-25.
+
 ## 7. Special cases
 
 - The library section `sf` gives a fast NMOS and a slow PMOS in these
