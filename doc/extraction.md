@@ -218,6 +218,7 @@ following table.
 | pfet_01v8_lvt flicker at 10 Hz (V2/Hz) | 4.44e-13 | 5.44e-13 | 0.82 |
 | nfet_03v3_nvt flicker at 10 Hz (V2/Hz) | 8.84e-12 | 8.58e-12 | 1.03 |
 | bottom plate per area (aF/um2) | 11.6 | 12.37 | 0.94 |
+| bottom plate per perimeter (aF/um) | 48.8 | 40.99 | 1.19 |
 
 These figures come from `tclsh tests/extract.test` (cases second-3 and
 second-4), run on 2026-12-25.
