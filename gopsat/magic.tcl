@@ -28,14 +28,15 @@ proc gopsat::magic::run {folder body} {
     set script [file join $folder run.tcl]
     set log    [file join $folder magic.log]
 
-    set channel [open $script w]
-    puts $channel "if {\[catch {\n$body\n} message\]} {"
-    puts $channel "    puts \"GOPSAT ERROR: \$message\""
-    puts $channel "} else {"
-    puts $channel "    puts \"GOPSAT DONE\""
-    puts $channel "}"
-    puts $channel "quit -noprompt"
-    close $channel
+    gopsat::ngspice::write_file $script [string map [list @BODY@ $body] {if {[catch {
+@BODY@
+} message]} {
+    puts "GOPSAT ERROR: $message"
+} else {
+    puts "GOPSAT DONE"
+}
+quit -noprompt
+}]
 
     set command [list timeout $timeout magic -dnull -noconsole -rcfile $rc run.tcl]
     set here [pwd]
@@ -45,9 +46,7 @@ proc gopsat::magic::run {folder body} {
 
     set text ""
     if {[file readable $log]} {
-        set channel [open $log r]
-        set text [read $channel]
-        close $channel
+        set text [gopsat::ngspice::read_file $log]
     }
     if {[regexp -line {^GOPSAT ERROR: (.*)$} $text -> message]} {
         error "Magic run in $folder failed: $message (log $log)"
@@ -70,9 +69,7 @@ proc gopsat::leaf::read_table {path} {
     if {![file readable $path]} {
         error "$path: no such cell table"
     }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [gopsat::ngspice::read_file $path] \n]
 
     set header [lindex $lines 0]
     if {$header ne "cell\tscript\tproc\tparams"} {
@@ -178,11 +175,8 @@ proc gopsat::leaf::same {first second} {
 }
 
 proc gopsat::leaf::body {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
     set kept {}
-    foreach line [split $text \n] {
+    foreach line [split [gopsat::ngspice::read_file $path] \n] {
         if {[string match "timestamp *" $line]} {
             continue
         }

@@ -27,10 +27,7 @@ test guard-4 {an unknown parameter is refused} -body {
 # This stands in for signoff's lvs, which refuses a cell whose schematic holds
 # no device. The segment must extract to its one port and nothing else.
 proc subckt {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set lines [lmap line [split $text \n] {
+    set lines [lmap line [split [gopsat::ngspice::read_file $path] \n] {
         if {[regexp {^\s*(\*|$)} $line]} continue
         regsub {^\.ends\s.*$} [string trim $line] .ends
     }]

@@ -21,9 +21,7 @@ test leaf-redraw {every committed leaf cell is what its script draws} -body {
 } -result {}
 
 test leaf-listed {every cell of the configuration has a row} -body {
-    set channel [open [file join $gopsat::root signoff int1.toml] r]
-    set text [read $channel]
-    close $channel
+    set text [gopsat::ngspice::read_file [file join $gopsat::root signoff int1.toml]]
     regexp {\ncells\s*=\s*\[([^\]]*)\]} $text -> list
     set missing {}
     set rows [gopsat::leaf::read_table $table]
