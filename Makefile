@@ -6,7 +6,7 @@ TCLSH   ?= tclsh
 SIGNOFF ?= signoff
 CONFIG  := signoff/int1.toml
 
-.PHONY: all setup leaf tables bench-extract test check-predict signoff clean
+.PHONY: all setup leaf tables bench-extract size bench-size test check-predict signoff clean
 
 all: leaf signoff
 
@@ -25,13 +25,26 @@ tables: setup
 bench-extract: setup
 	$(TCLSH) bin/gopsat extract --corner tt --out build/bench-extract
 
+# sizes and predictions
+size: setup
+	$(TCLSH) bin/gopsat size
+
+# size run timed, written outside design/
+bench-size: setup
+	$(TCLSH) bin/gopsat size --out build/bench-size
+
 # tests
-# The prediction check runs even when a Tcl test fails, and either failure
-# fails the target.
+# The prediction check and the sizing run even when a Tcl test fails, and
+# any failure fails the target. The sizing writes to build/size and must
+# equal the committed design files.
 test: setup
 	@status=0; \
 	$(TCLSH) tests/all.tcl || status=1; \
 	$(TCLSH) bin/gopsat check-predict || status=1; \
+	$(TCLSH) bin/gopsat size --out build/size || status=1; \
+	for name in int1.sizes.tsv int1.predict.tsv; do \
+	    cmp build/size/$$name design/$$name || status=1; \
+	done; \
 	exit $$status
 
 # sizing equations against ngspice

@@ -52,7 +52,10 @@ built yet, the pending row that stands for it is named.
      - The tool predicts each fault's shift, and a fault that stays inside
        the row is listed as a miss with its figure. The design is not changed
        to show it.
-     - not built yet (``gopsat:fault:open_fb_unit:coef``,
+     - ``gopsat size`` predicts the shift at every corner: one of 48 Ci
+       units open moves the coefficient by +1.06 %, to +0.71 % to +0.81 %,
+       a predicted miss (doc/sizing.md, section 4); the bench, the tile and
+       the case are not built yet (``gopsat:fault:open_fb_unit:coef``,
        ``gopsat:check-predict:open_unit``)
    * - DR4
      - Swapping p1 and p1e moved the coefficient of a bottom-plate sampler
@@ -61,7 +64,10 @@ built yet, the pending row that stands for it is named.
      - The tool predicts the shift and the coef bench takes the worst level.
        A fault inside the row is listed with its figure, and switches are not
        enlarged to show it.
-     - not built yet (``gopsat:fault:early_phase_swapped``)
+     - ``gopsat size`` predicts +0.26 % to +0.35 % with the phases
+       swapped, a predicted miss, and the switches are sized without regard
+       to it; the bench is not built yet
+       (``gopsat:fault:early_phase_swapped``)
    * - DR5
      - A native nfet_03v3_nvt conducts 34 uA at tt with its gate, source and
        body at 0 V, so a native switch near ground stays on.
@@ -76,8 +82,12 @@ built yet, the pending row that stands for it is named.
        native switch off across the input range at ff_hv, and its two points
        are listed misses held in bands about 2.5 times high, because the
        rows leave out the body effect, while leak_nvt_body, with the body on
-       the source, passes within 10 % (``make check-predict``); the sizing
-       rule is not built yet (``gopsat:sizing``)
+       the source, passes within 10 %, as does leak_nvt_vsb, which gives
+       off_leak the source-to-body bias (``make check-predict``); the sizing
+       rejects every switch type whose off current at any corner and level
+       exceeds its limit, so S2 and S4 near ground are lvt, and S1 and S3
+       are native only where they hold off (``tests/size.test``,
+       doc/sizing.md, section 2)
    * - DR6
      - nfet_03v3_nvt has model bins only from L = 0.5 um to 0.908 um, and one
        out-of-bin instance stops the whole extraction deck.
@@ -97,7 +107,9 @@ built yet, the pending row that stands for it is named.
        white part comes from trnoise sources and the flicker part from the
        .noise density. Clock edges stay off the trnoise grid, and the sizing
        keeps 53 uVrms.
-     - not built yet (``int1:spec:noise``, ``gopsat:benches``)
+     - the sizing holds the predicted total at 53 uVrms or less at every
+       corner (52.6 uVrms at ff_hv); the bench is not built yet
+       (``int1:spec:noise``, ``gopsat:benches``)
    * - DR8
      - Seven corners need about 95 minutes on 2 cores against 60 for CI.
      - high
@@ -112,7 +124,9 @@ built yet, the pending row that stands for it is named.
      - The sndr bench prints the ideal loop's SNDR, a goal keeps the loss at
        1 dB or less, full scale follows the ss_lv swing, and the loop uses
        gain and coefficient at the largest output.
-     - not built yet (``int1:spec:sndr``, ``gopsat:sndr-study``)
+     - full scale follows the ss_lv swing and the loop's peak state in
+       ``gopsat size`` (``tests/size.test``); the sndr bench and the study
+       are not built yet (``int1:spec:sndr``, ``gopsat:sndr-study``)
 
 2. Cases of the second review
 =============================
@@ -158,7 +172,9 @@ following table.
      - int2's sampling capacitance, wiring and sampling phase become design
        targets, the sizing includes them, and every int1 bench connects that
        switched load.
-     - not built yet (``gopsat:sizing``, ``gopsat:benches``)
+     - int2's branch is a design target, and the sizing takes its load in
+       p1 and its kick into the recovery (doc/sizing.md, section 2); the
+       benches are not built yet (``gopsat:benches``)
    * - SR4
      - A coefficient that falls with the square of the input (0 % to -1.9 %
        at full scale) passes the coef row, but its third harmonic at
@@ -168,3 +184,59 @@ following table.
        with both decisions and uses that curve as int1's characteristic in
        the loop.
      - not built yet (``int1:spec:sndr``)
+
+3. Findings of the second review
+================================
+
+One fresh reviewer read the changed plan. Its five findings are given in
+the following table with the test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR10
+     - The coefficient error divides by a step that is zero at full-scale
+       input against refp.
+     - high
+     - Per decision a least-squares line step = k (Vin - Vdac) + c, the
+       error k/(Cs/Ci) - 1, signs checked, c printed as an offset.
+     - not built yet (``int1:spec:coef``)
+   * - DR11
+     - One tone's SNDR scatters by about 1 dB, more than the loss goal.
+     - high
+     - The real and ideal loops run over the same eight or more tones, and
+       power averages are compared.
+     - not built yet (``int1:spec:sndr``, ``gopsat:sndr-study``)
+   * - DR12
+     - switch_w_div8 passes when the measured p1 starts at the input level.
+     - high
+     - The measured p1 starts with the bottom plate at the opposite DAC
+       level.
+     - ``gopsat size`` predicts the fault from the whole bottom-plate move
+       (caught at tt and ss_lv, a predicted miss at ff_hv); the settle
+       bench is not built yet (``int1:spec:settle``,
+       ``gopsat:fault:switch_w_div8``)
+   * - DR13
+     - The noise bench counts output noise that is never stored on Ci.
+     - high
+     - The bench samples the voltage across Ci.
+     - the sizing predicts the OTA noise stored on Ci, and the cases
+       amp_noise and amp_noise_cin hold that model against ngspice
+       ``.noise`` within 2 % (``make check-predict``); the bench is not
+       built yet (``int1:spec:noise``)
+   * - DR14
+     - The int2 load understates the kick and the recovery is judged too
+       late.
+     - high
+     - int2's branch is modelled as built, int1 starts at its peak state,
+       and ts_p1_ns is held by a goal before p1e falls.
+     - ``gopsat size`` sizes the OTA for the kick (69 fC per side at tt,
+       80 fC at ss_lv) and predicts the recovery at every corner (6.54 to
+       7.86 ns against a window of 11.55 ns); the bench is not built yet
+       (``int1:spec:settle``, ``gopsat:benches``)

@@ -6,6 +6,7 @@
 # argument and result is in SI units. PMOS voltages are magnitudes.
 namespace eval gopsat::eq {
     variable k     1.380649e-23
+    variable q     1.602176634e-19
 
     # transmission gate
     variable tg_n  sky130_fd_pr__nfet_01v8_lvt
@@ -26,7 +27,7 @@ proc gopsat::eq::require {caller kind args} {
                 set rule "a positive finite number"
             }
             finite {
-                set good [expr {$number && abs($value) < Inf}]
+                set good [expr {$number && $value > -Inf && $value < Inf}]
                 set rule "a finite number"
             }
             magnitude {
@@ -136,6 +137,80 @@ proc gopsat::eq::ron_tg {table wn ln wp lp vdd vin} {
     expr {1.0 / (1.0 / $rn + 1.0 / $rp)}
 }
 
+proc gopsat::eq::thermal_voltage {celsius} {
+    variable k
+    variable q
+    expr {$k * ($celsius + 273.15) / $q}
+}
+
+# theta, n and VTH shift of the conduction model, linear in VSB between the
+# tabulated steps. Outside the steps the nearest one is held.
+proc gopsat::eq::switch_parameters {caller table device l vsb} {
+    if {[catch {gopsat::tables::levels $table $device $l theta vsb} levels]} {
+        error "$caller: $levels"
+    }
+    set low [lindex $levels 0]
+    set high $low
+    foreach level $levels {
+        set high $level
+        if {$level >= $vsb} {
+            break
+        }
+        set low $level
+    }
+    set fraction [expr {$high > $low ? (min(max($vsb, $low), $high) - $low) / ($high - $low) : 0.0}]
+    lmap quantity {theta slope_factor vth_shift} {
+        set first [lookup $caller $table $device $l $quantity vsb $low]
+        set second [lookup $caller $table $device $l $quantity vsb $high]
+        expr {$first + ($second - $first) * $fraction}
+    }
+}
+
+# Source and drain at vin. An NMOS has its gate at vg and body at vbody (0 when
+# not given), a PMOS as in ron_p. Weak inversion gives a large finite value.
+# phit is taken at the extraction temperature, because n and theta were fitted
+# with it.
+proc gopsat::eq::ron_switch {table device w l vg vin {vbody ""}} {
+    require ron_switch positive w $w l $l
+    require ron_switch finite vg $vg vin $vin
+    if {[string match *pfet* $device]} {
+        if {$vbody eq ""} {
+            error "ron_switch: $device is a PMOS, so vbody must be given"
+        }
+        require ron_switch finite vbody $vbody
+        set vgs [expr {$vin - $vg}]
+        set vsb [expr {$vbody - $vin}]
+    } else {
+        if {$vbody eq ""} {
+            set vbody 0
+        }
+        require ron_switch finite vbody $vbody
+        set vgs [expr {$vg - $vin}]
+        set vsb [expr {$vin - $vbody}]
+    }
+    set vth [threshold ron_switch $table $device $l $vsb]
+    lassign [switch_parameters ron_switch $table $device $l $vsb] theta n shift
+    set mucox [lookup ron_switch $table $device $l mucox]
+    set phit [thermal_voltage $gopsat::extract::temp]
+    set veff [gopsat::fit::overdrive [expr {$vgs - $vth - $shift}] $n $phit]
+    expr {(1.0 + $theta * $veff) * $l / ($mucox * $w * $veff)}
+}
+
+# lvt pair, NMOS gate and PMOS body at vdd
+proc gopsat::eq::ron_switch_tg {table wn ln wp lp vdd vin} {
+    variable tg_n
+    variable tg_p
+    require ron_switch_tg positive wn $wn ln $ln wp $wp lp $lp vdd $vdd
+    require ron_switch_tg finite vin $vin
+    if {[catch {
+        set rn [ron_switch $table $tg_n $wn $ln $vdd $vin 0]
+        set rp [ron_switch $table $tg_p $wp $lp 0 $vin $vdd]
+    } message]} {
+        error "ron_switch_tg: $message"
+    }
+    expr {1.0 / (1.0 / $rn + 1.0 / $rp)}
+}
+
 # ------------------------------------------------------------------------------
 # Settling
 # ------------------------------------------------------------------------------
@@ -186,6 +261,24 @@ proc gopsat::eq::tau_amp {cl c2 c1 cin gm} {
     require tau_amp positive cl $cl c2 $c2 c1 $c1 cin $cin gm $gm
     set feedback [beta $c2 $c1 $cin]
     expr {($cl + (1.0 - $feedback) * $c2) / ($feedback * $gm)}
+}
+
+# Noise time constant of the integrating phase. A switch resistance r in
+# series with c1 narrows the noise band by less than it slows the settling,
+# by the share c1/(c1 + cin) of r c1, as an ngspice .noise run of the
+# network gives within 5 %.
+proc gopsat::eq::tau_noise {cl c2 c1 cin gm r} {
+    require tau_noise resistance r $r
+    expr {[tau_amp $cl $c2 $c1 $cin $gm] + $r * $c1 * $c1 / ($c1 + $cin)}
+}
+
+# Variance of the amplifier's white noise stored on c2 at the end of the
+# phase, referred to the input through c1. density is the one-sided
+# input-referred density in V2/Hz.
+proc gopsat::eq::amp_noise {density cl c2 c1 cin gm r} {
+    require amp_noise positive density $density
+    set tau [tau_noise $cl $c2 $c1 $cin $gm $r]
+    expr {$density / (4.0 * $tau) * pow(($c1 + $cin) / $c1, 2)}
 }
 
 # closed-loop gain = ideal (1 - gain_error), to first order in 1/(beta Av)
@@ -242,14 +335,14 @@ proc gopsat::eq::ktc_in {temperature cs osr} {
 # Leakage
 # ------------------------------------------------------------------------------
 
-# The call carries no L, so the L that leaks most is taken. For a PMOS, vgs
-# and vds are source to gate and source to drain, as in the tables. W must be
+# The call carries no L, so the L that leaks most is taken. For a PMOS, vgs,
+# vds and vsb are source to gate, drain and body, as in the tables. W must be
 # a whole number of the fingers the tables were swept at, because the lvt
 # PMOS leaks 2.3 times less per um at W = 4 um than at 2 um.
-proc gopsat::eq::off_leak {table device w vgs vds} {
+proc gopsat::eq::off_leak {table device w vgs vds {vsb 0}} {
     require off_leak positive w $w
     require off_leak finite vgs $vgs
-    require off_leak magnitude vds $vds
+    require off_leak magnitude vds $vds vsb $vsb
     set finger $gopsat::devices::sweep_w
     set count [expr {round($w / $finger)}]
     if {$count < 1 || abs($w - $count * $finger) > 1e-6} {
@@ -260,16 +353,58 @@ proc gopsat::eq::off_leak {table device w vgs vds} {
     }
     set worst 0.0
     foreach l $lengths {
-        set worst [expr {max($worst, [leak_per_width $table $device $l $vgs $vds])}]
+        set worst [expr {max($worst, [leak_with_body $table $device $l $vgs $vds $vsb])}]
     }
     expr {$w * $worst}
+}
+
+# The two tabulated levels either side of a value, in rising order. Under
+# the lowest both are the lowest, and past the highest the last two.
+proc gopsat::eq::bracket {levels value} {
+    set low [lindex $levels 0]
+    set high $low
+    foreach level $levels {
+        set high $level
+        if {$level >= $value - 1e-9} {
+            break
+        }
+        set low $level
+    }
+    list $low $high
+}
+
+# The body bias is interpolated in log between VSB = 0 (the ioff rows) and
+# the ioff_body levels. Past the highest level that level's rows are used.
+# The current falls as VSB rises, so that bounds it from above, except at
+# the floor under 6 fA/um, where it rises with VSB by up to 1.46 times.
+proc gopsat::eq::leak_with_body {table device l vgs vds vsb} {
+    if {$vsb <= 1e-9} {
+        return [leak_per_width $table $device $l $vgs $vds]
+    }
+    if {[catch {gopsat::tables::levels $table $device $l ioff_body vsb} levels]} {
+        error "off_leak: $levels"
+    }
+    lassign [bracket [linsert $levels 0 0.0] $vsb] low high
+    set first [leak_per_width $table $device $l $vgs $vds $low]
+    if {$high == $low || $vsb >= $high} {
+        return [leak_per_width $table $device $l $vgs $vds $high]
+    }
+    set second [leak_per_width $table $device $l $vgs $vds $high]
+    expr {$first * pow($second / $first, ($vsb - $low) / ($high - $low))}
 }
 
 # VDS is interpolated linearly between tabulated levels. Under the lowest
 # level that level's row is used, which bounds the current from above because
 # the off current rises with VDS.
-proc gopsat::eq::leak_per_width {table device l vgs vds} {
-    if {[catch {gopsat::tables::levels $table $device $l ioff vds} levels]} {
+proc gopsat::eq::leak_per_width {table device l vgs vds {vsb 0}} {
+    if {$vsb > 0} {
+        set quantity ioff_body
+        set body [list vsb $vsb]
+    } else {
+        set quantity ioff
+        set body {}
+    }
+    if {[catch {gopsat::tables::levels $table $device $l $quantity vds} levels]} {
         error "off_leak: $levels"
     }
     set top [lindex $levels end]
@@ -277,19 +412,11 @@ proc gopsat::eq::leak_per_width {table device l vgs vds} {
         error "off_leak: vds = $vds V is above the off-current table of $device (up to $top V)"
     }
 
-    set low [lindex $levels 0]
-    set high $low
-    foreach level $levels {
-        set high $level
-        if {$level >= $vds - 1e-9} {
-            break
-        }
-        set low $level
-    }
-    set current [lookup off_leak $table $device $l ioff vgs $vgs vds $low]
+    lassign [bracket $levels $vds] low high
+    set current [lookup off_leak $table $device $l $quantity vgs $vgs vds $low {*}$body]
     if {$high == $low} {
         return $current
     }
-    set upper [lookup off_leak $table $device $l ioff vgs $vgs vds $high]
+    set upper [lookup off_leak $table $device $l $quantity vgs $vgs vds $high {*}$body]
     expr {$current + ($upper - $current) * ($vds - $low) / ($high - $low)}
 }

@@ -12,15 +12,22 @@ namespace eval gopsat::extract {
     variable vsb_steps   {0 0.2 0.4 0.6 0.8 1.0 1.2}
     variable sat_vds     0.6
     variable sat_step    0.005
+    variable low_vds     {0.15 0.25 0.4}
     variable table_top   1.3
     variable table_step  0.05
     variable leak_vgs    {-1.32 0 0.11}
     variable leak_vds    {0.05 0.66 1.32}
+    variable leak_vsb    {0.33 0.66}
     variable noise_vgs   {0.6 0.8 1.0}
     variable cox_vgs     1.2
     variable noise_sweep {1 1e8 5}
     variable noise_band  100
     variable probe       1e6
+
+    # Conduction fit window: from 0.2 V below VTH at each VSB step, so that
+    # a transmission gate at mid-rail lies inside it, up to the highest VDD
+    # of the corners, every 20 mV
+    variable switch_vgs  {-0.2 1.32 0.02}
 
     # Lowest tabulated VGS per device. The native device is already on at
     # 0 V, so its table starts lower.
@@ -75,11 +82,24 @@ proc gopsat::extract::mim_sizes {} {
     return [concat $mim_fit [list $mim_check]]
 }
 
-# drain biases of the saturation sweeps, for slopes about sat_vds
-proc gopsat::extract::sat_points {} {
+# drain biases of the saturation sweeps, for slopes about sat_vds and about
+# each of the low drain biases
+proc gopsat::extract::sat_points {{centre ""}} {
     variable sat_vds
     variable sat_step
-    lmap offset {-1 0 1} {format %.3f [expr {$sat_vds + $offset * $sat_step}]}
+    if {$centre eq ""} {
+        set centre $sat_vds
+    }
+    lmap offset {-1 0 1} {format %.3f [expr {$centre + $offset * $sat_step}]}
+}
+
+proc gopsat::extract::drain_points {} {
+    variable low_vds
+    set points [sat_points]
+    foreach vds $low_vds {
+        lappend points {*}[sat_points $vds]
+    }
+    return $points
 }
 
 proc gopsat::extract::internal {instance quantity} {
@@ -112,6 +132,7 @@ proc gopsat::extract::deck {corner instances} {
     variable sat_vds
     variable leak_vgs
     variable leak_vds
+    variable leak_vsb
     variable noise_vgs
     variable noise_sweep
     variable cov_vgs
@@ -180,7 +201,7 @@ proc gopsat::extract::deck {corner instances} {
     append text "\n* saturation sweeps\n"
     append text "delete all\n"
     append text "save $currents\n"
-    append text "foreach vds [sat_points]\n"
+    append text "foreach vds [drain_points]\n"
     append text "  alter vd dc = \$vds\n"
     append text "  dc vg $start $stop $step\n"
     append text "  wrdata sat_\$vds $currents\n"
@@ -245,6 +266,16 @@ proc gopsat::extract::deck {corner instances} {
     append text "  wrdata leak_\$vds $drains\n"
     append text "  destroy all\n"
     append text "end\n"
+    foreach vsb $leak_vsb {
+        append text "alter vb dc = $vsb\n"
+        append text "foreach vds $leak_vds\n"
+        append text "  alter vd dc = \$vds\n"
+        append text "  dc vg $leak_start $leak_stop $leak_step\n"
+        append text "  wrdata leak_body_${vsb}_\$vds $drains\n"
+        append text "  destroy all\n"
+        append text "end\n"
+    }
+    append text "alter vb dc = 0\n"
 
     # A noise run leaves its integrated noise as the current plot, and the
     # spectrum is the plot before it.
@@ -386,12 +417,15 @@ proc gopsat::extract::row {device l quantity vgs vds vsb value unit} {
 }
 
 proc gopsat::extract::mos_rows {corner folder instance} {
+    variable temp
     variable triode_vds
     variable vsb_steps
     variable sat_vds
     variable sat_step
+    variable low_vds
     variable cov_vgs
     variable leak_vds
+    variable leak_vsb
     variable noise_vgs
     variable noise_band
     variable probe
@@ -425,6 +459,7 @@ proc gopsat::extract::mos_rows {corner folder instance} {
     lappend rows [row $device $l gamma - $triode_vds - [dict get $body gamma] V0.5]
     lappend rows [row $device $l 2phif - $triode_vds - [dict get $body phi] V]
     lappend rows [row $device $l mucox - $triode_vds 0 $mucox A/V2]
+    lappend rows {*}[switch_rows $corner $folder $instance $body $mucox]
 
     # saturation figures
     # gm and gds are slopes of the terminal current, so they include the series
@@ -435,11 +470,13 @@ proc gopsat::extract::mos_rows {corner folder instance} {
             set path [file join $folder sat_$vds]
             set data [load $path]
             lappend sweeps [scaled $data $path i(vd$tag) $sign]
+            if {$vds == $sat_vds} {
+                set vgs [column $data $path v-sweep]
+                set gm [column $data $path $gm_name]
+            }
         }
     }
     lassign $sweeps id_low id id_high
-    set vgs [column $data $path v-sweep]
-    set gm [column $data $path $gm_name]
     foreach point [grid $device] {
         guard "corner $corner" $device $l "saturation at VGS = $point V" {
             set i [gopsat::fit::index_of $vgs $point]
@@ -468,6 +505,31 @@ proc gopsat::extract::mos_rows {corner folder instance} {
         lappend rows [row $device $l ft $point $sat_vds 0 [expr {$slope / (2 * acos(-1) * $cgg)}] Hz]
     }
 
+    # gm/gds at the low drain biases, where the output stack sits at the
+    # ends of its swing
+    foreach vds $low_vds {
+        set sweeps {}
+        foreach point [sat_points $vds] {
+            guard "corner $corner" $device $l "saturation sweep at VDS = $point V" {
+                set path [file join $folder sat_$point]
+                set data [load $path]
+                lappend sweeps [scaled $data $path i(vd$tag) $sign]
+            }
+        }
+        lassign $sweeps below centre above
+        foreach point [grid $device] {
+            guard "corner $corner" $device $l "gm/gds at VGS = $point V and VDS = $vds V" {
+                set i [gopsat::fit::index_of $vgs $point]
+                set slope [gopsat::fit::slope_at $vgs $centre $i]
+                set output [expr {([lindex $above $i] - [lindex $below $i]) / (2 * $sat_step)}]
+                if {$slope <= 0 || $output <= 0} {
+                    error "gm $slope S or gds $output S is not positive"
+                }
+            }
+            lappend rows [row $device $l gm_gds $point $vds 0 [expr {$slope / $output}] 1]
+        }
+    }
+
     # overlap capacitance
     guard "corner $corner" $device $l "Cov at VGS = $cov_vgs V" {
         set path [file join $folder capacitance]
@@ -479,21 +541,33 @@ proc gopsat::extract::mos_rows {corner folder instance} {
     }
     lappend rows [row $device $l cov $cov_vgs 0 0 $cov F/um]
 
-    # off current
-    foreach vds $leak_vds {
-        guard "corner $corner" $device $l "off current at VDS = $vds V" {
-            set path [file join $folder leak_$vds]
-            set data [load $path]
-            set leak [scaled $data $path i(vd$tag) $sign]
-            set points [column $data $path v-sweep]
-            foreach value $leak {
-                if {$value <= 0} {
-                    error "drain current $value A is not positive"
+    # off current, and with the source above the body, kept apart from
+    # ioff so that a lookup at VSB = 0 needs no body bias
+    foreach vsb [linsert $leak_vsb 0 0] {
+        foreach vds $leak_vds {
+            if {$vsb == 0} {
+                set quantity ioff
+                set file leak_$vds
+                set what "off current at VDS = $vds V"
+            } else {
+                set quantity ioff_body
+                set file leak_body_${vsb}_$vds
+                set what "off current at VSB = $vsb V and VDS = $vds V"
+            }
+            guard "corner $corner" $device $l $what {
+                set path [file join $folder $file]
+                set data [load $path]
+                set leak [scaled $data $path i(vd$tag) $sign]
+                set points [column $data $path v-sweep]
+                foreach value $leak {
+                    if {$value <= 0} {
+                        error "drain current $value A is not positive"
+                    }
                 }
             }
-        }
-        foreach point $points value $leak {
-            lappend rows [row $device $l ioff [format %.2f $point] $vds 0 [expr {$value / $w}] A/um]
+            foreach point $points value $leak {
+                lappend rows [row $device $l $quantity [format %.2f $point] $vds $vsb [expr {$value / $w}] A/um]
+            }
         }
     }
 
@@ -509,6 +583,63 @@ proc gopsat::extract::mos_rows {corner folder instance} {
         }
         lappend rows [row $device $l flicker_k $point $sat_vds 0 [dict get $fit k] V2um2]
         lappend rows [row $device $l flicker_af $point $sat_vds 0 [dict get $fit af] 1]
+
+        # channel noise factor, the white density at the top of the sweep
+        # times gm over 4kT
+        guard "corner $corner" $device $l "thermal noise at VGS = $point V" {
+            set i [gopsat::fit::index_of $vgs $point]
+            set slope [gopsat::fit::slope_at $vgs $id $i]
+            set factor [expr {[dict get $fit white] * $slope / (4 * $gopsat::eq::k * ($temp + 273.15))}]
+            if {!($factor > 0)} {
+                error "thermal noise factor $factor is not positive"
+            }
+        }
+        lappend rows [row $device $l thermal_gamma $point $sat_vds 0 $factor 1]
+    }
+    return $rows
+}
+
+# theta, n and the VTH shift of the switch conduction model at each VSB step.
+# The threshold and body factor come from the body-effect line. A fit that
+# cannot run names its sweep file.
+proc gopsat::extract::switch_rows {corner folder instance body mucox} {
+    variable triode_vds
+    variable vsb_steps
+    variable switch_vgs
+    variable temp
+    dict with instance {}
+    lassign $switch_vgs below top step
+    set phit [gopsat::eq::thermal_voltage $temp]
+    set k [expr {$mucox * $w / $l}]
+    set vth0  [dict get $body vth0]
+    set gamma [dict get $body gamma]
+    set phi   [dict get $body phi]
+
+    set rows {}
+    foreach vsb $vsb_steps {
+        set path [file join $folder triode_$vsb]
+        guard "corner $corner" $device $l "conduction at VSB = $vsb V" {
+            set data [load $path]
+            set vth [expr {$vth0 + $gamma * (sqrt($phi + $vsb) - sqrt($phi))}]
+            set m [expr {1 + $gamma / (2 * sqrt($phi + $vsb))}]
+            set vgs {}
+            set id {}
+            foreach v [column $data $path v-sweep] i [scaled $data $path i(vd$tag) $sign] {
+                set grid [expr {$v / $step}]
+                if {abs($grid - round($grid)) > 1e-6 || $v < $vth + $below - 1e-9 || $v > $top + 1e-9} {
+                    continue
+                }
+                lappend vgs $v
+                lappend id $i
+            }
+            if {[catch {gopsat::fit::conduction $vgs $id $triode_vds $k $vth $m $phit} fit]} {
+                error "$path: $fit"
+            }
+            check "ln(ID) error of the conduction model" [dict get $fit residual] conduction
+        }
+        lappend rows [row $device $l theta - $triode_vds $vsb [dict get $fit theta] 1/V]
+        lappend rows [row $device $l slope_factor - $triode_vds $vsb [dict get $fit n] 1]
+        lappend rows [row $device $l vth_shift - $triode_vds $vsb [dict get $fit shift] V]
     }
     return $rows
 }

@@ -13,13 +13,19 @@ namespace eval gopsat::fit {
         series      0.1    \
         capacitance 0.005  \
         parasitic   0.02   \
-        inversion   0.02   ]
+        inversion   0.02   \
+        conduction  0.2    ]
 
     # 2phiF search range in V, about the physical span of well dopings
     variable phi_range {0.4 1.2}
 
     # limits that a figure must reach rather than stay under
     variable floors {dominance}
+
+    # Conduction fit: theta (1/V), n and the VTH shift (V) it starts from, and
+    # its step count
+    variable conduction_start {0.2 1.5 0.0}
+    variable conduction_steps 100
 }
 
 # ------------------------------------------------------------------------------
@@ -277,6 +283,159 @@ proc gopsat::fit::body {vsb vth} {
 
 proc gopsat::fit::body_cost {vsb vth phi} {
     dict get [line [lmap v $vsb {expr {sqrt($phi + $v)}}] $vth] squares
+}
+
+# ------------------------------------------------------------------------------
+# Switch conduction
+# ------------------------------------------------------------------------------
+
+# Overdrive of the EKV interpolation for x volts above threshold: x in strong
+# inversion, 2 n phit exp(x/(n phit)) in weak inversion. The exponent is held
+# above -600, so a gate far below threshold still gives a finite conductance.
+proc gopsat::fit::overdrive {x n phit} {
+    set scale [expr {2.0 * $n * $phit}]
+    set u [expr {$x / $scale}]
+    if {$u > 40} {
+        return [expr {double($x)}]
+    }
+    if {$u < -300} {
+        return [expr {$scale * exp(-600.0)}]
+    }
+    set e [expr {exp($u)}]
+    set soft [expr {$e < 1e-8 ? $e * (1.0 - $e / 2.0) : log(1.0 + $e)}]
+    expr {$scale * $soft * $e / (1.0 + $e)}
+}
+
+# Drain current of a channel whose conductance at the source is
+# k veff/(1 + theta veff). Along the channel phit ln(veff) + veff/m falls by
+# the channel voltage, which gives exp(-V/phit) in weak inversion and a drop of
+# m V in strong inversion, and the mobility follows the local veff.
+proc gopsat::fit::channel_current {k theta n shift vth m phit vgs vds} {
+    set source [overdrive [expr {$vgs - $vth - $shift}] $n $phit]
+    set drain [drain_overdrive $source $m $phit $vds]
+    expr {$k * ([channel_integral $source $m $theta $phit]
+        - [channel_integral $drain $m $theta $phit])}
+}
+
+# Newton steps in ln(veff), from the source value down. The function is convex
+# and rising there, so the steps never overshoot.
+proc gopsat::fit::drain_overdrive {source m phit vds} {
+    set start [expr {log($source)}]
+    set y $start
+    for {set i 0} {$i < 50} {incr i} {
+        set v [expr {exp($y)}]
+        set step [expr {($phit * ($y - $start) + ($v - $source) / $m + $vds) / ($phit + $v / $m)}]
+        set y [expr {$y - $step}]
+        if {abs($step) < 1e-12} {
+            break
+        }
+    }
+    expr {exp($y)}
+}
+
+# Integral of (phit + v/m)/(1 + theta v) from 0 to v. Below theta v = 1e-3 the
+# series is used, because the closed form cancels there.
+proc gopsat::fit::channel_integral {v m theta phit} {
+    set z [expr {$theta * $v}]
+    if {$z < 1e-3} {
+        set quadratic [expr {0.5 - $z / 3.0 + $z * $z / 4.0 - $z * $z * $z / 5.0}]
+        set linear    [expr {1.0 - $z / 2.0 + $z * $z / 3.0 - $z * $z * $z / 4.0}]
+    } else {
+        set quadratic [expr {($z - log(1.0 + $z)) / ($z * $z)}]
+        set linear    [expr {log(1.0 + $z) / $z}]
+    }
+    expr {$v * $v * $quadratic / $m + $phit * $v * $linear}
+}
+
+proc gopsat::fit::conduction_errors {vgs id vds k vth m phit parameters} {
+    lassign $parameters theta n shift
+    lmap v $vgs i $id {
+        expr {log([channel_current $k $theta $n $shift $vth $m $phit $v $vds] / $i)}
+    }
+}
+
+proc gopsat::fit::squares {values} {
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value * $value}]
+    }
+    return $sum
+}
+
+# theta, n and a VTH shift of G = k veff/(1 + theta veff) from a triode sweep
+# at vds, with k = muCox W/L and the threshold vth and body factor m at the
+# sweep's VSB. The error in ln(ID) is minimised by damped Gauss-Newton steps
+# (Levenberg-Marquardt), each a linear least-squares problem with one damping
+# row per parameter. theta is kept at 0 or above and n at 1 or above.
+proc gopsat::fit::conduction {vgs id vds k vth m phit} {
+    variable conduction_start
+    variable conduction_steps
+    set count [numbers "conduction fit" $vgs $id]
+    enough "conduction fit" $count 4
+    numbers "conduction fit" [list $vds $k $vth $m $phit]
+    if {$vds <= 0 || $k <= 0 || $phit <= 0 || $m < 1} {
+        error "conduction fit: VDS, k and phit must be positive and m at least 1"
+    }
+    foreach v $vgs i $id {
+        if {$i <= 0} {
+            error "conduction fit: drain current $i A at VGS = $v V is not positive"
+        }
+    }
+
+    set parameters $conduction_start
+    set errors [conduction_errors $vgs $id $vds $k $vth $m $phit $parameters]
+    set cost [squares $errors]
+    set damping 1e-3
+    set targets [lrepeat 3 0.0]
+    for {set step 0} {$step < $conduction_steps} {incr step} {
+        # Jacobian by forward differences
+        set columns {}
+        foreach index {0 1 2} delta {1e-6 1e-6 1e-7} {
+            set trial $parameters
+            lset trial $index [expr {[lindex $parameters $index] + $delta}]
+            set moved [conduction_errors $vgs $id $vds $k $vth $m $phit $trial]
+            lappend columns [lmap a $moved b $errors {expr {($a - $b) / $delta}}]
+        }
+        set basis [lmap a [lindex $columns 0] b [lindex $columns 1] c [lindex $columns 2] {
+            list $a $b $c
+        }]
+        set scales [lmap column $columns {squares $column}]
+
+        # damping raised until a step lowers the cost
+        set better 0
+        for {set tries 0} {$tries < 30} {incr tries} {
+            set rows $basis
+            foreach index {0 1 2} scale $scales {
+                set row {0.0 0.0 0.0}
+                lset row $index [expr {sqrt($damping * $scale)}]
+                lappend rows $row
+            }
+            lassign [lsq "conduction fit" $rows [concat [lmap e $errors {expr {-$e}}] $targets]] change
+            set trial [lmap value $parameters delta $change {expr {$value + $delta}}]
+            lset trial 0 [expr {max([lindex $trial 0], 0.0)}]
+            lset trial 1 [expr {max([lindex $trial 1], 1.0)}]
+            set moved [conduction_errors $vgs $id $vds $k $vth $m $phit $trial]
+            set trial_cost [squares $moved]
+            if {$trial_cost < $cost} {
+                set better 1
+                break
+            }
+            set damping [expr {$damping * 10}]
+        }
+        if {!$better} {
+            break
+        }
+        set settled [expr {$cost - $trial_cost < 1e-12 * $cost}]
+        set parameters $trial
+        set errors $moved
+        set cost $trial_cost
+        set damping [expr {max($damping / 10, 1e-12)}]
+        if {$settled} {
+            break
+        }
+    }
+    lassign $parameters theta n shift
+    dict create theta $theta n $n shift $shift residual [largest $errors]
 }
 
 # ------------------------------------------------------------------------------

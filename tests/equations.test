@@ -179,6 +179,133 @@ test ron-off {an off switch has an infinite Ron} -body {
 } -result {Inf Inf Inf}
 
 # ------------------------------------------------------------------------------
+# Switch conduction model
+# ------------------------------------------------------------------------------
+
+set phit [gopsat::eq::thermal_voltage 27]
+
+proc step_parameters {device l vsb} {
+    lmap quantity {theta slope_factor vth_shift} {table_value $device $l $quantity vsb $vsb}
+}
+
+# EKV overdrive and Ron written out, for the body-effect rows of the tt table
+proc hand_overdrive {x n} {
+    set scale [expr {2 * $n * $::phit}]
+    set e [expr {exp($x / $scale)}]
+    expr {$scale * log(1 + $e) * $e / (1 + $e)}
+}
+
+proc hand_switch {device w l vgs vsb parameters} {
+    lassign $parameters theta n shift
+    set veff [hand_overdrive [expr {$vgs - [hand_vth $device $l $vsb] - $shift}] $n]
+    expr {(1 + $theta * $veff) * $l / ([table_value $device $l mucox] * $w * $veff)}
+}
+
+# One lvt NMOS at L = 0.5 um with VTH0 = 0.5 V, gamma = 0.3 V0.5, 2phiF = 0.7 V,
+# muCox = 250 uA/V2 and n = 1.5, with theta given at VSB = 0 and 0.6 V
+proc switch_table {name first second} {
+    set rows [list \
+        [list $::nlvt 0.5 vth0  - 0.05 - 0.5    V] \
+        [list $::nlvt 0.5 gamma - 0.05 - 0.3    V0.5] \
+        [list $::nlvt 0.5 2phif - 0.05 - 0.7    V] \
+        [list $::nlvt 0.5 mucox - 0.05 0 2.5e-4 A/V2]]
+    foreach vsb {0 0.6} theta [list $first $second] {
+        lappend rows [list $::nlvt 0.5 theta        - 0.05 $vsb $theta 1/V] \
+            [list $::nlvt 0.5 slope_factor - 0.05 $vsb 1.5 1] \
+            [list $::nlvt 0.5 vth_shift    - 0.05 $vsb 0 V]
+    }
+    synthetic $name $rows
+}
+
+# VSB = 0.3 V lies halfway between the steps at 0.2 and 0.4 V.
+test switch-1 {NMOS switch at Vin = 0.3 V, between two VSB steps} -body {
+    set parameters [lmap a [step_parameters $nlvt 0.35 0.2] b [step_parameters $nlvt 0.35 0.4] {
+        expr {($a + $b) / 2}
+    }]
+    agrees [gopsat::eq::ron_switch $tt $nlvt 10 0.35 1.2 0.3] [hand_switch $nlvt 10 0.35 0.9 0.3 $parameters]
+} -result 1
+
+test switch-2 {PMOS switch at mid-rail, body at 1.2 V} -body {
+    agrees [gopsat::eq::ron_switch $tt $plvt 10 0.35 0 0.6 1.2] \
+        [hand_switch $plvt 10 0.35 0.6 0.6 [step_parameters $plvt 0.35 0.6]]
+} -result 1
+
+test switch-3 {native switch with its body at 0.1 V} -body {
+    agrees [gopsat::eq::ron_switch $tt $nvt 10 0.5 1.2 0.5 0.1] \
+        [hand_switch $nvt 10 0.5 0.7 0.4 [step_parameters $nvt 0.5 0.4]]
+} -result 1
+
+test switch-hold {past the last VSB step its parameters are held} -body {
+    agrees [gopsat::eq::ron_switch $tt $nlvt 10 0.35 1.8 1.3] \
+        [hand_switch $nlvt 10 0.35 0.5 1.3 [step_parameters $nlvt 0.35 1.2]]
+} -result 1
+
+test switch-tg {ron_switch_tg is the parallel of its NMOS and PMOS} -body {
+    set n [hand_switch $nlvt 10 0.35 0.6 0.6 [step_parameters $nlvt 0.35 0.6]]
+    set p [hand_switch $plvt 20 0.5 0.6 0.6 [step_parameters $plvt 0.5 0.6]]
+    agrees [gopsat::eq::ron_switch_tg $tt 10 0.35 20 0.5 1.2 0.6] [expr {$n * $p / ($n + $p)}]
+} -result 1
+
+# 0.7 V of overdrive at theta = 0 gives the square law within 0.02 %, 286 Ohm.
+test switch-strong {strong inversion at theta = 0 is the square law of ron_n} -body {
+    set table [switch_table strong 0 0]
+    set square [gopsat::eq::ron_n $table $nlvt 10 0.5 1.2 0]
+    list [agrees [gopsat::eq::ron_switch $table $nlvt 10 0.5 1.2 0] $square 2e-4] \
+        [agrees $square [expr {0.5 / (2.5e-4 * 10 * 0.7)}]]
+} -result {1 1}
+
+test switch-theta {theta raises Ron by 1 + theta Veff} -body {
+    set ratio [expr {[gopsat::eq::ron_switch [switch_table degraded 0.5 0.5] $nlvt 10 0.5 1.2 0]
+        / [gopsat::eq::ron_switch [switch_table strong 0 0] $nlvt 10 0.5 1.2 0]}]
+    agrees $ratio [expr {1 + 0.5 * [hand_overdrive 0.7 1.5]}]
+} -result 1
+
+# VSB = 0.15 V is a quarter of the way from the step at 0 to the one at 0.6 V.
+foreach {name first second theta} {
+    rising   0.1  0.4  0.175
+    falling  0.4  0.1  0.325
+} {
+    test switch-$name "theta between VSB steps, $name with VSB" -body {
+        set vth [expr {0.5 + 0.3 * (sqrt(0.85) - sqrt(0.7))}]
+        set veff [hand_overdrive [expr {1.05 - $vth}] 1.5]
+        agrees [gopsat::eq::ron_switch [switch_table $name $first $second] $nlvt 10 0.5 1.2 0.15] \
+            [expr {(1 + $theta * $veff) * 0.5 / (2.5e-4 * 10 * $veff)}]
+    } -result 1
+}
+
+# Gate steps of 10 mV, from off to the full swing
+test switch-monotonic {Ron falls at every step of the gate drive} -body {
+    set rising {}
+    foreach {device l vin vbody low high sign} [list \
+        $nlvt 0.35 0.6 0    0    1.8  1 \
+        $plvt 0.35 0.6 1.2  1.2  -0.6 -1 \
+        $nvt  0.5  0.3 0    -1.0 1.8  1] {
+        set previous Inf
+        set count [expr {round(abs($high - $low) / 0.01)}]
+        for {set i 0} {$i <= $count} {incr i} {
+            set vg [expr {$low + $sign * $i * 0.01}]
+            set ron [gopsat::eq::ron_switch $tt $device 10 $l $vg $vin $vbody]
+            if {!($ron < $previous)} {
+                lappend rising "$device at vg = $vg V: $ron after $previous Ohm"
+            }
+            set previous $ron
+        }
+    }
+    set rising
+} -result {}
+
+# The gate 100 V past off holds the exponent at its floor.
+test switch-weak {a switch far below threshold has a large finite Ron} -body {
+    set near [gopsat::eq::ron_switch $tt $nlvt 10 0.35 0 0.6]
+    set far [gopsat::eq::ron_switch $tt $nlvt 10 0.35 -100 0.6]
+    set off [gopsat::eq::ron_switch $tt $plvt 10 0.35 1.2 0.6 1.2]
+    set beyond [gopsat::eq::ron_switch $tt $plvt 10 0.35 100 0.6 1.2]
+    set gate [gopsat::eq::ron_switch_tg $tt 10 0.35 10 0.35 0.2 0.1]
+    list [expr {$near > 1e9 && $near < Inf}] [expr {$far > $near && $far < Inf}] \
+        [expr {$off > 1e8 && $beyond > $off && $beyond < Inf}] [expr {$gate > 0 && $gate < Inf}]
+} -result {1 1 1 1}
+
+# ------------------------------------------------------------------------------
 # Charge injection at tt
 # ------------------------------------------------------------------------------
 
@@ -246,6 +373,101 @@ test leak-top {a VDS at the table top is read from its row} -body {
 test leak-high {a VDS past the table is refused} -body {
     gopsat::eq::off_leak [leak_table high 2e-12 1e-12] $nvt 6 0 1.5
 } -returnCodes error -result {off_leak: vds = 1.5 V is above the off-current table of sky130_fd_pr__nfet_03v3_nvt (up to 1.32 V)}
+
+# ------------------------------------------------------------------------------
+# Off current with body bias
+# ------------------------------------------------------------------------------
+
+# native off current per um at one L from the tt rows, ioff at VSB = 0 and
+# ioff_body above it
+proc leak_row {l vgs vds vsb} {
+    if {$vsb == 0} {
+        return [table_value $::nvt $l ioff vgs $vgs vds $vds]
+    }
+    table_value $::nvt $l ioff_body vgs $vgs vds $vds vsb $vsb
+}
+
+# log interpolation between two VSB levels, at the L that leaks most, for a
+# 10 um device
+proc hand_body_leak {vgs vds vsb low high} {
+    set worst 0.0
+    foreach l {0.5 0.6 0.8} {
+        set first [leak_row $l $vgs $vds $low]
+        set second [leak_row $l $vgs $vds $high]
+        set leak [expr {$first * pow($second / $first, ($vsb - $low) / ($high - $low))}]
+        set worst [expr {max($worst, $leak)}]
+    }
+    expr {10 * $worst}
+}
+
+# leak_table with ioff_body rows, a quarter of the ioff rows at VSB = 0.33 V
+# and a sixteenth at 0.66 V
+proc body_table {name first second} {
+    set rows {}
+    foreach l {0.5 0.8} leak [list $first $second] {
+        foreach vgs {-0.66 0.00} gate {1 10} {
+            foreach vds {0.05 1.32} drain {1 3} {
+                foreach vsb {0 0.33 0.66} body {1 4 16} {
+                    set quantity [expr {$vsb == 0 ? "ioff" : "ioff_body"}]
+                    lappend rows [list $::nvt $l $quantity $vgs $vds $vsb [expr {$leak * $gate * $drain / $body}] A/um]
+                }
+            }
+        }
+    }
+    synthetic $name $rows
+}
+
+test leak-body-zero {VSB = 0 gives exactly the value without body bias} -body {
+    set plain [gopsat::eq::off_leak $tt $nvt 10 -0.66 1.32]
+    list [expr {[gopsat::eq::off_leak $tt $nvt 10 -0.66 1.32 0] == $plain}] \
+        [agrees $plain [hand_body_leak -0.66 1.32 0 0 0.33]]
+} -result {1 1}
+
+# 10 mV inside each end of both intervals, and one point well inside each.
+# The current falls with VSB here, so each lies strictly between its levels.
+foreach {name vsb low high} {
+    first-low    0.01  0     0.33
+    first-mid    0.2   0     0.33
+    first-high   0.32  0     0.33
+    second-low   0.34  0.33  0.66
+    second-mid   0.5   0.33  0.66
+    second-high  0.65  0.33  0.66
+} {
+    test leak-body-$name "VSB = $vsb V is interpolated in log between $low and $high V" -body {
+        set leak [gopsat::eq::off_leak $tt $nvt 10 -0.66 1.32 $vsb]
+        set below [gopsat::eq::off_leak $tt $nvt 10 -0.66 1.32 $low]
+        set above [gopsat::eq::off_leak $tt $nvt 10 -0.66 1.32 $high]
+        list [agrees $leak [hand_body_leak -0.66 1.32 $vsb $low $high]] [expr {$leak < $below && $leak > $above}]
+    } -result {1 1}
+}
+
+test leak-body-top {past the top VSB level its rows are used} -body {
+    set top [gopsat::eq::off_leak $tt $nvt 10 -0.66 1.32 0.66]
+    list [agrees $top [hand_body_leak -0.66 1.32 0.66 0.33 0.66]] \
+        [expr {[gopsat::eq::off_leak $tt $nvt 10 -0.66 1.32 0.67] == $top}] \
+        [expr {[gopsat::eq::off_leak $tt $nvt 10 -0.66 1.32 1.2] == $top}]
+} -result {1 1 1}
+
+# Midway in VGS and VDS as in the leak cases above, so 2 sqrt(10) times the
+# row, and halfway in log between the VSB levels, so a half of it at 0.165 V
+# and an eighth at 0.495 V.
+foreach {name first second} {
+    first-leaks-more   2e-12 1e-12
+    second-leaks-more  1e-12 2e-12
+} {
+    test leak-body-$name "the L that leaks more is taken under body bias ($name)" -body {
+        set table [body_table $name $first $second]
+        list [agrees [gopsat::eq::off_leak $table $nvt 6 -0.33 0.685 0.165] [expr {6 * 2e-12 * 2 * sqrt(10) / 2}]] \
+            [agrees [gopsat::eq::off_leak $table $nvt 6 -0.33 0.685 0.495] [expr {6 * 2e-12 * 2 * sqrt(10) / 8}]]
+    } -result {1 1}
+}
+
+# A table written before the body-biased sweeps still serves VSB = 0.
+test leak-body-rows {a table without ioff_body rows is named} -body {
+    set table [leak_table old 2e-12 1e-12]
+    list [agrees [gopsat::eq::off_leak $table $nvt 6 0 1.32 0] 3.6e-10] \
+        [catch {gopsat::eq::off_leak $table $nvt 6 0 1.32 0.33} message] $message
+} -match glob -result {1 1 {off_leak: */old.tsv: no ioff_body for sky130_fd_pr__nfet_03v3_nvt at L = 0.5}}
 
 # ------------------------------------------------------------------------------
 # Refused arguments
@@ -319,11 +541,65 @@ foreach {name call pattern} {
     leak-vds       {off_leak $tt $nvt 10 -0.66 -0.1}             {off_leak: vds = '-0.1' must be zero or a positive finite number}
     leak-finger    {off_leak $tt $nvt 5 -0.66 1.32}              {off_leak: w = 5 um is not a whole number of 2 um fingers}
     leak-narrow    {off_leak $tt $nvt 1 -0.66 1.32}              {off_leak: w = 1 um is not a whole number of 2 um fingers}
+    leak-vsb       {off_leak $tt $nvt 10 -0.66 1.32 -0.1}        {off_leak: vsb = '-0.1' must be zero or a positive finite number}
+    leak-vsb-edge  {off_leak $tt $nvt 10 -0.66 1.32 -0.001}      {off_leak: vsb = '-0.001' must be zero or a positive finite number}
+    leak-vsb-text  {off_leak $tt $nvt 10 -0.66 1.32 high}        {off_leak: vsb = 'high' must be zero or a positive finite number}
+    leak-vsb-inf   {off_leak $tt $nvt 10 -0.66 1.32 Inf}         {off_leak: vsb = 'Inf' must be zero or a positive finite number}
+    switch-pmos    {ron_switch $tt $plvt 10 0.35 0 0.6}          {ron_switch: sky130_fd_pr__pfet_01v8_lvt is a PMOS, so vbody must be given}
+    switch-width   {ron_switch $tt $nlvt 0 0.35 1.2 0.3}         {ron_switch: w = '0' must be a positive finite number}
+    switch-length  {ron_switch $tt $nlvt 10 abc 1.2 0.3}         {ron_switch: l = 'abc' must be a positive finite number}
+    switch-gate    {ron_switch $tt $nlvt 10 0.35 NaN 0.3}        {ron_switch: vg = 'NaN' must be a finite number}
+    switch-input   {ron_switch $tt $nlvt 10 0.35 1.2 Inf}        {ron_switch: vin = 'Inf' must be a finite number}
+    switch-body    {ron_switch $tt $plvt 10 0.35 0 0.6 high}     {ron_switch: vbody = 'high' must be a finite number}
+    switch-device  {ron_switch $tt nokit 10 0.5 1.2 0.3}         {ron_switch: */tables/tt.tsv: no vth0 for nokit at L = 0.5}
+    switch-bin     {ron_switch $tt $nlvt 10 0.45 1.2 0.3}        {ron_switch: */tables/tt.tsv: no vth0 for sky130_fd_pr__nfet_01v8_lvt at L = 0.45}
+    switch-forward {ron_switch $tt $nlvt 10 0.35 1.2 -1.0}       {ron_switch: vsb = -1.0 V forward-biases sky130_fd_pr__nfet_01v8_lvt past 2phiF = * V}
+    switchtg-wn    {ron_switch_tg $tt 0 0.35 10 0.35 1.2 0.6}    {ron_switch_tg: wn = '0' must be a positive finite number}
+    switchtg-vdd   {ron_switch_tg $tt 10 0.35 10 0.35 -1.2 0.6}  {ron_switch_tg: vdd = '-1.2' must be a positive finite number}
+    switchtg-vin   {ron_switch_tg $tt 10 0.35 10 0.35 1.2 mid}   {ron_switch_tg: vin = 'mid' must be a finite number}
+    switchtg-lp    {ron_switch_tg $tt 10 0.35 10 0.45 1.2 0.6}   {ron_switch_tg: ron_switch: */tables/tt.tsv: no vth0 for sky130_fd_pr__pfet_01v8_lvt at L = 0.45}
 } {
     test refuse-$name "[lindex $call 0] refuses $name" -body {
         call $call
     } -returnCodes error -match glob -result $pattern
 }
+
+# A table written before the conduction fit has the body-effect rows only.
+test refuse-switch-rows {a table without the conduction rows is named} -body {
+    set rows [list \
+        [list $nlvt 0.5 vth0  - 0.05 - 0.5    V] \
+        [list $nlvt 0.5 gamma - 0.05 - 0.3    V0.5] \
+        [list $nlvt 0.5 2phif - 0.05 - 0.7    V] \
+        [list $nlvt 0.5 mucox - 0.05 0 2.5e-4 A/V2]]
+    gopsat::eq::ron_switch [synthetic old $rows] $nlvt 10 0.5 1.2 0.3
+} -returnCodes error -match glob -result {ron_switch: */old.tsv: no theta for sky130_fd_pr__nfet_01v8_lvt at L = 0.5}
+
+# ------------------------------------------------------------------------------
+# Amplifier noise
+# ------------------------------------------------------------------------------
+
+# C2 = 1.1 pF, C1 = 0.55 pF, Cin = 0.2 pF, CL = 0.3 pF, gm = 1.5 mS:
+# beta = 1.1/1.85 = 0.5946, tau_amp = (0.3 + 0.4054 x 1.1) pF/(0.5946 x
+# 1.5 mS) = 0.8364 ns. With r = 1 kOhm, r C1 C1/(C1 + Cin) = 0.4033 ns, so
+# tau_noise = 1.2397 ns, and 1e-16 V2/Hz gives 1e-16/(4 x 1.2397 ns) x
+# (0.75/0.55)^2 = 3.750e-8 V2.
+test amp-noise-hand {amp_noise agrees with the hand calculation} -body {
+    list [format %.4e [gopsat::eq::tau_noise 0.3e-12 1.1e-12 0.55e-12 0.2e-12 1.5e-3 1000]] \
+        [format %.4e [gopsat::eq::amp_noise 1e-16 0.3e-12 1.1e-12 0.55e-12 0.2e-12 1.5e-3 1000]]
+} -result {1.2397e-09 3.7499e-08}
+
+test amp-noise-no-switch {with no switch resistance the noise time constant is tau_amp} -body {
+    expr {[gopsat::eq::tau_noise 0.3e-12 1.1e-12 0.55e-12 0.2e-12 1.5e-3 0]
+        == [gopsat::eq::tau_amp 0.3e-12 1.1e-12 0.55e-12 0.2e-12 1.5e-3]}
+} -result 1
+
+test amp-noise-density {a density of zero is refused} -body {
+    gopsat::eq::amp_noise 0 0.3e-12 1.1e-12 0.55e-12 0.2e-12 1.5e-3 1000
+} -returnCodes error -result {amp_noise: density = '0' must be a positive finite number}
+
+test amp-noise-resistance {a negative switch resistance is refused} -body {
+    gopsat::eq::tau_noise 0.3e-12 1.1e-12 0.55e-12 0.2e-12 1.5e-3 -1
+} -returnCodes error -result {tau_noise: r = '-1' must be zero or positive (Inf for an open switch)}
 
 cleanupTests
 file delete -force $tmp

@@ -60,7 +60,7 @@ test fresh-1 {the committed tt table equals a fresh extraction} -body {
 test fresh-2 {every fit meets its limit on its own sweep} -body {
     fresh
     set outside {}
-    foreach name {triode body series flicker dominance capacitance parasitic inversion} {
+    foreach name {triode body conduction series flicker dominance capacitance parasitic inversion} {
         if {![dict exists $fresh_worst $name]} {
             lappend outside "$name not checked"
             continue
@@ -77,6 +77,15 @@ test fresh-3 {each corner run stays in its own folder} -body {
     list [file exists [file join $fresh_build tt extract.sp]] [file exists [file join $fresh_build tt .spiceinit]] \
         [lsort [glob -nocomplain -tails -directory $fresh_tables *]]
 } -result {1 1 tt.tsv}
+
+# The low drain biases and the body-biased off current have sweeps of their
+# own, three for each level.
+test fresh-4 {the tt run writes the low-VDS and body-biased sweeps} -body {
+    fresh
+    set folder [file join $fresh_build tt]
+    list [lsort [glob -nocomplain -tails -directory $folder leak_body_*]] \
+        [lsort [glob -nocomplain -tails -directory $folder sat_*]]
+} -result {{leak_body_0.33_0.05 leak_body_0.33_0.66 leak_body_0.33_1.32 leak_body_0.66_0.05 leak_body_0.66_0.66 leak_body_0.66_1.32} {sat_0.145 sat_0.150 sat_0.155 sat_0.245 sat_0.250 sat_0.255 sat_0.395 sat_0.400 sat_0.405 sat_0.595 sat_0.600 sat_0.605}}
 
 # ------------------------------------------------------------------------------
 # Second measurement
@@ -371,6 +380,179 @@ test second-8 {PMOS off current of two 2 um fingers against off_leak} -body {
     expr {$measured > 0 && abs($predicted / $measured - 1) <= 0.2 ? "" : "$predicted against $measured A"}
 } -result {}
 
+# Ron of one device of each type at the swept width of 2 um, with 1 mV across
+# the channel, against ron_switch from the fresh table. The points hold each
+# lvt device at mid-rail, where it conducts in moderate inversion, and in
+# strong inversion, and the native device at 1 V of overdrive. The 50 mV
+# sweeps carry drain-induced barrier lowering that the fit takes for channel
+# charge, so at mid-rail Ron reads 5 % (PMOS) and 8 % (NMOS) low.
+test second-9 {ron_switch against a 1 mV operating point at the swept width} -body {
+    fresh
+    set table [gopsat::tables::read tt $fresh_tables]
+    set points {
+        sky130_fd_pr__nfet_01v8_lvt  0.35  1.2  0.6  0
+        sky130_fd_pr__nfet_01v8_lvt  0.35  1.2  0.1  0
+        sky130_fd_pr__pfet_01v8_lvt  0.35  0    0.6  1.2
+        sky130_fd_pr__pfet_01v8_lvt  0.35  0    1.1  1.2
+        sky130_fd_pr__nfet_03v3_nvt  0.5   1.2  0.3  0
+    }
+    set w $gopsat::devices::sweep_w
+    set deck "* second measurement of the switch conduction\n"
+    append deck ".lib \"[gopsat::ngspice::library]\" tt\n.temp 27\n.option gmin=1e-15\n"
+    set index 0
+    foreach {device l gate source body} $points {
+        incr index
+        append deck "x$index d$index g$index s$index b$index $device w=$w l=$l\n"
+        append deck "vg$index g$index 0 $gate\nvs$index s$index 0 $source\n"
+        append deck "vb$index b$index 0 $body\nvd$index d$index s$index 1m\n"
+    }
+    append deck ".control\nop\n"
+    for {set i 1} {$i <= $index} {incr i} {
+        append deck "let ron$i = 1m / abs(i(vd$i))\nprint ron$i\n"
+    }
+    append deck "echo GOPSAT DONE\n.endc\n.end\n"
+    set log [gopsat::ngspice::run [scratch] switch $deck]
+    set values [gopsat::ngspice::read_values $log switch]
+
+    set outside {}
+    set index 0
+    foreach {device l gate source body} $points {
+        set measured [dict get $values ron[incr index]]
+        set predicted [gopsat::eq::ron_switch $table $device $w $l $gate $source $body]
+        if {abs($predicted / $measured - 1) > 0.2} {
+            lappend outside "$device at $source V: $predicted against $measured Ohm\
+                (ratio [format %.3g [expr {$predicted / $measured}]])"
+        }
+    }
+    set outside
+} -result {}
+
+# One device per point at W = 4 um and L = 0.5 um for the noise factor, gm/gds
+# at a low drain bias and the body-biased off current. Each point gives its
+# quantity, device, sign, VGS, VDS and VSB. The body stays at ground and the
+# source is raised by VSB, where the extraction deck lowers the body instead.
+# The lvt PMOS leaks 2.3 times less per um at 4 um than at 2 um, so only NMOS
+# devices are taken for the off current.
+set extra_points {
+    thermal_gamma  sky130_fd_pr__nfet_01v8_lvt   1   0.80  0.6   0
+    thermal_gamma  sky130_fd_pr__pfet_01v8_lvt  -1   0.80  0.6   0
+    gm_gds         sky130_fd_pr__nfet_01v8_lvt   1   0.70  0.25  0
+    gm_gds         sky130_fd_pr__pfet_01v8_lvt  -1   0.80  0.25  0
+    gm_gds         sky130_fd_pr__nfet_03v3_nvt   1   0.20  0.25  0
+    ioff_body      sky130_fd_pr__nfet_01v8_lvt   1   0.00  0.66  0.33
+    ioff_body      sky130_fd_pr__nfet_03v3_nvt   1  -0.33  0.66  0.33
+}
+
+# Every point has five devices, at its bias and 10 mV either side in VGS and
+# in VDS. The noise factor is the drain current density at 100 MHz over 4kT
+# gm, with the drain current turned into a voltage by a 1 Ohm transresistance.
+# The figures are kept for the following cases, so the deck runs once.
+proc extra_figures {} {
+    global extra_points second_w extra_cache
+    if {[info exists extra_cache]} {
+        return $extra_cache
+    }
+    set step 0.01
+    set kinds {mid low high near far}
+    set deck "* second measurement of the noise factor, low-VDS gm/gds and body-biased Ioff\n"
+    append deck ".lib \"[gopsat::ngspice::library]\" tt\n.temp 27\n.option gmin=1e-15\n"
+    set index 0
+    foreach {quantity device sign vgs vds vsb} $extra_points {
+        incr index
+        gopsat::devices::check "second measurement" $device $second_w 0.5
+        foreach kind $kinds gate [list $vgs [expr {$vgs - $step}] [expr {$vgs + $step}] $vgs $vgs] \
+            drain [list $vds $vds $vds [expr {$vds - $step}] [expr {$vds + $step}]] {
+            set tag $kind$index
+            set ac [expr {$kind eq "mid" ? " ac 1" : ""}]
+            append deck "x$tag d$tag g$tag s$tag 0 $device w=$second_w l=0.5\n"
+            append deck "vs$tag s$tag 0 [expr {$sign * $vsb}]\n"
+            append deck "vg$tag g$tag 0 [expr {$sign * ($vsb + $gate)}]$ac\n"
+            append deck "vd$tag d$tag 0 [expr {$sign * ($vsb + $drain)}]\n"
+        }
+        append deck "h$index o$index 0 vdmid$index 1\n"
+    }
+    append deck ".control\nop\n"
+    for {set i 1} {$i <= $index} {incr i} {
+        foreach kind $kinds {
+            append deck "let id_$kind$i = i(vd$kind$i)\nprint id_$kind$i\n"
+        }
+    }
+    set index 0
+    foreach {quantity device sign vgs vds vsb} $extra_points {
+        incr index
+        if {$quantity eq "thermal_gamma"} {
+            append deck "noise v(o$index) vgmid$index dec 1 1e7 1e8\nsetplot previous\n"
+            append deck "let density$index = onoise_spectrum\[1\] * onoise_spectrum\[1\]\n"
+            append deck "let top$index = frequency\[1\]\nprint density$index top$index\ndestroy all\n"
+        }
+    }
+    append deck "echo GOPSAT DONE\n.endc\n.end\n"
+    set log [gopsat::ngspice::run [scratch] extra $deck]
+    set values [gopsat::ngspice::read_values $log extra]
+
+    set figures {}
+    set index 0
+    foreach {quantity device sign vgs vds vsb} $extra_points {
+        incr index
+        foreach kind $kinds {
+            set current($kind) [expr {-$sign * [dict get $values id_$kind$index]}]
+        }
+        set gm [expr {($current(high) - $current(low)) / (2 * $step)}]
+        set gds [expr {($current(far) - $current(near)) / (2 * $step)}]
+        switch -- $quantity {
+            thermal_gamma {
+                if {[dict get $values top$index] != 1e8} {
+                    error "noise run $index ends at [dict get $values top$index] Hz, not 100 MHz"
+                }
+                set kt [expr {$gopsat::eq::k * ($gopsat::extract::temp + 273.15)}]
+                set measured [expr {$gm > 0 ? [dict get $values density$index] / (4 * $kt * $gm) : -1}]
+            }
+            gm_gds {
+                set measured [expr {$gds > 0 ? $gm / $gds : -1}]
+            }
+            ioff_body {
+                set measured [expr {$current(mid) / $second_w}]
+            }
+        }
+        lappend figures [list $quantity $device $vgs $vds $vsb $measured]
+    }
+    set extra_cache $figures
+}
+
+# points of one quantity outside 20 % of the fresh tt table
+proc extra_outside {wanted} {
+    fresh
+    set table [gopsat::tables::read tt $::fresh_tables]
+    set outside {}
+    foreach figure [extra_figures] {
+        lassign $figure quantity device vgs vds vsb measured
+        if {$quantity ne $wanted} {
+            continue
+        }
+        set tabulated [gopsat::tables::value $table $device 0.5 $quantity vgs $vgs vds $vds vsb $vsb]
+        if {!($measured > 0) || abs($tabulated / $measured - 1) > 0.2} {
+            lappend outside "$device $quantity $tabulated against $measured\
+                (ratio [format %.3g [expr {$tabulated / $measured}]])"
+        }
+    }
+    return $outside
+}
+
+# A limit of 20 % catches a factor of 2 either way in each of the next three.
+test second-10 {thermal noise factor against a device twice as wide} -body {
+    extra_outside thermal_gamma
+} -result {}
+
+test second-11 {gm/gds at VDS = 0.25 V against a device twice as wide} -body {
+    extra_outside gm_gds
+} -result {}
+
+# With the source raised by 0.33 V the native device leaks 2.7 times less and
+# the lvt NMOS 7.9 times less than at VSB = 0, so the ioff rows would fail.
+test second-12 {NMOS off current at VSB = 0.33 V against a device twice as wide} -body {
+    extra_outside ioff_body
+} -result {}
+
 # ------------------------------------------------------------------------------
 # Worst figure of a run
 # ------------------------------------------------------------------------------
@@ -465,6 +647,115 @@ foreach {name pattern} {
         gopsat::extract::mos_rows tt [file join $cases $name] [lindex [gopsat::extract::instances test] 0]
     } -returnCodes error -match glob -result $pattern
 }
+
+# The conduction fit of the first lvt NMOS at VSB = 0, from a triode file
+# written here. Its window starts 0.2 V below VTH = 0.555 V and takes every
+# 20 mV, so 0.30 and 0.41 V are left out.
+proc switch_case {text} {
+    set folder [scratch]
+    if {$text ne ""} {
+        gopsat::ngspice::write_file [file join $folder triode_0] $text
+    }
+    set body [dict create vth0 0.555 gamma 0.273 phi 0.584]
+    gopsat::extract::switch_rows tt $folder [lindex [gopsat::extract::instances test] 0] $body 2.56e-4
+}
+
+foreach {name text pattern} {
+    short    "v-sweep i(vdn1)\n0.30 1e-9\n0.40 1e-8\n0.41 1.2e-8\n0.50 1e-7\n0.60 1e-6\n"
+             {corner tt, sky130_fd_pr__nfet_01v8_lvt, L = 0.35 um, conduction at VSB = 0 V: */triode_0: conduction fit: needs at least 4 points, got 3}
+    garbled  "v-sweep i(vdn1)\n0.40 1e-8\n0.50 oops\n0.60 1e-6\n"
+             {corner tt, sky130_fd_pr__nfet_01v8_lvt, L = 0.35 um, conduction at VSB = 0 V: */triode_0:3: i(vdn1) is 'oops', not a number}
+    column   "v-sweep i(vdn2)\n0.40 1e-8\n0.50 1e-7\n0.60 1e-6\n"
+             {corner tt, sky130_fd_pr__nfet_01v8_lvt, L = 0.35 um, conduction at VSB = 0 V: */triode_0: ngspice output has no column i(vdn1)}
+    missing  ""
+             {corner tt, sky130_fd_pr__nfet_01v8_lvt, L = 0.35 um, conduction at VSB = 0 V: */triode_0: no such ngspice output}
+} {
+    test refuse-conduction-$name "a $name triode sweep stops the conduction fit with its file" -body {
+        switch_case $text
+    } -returnCodes error -match glob -result $pattern
+}
+
+test refuse-conduction-limit {a conduction fit past its limit is named} -setup {
+    set saved $gopsat::fit::limits
+    dict set gopsat::fit::limits conduction 1e-6
+} -body {
+    fresh
+    set body [dict create vth0 0.555 gamma 0.273 phi 0.584]
+    gopsat::extract::switch_rows tt [file join $fresh_build tt] [lindex [gopsat::extract::instances test] 0] $body 2.56e-4
+} -cleanup {
+    set gopsat::fit::limits $saved
+} -returnCodes error -match glob -result {corner tt, sky130_fd_pr__nfet_01v8_lvt, L = 0.35 um, conduction at VSB = 0 V: ln(ID) error of the conduction model * is above its limit of 1e-6}
+
+# The fresh tt run again, in a folder of links to its files. Each file named
+# in changes is replaced by its text, or left out when the text is empty.
+proc altered_run {changes} {
+    fresh
+    set source [file join $::fresh_build tt]
+    set folder [scratch]
+    foreach path [glob -directory $source *] {
+        set tail [file tail $path]
+        if {![dict exists $changes $tail]} {
+            file link -symbolic [file join $folder $tail] $path
+        }
+    }
+    dict for {name text} $changes {
+        if {$text ne ""} {
+            gopsat::ngspice::write_file [file join $folder $name] $text
+        }
+    }
+    return $folder
+}
+
+# lines of a fresh sweep file as lists of fields, the names first
+proc sweep_rows {name} {
+    set rows {}
+    foreach line [split [gopsat::ngspice::read_file [file join $::fresh_build tt $name]] \n] {
+        if {[string trim $line] ne ""} {
+            lappend rows [regexp -all -inline {\S+} $line]
+        }
+    }
+    return $rows
+}
+
+proc sweep_text {rows} {
+    return [join [lmap row $rows {join $row}] \n]\n
+}
+
+# A garbled file has the first current of its third line replaced.
+foreach {name file garble pattern} {
+    body-missing    leak_body_0.33_0.66  0  {corner tt, sky130_fd_pr__nfet_01v8_lvt, L = 0.35 um, off current at VSB = 0.33 V and VDS = 0.66 V: */leak_body_0.33_0.66: no such ngspice output}
+    body-garbled    leak_body_0.66_1.32  1  {corner tt, sky130_fd_pr__nfet_01v8_lvt, L = 0.35 um, off current at VSB = 0.66 V and VDS = 1.32 V: */leak_body_0.66_1.32:3: i(vdn1) is 'oops', not a number}
+    lowvds-missing  sat_0.250            0  {corner tt, sky130_fd_pr__nfet_01v8_lvt, L = 0.35 um, saturation sweep at VDS = 0.250 V: */sat_0.250: no such ngspice output}
+    lowvds-garbled  sat_0.145            1  {corner tt, sky130_fd_pr__nfet_01v8_lvt, L = 0.35 um, saturation sweep at VDS = 0.145 V: */sat_0.145:3: i(vdn1) is 'oops', not a number}
+} {
+    test refuse-$name "a [lindex [split $name -] 1] $file stops the corner with its file" -body {
+        set text ""
+        if {$garble} {
+            set rows [sweep_rows $file]
+            lset rows 2 1 oops
+            set text [sweep_text $rows]
+        }
+        gopsat::extract::mos_rows tt [altered_run [dict create $file $text]] [lindex [gopsat::extract::instances test] 0]
+    } -returnCodes error -match glob -result $pattern
+}
+
+# The currents 5 mV either side of VGS = 0.6 V at VDS = 0.6 V are swapped,
+# so the terminal slope there turns negative. The model gm of the same
+# sweep is negated at that point, so the series check still holds and the
+# noise factor is the first figure to go negative.
+test refuse-thermal-sign {a noise factor that is not positive stops the corner} -body {
+    set instance [lindex [gopsat::extract::instances test] 0]
+    set centre [sweep_rows sat_0.600]
+    set current [lsearch -exact [lindex $centre 0] i(vdn1)]
+    set gm [lsearch -exact [lindex $centre 0] [gopsat::extract::internal $instance gm]]
+    set i [expr {[gopsat::fit::index_of [lmap row [lrange $centre 1 end] {lindex $row 0}] 0.6] + 1}]
+    set below [lindex $centre $i-1 $current]
+    lset centre $i-1 $current [lindex $centre $i+1 $current]
+    lset centre $i+1 $current $below
+    lset centre $i $gm [expr {-[lindex $centre $i $gm]}]
+    set changes [dict create sat_0.600 [sweep_text $centre]]
+    gopsat::extract::mos_rows tt [altered_run $changes] $instance
+} -returnCodes error -match glob -result {corner tt, sky130_fd_pr__nfet_01v8_lvt, L = 0.35 um, thermal noise at VGS = 0.6 V: thermal noise factor -* is not positive}
 
 # The truncated run stopped before its inversion capacitance was written.
 foreach {name folder pattern} {

@@ -216,6 +216,110 @@ test body-5 {two steps are too few} -body {
 } -returnCodes error -result {body-effect fit: needs at least 3 points, got 2}
 
 # ------------------------------------------------------------------------------
+# Switch conduction
+# ------------------------------------------------------------------------------
+
+set phit [gopsat::eq::thermal_voltage 27]
+
+# Triode sweep at 50 mV made from the conduction model itself, every 20 mV
+# from 0.35 V, with k = 1.4 mA/V2, VTH = 0.55 V and m = 1.12. bump scales the
+# current at 0.75 V.
+proc conduction_sweep {theta n shift {count 61} {bump 1.0}} {
+    set vgs {}
+    set id {}
+    for {set i 0} {$i < $count} {incr i} {
+        set v [expr {0.35 + 0.02 * $i}]
+        set current [gopsat::fit::channel_current 1.4e-3 $theta $n $shift 0.55 1.12 $::phit $v 0.05]
+        lappend vgs $v
+        lappend id [expr {abs($v - 0.75) < 1e-9 ? $bump * $current : $current}]
+    }
+    list $vgs $id
+}
+
+proc conduction_fit {vgs id} {
+    gopsat::fit::conduction $vgs $id 0.05 1.4e-3 0.55 1.12 $::phit
+}
+
+foreach {name theta n shift} {
+    nmos  0.3   1.4  -0.01
+    pmos  0.15  3.0  -0.06
+} {
+    test conduction-$name "theta $theta, n $n and shift $shift of a sweep made from the model" -body {
+        lassign [conduction_sweep $theta $n $shift] vgs id
+        set fit [conduction_fit $vgs $id]
+        list [relative [dict get $fit theta] $theta 1e-6] [relative [dict get $fit n] $n 1e-6] \
+            [near [dict get $fit shift] $shift 1e-7] [expr {[dict get $fit residual] < 1e-9}]
+    } -result {1 1 1 1}
+}
+
+test conduction-order {the sweep order does not matter} -body {
+    lassign [conduction_sweep 0.3 1.4 -0.01] vgs id
+    set forward [conduction_fit $vgs $id]
+    set backward [conduction_fit [lreverse $vgs] [lreverse $id]]
+    list [relative [dict get $forward theta] [dict get $backward theta] 1e-6] \
+        [relative [dict get $forward n] [dict get $backward n] 1e-6]
+} -result {1 1}
+
+# In weak inversion 50 mV carries exp(-0.05/phit) of the source charge to the
+# drain, so the current is 0.443 of G VDS. In strong inversion at theta = 0 it
+# is k (Vov VDS - m VDS^2/2).
+test conduction-weak {the current of the model deep in weak inversion} -body {
+    set current [gopsat::fit::channel_current 1.4e-3 0.3 1.4 0 0.55 1.12 $phit 0.05 0.05]
+    set veff [gopsat::fit::overdrive -0.5 1.4 $phit]
+    relative $current [expr {1.4e-3 * $veff * $phit * (1 - exp(-0.05 / $phit))}] 1e-5
+} -result 1
+
+test conduction-strong {the current of the model in strong inversion at theta = 0} -body {
+    set current [gopsat::fit::channel_current 1.4e-3 0 1.4 0 0.55 1.12 $phit 1.55 0.05]
+    relative $current [expr {1.4e-3 * (1.0 * 0.05 - 1.12 * 0.05 * 0.05 / 2)}] 2e-3
+} -result 1
+
+# One point 35 % high lies 0.30 past the model in ln, beyond the limit of 0.2,
+# and one 15 % high lies 0.14 past it, inside.
+foreach {name bump code} {
+    past    1.35  1
+    inside  1.15  0
+} {
+    test conduction-bump-$name "a point $bump times the model is judged by the limit" -body {
+        lassign [conduction_sweep 0.3 1.4 -0.01 61 $bump] vgs id
+        set fit [conduction_fit $vgs $id]
+        list [catch {gopsat::fit::check fit [dict get $fit residual] conduction}] \
+            [near [dict get $fit residual] [expr {log($bump)}] 0.02]
+    } -result [list $code 1]
+}
+
+test conduction-short {three points are too few} -body {
+    conduction_fit {0.5 0.6 0.7} {1e-6 2e-6 3e-6}
+} -returnCodes error -result {conduction fit: needs at least 4 points, got 3}
+
+test conduction-garbled {a value that is not a number is refused} -body {
+    conduction_fit {0.5 0.6 0.7 0.8} {1e-6 oops 3e-6 4e-6}
+} -returnCodes error -result {conduction fit: 'oops' is not a finite number}
+
+test conduction-lengths {sweeps of different lengths are refused} -body {
+    conduction_fit {0.5 0.6 0.7 0.8} {1e-6 2e-6 3e-6}
+} -returnCodes error -result {conduction fit: the sweeps differ in length (4 and 3 points)}
+
+test conduction-zero {a current that is not positive is refused} -body {
+    conduction_fit {0.5 0.6 0.7 0.8} {1e-6 0 3e-6 4e-6}
+} -returnCodes error -result {conduction fit: drain current 0 A at VGS = 0.6 V is not positive}
+
+test conduction-factor {a body factor under 1 is refused} -body {
+    gopsat::fit::conduction {0.5 0.6 0.7 0.8} {1e-6 2e-6 3e-6 4e-6} 0.05 1.4e-3 0.55 0.9 $phit
+} -returnCodes error -result {conduction fit: VDS, k and phit must be positive and m at least 1}
+
+# 2 n phit exp(x/(n phit)) 1 V below threshold and x 1.2 V above it
+test overdrive-1 {the overdrive in weak and strong inversion} -body {
+    list [relative [gopsat::fit::overdrive -1.0 1.5 $phit] [expr {3 * $phit * exp(-1.0 / (1.5 * $phit))}] 1e-5] \
+        [relative [gopsat::fit::overdrive 1.2 1.5 $phit] 1.2 1e-6]
+} -result {1 1}
+
+test overdrive-far {a gate far below threshold keeps a finite overdrive} -body {
+    set veff [gopsat::fit::overdrive -100 1.5 $phit]
+    expr {$veff > 0 && $veff < 1e-200}
+} -result 1
+
+# ------------------------------------------------------------------------------
 # Flicker noise
 # ------------------------------------------------------------------------------
 
@@ -316,6 +420,7 @@ foreach {name limit past message} {
     capacitance  0.005  0.00505  {fit 0.00505 is above its limit of 0.005}
     parasitic    0.02   0.0202   {fit 0.0202 is above its limit of 0.02}
     inversion    0.02   0.0202   {fit 0.0202 is above its limit of 0.02}
+    conduction   0.2    0.202    {fit 0.202 is above its limit of 0.2}
 } {
     test limit-$name-at "$name at its limit of $limit passes" -body {
         gopsat::fit::check fit $limit $name
@@ -328,7 +433,7 @@ foreach {name limit past message} {
 
 test limit-names {every fit limit has its cases} -body {
     lsort [dict keys $gopsat::fit::limits]
-} -result {body capacitance dominance flicker inversion parasitic series triode triode_span}
+} -result {body capacitance conduction dominance flicker inversion parasitic series triode triode_span}
 
 test limit-nan {a figure that is not a number fails its limit} -body {
     list [catch {gopsat::fit::check fit NaN triode}] [catch {gopsat::fit::check fit NaN dominance}]

@@ -94,6 +94,35 @@ foreach {name arguments pattern} {
 }
 
 # ------------------------------------------------------------------------------
+# Drain and body levels
+# ------------------------------------------------------------------------------
+
+# Each level of VSB has its own two decades over 0.33 V of VGS, so the
+# midpoint is one decade up. A straight line gives 5.05e-12 at 0.33 V.
+test biased-log {ioff_body is interpolated in log at each VSB} -body {
+    set table [gopsat::tables::read biased $cases]
+    list [agrees [gopsat::tables::value $table $nlvt 0.5 ioff_body vgs -0.165 vds 1.32 vsb 0.33] 1e-12] \
+        [agrees [gopsat::tables::value $table $nlvt 0.5 ioff_body vgs -0.165 vds 1.32 vsb 0.66] 1e-13]
+} -result {1 1}
+
+test biased-gds {gm/gds is read at its own VDS} -body {
+    set table [gopsat::tables::read biased $cases]
+    list [agrees [gopsat::tables::value $table $nlvt 0.5 gm_gds vgs 0.55 vds 0.15] 3.0] \
+        [agrees [gopsat::tables::value $table $nlvt 0.5 gm_gds vgs 0.55 vds 0.6] 50.0]
+} -result {1 1}
+
+foreach {name arguments pattern} {
+    vds-needed  {gm_gds vgs 0.55}                         {*biased.tsv: gm_gds of * at L = 0.5 needs vds (one of 0.15, 0.6)}
+    vsb-needed  {ioff_body vgs 0 vds 1.32}                {*biased.tsv: ioff_body of * at L = 0.5 needs vsb (one of 0.33, 0.66)}
+    vsb-absent  {ioff_body vgs 0 vds 1.32 vsb 0.5}        {*biased.tsv: ioff_body of * at L = 0.5 is not tabulated at vsb = 0.5 V (only at 0.33, 0.66)}
+    vsb-zero    {ioff_body vgs 0 vds 1.32 vsb 0}          {*biased.tsv: ioff_body of * at L = 0.5 is not tabulated at vsb = 0 V (only at 0.33, 0.66)}
+} {
+    test biased-$name "lookup refuses $arguments" -body {
+        gopsat::tables::value [gopsat::tables::read biased $cases] $nlvt 0.5 {*}$arguments
+    } -returnCodes error -match glob -result $pattern
+}
+
+# ------------------------------------------------------------------------------
 # Weak inversion against ngspice
 # ------------------------------------------------------------------------------
 
@@ -223,7 +252,7 @@ test committed-2 {every corner holds the same rows} -body {
         }
     }
     list [llength $reference] $differ
-} -result {154 {}}
+} -result {209 {}}
 
 test committed-3 {every device and L of the sweep is tabulated} -body {
     set table [gopsat::tables::read tt]
@@ -236,7 +265,7 @@ test committed-3 {every device and L of the sweep is tabulated} -body {
                 }
             }
             foreach quantity {gm_id id_w gm_gds ft} {
-                if {[catch {gopsat::tables::value $table $device $l $quantity vgs 0.8}]} {
+                if {[catch {gopsat::tables::value $table $device $l $quantity vgs 0.8 vds 0.6}]} {
                     lappend missing "$device $l $quantity"
                 }
             }
@@ -246,6 +275,36 @@ test committed-3 {every device and L of the sweep is tabulated} -body {
         }
         if {[catch {gopsat::tables::value $table $device - cox}]} {
             lappend missing "$device cox"
+        }
+    }
+    set missing
+} -result {}
+
+# theta at or above 0, n at or above 1 and a VTH shift under 0.2 V, at every
+# VSB step of the triode sweeps
+test committed-switch {the conduction rows of every device, L and VSB step in every corner} -body {
+    set missing {}
+    foreach corner $gopsat::extract::corners {
+        set table [gopsat::tables::read $corner]
+        dict for {device lengths} $gopsat::devices::sweep_l {
+            foreach l $lengths {
+                foreach vsb $gopsat::extract::vsb_steps {
+                    foreach {quantity unit low high} {
+                        theta         1/V  0     10
+                        slope_factor  1    1     10
+                        vth_shift     V    -0.2  0.2
+                    } {
+                        if {[catch {gopsat::tables::value $table $device $l $quantity vsb $vsb} value]
+                            || !($value >= $low && $value <= $high)
+                            || [gopsat::tables::unit $table $device $l $quantity] ne $unit} {
+                            lappend missing "$corner $device $l $quantity at VSB = $vsb: $value"
+                        }
+                    }
+                }
+                if {[gopsat::tables::levels $table $device $l theta vsb] ne [lmap vsb $gopsat::extract::vsb_steps {expr {double($vsb)}}]} {
+                    lappend missing "$corner $device $l theta at other VSB steps"
+                }
+            }
         }
     }
     set missing
@@ -265,6 +324,118 @@ test committed-4 {Cov has one row per device and L, at VGS = -1.0 V} -body {
     }
     lsort -unique $levels
 } -result {-1.0}
+
+# rows of one quantity at one VDS and VSB, as VGS and value pairs in VGS order
+proc committed_points {table device l quantity vds vsb} {
+    set points {}
+    foreach row [dict get $table rows [list $device [gopsat::tables::length $l] $quantity]] {
+        lassign $row vgs row_vds row_vsb value
+        if {$row_vds == $vds && $row_vsb == $vsb} {
+            lappend points [list $vgs $value]
+        }
+    }
+    lsort -real -index 0 $points
+}
+
+# The noise factor is 2/3 for a long channel in saturation and rises with
+# short-channel and triode operation. The tables hold 0.50 to 4.84, and the
+# bounds of 0.3 and 10 catch a slip in units or in the 4kT.
+test committed-gamma {the noise factor of every device and L at three VGS in every corner} -body {
+    set missing {}
+    foreach corner $gopsat::extract::corners {
+        set table [gopsat::tables::read $corner]
+        dict for {device lengths} $gopsat::devices::sweep_l {
+            foreach l $lengths {
+                if {[catch {
+                    set levels [list [gopsat::tables::levels $table $device $l thermal_gamma vds] \
+                        [gopsat::tables::levels $table $device $l thermal_gamma vsb] \
+                        [gopsat::tables::unit $table $device $l thermal_gamma]]
+                    set points [committed_points $table $device $l thermal_gamma 0.6 0]
+                } message]} {
+                    lappend missing "$corner $device $l: $message"
+                    continue
+                }
+                if {$levels ne {0.6 0.0 1} || [lmap point $points {lindex $point 0}] ne {0.6 0.8 1.0}} {
+                    lappend missing "$corner $device $l thermal_gamma at $levels, VGS [lmap point $points {lindex $point 0}]"
+                }
+                foreach point $points {
+                    lassign $point vgs value
+                    if {!($value >= 0.3 && $value <= 10)} {
+                        lappend missing "$corner $device $l thermal_gamma at VGS = $vgs: $value"
+                    }
+                }
+            }
+        }
+    }
+    set missing
+} -result {}
+
+test committed-gds {gm/gds of every device and L at four VDS over the whole VGS grid in every corner} -body {
+    set missing {}
+    foreach corner $gopsat::extract::corners {
+        set table [gopsat::tables::read $corner]
+        dict for {device lengths} $gopsat::devices::sweep_l {
+            set grid [lmap vgs [gopsat::extract::grid $device] {expr {double($vgs)}}]
+            foreach l $lengths {
+                set levels [gopsat::tables::levels $table $device $l gm_gds vds]
+                if {$levels ne {0.15 0.25 0.4 0.6}} {
+                    lappend missing "$corner $device $l gm_gds at VDS = $levels"
+                }
+                foreach vds {0.15 0.25 0.4 0.6} {
+                    set points [committed_points $table $device $l gm_gds $vds 0]
+                    if {[lmap point $points {lindex $point 0}] ne $grid} {
+                        lappend missing "$corner $device $l gm_gds at VDS = $vds: [llength $points] of [llength $grid] VGS points"
+                    }
+                    foreach point $points {
+                        if {!([lindex $point 1] > 0)} {
+                            lappend missing "$corner $device $l gm_gds at VDS = $vds: $point"
+                        }
+                    }
+                }
+            }
+        }
+    }
+    set missing
+} -result {}
+
+# Each VSB level has the VGS and VDS grid of the ioff rows.
+test committed-body {the body-biased off current of every device and L at two VSB in every corner} -body {
+    set missing {}
+    foreach corner $gopsat::extract::corners {
+        set table [gopsat::tables::read $corner]
+        dict for {device lengths} $gopsat::devices::sweep_l {
+            foreach l $lengths {
+                if {[catch {
+                    set levels [list [gopsat::tables::levels $table $device $l ioff_body vsb] \
+                        [gopsat::tables::levels $table $device $l ioff_body vds] \
+                        [gopsat::tables::unit $table $device $l ioff_body]]
+                } message]} {
+                    lappend missing "$corner $device $l: $message"
+                    continue
+                }
+                if {$levels ne {{0.33 0.66} {0.05 0.66 1.32} A/um}} {
+                    lappend missing "$corner $device $l ioff_body at $levels"
+                }
+                foreach vsb {0.33 0.66} {
+                    foreach vds $gopsat::extract::leak_vds {
+                        set grid [lmap point [committed_points $table $device $l ioff $vds 0] {lindex $point 0}]
+                        set points [committed_points $table $device $l ioff_body $vds $vsb]
+                        if {[lmap point $points {lindex $point 0}] ne $grid} {
+                            lappend missing "$corner $device $l ioff_body at VSB = $vsb and VDS = $vds:\
+                                [llength $points] of [llength $grid] VGS points"
+                        }
+                        foreach point $points {
+                            if {!([lindex $point 1] > 0)} {
+                                lappend missing "$corner $device $l ioff_body at VSB = $vsb and VDS = $vds: $point"
+                            }
+                        }
+                    }
+                }
+            }
+        }
+    }
+    set missing
+} -result {}
 
 cleanupTests
 file delete -force $tmp

@@ -1,0 +1,341 @@
+# ------------------------------------------------------------------------------
+# size.test: int1 sizing from targets and tables
+# ------------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] common.tcl]
+
+set targets [file join $gopsat::root design int1.tcl]
+set limits  [file join $gopsat::root signoff int1.limits.toml]
+
+# targets copy with some lines replaced, and the limits file named by its
+# full path so that the copy can live in a scratch folder
+proc targets_with {folder changes {limits_path ""}} {
+    set text [gopsat::ngspice::read_file $::targets]
+    if {$limits_path eq ""} {
+        set limits_path $::limits
+    }
+    regsub -line {^limits\s+.*$} $text "limits  $limits_path" text
+    foreach {pattern line} $changes {
+        if {![regsub -line "^$pattern.*\$" $text $line text]} {
+            error "targets_with: no line matches $pattern"
+        }
+    }
+    set path [file join $folder int1.tcl]
+    gopsat::ngspice::write_file $path $text
+    return $path
+}
+
+proc limits_with {folder map} {
+    set path [file join $folder int1.limits.toml]
+    gopsat::ngspice::write_file $path [string map $map [gopsat::ngspice::read_file $::limits]]
+    return $path
+}
+
+# error of a load, or of a whole run into folder out
+proc load_error {path} {
+    catch {gopsat::size::load $path} message
+    return $message
+}
+
+proc run_error {path out} {
+    catch {gopsat::size::run -targets $path -out $out} message
+    return $message
+}
+
+# ------------------------------------------------------------------------------
+# Targets and limits
+# ------------------------------------------------------------------------------
+
+test size-targets-read {the committed targets load with three corners} -body {
+    set design [gopsat::size::load $targets]
+    list [lsort [dict keys [dict get $design corners]]] [dict get $design targets fs] \
+        [dict get $design targets osr]
+} -result {{ff_hv ss_lv tt} 40000000.0 32.0}
+
+test size-targets-missing {a missing targets file fails with its name} -body {
+    load_error [file join [scratch] none.tcl]
+} -match glob -result {*none.tcl: no targets file}
+
+test size-targets-garbled {a target that is not a number names the file and the target} -body {
+    load_error [targets_with [scratch] {{target fs } {target fs     forty Hz}}]
+} -match glob -result {*int1.tcl: target fs = 'forty' must be a positive number}
+
+test size-targets-unfinished {an open brace in the targets file fails} -body {
+    load_error [targets_with [scratch] {{target osr } "target osr \{32 1"}]
+} -match glob -result {*int1.tcl: *}
+
+test size-targets-fs-zero {fs = 0 fails} -body {
+    load_error [targets_with [scratch] {{target fs } {target fs 0 Hz}}]
+} -match glob -result {*target fs = '0' must be a positive number}
+
+test size-targets-osr-zero {OSR = 0 fails} -body {
+    load_error [targets_with [scratch] {{target osr } {target osr 0 1}}]
+} -match glob -result {*target osr = '0' must be a positive number}
+
+test size-targets-unknown {an unknown target fails} -body {
+    load_error [targets_with [scratch] {{target osr } "target osr 32 1\ntarget oversampling 32 1"}]
+} -match glob -result {*unknown target oversampling}
+
+test size-targets-twice {a target given twice fails} -body {
+    load_error [targets_with [scratch] {{target osr } "target osr 32 1\ntarget osr 64 1"}]
+} -match glob -result {*target osr is given twice}
+
+test size-targets-absent {a missing target fails with its name} -body {
+    load_error [targets_with [scratch] {{target osr } ""}]
+} -match glob -result {*target osr is missing}
+
+test size-targets-ratio {an a1 choice that is not a ratio of whole numbers fails} -body {
+    load_error [targets_with [scratch] {{target a1_choices } "target a1_choices {1/2 0.3} 1"}]
+} -match glob -result {*target a1_choices = '1/2 0.3' must be a list of ratios*}
+
+test size-corner-missing {a swing corner missing from the limits file fails} -body {
+    set folder [scratch]
+    set text [gopsat::ngspice::read_file $limits]
+    regsub {\[\[corner\]\]\nname    = "ss_lv".*?\n\n} $text "" text
+    gopsat::ngspice::write_file [file join $folder int1.limits.toml] $text
+    load_error [targets_with $folder {} [file join $folder int1.limits.toml]]
+} -match glob -result {*swing_corner ss_lv is not a corner of *int1.limits.toml (has tt, ff_hv)}
+
+test size-kit-nokit {a kit that is not installed fails} -body {
+    set folder [scratch]
+    set path [limits_with $folder {{kit  = "sky130"} {kit  = "nokit"}}]
+    load_error [targets_with $folder {{kit } {kit     nokit}} $path]
+} -match glob -result {*int1.tcl: kit nokit is not installed (no nokitA in *)}
+
+test size-kit-differs {a kit that differs from the limits file fails} -body {
+    set folder [scratch]
+    load_error [targets_with $folder {{kit } {kit     nokit}}]
+} -match glob -result {*kit sky130 differs from kit nokit of *int1.tcl}
+
+test size-spec-missing {a limits file without the noise row fails} -body {
+    set folder [scratch]
+    set path [limits_with $folder {{name   = "noise"} {name   = "hiss"}}]
+    load_error [targets_with $folder {} $path]
+} -match glob -result {*int1.limits.toml: no \[\[spec\]\] row noise}
+
+test size-table-missing {a missing table names its file} -body {
+    catch {gopsat::size::load $targets "" [scratch]} message
+    set message
+} -match glob -result {*tt.tsv: no table for corner tt*}
+
+# ------------------------------------------------------------------------------
+# Nothing written on failure
+# ------------------------------------------------------------------------------
+
+test size-writes-nothing {a failed run leaves the output folder as it was} -body {
+    set out [scratch]
+    gopsat::ngspice::write_file [file join $out int1.sizes.tsv] "old sizes\n"
+    set message [run_error [targets_with [scratch] {{target fs } {target fs 0 Hz}}] $out]
+    list [string match {*target fs = '0'*} $message] [lsort [glob -tails -directory $out *]] \
+        [gopsat::ngspice::read_file [file join $out int1.sizes.tsv]]
+} -result {1 int1.sizes.tsv {old sizes
+}}
+
+test size-unmet-names-row {a settle target past reach names the row, corner and best value, and writes nothing} -body {
+    set out [scratch]
+    set message [run_error [targets_with [scratch] {{target settle_most } {target settle_most 4e-9 s}}] $out]
+    list [regexp {^size: settle(_p[12])? cannot be met at (tt|ss_lv|ff_hv), best [0-9.]+( Ohm)? against [0-9.]+( Ohm)?( for switch .*)?$} $message] \
+        [glob -nocomplain -directory $out *] $message
+} -match glob -result {1 {} *}
+
+test size-past-tables {an input gm/ID just past the largest tabulated one fails, and one just under it does not} -body {
+    set design [gopsat::size::load $targets]
+    set corner [dict get $design corners ss_lv]
+    set device sky130_fd_pr__pfet_01v8_lvt
+    set table [dict get $corner table]
+    set top 0
+    foreach level [gopsat::tables::levels $table $device 0.5 gm_id vgs] {
+        set top [expr {max($top, [gopsat::tables::value $table $device 0.5 gm_id vgs $level])}]
+    }
+    set inside [catch {gopsat::size::density $corner $device 0.5 [expr {0.99 * $top}]}]
+    set outside [catch {gopsat::size::density $corner $device 0.5 [expr {1.01 * $top}]} message]
+    list $inside $outside [string match {*gm_id of * never reaches *} $message]
+} -result {0 1 1}
+
+# ------------------------------------------------------------------------------
+# Worst and largest
+# ------------------------------------------------------------------------------
+
+test size-worst-max {the greatest value is picked in either order} -body {
+    list [gopsat::size::worst {tt 1.0 ss_lv 2.0 ff_hv 1.5}] \
+        [gopsat::size::worst {ff_hv 1.5 ss_lv 2.0 tt 1.0}] \
+        [gopsat::size::worst {tt 2.0 ss_lv 1.0}]
+} -result {{ss_lv 2.0} {ss_lv 2.0} {tt 2.0}}
+
+test size-worst-min {the least value is picked in either order} -body {
+    list [gopsat::size::worst {tt 52.5 ss_lv 51.0} min] [gopsat::size::worst {ss_lv 51.0 tt 52.5} min]
+} -result {{ss_lv 51.0} {ss_lv 51.0}}
+
+test size-worst-empty {no values fail} -body {
+    gopsat::size::worst {}
+} -returnCodes error -result {worst: no values}
+
+test size-largest-step {the largest step by magnitude is picked in either order} -body {
+    list [gopsat::size::largest {0.1 -0.3 0.2}] [gopsat::size::largest {0.2 -0.3 0.1}] \
+        [gopsat::size::largest {-0.3 0.29}]
+} -result {{1 -0.3} {1 -0.3} {0 -0.3}}
+
+test size-largest-empty {no steps fail} -body {
+    gopsat::size::largest {}
+} -returnCodes error -result {largest: no steps}
+
+test size-better-area {within the current target the OTA of less gate area wins, in either order} -body {
+    set small [dict create current 400e-6 gate_area 3000]
+    set large [dict create current 300e-6 gate_area 4000]
+    list [gopsat::size::better $small $large 450e-6] [gopsat::size::better $large $small 450e-6]
+} -result {1 0}
+
+test size-better-current {past the current target the OTA of less current wins, and one inside beats one outside} -body {
+    set high [dict create current 500e-6 gate_area 3000]
+    set higher [dict create current 520e-6 gate_area 2000]
+    set inside [dict create current 440e-6 gate_area 9000]
+    list [gopsat::size::better $high $higher 450e-6] [gopsat::size::better $higher $high 450e-6] \
+        [gopsat::size::better $inside $high 450e-6] [gopsat::size::better $high $inside 450e-6] \
+        [gopsat::size::better $high "" 450e-6]
+} -result {1 0 1 0 1}
+
+# ------------------------------------------------------------------------------
+# Steps against hand calculations
+# ------------------------------------------------------------------------------
+
+# Cs from the noise budget. At ff_hv the MIM is at its low corner:
+# 1.77994e-15 F/um2 x 4.85^2 um2 + 4.92949e-17 F/um x 19.4 um = 42.82 fF a
+# unit. The kT/C share is 0.36 x (53 uV)^2 = 1.0112e-9 V2, so
+# Cs = 4 k 300.15 K / (32 x 1.0112e-9 V2) = 0.5122 pF, or 11.96 units.
+test size-cs-hand {Cs from the noise budget agrees with the hand calculation within 1 %} -body {
+    set design [gopsat::size::load $targets]
+    set cs [gopsat::size::sampling_cap $design {4.85 4.85}]
+    list [dict get $cs corner] [expr {abs([dict get $cs exact] / 11.96 - 1) < 0.01}] [dict get $cs units]
+} -result {ff_hv 1 12}
+
+# One-pole settling: no slewing when the step is inside the linear range,
+# so the time is tau ln(1/band). A step of 0.2 V with an edge of 0.05 V
+# slews 0.15 V at 1 pF and 100 uA, 1.5 ns, then settles from 0.05 V into
+# 0.2 mV, tau ln(250).
+test size-settling-hand {settling with and without slewing agrees with the hand calculation} -body {
+    set linear [gopsat::size::settling 0.01 0.1 0.5 1e-9 1e-12 1e-4 1e-5]
+    set slewing [gopsat::size::settling 0.2 0.1 1.0 1e-9 1e-12 1e-4 2e-4]
+    list [format %.4g [lindex $linear 0]] [format %.4g [lindex $slewing 1]] \
+        [format %.4g [lindex $slewing 0]] [format %.4g [expr {1.5e-9 + 1e-9 * log(250)}]]
+} -result {6.908e-09 1.5e-09 7.021e-09 7.021e-09}
+
+test size-intrinsic {gm/gds is read at its drain bias, linear between rows and held past the ends} -body {
+    set design [gopsat::size::load $targets]
+    set corner [dict get $design corners tt]
+    set device sky130_fd_pr__nfet_01v8_lvt
+    set table [dict get $corner table]
+    set row [lmap vds {0.15 0.25 0.4 0.6} {gopsat::tables::value $table $device 0.5 gm_gds vgs 0.7 vds $vds}]
+    lassign $row at015 at025 at040 at060
+    list [expr {[gopsat::size::intrinsic $corner $device 0.5 0.7 0.25] == $at025}] \
+        [expr {abs([gopsat::size::intrinsic $corner $device 0.5 0.7 0.2] - ($at015 + $at025) / 2) < 1e-9}] \
+        [expr {[gopsat::size::intrinsic $corner $device 0.5 0.7 0.1] == $at015}] \
+        [expr {[gopsat::size::intrinsic $corner $device 0.5 0.7 0.9] == $at060}]
+} -result {1 1 1 1}
+
+test size-operating-floor {a density under the table is held at the lowest VGS, one inside is not} -body {
+    set design [gopsat::size::load $targets]
+    set corner [dict get $design corners ss_lv]
+    set device sky130_fd_pr__pfet_01v8_lvt
+    set table [dict get $corner table]
+    set lowest [lindex [gopsat::tables::levels $table $device 0.5 id_w vgs] 0]
+    set floor [gopsat::tables::value $table $device 0.5 id_w vgs $lowest]
+    list [dict get [gopsat::size::operating $corner $device 0.5 [expr {$floor / 10}]] vgs] \
+        [expr {[dict get [gopsat::size::operating $corner $device 0.5 [expr {$floor * 10}]] vgs] > $lowest}]
+} -result {0.1 1}
+
+# With no input and a1 = 1/2 the loop idles in a cycle whose first state
+# stays within a1 of zero. A DC input of 0.5 keeps it under 1.5 a1.
+test size-loop-idle {the ideal loop idles with small states} -body {
+    lassign [gopsat::size::loop 0.5 0.5 0.0 64 1] idle
+    list [expr {$idle <= 0.5 + 1e-12}] [expr {$idle > 0.2}]
+} -result {1 1}
+
+test size-loop-scale {the peak state scales with a1} -body {
+    set half [gopsat::size::loop 0.5 0.5 0.5 4096 7]
+    set quarter [gopsat::size::loop 0.25 0.5 0.5 4096 7]
+    format %.3f [expr {[lindex $half 0] / [lindex $quarter 0]}]
+} -result {2.000}
+
+test size-loop-overload {an input past full scale makes the loop unstable} -body {
+    set design [gopsat::size::load $targets]
+    set scan [gopsat::size::loop_scan 0.5 [dict get $design targets]]
+    list [expr {[dict get $scan stable] < 1.0}] [expr {[dict get $scan stable] >= 0.8}] \
+        [expr {[dict get $scan tone_peak] > 1.2 && [dict get $scan tone_peak] < 1.5}]
+} -result {1 1 1}
+
+test size-a1-order {the a1 choice does not depend on the order of the choices} -body {
+    set picks {}
+    foreach choices {{1/2 1/3 1/4} {1/4 1/3 1/2} {1/3 1/4 1/2}} {
+        set design [gopsat::size::load [targets_with [scratch] [list {target a1_choices } \
+            "target a1_choices {$choices} 1"]]]
+        lappend picks [dict get [gopsat::size::scale $design] ratio]
+    }
+    list [llength [lsort -unique $picks]] [expr {[lindex $picks 0] in {1/2 1/3 1/4}}]
+} -result {1 1}
+
+test size-a1-least {a full scale floor just past what a1 = 1/2 reaches moves to 1/3, and one just under keeps 1/2} -body {
+    set design [gopsat::size::load $targets]
+    set half [lindex [lsearch -inline -index 0 [dict get [gopsat::size::scale $design] tried] 1/2] 1]
+    set picks {}
+    foreach floor [list [expr {$half - 0.001}] [expr {$half + 0.001}]] {
+        set design [gopsat::size::load [targets_with [scratch] [list {target full_scale_least } \
+            "target full_scale_least $floor V" {target a1_choices } "target a1_choices {1/2 1/3} 1"]]]
+        lappend picks [dict get [gopsat::size::scale $design] ratio]
+    }
+    set picks
+} -result {1/2 1/3}
+
+# one whole run into a scratch folder, shared by the tests that need it
+proc sized {} {
+    if {![info exists ::sized]} {
+        set ::sized_folder [scratch]
+        set ::sized [lindex [gopsat::size::run -out $::sized_folder] 0]
+    }
+    return $::sized
+}
+
+test size-switch-order {the switch type of least gate area does not depend on the order of the types} -body {
+    set result [sized]
+    set picks {}
+    foreach order [list $gopsat::size::types [lreverse $gopsat::size::types]] {
+        set gopsat::size::types $order
+        set design [dict get $result design]
+        dict set design a1 [dict get $result scale a1]
+        set switches [gopsat::size::switches $design [dict get $result caps] \
+            [dict get $result scale full_scale] [dict get $result switches vcmi] \
+            [dict get $result scale swing span] [dict get $result timing]]
+        lappend picks [lmap position {S1 S2 S3 S4} {
+            list [dict get $switches $position type] [dict get $switches $position fingers]
+        }]
+    }
+    set gopsat::size::types [lreverse $gopsat::size::types]
+    list [expr {[lindex $picks 0] eq [lindex $picks 1]}] [llength [lindex $picks 0]]
+} -result {1 4}
+
+# ------------------------------------------------------------------------------
+# Whole runs
+# ------------------------------------------------------------------------------
+
+test size-repeat {two runs write byte-equal files, equal to the committed ones} -body {
+    sized
+    set first $::sized_folder
+    set second [scratch]
+    gopsat::size::run -out $second
+    set same {}
+    foreach name {int1.sizes.tsv int1.predict.tsv} {
+        set a [gopsat::ngspice::read_file [file join $first $name]]
+        set b [gopsat::ngspice::read_file [file join $second $name]]
+        set committed [gopsat::ngspice::read_file [file join $gopsat::root design $name]]
+        lappend same [expr {$a eq $b}] [expr {$a eq $committed}]
+    }
+    set same
+} -result {1 1 1 1}
+
+test size-generator-line {both files name their generator first} -body {
+    lmap name {int1.sizes.tsv int1.predict.tsv} {
+        string match {# generated by gopsat size from design/int1.tcl, signoff/int1.limits.toml *} \
+            [lindex [split [gopsat::ngspice::read_file [file join $gopsat::root design $name]] \n] 0]
+    }
+} -result {1 1}
+
+cleanupTests

@@ -15,7 +15,8 @@ on PATH.
 
 ```
 make          # draws the leaf cells and runs the whole sign-off
-make test     # runs the tests and the prediction check
+make test     # runs the tests, the prediction check and the sizing
+make size     # sizes int1 from design/int1.tcl and the device tables
 ```
 
 The Tcl tests end with a line `N passed, N failed`. Failing cases that are
@@ -26,6 +27,9 @@ a test name that two files use. `make check-predict` compares the sizing
 equations with small ngspice circuits, point by point. It exits 1 on a miss
 that `tests/cases/predict/misses.tsv` does not list, or whose error leaves
 the band listed for it, and `make test` runs it after the Tcl tests.
+`make test` then sizes int1 into `build/size` and fails unless the result
+equals the committed sizes and predictions. `make bench-size` times the
+sizing on its own.
 
 ## 2. Tools
 
@@ -57,11 +61,13 @@ The repository keeps one folder per view, as listed in the following table.
 | gopsat/ | the Tcl stages |
 | mag/ | leaf cells, the Magic Tcl that draws each, and `cells.tsv` |
 | tables/ | device fits per corner, written by `gopsat extract` (`make tables`) |
+| design/ | `int1.tcl`, the design targets, and the sizes and predictions that `gopsat size` writes |
 | netlist/ | schematics for LVS |
 | signoff/ | `int1.toml`, the locked `int1.limits.toml`, and `pending` |
 | doc/ | design review table, reports |
 | doc/extraction.md | how the device tables are extracted, and their values |
 | doc/predictions.md | the sizing equations against ngspice, and the known misses |
+| doc/sizing.md | the int1 design, the choices of the sizing and the predicted rows |
 | tests/ | `all.tcl`, test files, `cases/` (own inputs) |
 
 `gopsat leaf [CELL ...]` redraws the leaf cells listed in `mag/cells.tsv`. A

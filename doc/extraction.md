@@ -33,11 +33,15 @@ The measurements are listed in the following table.
 | VTH | VDS = 50 mV, VSB = 0 to 1.2 V in 0.2 V steps | VGS at peak gm minus ID/gm minus VDS/2, from a 5 mV VGS sweep, with the model's internal gm |
 | VTH0, gamma, 2phiF | as VTH | straight line of VTH against sqrt(2phiF + VSB), 2phiF searched from 0.4 to 1.2 V |
 | muCox | VDS = 50 mV, VSB = 0 | internal gm at its peak times L/(W VDS), with drawn W and L |
+| theta, n, VTH shift | as VTH | switch conduction model fitted to ID in ln every 20 mV of VGS, from 0.2 V below VTH(VSB) up to 1.32 V (section 3) |
 | Cov | VDS = 0, VGS = -1.0 V | gate-drain capacitance per um of W from a 1 MHz AC run |
 | Cox | VDS = VSB = 0, VGS = 1.2 V | slope of Cgg/W against L over the swept lengths, from a 1 MHz AC run |
 | gm/ID, ID/W, gm/gds, fT | VDS = 0.6 V, VGS in 0.05 V steps up to 1.3 V | slopes of the terminal current, and Cgg from the AC gate current |
+| gm/gds | VDS = 0.15, 0.25 and 0.4 V, VGS as above | as at 0.6 V, from sweeps 5 mV either side of each VDS |
 | K, af | VDS = 0.6 V, VGS = 0.6, 0.8 and 1.0 V | input-referred `.noise` density from 1 Hz to 100 Hz, less the white part read at 100 MHz, as a line in log-log |
+| noise factor | VDS = 0.6 V, VGS = 0.6, 0.8 and 1.0 V | input-referred `.noise` density at 100 MHz times the terminal gm, over 4kT |
 | Ioff | VGS = 0 to -1.32 V in 0.11 V steps, VDS = 0.05, 0.66 and 1.32 V | drain current per um of W |
+| Ioff with body bias | VSB = 0.33 and 0.66 V, VGS and VDS as Ioff | drain current per um of W, with the body lowered below the source |
 | MIM | library sections of the corner, hh and ll | capacitance per area and per perimeter from a 1 MHz AC run |
 | bottom plate | Magic extraction of `unitcap` | capacitance from the bottom plate to substrate per area and per perimeter |
 
@@ -66,6 +70,12 @@ The gm/ID tables start at VGS = 0.1 V for the lvt devices and at -0.4 V for
 the native device. The flicker density is K/(W L f^af) in V2/Hz, with W and L
 in um and f in Hz, so K is given in V2um2.
 
+The channel noise factor (thermal_gamma) is the drain current density over
+4kT gm. The input-referred density is that drain density over gm squared,
+so its white part times gm over 4kT gives the factor. The white part is read
+at 100 MHz, the top of the `.noise` sweep, and gm is the terminal slope at
+VDS = 0.6 V.
+
 ## 2. Tables
 
 Each table starts with a line naming the generator, the model file relative
@@ -77,18 +87,21 @@ following table.
 |---|---|
 | device | kit device name |
 | l_um | drawn L in um, `-` for the MIM and for cox |
-| quantity | vth, vth0, gamma, 2phif, mucox, cov, cox, gm_id, id_w, gm_gds, ft, ioff, flicker_k, flicker_af, c_area, c_perim, c_area_high, c_perim_high, c_area_low, c_perim_low, cbot_area, cbot_perim |
+| quantity | vth, vth0, gamma, 2phif, mucox, theta, slope_factor, vth_shift, cov, cox, gm_id, id_w, gm_gds, ft, ioff, ioff_body, flicker_k, flicker_af, thermal_gamma, c_area, c_perim, c_area_high, c_perim_high, c_area_low, c_perim_low, cbot_area, cbot_perim |
 | vgs, vds, vsb | bias in V, `-` where it does not apply |
 | value | SI value, six digits |
 | unit | unit of the value |
 
 `gopsat::tables::value table device l quantity ?vgs V? ?vds V? ?vsb V?`
-interpolates in VGS and never extrapolates. The currents (id_w and ioff) are
-interpolated linearly in their logarithm, because they rise exponentially
-with VGS below threshold, and every other quantity linearly. A current at or
-below zero on either side of the requested VGS is an error that names the
-file. VDS and VSB must match a tabulated bias. A missing file, a garbled row,
-a missing column or a NaN is an error that names the file and line.
+interpolates in VGS and never extrapolates. The currents (id_w, ioff and
+ioff_body) are interpolated linearly in their logarithm, because they rise
+exponentially with VGS below threshold, and every other quantity linearly.
+A current at or below zero on either side of the requested VGS is an error
+that names the file. VDS and VSB must match a tabulated bias, so a lookup of
+gm_gds needs vds and one of ioff_body needs vds and vsb. The ioff rows hold
+VSB = 0 and the ioff_body rows hold the other levels. A missing file, a
+garbled row, a missing column or a NaN is an error that names the file and
+line.
 
 ## 3. Fitted values
 
@@ -114,26 +127,27 @@ table.
 | nfet_03v3_nvt | fs | -0.051 | 0.178 | 1.20 | 328.9 |
 
 The overlap capacitance at VGS = -1.0 V, the flicker figures at
-VGS = 0.8 V and the off current at VGS = 0 and VDS = 1.32 V, all at
-L = 0.5 um, are given in the following table.
+VGS = 0.8 V and the off current at VGS = 0 and VDS = 1.32 V, with VSB = 0,
+0.33 and 0.66 V, all at L = 0.5 um, are given in the following table. The
+body-biased columns come from the run in section 8.
 
-| Device | Corner | Cov (fF/um) | K (V2um2) | af | Ioff (A/um) |
-|---|---|---|---|---|---|
-| nfet_01v8_lvt | tt | 0.242 | 1.26e-09 | 1.20 | 8.42e-13 |
-| nfet_01v8_lvt | ss | 0.233 | 1.05e-09 | 1.20 | 3.90e-13 |
-| nfet_01v8_lvt | ff | 0.251 | 1.50e-09 | 1.20 | 1.82e-12 |
-| nfet_01v8_lvt | sf | 0.242 | 1.64e-09 | 1.20 | 2.40e-12 |
-| nfet_01v8_lvt | fs | 0.242 | 9.36e-10 | 1.20 | 2.97e-13 |
-| pfet_01v8_lvt | tt | 0.020 | 3.37e-11 | 0.88 | 2.05e-10 |
-| pfet_01v8_lvt | ss | 0.019 | 3.77e-11 | 0.88 | 1.74e-11 |
-| pfet_01v8_lvt | ff | 0.021 | 2.99e-11 | 0.88 | 2.22e-09 |
-| pfet_01v8_lvt | sf | 0.020 | 4.02e-11 | 0.88 | 4.38e-12 |
-| pfet_01v8_lvt | fs | 0.020 | 2.75e-11 | 0.88 | 8.58e-09 |
-| nfet_03v3_nvt | tt | 0.270 | 8.84e-10 | 1.00 | 2.26e-05 |
-| nfet_03v3_nvt | ss | 0.258 | 8.57e-10 | 1.00 | 1.52e-05 |
-| nfet_03v3_nvt | ff | 0.283 | 9.16e-10 | 1.00 | 3.15e-05 |
-| nfet_03v3_nvt | sf | 0.271 | 9.06e-10 | 1.00 | 3.40e-05 |
-| nfet_03v3_nvt | fs | 0.269 | 8.65e-10 | 1.00 | 1.29e-05 |
+| Device | Corner | Cov (fF/um) | K (V2um2) | af | Ioff (A/um) | Ioff, VSB = 0.33 V (A/um) | Ioff, VSB = 0.66 V (A/um) |
+|---|---|---|---|---|---|---|---|
+| nfet_01v8_lvt | tt | 0.242 | 1.26e-09 | 1.20 | 8.42e-13 | 1.05e-13 | 2.26e-14 |
+| nfet_01v8_lvt | ss | 0.233 | 1.05e-09 | 1.20 | 3.90e-13 | 5.01e-14 | 1.32e-14 |
+| nfet_01v8_lvt | ff | 0.251 | 1.50e-09 | 1.20 | 1.82e-12 | 2.30e-13 | 4.42e-14 |
+| nfet_01v8_lvt | sf | 0.242 | 1.64e-09 | 1.20 | 2.40e-12 | 3.06e-13 | 5.76e-14 |
+| nfet_01v8_lvt | fs | 0.242 | 9.36e-10 | 1.20 | 2.97e-13 | 3.89e-14 | 1.13e-14 |
+| pfet_01v8_lvt | tt | 0.020 | 3.37e-11 | 0.88 | 2.05e-10 | 2.26e-11 | 3.07e-12 |
+| pfet_01v8_lvt | ss | 0.019 | 3.77e-11 | 0.88 | 1.74e-11 | 1.58e-12 | 1.94e-13 |
+| pfet_01v8_lvt | ff | 0.021 | 2.99e-11 | 0.88 | 2.22e-09 | 3.10e-10 | 4.89e-11 |
+| pfet_01v8_lvt | sf | 0.020 | 4.02e-11 | 0.88 | 4.38e-12 | 3.69e-13 | 4.65e-14 |
+| pfet_01v8_lvt | fs | 0.020 | 2.75e-11 | 0.88 | 8.58e-09 | 1.45e-09 | 2.55e-10 |
+| nfet_03v3_nvt | tt | 0.270 | 8.84e-10 | 1.00 | 2.26e-05 | 1.86e-05 | 1.51e-05 |
+| nfet_03v3_nvt | ss | 0.258 | 8.57e-10 | 1.00 | 1.52e-05 | 1.14e-05 | 8.28e-06 |
+| nfet_03v3_nvt | ff | 0.283 | 9.16e-10 | 1.00 | 3.15e-05 | 2.75e-05 | 2.38e-05 |
+| nfet_03v3_nvt | sf | 0.271 | 9.06e-10 | 1.00 | 3.40e-05 | 2.94e-05 | 2.54e-05 |
+| nfet_03v3_nvt | fs | 0.269 | 8.65e-10 | 1.00 | 1.29e-05 | 9.47e-06 | 6.68e-06 |
 
 The gate capacitance per area in strong inversion, Cox in fF/um2, is given
 in the following table.
@@ -146,7 +160,106 @@ in the following table.
 
 The native device is on at VGS = 0 V, so its off current there is a channel
 current. At tt it conducts 3.2 uA/um at VDS = 50 mV. At VDS = 1.32 V it still
-leaks 0.10 uA/um at VGS = -0.33 V and 26 pA/um at -0.66 V.
+leaks 0.10 uA/um at VGS = -0.33 V and 26 pA/um at -0.66 V. With the source
+0.33 V above the body the lvt devices at VGS = 0 leak 8 (NMOS) and 9 (PMOS)
+times less at tt, and the native device, still on, 1.2 times less.
+
+`gopsat::eq::off_leak table device w vgs vds ?vsb?` takes the source-to-body
+bias as a magnitude, 0 by default. Between VSB = 0 (the ioff rows) and
+0.33 V, and between 0.33 and 0.66 V, it interpolates linearly in the
+logarithm of the current. Above 0.66 V it uses the 0.66 V rows, which bound
+the current from above because it falls as VSB rises (section 7 gives the
+exception at the floor). The call carries no L, so the L that leaks most is
+taken, as at VSB = 0.
+
+The noise factor and gm/gds at VGS = 0.8 V and L = 0.5 um, from the tables
+of the run in section 8, are given in the following table. At VDS = 0.15 V
+every device is in triode at this bias, and the native device is in triode
+at 0.6 V as well, so its factor is that of a triode channel. Over every
+device, L, VGS and corner the tables hold noise factors from 0.50 to 4.84.
+
+| Device | Corner | Noise factor | gm/gds at VDS = 0.15 V | gm/gds at VDS = 0.6 V |
+|---|---|---|---|---|
+| nfet_01v8_lvt | tt | 1.74 | 1.26 | 49.7 |
+| nfet_01v8_lvt | ss | 1.76 | 1.55 | 55.5 |
+| nfet_01v8_lvt | ff | 1.72 | 1.05 | 44.4 |
+| nfet_01v8_lvt | sf | 1.73 | 0.98 | 43.4 |
+| nfet_01v8_lvt | fs | 1.76 | 1.73 | 56.7 |
+| pfet_01v8_lvt | tt | 0.90 | 0.71 | 13.3 |
+| pfet_01v8_lvt | ss | 0.91 | 1.03 | 18.2 |
+| pfet_01v8_lvt | ff | 0.91 | 0.55 | 9.4 |
+| pfet_01v8_lvt | sf | 0.90 | 1.39 | 19.9 |
+| pfet_01v8_lvt | fs | 0.93 | 0.48 | 7.5 |
+| nfet_03v3_nvt | tt | 2.41 | 0.13 | 2.3 |
+| nfet_03v3_nvt | ss | 2.31 | 0.14 | 2.5 |
+| nfet_03v3_nvt | ff | 2.52 | 0.12 | 2.2 |
+| nfet_03v3_nvt | sf | 2.62 | 0.12 | 2.2 |
+| nfet_03v3_nvt | fs | 2.23 | 0.15 | 2.5 |
+
+The switch on resistance is modelled by the channel conductance at
+VDS = 0,
+
+    G = muCox (W/L) Veff / (1 + theta Veff)
+    Veff = 2 n phit ln(1 + e^u) e^u / (1 + e^u),  u = (VGS - VTH(VSB) - dVTH) / (2 n phit)
+
+Veff is the overdrive VGS - VTH - dVTH in strong inversion and
+2 n phit exp((VGS - VTH - dVTH)/(n phit)) in weak inversion. VTH(VSB) is the
+body-effect line, muCox the tabulated row and phit = kT/q at 27 C. theta, the
+slope factor n and the shift dVTH are fitted at every VSB step of the triode
+sweeps, by least squares on ln(ID), and tabulated as theta, slope_factor and
+vth_shift. `gopsat::eq::ron_switch` interpolates them linearly in VSB and
+holds the end steps below 0 and above 1.2 V.
+
+The sweeps run at VDS = 50 mV, about two thermal voltages, so ID is not
+G VDS. The model current follows the channel from source to drain, where
+phit ln(Veff) + Veff/m falls by the channel voltage, with
+m = 1 + gamma/(2 sqrt(2phiF + VSB)), and the mobility follows the local Veff.
+In weak inversion ID is then G phit (1 - exp(-VDS/phit)), 0.44 times G VDS,
+and in strong inversion at theta = 0 it is muCox (W/L) (Vov VDS - m VDS^2/2).
+
+The EKV interpolation is used in place of n phit ln(1 + exp(Vov/(n phit))),
+because its wider transition follows moderate inversion. A one-off fit of the
+committed sweeps with both forms, on 2026-12-25 at 07:48 UTC, left ln(ID)
+errors up to 0.21 (lvt NMOS at L = 2 um) and 0.27 (native device at
+L = 0.8 um) with the plain form, against 0.11 and 0.17 with the EKV form.
+
+The fitted figures at L = 0.35 and 0.5 um are given in the following table,
+at VSB = 0 and at 0.6 V, the VSB of each device of a transmission gate at
+mid-rail. dVTH is given at 0.6 V.
+
+| Device | L (um) | Corner | theta at 0 (1/V) | theta at 0.6 V (1/V) | n at 0 | n at 0.6 V | dVTH (mV) |
+|---|---|---|---|---|---|---|---|
+| nfet_01v8_lvt | 0.35 | tt | 0.151 | 0.182 | 1.42 | 1.36 | -14.0 |
+| nfet_01v8_lvt | 0.35 | ss | 0.151 | 0.190 | 1.42 | 1.36 | -13.4 |
+| nfet_01v8_lvt | 0.35 | ff | 0.151 | 0.176 | 1.42 | 1.36 | -14.8 |
+| nfet_01v8_lvt | 0.35 | sf | 0.145 | 0.167 | 1.42 | 1.36 | -14.9 |
+| nfet_01v8_lvt | 0.35 | fs | 0.157 | 0.197 | 1.41 | 1.36 | -13.1 |
+| nfet_01v8_lvt | 0.5 | tt | 0.131 | 0.172 | 1.42 | 1.36 | -13.4 |
+| nfet_01v8_lvt | 0.5 | ss | 0.131 | 0.179 | 1.42 | 1.36 | -13.1 |
+| nfet_01v8_lvt | 0.5 | ff | 0.131 | 0.167 | 1.42 | 1.36 | -14.1 |
+| nfet_01v8_lvt | 0.5 | sf | 0.127 | 0.160 | 1.42 | 1.36 | -14.2 |
+| nfet_01v8_lvt | 0.5 | fs | 0.136 | 0.183 | 1.41 | 1.36 | -12.7 |
+| pfet_01v8_lvt | 0.35 | tt | 0.223 | 0.210 | 3.64 | 2.81 | -78.3 |
+| pfet_01v8_lvt | 0.35 | ss | 0.230 | 0.193 | 2.80 | 2.34 | -57.0 |
+| pfet_01v8_lvt | 0.35 | ff | 0.191 | 0.204 | 4.96 | 3.71 | -99.7 |
+| pfet_01v8_lvt | 0.35 | sf | 0.223 | 0.189 | 2.49 | 2.16 | -47.6 |
+| pfet_01v8_lvt | 0.35 | fs | 0.169 | 0.202 | 5.99 | 4.43 | -114.3 |
+| pfet_01v8_lvt | 0.5 | tt | 0.251 | 0.233 | 3.36 | 2.53 | -75.6 |
+| pfet_01v8_lvt | 0.5 | ss | 0.251 | 0.204 | 2.68 | 2.20 | -55.0 |
+| pfet_01v8_lvt | 0.5 | ff | 0.222 | 0.240 | 4.49 | 3.16 | -97.4 |
+| pfet_01v8_lvt | 0.5 | sf | 0.227 | 0.185 | 2.43 | 2.07 | -44.1 |
+| pfet_01v8_lvt | 0.5 | fs | 0.193 | 0.219 | 5.57 | 4.00 | -109.6 |
+| nfet_03v3_nvt | 0.5 | tt | 0.620 | 0.680 | 1.48 | 1.39 | -4.0 |
+| nfet_03v3_nvt | 0.5 | ss | 0.557 | 0.617 | 1.45 | 1.36 | -3.4 |
+| nfet_03v3_nvt | 0.5 | ff | 0.689 | 0.750 | 1.52 | 1.41 | -4.9 |
+| nfet_03v3_nvt | 0.5 | sf | 0.662 | 0.726 | 1.48 | 1.38 | -3.9 |
+| nfet_03v3_nvt | 0.5 | fs | 0.582 | 0.641 | 1.49 | 1.39 | -4.1 |
+
+The lvt PMOS turns on over about 0.5 V of VGS, and its gm keeps rising to
+about 0.5 V above the extrapolated VTH. Its fitted n of 2 to 6 stands for
+that slow turn-on and not for its subthreshold slope, so below the fit window
+the model overstates the PMOS conduction. `ron_switch` is meant for switches
+that are on.
 
 ## 4. MIM capacitor
 
@@ -189,6 +302,7 @@ in the following table.
 | flicker density against its line, in ln | 0.02 | 0.0025 |
 | flicker over white at 100 Hz | 10 or more | 47.1 |
 | Cgg/W against its line in L, relative to the least Cgg/W | 2 % | 1.19 % |
+| ID against the conduction model over its window, in ln | 0.2 | 0.164 |
 | MIM capacitance at the check size, relative | 0.5 % | 0.046 % |
 | bottom-plate capacitance at the check size, relative | 2 % | 0.99 % |
 
@@ -280,6 +394,52 @@ W that is not a whole number of 2 um fingers, and case second-8 compares it
 with two 2 um fingers in parallel at the L that leaks most (0.35 um) within
 20 %.
 
+Case second-9 compares `ron_switch` with the on resistance of one 2 um
+device of each type, with 1 mV across the channel, and requires 20 %. The
+results at tt, from the same deck run on its own with the committed tables
+on 2026-12-25 at 07:49 UTC, are given in the following table.
+
+| Device | L (um) | Gate (V) | Vin (V) | Body (V) | ron_switch (Ohm) | ngspice (Ohm) | Ratio |
+|---|---|---|---|---|---|---|---|
+| nfet_01v8_lvt | 0.35 | 1.2 | 0.6 | 0 | 48980 | 53370 | 0.918 |
+| nfet_01v8_lvt | 0.35 | 1.2 | 0.1 | 0 | 1368 | 1344 | 1.018 |
+| pfet_01v8_lvt | 0.35 | 0 | 0.6 | 1.2 | 24160 | 25350 | 0.953 |
+| pfet_01v8_lvt | 0.35 | 0 | 1.1 | 1.2 | 4308 | 4301 | 1.002 |
+| nfet_03v3_nvt | 0.5 | 1.2 | 0.3 | 0 | 1181 | 1158 | 1.020 |
+
+The model reads low near threshold, because the 50 mV sweeps carry
+drain-induced barrier lowering that the fit takes for channel charge. In weak
+inversion at tt and VSB = 0, ID at 50 mV exceeds phit (1 - exp(-VDS/phit))
+times the conductance at 1 mV by 9 % for the lvt NMOS and by 64 % for the
+lvt PMOS, both at L = 0.35 um (a one-off ngspice run on 2026-12-25 at
+07:52 UTC).
+
+Cases second-10 to second-12 check the noise factor, gm/gds at a low drain
+bias and the body-biased off current against devices of W = 4 um and
+L = 0.5 um at tabulated biases. The noise factor is the drain current
+density at 100 MHz of the lvt devices in saturation (VGS = 0.8 V,
+VDS = 0.6 V) over 4kT gm, with gm from the drain current 10 mV either side
+in VGS. gm/gds is taken at VDS = 0.25 V as in case second-5. The off current
+is taken with the body at ground and the source raised to 0.33 V, where the
+extraction deck lowers the body instead. Only NMOS devices are used for it,
+because the per-um off current of the lvt PMOS depends on W (case second-7).
+Each figure must match the table within 20 %, which catches a factor of 2
+either way. At this bias the ioff rows, at VSB = 0, are 2.7 (native) and
+7.9 (lvt NMOS) times the ioff_body rows, so a lookup that dropped the body
+bias would fail the last case. The results at tt, from
+the deck of these cases run on its own with the committed tables on
+2026-12-25 at 08:42 UTC, are given in the following table.
+
+| Device | Figure | VGS (V) | VDS (V) | VSB (V) | Tabulated | Measured | Ratio |
+|---|---|---|---|---|---|---|---|
+| nfet_01v8_lvt | noise factor | 0.80 | 0.6 | 0 | 1.741 | 1.714 | 1.016 |
+| pfet_01v8_lvt | noise factor | 0.80 | 0.6 | 0 | 0.904 | 0.857 | 1.054 |
+| nfet_01v8_lvt | gm/gds | 0.70 | 0.25 | 0 | 20.26 | 18.73 | 1.082 |
+| pfet_01v8_lvt | gm/gds | 0.80 | 0.25 | 0 | 1.707 | 2.002 | 0.853 |
+| nfet_03v3_nvt | gm/gds | 0.20 | 0.25 | 0 | 1.928 | 1.998 | 0.965 |
+| nfet_01v8_lvt | Ioff (A/um) | 0 | 0.66 | 0.33 | 8.667e-14 | 8.312e-14 | 1.043 |
+| nfet_03v3_nvt | Ioff (A/um) | -0.33 | 0.66 | 0.33 | 1.706e-08 | 1.755e-08 | 0.972 |
+
 ## 7. Special cases
 
 - The library section `sf` gives a fast NMOS and a slow PMOS in these
@@ -305,6 +465,17 @@ with two 2 um fingers in parallel at the L that leaks most (0.35 um) within
   VGS = -0.61 V) and never low, and a straight line reads up to 4.4 times
   high (the same device near -0.41 V). In the 0.33 V steps the tables had
   before, log interpolation read up to 5.9 times high.
+- The body-biased off current falls with VSB everywhere above the floor. At
+  the floor, under 6.1 fA/um, it rises slightly, because the drain-to-body
+  bias grows with VSB. The largest rise in the tables is 1.46 times, from
+  VSB = 0 to 0.33 V at VGS = -1.32 V and VDS = 50 mV, so above
+  VSB = 0.66 V `off_leak` can read slightly low at the floor.
+- The log interpolation in VSB was compared with single ngspice operating
+  points of W = 2 um at VDS = 1.32 V and eight VSB from 0.05 to 0.6 V, for
+  the lvt NMOS at L = 0.35 and 0.5 um and the lvt PMOS at L = 0.35 um, all
+  at VGS = 0, and the native device at L = 0.5 um and VGS = -0.33 and
+  -0.66 V (a one-off run on 2026-12-25 at 08:43 UTC). It reads at most
+  8.4 % high (lvt NMOS at L = 0.35 um and VSB = 0.5 V) and never low.
 - Cases weak-1 to weak-3 of `tclsh tests/all.tcl tables` compare the native
   device at L = 0.5 um with single ngspice operating points. ID/W at
   VGS = -0.32 V must agree within 5 %, Ioff at VGS = -0.5 V and VDS = 1.32 V
@@ -315,18 +486,23 @@ with two 2 um fingers in parallel at the L that leaks most (0.35 um) within
 ## 8. Run
 
 The tables were made with `tclsh bin/gopsat extract`, the command of
-`make tables`, on this machine on 2026-12-25 at 06:11 UTC, with ngspice 45 on
-one thread per run. The wall times are given in the following table.
+`make tables`, on this machine on 2026-12-25 at 08:20 UTC, with ngspice 45 on
+one thread per run. The same command was run again at 08:41 UTC and wrote
+the same five files, byte for byte by `cmp`. The wall times of that second
+run are given in the following table. Other test runs shared the machine's
+cores during it, so the times are longer than on an idle machine. The
+conduction fits added about 2 s to each corner, between the runs of 06:11
+and 07:38 UTC.
 
 | Part | Wall (s) | ngspice (s) |
 |---|---|---|
-| MIM at hh and ll, Magic bottom plate | 9.8 | 9.0 |
-| tt | 5.7 | 5.2 |
-| ss | 6.1 | 5.2 |
-| ff | 5.6 | 5.0 |
-| sf | 5.0 | 4.2 |
-| fs | 5.5 | 4.7 |
-| total | 37.9 | |
+| MIM at hh and ll, Magic bottom plate | 11.8 | 11.0 |
+| tt | 12.4 | 7.1 |
+| ss | 11.7 | 5.7 |
+| ff | 8.2 | 4.8 |
+| sf | 7.9 | 4.2 |
+| fs | 7.9 | 4.6 |
+| total | 60.0 | |
 
 `make bench-extract` times the shared runs and tt alone, and writes its table
 to `build/bench-extract`.

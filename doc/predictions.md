@@ -95,6 +95,12 @@ to conduct.
 | ron_plvt | ron | all | pfet_01v8_lvt 10 by 0.35, gate at 0, body at VDD, Vin = VDD - 0.1, 0.2, 0.3 V | ron_p | 30 % |
 | ron_tg | ron | all | both lvt devices 10 by 0.35 in parallel, Vin = VDD/4, VDD/2, 3 VDD/4 | ron_tg | 30 % |
 | ron_nvt | ron | all | nfet_03v3_nvt 10 by 0.5, gate at VDD, Vin = 0.3, 0.5, 0.7 V | ron_n | 30 % |
+| ron_switch_nlvt | ron | all | as ron_nlvt | ron_switch | 30 % |
+| ron_switch_plvt | ron | all | as ron_plvt | ron_switch | 30 % |
+| ron_switch_tg | ron | all | as ron_tg | ron_switch_tg | 30 % |
+| ron_switch_nvt | ron | all | as ron_nvt | ron_switch | 30 % |
+| ron_switch_nfinger | ron | all | nfet_01v8_lvt 2 by 0.35, gate at VDD, Vin = VDD/2 | ron_switch | 30 % |
+| ron_switch_pfinger | ron | all | pfet_01v8_lvt 2 by 0.35, gate at 0, body at VDD, Vin = VDD/2 | ron_switch | 30 % |
 | ts_rc_bottom | t_settle | tt | 1 V step through 5 kOhm and 5 kOhm into 1 pF | t_settle of tau_samp_bottom at 0.1 % | 10 % |
 | ts_rc_gm | t_settle | tt | 1 V step through 5 kOhm into 1 pF, whose far plate sees a 0.2 mS VCCS to ground | t_settle of tau_samp at 0.1 % | 10 % |
 | ts_amp | t_settle | tt | C1 = 1 pF stepped from 1 V to 0, C2 = 2 pF, Cin = 0.5 pF, VCCS of 1 mS with 1 MOhm, CL = 4 pF | t_settle of tau_amp at 0.1 % | 10 % |
@@ -106,9 +112,17 @@ to conduct.
 | ktc_switch | ktc_in | tt | 32 differential input branches with bottom-plate sampling onto Cs = 1 pF and transfer onto Ci = 1 pF, ideal 5 kOhm switches with series 4kTR sources, 512 periods of 160 ns | ktc_in squared at OSR 2 | 10 % |
 | leak_nvt | off_leak | ff_hv | nfet_03v3_nvt 10 by 0.5, gate and body at 0, source at 0.33 V, drain at 0.38 or 0.99 V | off_leak | 30 % |
 | leak_nvt_body | off_leak | ff_hv | as leak_nvt, with the body on the source | off_leak | 30 % |
+| leak_nvt_vsb | off_leak | ff_hv | as leak_nvt | off_leak with VSB = 0.33 V | 30 % |
+| amp_noise | amp_noise | tt | VCCS of 1.5 mS, CL = 0.3 pF, C2 = 1.1 pF, Cin = 0.2 pF, C1 = 0.55 pF through r = 0, 500, 1000 Ohm, 10 kOhm of noise at the input, total `.noise` across C2 | amp_noise times (C1/C2)^2 | 10 % |
+| amp_noise_cin | amp_noise | tt | as amp_noise with Cin = 0.5 pF | amp_noise times (C1/C2)^2 | 10 % |
 
 Cov is the overlap row of the device tables, taken with the channel
 accumulated at VGS = -1.0 V.
+
+The ron_switch cases hold the testbenches of the square-law cases, so both
+equations are judged on the same circuits. The two finger cases take one
+device at the 2 um width of the tables and of the switch fingers, which lies
+in another model bin than 10 um.
 
 The settling time runs from the input step to the last time the output is
 more than 0.1 % of its end value away from it. In ts_amp the step reaches
@@ -149,15 +163,27 @@ thread.
 The input range of leak_nvt is taken as VDD/4 to 3 VDD/4, which is 0.33 to
 0.99 V at ff_hv. leak_nvt_body holds the same points at VSB = 0, the bias of
 the off-current rows, so it separates the body effect from the table.
+leak_nvt_vsb predicts the points of leak_nvt with the source-to-body bias
+that off_leak now takes from the ioff_body rows.
+
+The amp_noise cases hold the white amplifier noise that the sizing stores
+on Ci. The noise time constant is tau_amp plus r C1 C1/(C1 + Cin), because a
+switch resistance r in series with C1 narrows the noise band by less than
+it slows the settling. With r = 0 the case is the one-pole result
+density/(4 tau_amp). The weight C1/(C1 + Cin) was taken from `.noise` runs
+of this network at r = 500 and 1000 Ohm and Cin = 0.2 and 0.5 pF (ngspice 45,
+2026-12-25 at 09:22 UTC, outside the check), which gave weights of 0.76 to
+0.80 against 0.73, and 0.50 to 0.55 against 0.52.
 
 ## 4. Results
 
 The results below come from `make check-predict`, run by `make test` on
-this machine on 2026-12-25 at 07:00 UTC, with ngspice 45 on one thread. The
-run printed `check-predict: 27 cases, 20 pass whole; 59 points: 50 pass,
-9 listed misses, 0 unlisted misses, 0 failures` and took 52.8 s of wall time
-(tt 42.9 s, ss_lv 4.8 s, ff_hv 5.0 s). Values are rounded from the printed
-four digits, and the errors are taken at full precision.
+this machine on 2026-12-25 between 09:35 and 09:50 UTC, with ngspice 45 on
+one thread. The run printed `check-predict: 48 cases, 41 pass whole;
+109 points: 100 pass, 9 listed misses, 0 unlisted misses, 0 failures` and
+took 70.7 s of wall time (tt 62.2 s, ss_lv 4.3 s, ff_hv 4.2 s). Values
+are rounded from the printed four digits, and the errors are taken at full
+precision.
 
 The switch on resistances are given in the following table.
 
@@ -199,6 +225,71 @@ The switch on resistances are given in the following table.
 | ron_nvt | 0.3 V | ff_hv | 110 | 186 | -40.8 % (listed) |
 | ron_nvt | 0.5 V | ff_hv | 135 | 209 | -35.2 % (listed) |
 | ron_nvt | 0.7 V | ff_hv | 175 | 243 | -28.1 % |
+
+The on resistances predicted by `ron_switch` and `ron_switch_tg` are given
+in the following table.
+
+| Case | Vin | Corner | Predicted (Ohm) | Simulated (Ohm) | Error |
+|---|---|---|---|---|---|
+| ron_switch_nlvt | 0.1 V | tt | 274 | 249 | +10.0 % |
+| ron_switch_nlvt | 0.2 V | tt | 343 | 310 | +10.7 % |
+| ron_switch_nlvt | 0.3 V | tt | 466 | 420 | +10.9 % |
+| ron_switch_nlvt | 0.1 V | ss_lv | 390 | 343 | +13.6 % |
+| ron_switch_nlvt | 0.2 V | ss_lv | 549 | 481 | +14.2 % |
+| ron_switch_nlvt | 0.3 V | ss_lv | 956 | 825 | +15.9 % |
+| ron_switch_nlvt | 0.1 V | ff_hv | 208 | 196 | +6.3 % |
+| ron_switch_nlvt | 0.2 V | ff_hv | 246 | 229 | +7.5 % |
+| ron_switch_nlvt | 0.3 V | ff_hv | 304 | 281 | +8.1 % |
+| ron_switch_plvt | VDD - 0.1 V | tt | 862 | 786 | +9.6 % |
+| ron_switch_plvt | VDD - 0.2 V | tt | 1026 | 962 | +6.6 % |
+| ron_switch_plvt | VDD - 0.3 V | tt | 1283 | 1238 | +3.6 % |
+| ron_switch_plvt | VDD - 0.1 V | ss_lv | 1263 | 1183 | +6.8 % |
+| ron_switch_plvt | VDD - 0.2 V | ss_lv | 1665 | 1621 | +2.7 % |
+| ron_switch_plvt | VDD - 0.3 V | ss_lv | 2485 | 2516 | -1.2 % |
+| ron_switch_plvt | VDD - 0.1 V | ff_hv | 649 | 588 | +10.5 % |
+| ron_switch_plvt | VDD - 0.2 V | ff_hv | 740 | 681 | +8.6 % |
+| ron_switch_plvt | VDD - 0.3 V | ff_hv | 863 | 812 | +6.3 % |
+| ron_switch_tg | VDD/4 | tt | 465 | 420 | +10.7 % |
+| ron_switch_tg | VDD/2 | tt | 3236 | 3270 | -1.1 % |
+| ron_switch_tg | 3 VDD/4 | tt | 1282 | 1238 | +3.6 % |
+| ron_switch_tg | VDD/4 | ss_lv | 781 | 679 | +15.1 % |
+| ron_switch_tg | VDD/2 | ss_lv | 14170 | 18830 | -24.8 % |
+| ron_switch_tg | 3 VDD/4 | ss_lv | 2166 | 2165 | +0.1 % |
+| ron_switch_tg | VDD/4 | ff_hv | 323 | 301 | +7.3 % |
+| ron_switch_tg | VDD/2 | ff_hv | 1199 | 1153 | +4.1 % |
+| ron_switch_tg | 3 VDD/4 | ff_hv | 910 | 861 | +5.6 % |
+| ron_switch_nvt | 0.3 V | tt | 236 | 214 | +10.3 % |
+| ron_switch_nvt | 0.5 V | tt | 278 | 248 | +12.0 % |
+| ron_switch_nvt | 0.7 V | tt | 350 | 306 | +14.4 % |
+| ron_switch_nvt | 0.3 V | ss_lv | 285 | 252 | +12.9 % |
+| ron_switch_nvt | 0.5 V | ss_lv | 354 | 308 | +15.1 % |
+| ron_switch_nvt | 0.7 V | ss_lv | 495 | 417 | +18.6 % |
+| ron_switch_nvt | 0.3 V | ff_hv | 201 | 186 | +8.1 % |
+| ron_switch_nvt | 0.5 V | ff_hv | 229 | 209 | +9.5 % |
+| ron_switch_nvt | 0.7 V | ff_hv | 270 | 243 | +11.3 % |
+| ron_switch_nfinger | VDD/2 | tt | 48980 | 53370 | -8.2 % |
+| ron_switch_nfinger | VDD/2 | ss_lv | 308300 | 350500 | -12.0 % |
+| ron_switch_nfinger | VDD/2 | ff_hv | 12450 | 13150 | -5.4 % |
+| ron_switch_pfinger | VDD/2 | tt | 24160 | 25350 | -4.7 % |
+| ron_switch_pfinger | VDD/2 | ss_lv | 91990 | 113500 | -19.0 % |
+| ron_switch_pfinger | VDD/2 | ff_hv | 11570 | 12020 | -3.7 % |
+
+`ron_switch` takes the channel conductance at VDS = 0 with mobility
+degradation 1/(1 + theta Veff) and the EKV interpolation from weak to strong
+inversion, fitted to the triode sweeps at every VSB step (Device extraction,
+section 3). It meets the tolerance at every point where the square law
+misses, with at most 25 % of error. Two effects that the tables cannot hold
+weigh most at mid-rail. The 50 mV sweeps carry drain-induced barrier
+lowering, which the fit takes for channel charge, so near threshold the model
+reads low (the finger cases at ss_lv, -12 % and -19 %). The 10 um devices of
+the other cases lie in another model bin than the 2 um sweeps. In one-off
+ngspice runs on 2026-12-25 between 07:51 and 07:54 UTC, at VDD/2 and ss_lv,
+a single 10 um lvt NMOS conducted 1.43 times and a 10 um PMOS 0.74 times
+what five 2 um fingers do, and `ron_switch` read +26 % and -40 % against the
+single 10 um devices. In the gate the two partly cancel, which leaves -24.8 %
+at ss_lv. The native switch reads 8 % to 19 % high, of which 6.5 % to 12 %
+is the same bin step, since five 2 um native fingers have that much more
+resistance than one 10 um device at the points of ron_switch_nvt.
 
 The settling, feedback and slewing figures at tt are given in the following
 table.
@@ -251,6 +342,19 @@ The noise and off-current figures are given in the following table.
 | leak_nvt | drain at 0.99 V | ff_hv | 1572 nA | 657 nA | +139 % (listed) |
 | leak_nvt_body | drain at 0.38 V | ff_hv | 175.8 nA | 159.8 nA | +10.0 % |
 | leak_nvt_body | drain at 0.99 V | ff_hv | 1572 nA | 1466 nA | +7.2 % |
+| leak_nvt_vsb | drain at 0.38 V | ff_hv | 73.7 nA | 70.9 nA | +3.9 % |
+| leak_nvt_vsb | drain at 0.99 V | ff_hv | 664 nA | 657 nA | +1.2 % |
+
+The amplifier noise stored on C2 is given in the following table.
+
+| Case | r | Predicted (V2) | Simulated (V2) | Error |
+|---|---|---|---|---|
+| amp_noise | 0 | 2.303e-8 | 2.303e-8 | +0.02 % |
+| amp_noise | 500 Ohm | 1.856e-8 | 1.825e-8 | +1.70 % |
+| amp_noise | 1000 Ohm | 1.554e-8 | 1.536e-8 | +1.15 % |
+| amp_noise_cin | 0 | 3.461e-8 | 3.461e-8 | +0.02 % |
+| amp_noise_cin | 500 Ohm | 3.057e-8 | 3.040e-8 | +0.58 % |
+| amp_noise_cin | 1000 Ohm | 2.738e-8 | 2.760e-8 | -0.81 % |
 
 The kT/C figure repeats from run to run, and its +1.26 % lies within the
 spread of the seeds given in section 3.
@@ -278,4 +382,6 @@ native Ron misses and the injection miss are on the fast side, so a native
 switch sized from `ron_n` settles slower than predicted and the injection
 step is larger than predicted. The transmission-gate misses and the
 off-current misses are on the safe side. The Ron and injection misses bear on
-the settle and coef rows and stand in the pending list.
+the settle and coef rows and stand in the pending list. ron_switch_tg and
+ron_switch_nvt meet the tolerance at the points of the Ron misses
+(section 4).
