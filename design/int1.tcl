@@ -16,6 +16,7 @@ target osr               32             1
 target tone_dbfs         -6             dBFS
 target loop_samples      16384          1
 target loop_cycles       17             1
+target sndr_cycles       {17 19 23 29 31 37 41 43}  1
 target a1_choices        {1/2 1/3 1/4}  1
 target a2                0.5            1
 target swing_corner      ss_lv          -

@@ -15,6 +15,7 @@ namespace eval gopsat::size {
         tone_dbfs         negative
         loop_samples      count
         loop_cycles       count
+        sndr_cycles       numbers
         a1_choices        ratios
         a2                fraction
         full_scale_least  positive
@@ -283,7 +284,7 @@ proc gopsat::size::load {targets_path {limits_path ""} {tables ""}} {
         error "$targets_path: kit $kit is not installed (no ${kit}A in $::env(PDK_ROOT))"
     }
 
-    foreach row {ota_gain settle coef noise current area offset} {
+    foreach row {ota_gain settle coef noise sndr current area offset} {
         if {![dict exists $limits specs $row]} {
             error "$limits_path: no \[\[spec\]\] row $row"
         }
@@ -602,6 +603,54 @@ proc gopsat::size::loop_scan {a1 targets} {
     }
     dict create a1 $a1 tone $tone tone_peak $tone_peak \
         stable [lindex $stable 0] stable_peak [lindex $stable 1]
+}
+
+# SNDR of the ideal loop at the tone level, the power average over the tone
+# frequencies, each a coherent sine of whole cycles with a Hann window. The
+# signal takes the bin of the tone and two either side, and the rest of the
+# band up to fs/(2 OSR) is noise and distortion.
+proc gopsat::size::loop_sndr {a1 targets} {
+    package require math::fourier
+    set a2 [dict get $targets a2]
+    set feedback [expr {2.0 * $a1 * $a2}]
+    set samples [dict get $targets loop_samples]
+    set band [expr {int($samples / (2 * [dict get $targets osr]))}]
+    set amplitude [expr {pow(10, [dict get $targets tone_dbfs] / 20.0)}]
+    set pi [expr {acos(-1)}]
+    set ratios {}
+    foreach cycles [dict get $targets sndr_cycles] {
+        if {$cycles < 3 || $cycles > $band - 3 || $cycles != int($cycles)} {
+            error "size: sndr tone of $cycles cycles is not a whole number inside the band (3 to [expr {$band - 3}])"
+        }
+        set v1 0.0
+        set v2 0.0
+        set windowed {}
+        for {set n 0} {$n < $samples} {incr n} {
+            set y [expr {$v2 >= 0 ? 1.0 : -1.0}]
+            set u [expr {$amplitude * sin(2 * $pi * $cycles * $n / $samples)}]
+            set next [expr {$v1 + $a1 * ($u - $y)}]
+            set v2 [expr {$v2 + $a2 * $v1 - $feedback * $y}]
+            set v1 $next
+            lappend windowed [expr {$y * 0.5 * (1 - cos(2 * $pi * $n / $samples))}]
+        }
+        set spectrum [::math::fourier::dft $windowed]
+        set signal 0.0
+        set noise 0.0
+        for {set k 1} {$k <= $band} {incr k} {
+            lassign [lindex $spectrum $k] real imaginary
+            set power [expr {$real * $real + $imaginary * $imaginary}]
+            if {abs($k - $cycles) <= 2} {
+                set signal [expr {$signal + $power}]
+            } else {
+                set noise [expr {$noise + $power}]
+            }
+        }
+        lappend ratios [expr {$noise / $signal}]
+    }
+    set mean [expr {[tcl::mathop::+ {*}$ratios] / [llength $ratios]}]
+    set figures [lmap ratio $ratios {expr {-10 * log10($ratio)}}]
+    dict create sndr [expr {-10 * log10($mean)}] \
+        low [tcl::mathfunc::min {*}$figures] high [tcl::mathfunc::max {*}$figures] ratio $mean
 }
 
 # ------------------------------------------------------------------------------
@@ -1765,9 +1814,16 @@ proc gopsat::size::size {design} {
     set bias [bias_branch $design $ota]
     set area [area $design $caps $switches $ota $cmfb $bias]
 
+    # The sndr row takes the ideal loop's noise and distortion and the
+    # predicted noise of int1 against the tone's power.
+    set loop [loop_sndr [dict get $scale a1] $targets]
+    set tone [expr {pow(10, [dict get $targets tone_dbfs] / 20.0) * [dict get $scale full_scale]}]
+
     # predicted rows
     set rows [dict create]
     dict for {name figures} [dict get $ota figures] {
+        set thermal [expr {pow([dict get $figures noise], 2) / ($tone * $tone / 2)}]
+        set sndr [expr {-10 * log10([dict get $loop ratio] + $thermal)}]
         dict set rows $name [dict create \
             ota_gain [dict get $figures gain_db] \
             settle [expr {1e9 * max([dict get $figures ts_p2], [dict get $figures ts_p1])}] \
@@ -1775,13 +1831,14 @@ proc gopsat::size::size {design} {
             settle_p1 [expr {1e9 * [dict get $figures ts_p1]}] \
             coef [expr {100 * [dict get $figures coef]}] \
             noise [expr {1e6 * [dict get $figures noise]}] \
+            sndr $sndr \
             current [expr {1e6 * [dict get $ota current]}] \
             area [dict get $area total] \
             offset [expr {1e3 * [offset $ota $figures]}]]
     }
     set faults [faults $design $caps $scale $switches $timing $ota $rows]
 
-    dict create design $design cs $cs scale $scale caps $caps timing $timing \
+    dict create design $design cs $cs scale $scale caps $caps timing $timing loop $loop \
         options $options chosen $best ota $ota switches $switches cmfb $cmfb bias $bias \
         area $area rows $rows faults $faults unit $unit
 }
@@ -1848,6 +1905,9 @@ proc gopsat::size::sizes_rows {result} {
     lappend rows [list loop peak_tone value [dict get $scale tone_peak] 1 \
         "largest |v1| over the reference at [dict get $targets tone_dbfs] dBFS, [dict get $targets loop_samples] samples"]
     lappend rows [list loop stable_input value [dict get $scale stable] 1 "largest stable sine amplitude over the reference"]
+    set loop [dict get $result loop]
+    lappend rows [list loop sndr_ideal value [dict get $loop sndr] dB \
+        "ideal loop at [dict get $targets tone_dbfs] dBFS, power average over [llength [dict get $targets sndr_cycles]] tones from [number [dict get $loop low]] to [number [dict get $loop high]] dB"]
     lappend rows [list loop peak_stable value [dict get $scale stable_peak] 1 "largest |v1| at the largest stable input"]
     lappend rows [list levels swing span [dict get $swing span] V \
         "differential output swing at $corner, the sink, NMOS cascode, PMOS cascode and load at [join [lmap name {sink ncascode pcascode load} {number [dict get $swing $name]}] {, }] V"]
@@ -1952,6 +2012,7 @@ proc gopsat::size::predict_rows {result} {
         current [list max [expr {1e6 * [dict get $targets current_most]}]]]
     set figures {ota_gain {dcgain.gain_db dB} settle {settle.ts_ns ns} settle_p2 {settle.ts_p2_ns ns}
         settle_p1 {settle.ts_p1_ns ns} coef {coef.err_pct %} noise {noise.vn_uvrms uVrms}
+        sndr {sndr.sndr_db dB}
         current {supply.idd_ua uA} area {int1.area_um2 um2} offset {offset.vos_mv mV}}
     set rows {}
     dict for {corner row} [dict get $result rows] {

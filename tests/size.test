@@ -312,6 +312,23 @@ test size-switch-order {the switch type of least gate area does not depend on th
     list [expr {[lindex $picks 0] eq [lindex $picks 1]}] [llength [lindex $picks 0]]
 } -result {1 4}
 
+# The design review's scratch run of the same loop (five tones, 65536
+# samples) gave 54.6 to 55.6 dB at -6 dBFS and OSR 32. The decisions do not
+# depend on a1, so neither does the figure.
+test size-loop-sndr {the ideal loop's SNDR lies where the scratch run put it, whatever a1} -body {
+    set design [gopsat::size::load $targets]
+    set half [gopsat::size::loop_sndr 0.5 [dict get $design targets]]
+    set quarter [gopsat::size::loop_sndr 0.25 [dict get $design targets]]
+    list [expr {[dict get $half sndr] > 54 && [dict get $half sndr] < 56}] \
+        [expr {abs([dict get $half sndr] - [dict get $quarter sndr]) < 1e-9}] \
+        [expr {[dict get $half low] <= [dict get $half sndr] && [dict get $half sndr] <= [dict get $half high]}]
+} -result {1 1 1}
+
+test size-loop-tone-band {a tone past the band is refused} -body {
+    set design [gopsat::size::load [targets_with [scratch] {{target sndr_cycles } {target sndr_cycles {17 300} 1}}]]
+    gopsat::size::loop_sndr 0.5 [dict get $design targets]
+} -returnCodes error -result {size: sndr tone of 300 cycles is not a whole number inside the band (3 to 253)}
+
 # ------------------------------------------------------------------------------
 # Whole runs
 # ------------------------------------------------------------------------------

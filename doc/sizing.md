@@ -12,8 +12,8 @@ be met stops the tool with the row, the corner and the best value found,
 and nothing is written.
 
 The figures in this datasheet come from `tclsh bin/gopsat size`, the
-command of `make size`, run on this machine on 2026-12-25 at 09:35 UTC in
-30.4 s of wall time.
+command of `make size`, run on this machine on 2026-12-25 at 09:44 UTC in
+27.4 s of wall time.
 
 The design that the run chose is given in the following table.
 
@@ -166,13 +166,17 @@ are stretch rows and are predicted to miss.
 | settle in p1 (ns) | | 9 max | 7.10 | 7.86 | 6.54 |
 | coef (%) | -2 to 2 | within 1 | -0.26 | -0.28 | -0.35 |
 | noise (uVrms) | 60 max | 53 max | 47.3 | 42.5 | 52.6 |
+| sndr (dB) | 60 min | | 54.6 | 54.7 | 54.5 |
 | current (uA) | 600 max | 450 max | 319 | 319 | 319 |
 | area (um2) | 30000 max | | 39958 | 39958 | 39958 |
 | offset (mV, 3 sigma) | -5 to 5 | | 5.11 | 5.08 | 5.14 |
 
 Settle at ss_lv sits at the margin because the tail is the least that
 meets it. Noise is worst at ff_hv, where the MIM is at its low corner and
-the NMOS noise factor is highest.
+the NMOS noise factor is highest. The sndr row adds the predicted noise to
+the ideal loop's own noise and distortion. The ideal loop reaches 54.9 dB
+(54.6 to 55.5 dB over eight tones of 17 to 43 cycles, power average), so
+the row is a predicted miss whatever int1 does, as design review DR9 found.
 
 ## 4. Faults
 
