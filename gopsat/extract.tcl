@@ -416,6 +416,19 @@ proc gopsat::extract::row {device l quantity vgs vds vsb value unit} {
     list $device $l $quantity $vgs $vds $vsb [format %.6g $value] $unit
 }
 
+# drain currents of the three sweeps about a drain bias
+proc gopsat::extract::drain_sweeps {corner device l folder tag sign centre} {
+    set sweeps {}
+    foreach vds [sat_points $centre] {
+        guard "corner $corner" $device $l "saturation sweep at VDS = $vds V" {
+            set path [file join $folder sat_$vds]
+            set data [load $path]
+            lappend sweeps [scaled $data $path i(vd$tag) $sign]
+        }
+    }
+    return $sweeps
+}
+
 proc gopsat::extract::mos_rows {corner folder instance} {
     variable temp
     variable triode_vds
@@ -464,19 +477,11 @@ proc gopsat::extract::mos_rows {corner folder instance} {
     # saturation figures
     # gm and gds are slopes of the terminal current, so they include the series
     # resistance that the model's internal gm leaves out.
-    set sweeps {}
-    foreach vds [sat_points] {
-        guard "corner $corner" $device $l "saturation sweep at VDS = $vds V" {
-            set path [file join $folder sat_$vds]
-            set data [load $path]
-            lappend sweeps [scaled $data $path i(vd$tag) $sign]
-            if {$vds == $sat_vds} {
-                set vgs [column $data $path v-sweep]
-                set gm [column $data $path $gm_name]
-            }
-        }
-    }
-    lassign $sweeps id_low id id_high
+    lassign [drain_sweeps $corner $device $l $folder $tag $sign $sat_vds] id_low id id_high
+    set path [file join $folder sat_[format %.3f $sat_vds]]
+    set data [load $path]
+    set vgs [column $data $path v-sweep]
+    set gm [column $data $path $gm_name]
     foreach point [grid $device] {
         guard "corner $corner" $device $l "saturation at VGS = $point V" {
             set i [gopsat::fit::index_of $vgs $point]
@@ -508,15 +513,7 @@ proc gopsat::extract::mos_rows {corner folder instance} {
     # gm/gds at the low drain biases, where the output stack sits at the
     # ends of its swing
     foreach vds $low_vds {
-        set sweeps {}
-        foreach point [sat_points $vds] {
-            guard "corner $corner" $device $l "saturation sweep at VDS = $point V" {
-                set path [file join $folder sat_$point]
-                set data [load $path]
-                lappend sweeps [scaled $data $path i(vd$tag) $sign]
-            }
-        }
-        lassign $sweeps below centre above
+        lassign [drain_sweeps $corner $device $l $folder $tag $sign $vds] below centre above
         foreach point [grid $device] {
             guard "corner $corner" $device $l "gm/gds at VGS = $point V and VDS = $vds V" {
                 set i [gopsat::fit::index_of $vgs $point]
