@@ -756,7 +756,7 @@ proc gopsat::size::timing {targets} {
 
 # Voltages at a corner. Input and references are centred on VDD/2 and the
 # output swings about VDD/2 by the span the loop uses.
-proc gopsat::size::levels {corner full_scale vcmi span} {
+proc gopsat::size::levels {corner full_scale span} {
     variable level_count
     set vdd [dict get $corner vdd]
     set middle [expr {$vdd / 2}]
@@ -771,7 +771,7 @@ proc gopsat::size::levels {corner full_scale vcmi span} {
         lappend outputs [expr {$middle - $span / 2 + $span * $i / ($level_count - 1)}]
     }
     dict create vdd $vdd middle $middle refn $low refp $high inputs $inputs \
-        outputs $outputs vcmi $vcmi
+        outputs $outputs
 }
 
 # ------------------------------------------------------------------------------
@@ -976,7 +976,7 @@ proc gopsat::size::switches {design caps full_scale vcmi span timing} {
         set sampled [expr {$cs + [dict get $caps cs_units] * [dict get $values bottom]}]
         set sample_r [expr {$settle / (log(1.0 / $sample_error) * $sampled) / 2}]
         set integrate_r [expr {[dict get $targets switch_share] * $settle / (log(1.0 / $band) * $cs)}]
-        set level [levels $corner $full_scale $vcmi $span]
+        set level [levels $corner $full_scale $span]
         set inputs [dict get $level inputs]
         set refs [list [dict get $level refn] [dict get $level refp]]
         set stored [expr {$leak_error * $cs * $full_scale / $half}]
@@ -1190,7 +1190,7 @@ proc gopsat::size::contexts {design caps scale switches sense refresh} {
     dict for {name corner} [dict get $design corners] {
         set values [dict get $caps values $name]
         set table [dict get $corner table]
-        set level [levels $corner $full 0 $span]
+        set level [levels $corner $full $span]
 
         # parasitics of the switches on the top plate and the output
         set overlap {}
@@ -1426,12 +1426,12 @@ proc gopsat::size::amplifier {design caps scale switches gm_id} {
         set ota $high
         dict set ota plan $plan
 
-        set gain [lindex [worst [dict map {name figures} [dict get $ota figures] {dict get $figures gain_db}] min] 1]
+        lassign [worst [dict map {name figures} [dict get $ota figures] {dict get $figures gain_db}] min] \
+            gain_corner gain
         set current [dict get $ota current]
         lappend tried [list $l_source $l_cascode $l_pcascode [format "%.0f uA, %.1f dB" [expr {1e6 * $current}] $gain]]
         if {$gain < [dict get $targets gain_least]} {
-            set corner_name [lindex [worst [dict map {name figures} [dict get $ota figures] {dict get $figures gain_db}] min] 0]
-            lappend misses [list [expr {[dict get $targets gain_least] / $gain}] ota_gain $corner_name $gain \
+            lappend misses [list [expr {[dict get $targets gain_least] / $gain}] ota_gain $gain_corner $gain \
                 [dict get $targets gain_least]]
             continue
         }
@@ -1476,7 +1476,7 @@ proc gopsat::size::cmfb_switch {design caps scale timing refresh} {
     dict for {name corner} [dict get $design corners] {
         set values [dict get $caps values $name]
         set cr [expr {$refresh * [dict get $values unit]}]
-        set level [levels $corner $full 0 [dict get $scale swing span]]
+        set level [levels $corner $full [dict get $scale swing span]]
         set stored [expr {$leak_error * [dict get $values cs] * $full / $half}]
         set off {}
         foreach vout [dict get $level outputs] {
@@ -1635,7 +1635,7 @@ proc gopsat::size::faults {design caps scale switches timing ota rows} {
     dict for {name corner} [dict get $design corners] {
         set figures [dict get $ota figures $name]
         set values [dict get $caps values $name]
-        set level [levels $corner $full 0 [dict get $scale swing span]]
+        set level [levels $corner $full [dict get $scale swing span]]
         set settle [dict get $rows $name settle]
         set coef [dict get $rows $name coef]
 
