@@ -44,11 +44,12 @@ target int2_switch       S1             -
 # Design margins, each at its worst corner
 # ------------------------------------------------------------------------------
 
-target gain_least        52             dB
+target gain_least        49             dB
 target settle_most       9e-9           s
 target coef_most         0.01           1
 target noise_most        53e-6          Vrms
 target current_most      450e-6         A
+target phase_margin_least 25            deg
 
 # ------------------------------------------------------------------------------
 # Clocks and switches

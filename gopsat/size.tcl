@@ -29,6 +29,7 @@ namespace eval gopsat::size {
         coef_most         fraction
         noise_most        positive
         current_most      positive
+        phase_margin_least positive
         clock_edge        positive
         nonoverlap        positive
         early_lead        positive
@@ -1135,6 +1136,18 @@ proc gopsat::size::ota_corner {corner ota context} {
     lassign [settling $jump $linear $feedback1 $tau1 [expr {$load1 + (1 - $feedback1) * $ci}] \
         $slew_current $absolute] ts_p1 slew_p1
 
+    # Non-dominant poles at the fold and load nodes against the loop's
+    # unity-gain frequency in each phase. The gate capacitance of the
+    # cascode dominates both nodes, and the junctions are not in the
+    # tables, so the ratio is an upper bound.
+    set cov_n2 [value $corner $nfet $l_source cov vgs -1.0]
+    set cov_p5 [value $corner $pfet $l_source cov vgs -1.0]
+    set fold [expr {$gm3 / (2 * $pi * ($gm3 / (2 * $pi * [dict get $op3 ft]) + $cov_n2 * $w2 + $cov_p * $w1))}]
+    set load_node [expr {$gm4 / (2 * $pi * ($gm4 / (2 * $pi * [dict get $op4 ft]) + $cov_p5 * $w5))}]
+    set unity [expr {max($feedback * $gm1 / (2 * $pi * ($cl + (1 - $feedback) * $ci)),
+        $feedback1 * $gm1 / (2 * $pi * ($load1 + (1 - $feedback1) * $ci)))}]
+    lassign [phase_margin $unity $av $fold $load_node] crossover margin
+
     # noise
     set kelvin [kelvin $corner]
     set ktc [gopsat::eq::ktc_in $kelvin $cs $osr]
@@ -1156,9 +1169,31 @@ proc gopsat::size::ota_corner {corner ota context} {
         cin $cin cl $cl cgate2 $cgate2 beta $feedback beta_p1 $feedback1 tau_p2 $tau2 tau_p1 $tau1 \
         ts_p2 $ts_p2 ts_p1 $ts_p1 slew_p2 $slew_p2 slew_p1 $slew_p1 kick $kick jump $jump \
         ktc $ktc white $white flicker $flicker noise $noise coef $coef \
+        fold_pole $fold load_pole $load_node unity $unity crossover $crossover phase_margin $margin \
         vgs1 [dict get $op1 vgs] vgs2 [dict get $op2 vgs] vgs3 [dict get $op3 vgs] \
         vgs4 [dict get $op4 vgs] vgs5 [dict get $op5 vgs] \
         gm_id1 [dict get $op1 gm_id] gm_id2 [dict get $op2 gm_id] gm_id5 [dict get $op5 gm_id]
+}
+
+# Crossover and phase margin of a loop with a dominant pole, whose
+# unity-gain frequency alone would be unity, and two more poles
+proc gopsat::size::phase_margin {unity gain first second} {
+    set dominant [expr {$unity / $gain}]
+    set low $dominant
+    set high $unity
+    for {set i 0} {$i < 60} {incr i} {
+        set middle [expr {sqrt($low * $high)}]
+        set magnitude [expr {$unity / hypot($dominant, $middle)
+            / hypot(1.0, $middle / $first) / hypot(1.0, $middle / $second)}]
+        if {$magnitude > 1.0} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set degrees [expr {180.0 / acos(-1)}]
+    list $middle [expr {180.0 - $degrees * (atan($middle / $dominant) + atan($middle / $first)
+        + atan($middle / $second))}]
 }
 
 # Slewing until the input of the OTA is back within ID/gm, then linear
@@ -1304,8 +1339,9 @@ proc gopsat::size::candidate {design caps scale switches plan count} {
     return $ota
 }
 
-# Settle and noise at every corner. Returns the worst shortfall as row,
-# corner, value and target, or nothing when both are met.
+# Settle, noise and phase margin at every corner. Returns the worst
+# shortfall as row, corner, value, target and how far short it is, or
+# nothing when all are met.
 proc gopsat::size::shortfall {design ota} {
     set targets [dict get $design targets]
     set worst ""
@@ -1318,8 +1354,17 @@ proc gopsat::size::shortfall {design ota} {
             set value [dict get $figures $key]
             if {$value / $target > $ratio} {
                 set ratio [expr {$value / $target}]
-                set worst [list $row $name [expr {$scale * $value}] [expr {$scale * $target}]]
+                set worst [list $row $name [expr {$scale * $value}] [expr {$scale * $target}] $ratio]
             }
+        }
+
+        # A margin under zero counts as far short.
+        set margin [dict get $figures phase_margin]
+        set least [dict get $targets phase_margin_least]
+        set short [expr {$margin > 0 ? $least / $margin : 1e3}]
+        if {$short > $ratio} {
+            set ratio $short
+            set worst [list phase_margin $name $margin $least $ratio]
         }
     }
     return $worst
@@ -1399,10 +1444,9 @@ proc gopsat::size::amplifier {design caps scale switches gm_id} {
                 set high $trial
                 break
             }
-            lassign $short row name value target
-            if {$nearest eq "" || $value / $target < [lindex $nearest 0]} {
-                set nearest [list [expr {$value / $target}] $row $name $value $target \
-                    [dict get $trial current]]
+            lassign $short row name value target ratio
+            if {$nearest eq "" || $ratio < [lindex $nearest 0]} {
+                set nearest [list $ratio $row $name $value $target [dict get $trial current]]
             }
             set low $step
         }
@@ -2038,6 +2082,15 @@ proc gopsat::size::predict_rows {result} {
             lappend rows [list row $name $corner $figure [number $value] $unit $limit $margin $verdict]
         }
     }
+    # The loop's phase margin is a design margin of its own, with no row.
+    set least [dict get $targets phase_margin_least]
+    dict for {corner figures} [dict get $result ota figures] {
+        set margin [dict get $figures phase_margin]
+        lappend rows [list design phase_margin $corner dcgain.pm_deg [number $margin] deg - \
+            "min [number $least]" [expr {$margin >= $least ? "meets" : "short of the margin"}] \
+            "fold and load poles from the cascodes' gate capacitance, no junctions"]
+    }
+
     set judged {settle.ts_ns settle coef.err_pct coef}
     foreach fault [dict get $result faults] {
         lassign $fault name corner figure nominal faulted unit note

@@ -330,6 +330,47 @@ test size-loop-tone-band {a tone past the band is refused} -body {
 } -returnCodes error -result {size: sndr tone of 300 cycles is not a whole number inside the band (3 to 253)}
 
 # ------------------------------------------------------------------------------
+# Phase margin
+# ------------------------------------------------------------------------------
+
+# x (1 + x^2) = 1 at x = 0.682328, where two poles at the unity-gain
+# frequency take 2 atan(x) off the dominant pole's 89.99 degrees
+test size-phase-margin-hand {two poles at the unity-gain frequency leave 21.4 degrees, far poles leave 90} -body {
+    lassign [gopsat::size::phase_margin 1e8 1e4 1e8 1e8] crossover margin
+    lassign [gopsat::size::phase_margin 1e8 1e4 1e13 1e13] far_crossover far_margin
+    list [format %.4f [expr {$crossover / 1e8}]] [format %.2f $margin] \
+        [format %.3f [expr {$far_crossover / 1e8}]] [format %.1f $far_margin]
+} -result {0.6823 21.39 1.000 90.0}
+
+test size-phase-margin-order {the poles give the same margin in either order} -body {
+    lmap poles {{5e7 9e8} {9e8 5e7}} {
+        format %.9g [lindex [gopsat::size::phase_margin 2e8 300 {*}$poles] 1]
+    }
+} -result {22.5584212 22.5584212}
+
+# an OTA whose figures meet settle and noise everywhere, with the margins given
+proc margin_ota {margins} {
+    set figures [dict create]
+    foreach corner {tt ss_lv ff_hv} margin $margins {
+        dict set figures $corner [dict create ts_p2 5e-9 ts_p1 5e-9 noise 40e-6 phase_margin $margin]
+    }
+    dict create figures $figures
+}
+
+test size-phase-margin-short {a margin just under the target, at any corner, is the shortfall; one just over is not} -body {
+    set design [gopsat::size::load $targets]
+    dict set design targets phase_margin_least 25.0
+    list [gopsat::size::shortfall $design [margin_ota {30 24.9 40}]] \
+        [gopsat::size::shortfall $design [margin_ota {24.9 30 40}]] \
+        [gopsat::size::shortfall $design [margin_ota {25.1 30 40}]]
+} -match glob -result {{phase_margin ss_lv 24.9 25.0 1.004*} {phase_margin tt 24.9 25.0 1.004*} {}}
+
+test size-phase-margin-negative {a loop past instability is farther short than any margin above zero} -body {
+    set design [gopsat::size::load $targets]
+    lindex [gopsat::size::shortfall $design [margin_ota {1 -5 40}]] 1
+} -result ss_lv
+
+# ------------------------------------------------------------------------------
 # Whole runs
 # ------------------------------------------------------------------------------
 
