@@ -47,7 +47,7 @@ proc gopsat::bench::context {path} {
         foreach {edge_name expected} [list rise $rise fall $fall] {
             set given [{*}$get clock $phase $edge_name]
             if {![string is double -strict $given] || abs($given - $expected) > 1e-13} {
-                error "$path: clock $phase $edge_name is $given s, where the period, gap and lead give $expected s"
+                error "$path: clock $phase $edge_name is $given s, where the period, gap and lead give [number $expected] s"
             }
         }
     }
