@@ -6,7 +6,8 @@ TCLSH   ?= tclsh
 SIGNOFF ?= signoff
 CONFIG  := signoff/int1.toml
 
-.PHONY: all setup leaf tables bench-extract size bench-size test check-predict signoff clean
+.PHONY: all setup leaf tables bench-extract size bench-size netlist bench views fault-build \
+        test check-predict signoff spec-long clean
 
 all: leaf signoff
 
@@ -33,6 +34,24 @@ size: setup
 bench-size: setup
 	$(TCLSH) bin/gopsat size --out build/bench-size
 
+# netlists and testbenches
+netlist: setup
+	$(TCLSH) bin/gopsat netlist
+
+bench: setup
+	$(TCLSH) bin/gopsat bench
+
+# Built apart from the committed views, which signoff's rebuilt check holds
+# equal to these.
+views: setup
+	$(TCLSH) bin/gopsat netlist --out build/netlist
+	$(TCLSH) bin/gopsat bench --out build/bench
+
+# what a planted fault's patch touches, rebuilt in place
+fault-build:
+	$(TCLSH) bin/gopsat netlist
+	$(TCLSH) bin/gopsat bench
+
 # tests
 # The prediction check and the sizing run even when a Tcl test fails, and
 # any failure fails the target. The sizing writes to build/size and must
@@ -54,6 +73,10 @@ check-predict: setup
 # sign-off
 signoff: setup
 	$(SIGNOFF) run $(CONFIG)
+
+# the long forms of the benches
+spec-long: setup
+	$(SIGNOFF) run $(CONFIG) --only spec -D form=long
 
 clean:
 	rm -rf build spec

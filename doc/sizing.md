@@ -12,8 +12,8 @@ be met stops the tool with the row, the corner and the best value found,
 and nothing is written.
 
 The figures in this datasheet come from `tclsh bin/gopsat size`, the
-command of `make size`, run on this machine on 2026-12-25 at 09:44 UTC in
-27.4 s of wall time.
+command of `make size`, run on this machine on 2026-12-25 at 11:07 UTC in
+33.0 s of wall time.
 
 The design that the run chose is given in the following table.
 
@@ -26,7 +26,7 @@ The design that the run chose is given in the following table.
 | Cs, Ci per side | 12 and 48 units (0.60 and 2.40 pF at tt) |
 | CMFB sense and refresh capacitors per side | 3 and 2 units |
 | int2 load per side | Cs2 = 0.30 pF, 20 fF of wiring, switches of the S1 finger |
-| OTA current (tail 210 uA, output branches 2 x 42.1 uA, bias 25 uA) | 319 uA |
+| OTA current (tail 203 uA, output branches 2 x 40.7 uA, bias 25 uA) | 309 uA |
 
 The phases of one 25 ns period are given in the following table. Every
 edge takes 50 ps, and the windows end one edge before the early phase
@@ -61,18 +61,19 @@ fingers.
 
 | Device | Role | L (um) | Fingers | Current |
 |---|---|---|---|---|
-| M1 | PMOS input pair, gm/ID 13 at ss_lv | 0.5 | 13 quads | 105 uA per side |
-| M0 | PMOS tail | 2 | 294 | 210 uA |
-| M2 | NMOS sink, 3 of 29 fingers on vcmfb | 2 | 29 per side | 147 uA per side |
-| M3 | NMOS cascode | 2 | 99 per side | 42.1 uA per side |
-| M4 | PMOS cascode | 2 | 112 per side | 42.1 uA per side |
-| M5 | PMOS load | 2 | 59 per side | 42.1 uA per side |
+| M1 | PMOS input pair, gm/ID 11 at ss_lv | 0.5 | 7 quads | 101 uA per side |
+| M0 | PMOS tail | 2 | 284 | 203 uA |
+| M2 | NMOS sink, 3 of 28 fingers on vcmfb | 2 | 28 per side | 142 uA per side |
+| M3 | NMOS cascode | 0.5 | 27 per side | 40.7 uA per side |
+| M4 | PMOS cascode | 1 | 49 per side | 40.7 uA per side |
+| M5 | PMOS load | 2 | 57 per side | 40.7 uA per side |
 
 The bias branch is fed from ibias (10 uA) into the vbn diode. Three
 branches at half of it feed the vbp diode and the cascode diodes. The
-vbnc diode is a 1 um wide finger at L = 2 um, and the vbpc diode three
+vbnc diode is a 0.5 um wide finger at L = 1 um, and the vbpc diode three
 0.5 um fingers at L = 1 um, the nearest of the lengths and finger widths to
-the VGS the cascodes need.
+the VGS the cascodes need. The vbnc diode misses its VGS by 41 mV, inside
+the 50 mV margin of the sink.
 
 ## 2. Procedure
 
@@ -118,15 +119,24 @@ are written to the sizes file, and the main ones are given here.
 6. **OTA.** For every input gm/ID (11 to 14) and every length of the
    sources, NMOS cascodes and PMOS cascodes (0.35, 0.5, 1 and 2 um), the
    tail current is scanned in steps of about 15 % and then bisected to the
-   least that meets settle and noise at every corner. The sources mirror
-   the bias diodes at their gm/ID, so the currents are whole fingers of the
-   bias branch. Of the designs that meet the gain and the current target,
-   the one of least gate area is kept. Only the designs with all three
-   lengths at 2 um meet the gain at every corner, and gm/ID 13 needs the
-   least current and gate area of them.
+   least that meets settle, noise and the phase margin at every corner.
+   The sources mirror the bias diodes at their gm/ID, so the currents are
+   whole fingers of the bias branch. Of the designs that meet the gain and
+   the current target, the one of least gate area is kept. Long cascodes
+   give the gain but put their gate capacitance on the fold and load
+   nodes. With all three lengths at 2 um the loop rang in an int1
+   transient (the model gives -10 degrees of phase margin, an ngspice loop
+   of the OTA 25 degrees), so the margin of 25 degrees on the model is a
+   target. It leaves the NMOS cascode at 0.5 um and the PMOS cascode at
+   1 um, and gm/ID 11 needs the least gate area. The gain margin is 49 dB
+   for it, 3 dB over the row.
 
 The OTA's figures at each corner come from these models.
 
+- **Phase margin** is that of the loop in p1 and p2 with the dominant
+  pole, the fold node's pole and the load node's pole. Each node holds
+  the cascode's gate capacitance and the overlap of the devices on it.
+  The crossover is found by bisection.
 - **Gain** is gm1 times the output resistance at each of nine output
   levels across the swing, the least kept. The sink and load sit at their
   designed drops, and each cascode takes the rest of the way to the
@@ -161,15 +171,16 @@ are stretch rows and are predicted to miss.
 
 | Row | Limit | Margin | tt | ss_lv | ff_hv |
 |---|---|---|---|---|---|
-| ota_gain (dB) | 46 min | 52 min | 54.6 | 53.6 | 52.1 |
-| settle (ns) | 11 max | 9 max | 8.13 | 8.99 | 7.52 |
-| settle in p1 (ns) | | 9 max | 7.10 | 7.86 | 6.54 |
-| coef (%) | -2 to 2 | within 1 | -0.26 | -0.28 | -0.35 |
-| noise (uVrms) | 60 max | 53 max | 47.3 | 42.5 | 52.6 |
+| ota_gain (dB) | 46 min | 49 min | 50.6 | 49.5 | 49.3 |
+| settle (ns) | 11 max | 9 max | 7.98 | 8.97 | 7.25 |
+| settle in p1 (ns) | | 9 max | 7.00 | 7.85 | 6.34 |
+| coef (%) | -2 to 2 | within 1 | -0.39 | -0.44 | -0.46 |
+| noise (uVrms) | 60 max | 53 max | 47.4 | 42.8 | 52.6 |
 | sndr (dB) | 60 min | | 54.6 | 54.7 | 54.5 |
-| current (uA) | 600 max | 450 max | 319 | 319 | 319 |
-| area (um2) | 30000 max | | 39958 | 39958 | 39958 |
-| offset (mV, 3 sigma) | -5 to 5 | | 5.11 | 5.08 | 5.14 |
+| current (uA) | 600 max | 450 max | 309 | 309 | 309 |
+| area (um2) | 30000 max | | 31478 | 31478 | 31478 |
+| offset (mV, 3 sigma) | -5 to 5 | | 6.76 | 6.73 | 6.80 |
+| phase margin (degrees) | | 25 min | 45.1 | 47.2 | 42.7 |
 
 Settle at ss_lv sits at the margin because the tail is the least that
 meets it. Noise is worst at ff_hv, where the MIM is at its low corner and
@@ -185,13 +196,13 @@ following table. The other corners are in the predictions file.
 
 | Fault | Judged by | Nominal | Faulted | Verdict |
 |---|---|---|---|---|
-| switch_w_div8 | spec:settle | 8.99 ns | 25 ns (3.1 ns sampling leaves 2.4 % of the step) | caught |
-| open_fb_unit | spec:coef | -0.28 % | +0.78 % (one of 48 units open, +1.06 %) | predicted miss |
+| switch_w_div8 | spec:settle | 8.97 ns | 25 ns (3.1 ns sampling leaves 2.4 % of the step) | caught |
+| open_fb_unit | spec:coef | -0.44 % | +0.62 % (one of 48 units open, +1.06 %) | predicted miss |
 | open_fb_unit | lvs | | an unconnected capacitor | caught |
-| early_phase_swapped | spec:coef | -0.28 % | +0.26 % (S1 step 5.4 mV per V of input) | predicted miss |
-| ln_eps_inverted | check-predict | 8.91 ns | -8.91 ns, rejected by t_settle | caught |
-| cin_dropped_from_beta | check-predict | beta 0.731 | 0.800, and beta_divider reads 91 % high | caught |
-| tiler_bottom_plate_flipped | check-layout | -0.28 % | -0.29 % (73 fF on the summing node) | caught by the layout check only |
+| early_phase_swapped | spec:coef | -0.44 % | +0.10 % (S1 step 5.4 mV per V of input) | predicted miss |
+| ln_eps_inverted | check-predict | 8.93 ns | -8.93 ns, rejected by t_settle | caught |
+| cin_dropped_from_beta | check-predict | beta 0.755 | 0.800, and beta_divider reads 91 % high | caught |
+| tiler_bottom_plate_flipped | check-layout | -0.44 % | -0.45 % (73 fF on the summing node) | caught by the layout check only |
 | guard_segment_removed | check-layout | | an open ring | caught |
 
 switch_w_div8 is caught at tt and ss_lv and predicted to miss at ff_hv,
@@ -201,12 +212,16 @@ and the design is not changed to show them.
 
 ## 5. Limits of the predictions
 
+- The phase margin leaves out the junction capacitance of the fold,
+  load and output nodes. Against an ngspice loop of the OTA at the same
+  feedback factor and load (beta 0.72, 1 pF) it read 11 to 35 degrees
+  low over cascodes of 0.5 to 2 um, so its target of 25 degrees stands
+  for about 60 degrees in ngspice. The dcgain bench prints the simulated
+  margin.
 - The tables are taken at VSB = 0 for gm/ID, so the cascodes' body effect
   is left out, and the cascode bias diodes are sized without it.
-- Junction capacitances are not in the tables, so the drains of the long
-  cascodes (M3 and M4, 200 um and more of width per side) load the output
-  and fold nodes more than the model holds. The extracted benches will
-  show it.
+- Junction capacitances are not in the tables, so the drains of the
+  cascodes load the output and fold nodes more than the model holds.
 - The sampled OTA noise takes one pole for the loop, and the p1 recovery
   takes the kick as charge shared at once. Both are to be held against the
   settle and noise benches.
