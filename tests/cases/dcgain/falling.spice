@@ -1,0 +1,25 @@
+* ------------------------------------------------------------------------------
+* falling.spice: stand-in OTA, gain that falls with the output level
+* ------------------------------------------------------------------------------
+
+* The differential current is -1 uA (exp(-1000 vid') - 1) into 500 kOhm a
+* side, so the gain is 500 (1 - vod/0.5 V). vid' follows vid with a
+* time constant of 1 ns, and vcmfb above ibias pulls both outputs down. Each
+* input has 300 fF to ground.
+.subckt ota inp inn outp outn vcmfb ibias vdd vss
+rbias  ibias vss 50k
+cinp   inp vss 300f
+cinn   inn vss 300f
+emid   mid vss vdd vss 0.5
+bin    in vss v = v(inp) - v(inn)
+rpole  in lag 1k
+cpole  lag vss 1p
+bdiff  vss diff i = -1u*(exp(-1000*v(lag)) - 1)
+rdiff  diff vss 1
+gp     mid outp diff vss 0.5
+gn     outn mid diff vss 0.5
+gcmp   outp mid vcmfb ibias 100u
+gcmn   outn mid vcmfb ibias 100u
+rp     outp mid 500k
+rn     outn mid 500k
+.ends ota
