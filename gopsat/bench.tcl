@@ -173,9 +173,9 @@ proc gopsat::bench::at {cycle offset} {
     return "start+[number [expr {2 * $cycle + $offset}]]*half"
 }
 
-# Source holding values(k) through cycle k. Each change takes one edge and
-# starts at the offset within its cycle, so it can be placed where the
-# switches that see the node are open.
+# Source that takes values(k) at the offset within cycle k and holds it
+# until the offset within cycle k + 1. Each change takes one edge, so it
+# can be placed where the switches that see the node are open.
 proc gopsat::bench::staircase {name node values offset} {
     set points [list 0 [lindex $values 0]]
     for {set k 1} {$k < [llength $values]} {incr k} {
