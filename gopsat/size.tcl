@@ -1136,17 +1136,14 @@ proc gopsat::size::ota_corner {corner ota context} {
     lassign [settling $jump $linear $feedback1 $tau1 [expr {$load1 + (1 - $feedback1) * $ci}] \
         $slew_current $absolute] ts_p1 slew_p1
 
-    # Non-dominant poles at the fold and load nodes against the loop's
-    # unity-gain frequency in each phase. The gate capacitance of the
-    # cascode dominates both nodes, and the junctions are not in the
-    # tables, so the ratio is an upper bound.
+    # Phase margin at the loop's unity-gain frequency, the higher of p1 and
+    # p2, with the fold node's pole. The load node carries no differential
+    # signal, because the loads' gates are fixed, so it takes no pole.
     set cov_n2 [value $corner $nfet $l_source cov vgs -1.0]
-    set cov_p5 [value $corner $pfet $l_source cov vgs -1.0]
     set fold [expr {$gm3 / (2 * $pi * ($gm3 / (2 * $pi * [dict get $op3 ft]) + $cov_n2 * $w2 + $cov_p * $w1))}]
-    set load_node [expr {$gm4 / (2 * $pi * ($gm4 / (2 * $pi * [dict get $op4 ft]) + $cov_p5 * $w5))}]
-    set unity [expr {max($feedback * $gm1 / (2 * $pi * ($cl + (1 - $feedback) * $ci)),
-        $feedback1 * $gm1 / (2 * $pi * ($load1 + (1 - $feedback1) * $ci)))}]
-    lassign [phase_margin $unity $av $fold $load_node] crossover margin
+    set unities [list [expr {$feedback * $gm1 / (2 * $pi * ($cl + (1 - $feedback) * $ci))}] \
+        [expr {$feedback1 * $gm1 / (2 * $pi * ($load1 + (1 - $feedback1) * $ci))}]]
+    lassign [phase_margin $unities $av $fold] unity margin
 
     # noise
     set kelvin [kelvin $corner]
@@ -1169,31 +1166,20 @@ proc gopsat::size::ota_corner {corner ota context} {
         cin $cin cl $cl cgate2 $cgate2 beta $feedback beta_p1 $feedback1 tau_p2 $tau2 tau_p1 $tau1 \
         ts_p2 $ts_p2 ts_p1 $ts_p1 slew_p2 $slew_p2 slew_p1 $slew_p1 kick $kick jump $jump \
         ktc $ktc white $white flicker $flicker noise $noise coef $coef \
-        fold_pole $fold load_pole $load_node unity $unity crossover $crossover phase_margin $margin \
+        fold_pole $fold unity $unity phase_margin $margin \
         vgs1 [dict get $op1 vgs] vgs2 [dict get $op2 vgs] vgs3 [dict get $op3 vgs] \
         vgs4 [dict get $op4 vgs] vgs5 [dict get $op5 vgs] \
         gm_id1 [dict get $op1 gm_id] gm_id2 [dict get $op2 gm_id] gm_id5 [dict get $op5 gm_id]
 }
 
-# Crossover and phase margin of a loop with a dominant pole, whose
-# unity-gain frequency alone would be unity, and two more poles
-proc gopsat::size::phase_margin {unity gain first second} {
-    set dominant [expr {$unity / $gain}]
-    set low $dominant
-    set high $unity
-    for {set i 0} {$i < 60} {incr i} {
-        set middle [expr {sqrt($low * $high)}]
-        set magnitude [expr {$unity / hypot($dominant, $middle)
-            / hypot(1.0, $middle / $first) / hypot(1.0, $middle / $second)}]
-        if {$magnitude > 1.0} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
+# Phase margin of the worse of the loops, each with a dominant pole whose
+# unity-gain frequency alone is given, and one more pole. The margin is
+# taken at that frequency, because the fold node's pole turns the phase
+# well before it lowers the magnitude. Returns the frequency and margin.
+proc gopsat::size::phase_margin {unities gain pole} {
+    set unity [tcl::mathfunc::max {*}$unities]
     set degrees [expr {180.0 / acos(-1)}]
-    list $middle [expr {180.0 - $degrees * (atan($middle / $dominant) + atan($middle / $first)
-        + atan($middle / $second))}]
+    list $unity [expr {180.0 - $degrees * (atan($gain) + atan($unity / $pole))}]
 }
 
 # Slewing until the input of the OTA is back within ID/gm, then linear

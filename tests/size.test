@@ -333,20 +333,18 @@ test size-loop-tone-band {a tone past the band is refused} -body {
 # Phase margin
 # ------------------------------------------------------------------------------
 
-# x (1 + x^2) = 1 at x = 0.682328, where two poles at the unity-gain
-# frequency take 2 atan(x) off the dominant pole's 89.99 degrees
-test size-phase-margin-hand {two poles at the unity-gain frequency leave 21.4 degrees, far poles leave 90} -body {
-    lassign [gopsat::size::phase_margin 1e8 1e4 1e8 1e8] crossover margin
-    lassign [gopsat::size::phase_margin 1e8 1e4 1e13 1e13] far_crossover far_margin
-    list [format %.4f [expr {$crossover / 1e8}]] [format %.2f $margin] \
-        [format %.3f [expr {$far_crossover / 1e8}]] [format %.1f $far_margin]
-} -result {0.6823 21.39 1.000 90.0}
+# A pole at the unity-gain frequency takes 45 degrees, and a dominant pole
+# at a gain of 1e4 takes 89.9943.
+test size-phase-margin-hand {a pole at the unity-gain frequency leaves 45 degrees, a far one 90} -body {
+    lmap pole {1e8 1e13} {format %.3f [lindex [gopsat::size::phase_margin 1e8 1e4 $pole] 1]}
+} -result {45.006 90.005}
 
-test size-phase-margin-order {the poles give the same margin in either order} -body {
-    lmap poles {{5e7 9e8} {9e8 5e7}} {
-        format %.9g [lindex [gopsat::size::phase_margin 2e8 300 {*}$poles] 1]
+test size-phase-margin-worse {the loop of higher unity-gain frequency sets the margin, in either order} -body {
+    lmap unities {{1e8 2e8} {2e8 1e8}} {
+        lassign [gopsat::size::phase_margin $unities 1e4 2e8] unity margin
+        format "%.3g %.3f" $unity $margin
     }
-} -result {22.5584212 22.5584212}
+} -result {{2e+08 45.006} {2e+08 45.006}}
 
 # an OTA whose figures meet settle and noise everywhere, with the margins given
 proc margin_ota {margins} {

@@ -12,8 +12,8 @@ be met stops the tool with the row, the corner and the best value found,
 and nothing is written.
 
 The figures in this datasheet come from `tclsh bin/gopsat size`, the
-command of `make size`, run on this machine on 2026-12-25 at 11:07 UTC in
-33.0 s of wall time.
+command of `make size`, run on this machine on 2026-12-25 at 11:52 UTC in
+42.7 s of wall time.
 
 The design that the run chose is given in the following table.
 
@@ -26,7 +26,7 @@ The design that the run chose is given in the following table.
 | Cs, Ci per side | 12 and 48 units (0.60 and 2.40 pF at tt) |
 | CMFB sense and refresh capacitors per side | 3 and 2 units |
 | int2 load per side | Cs2 = 0.30 pF, 20 fF of wiring, switches of the S1 finger |
-| OTA current (tail 203 uA, output branches 2 x 40.7 uA, bias 25 uA) | 309 uA |
+| OTA current (tail 204 uA, output branches 2 x 40.7 uA, bias 25 uA) | 311 uA |
 
 The phases of one 25 ns period are given in the following table. Every
 edge takes 50 ps, and the windows end one edge before the early phase
@@ -61,11 +61,11 @@ fingers.
 
 | Device | Role | L (um) | Fingers | Current |
 |---|---|---|---|---|
-| M1 | PMOS input pair, gm/ID 11 at ss_lv | 0.5 | 7 quads | 101 uA per side |
-| M0 | PMOS tail | 2 | 284 | 203 uA |
-| M2 | NMOS sink, 3 of 28 fingers on vcmfb | 2 | 28 per side | 142 uA per side |
+| M1 | PMOS input pair, gm/ID 11 at ss_lv | 0.5 | 7 quads | 102 uA per side |
+| M0 | PMOS tail | 2 | 286 | 204 uA |
+| M2 | NMOS sink, 3 of 29 fingers on vcmfb | 2 | 29 per side | 143 uA per side |
 | M3 | NMOS cascode | 0.5 | 27 per side | 40.7 uA per side |
-| M4 | PMOS cascode | 1 | 49 per side | 40.7 uA per side |
+| M4 | PMOS cascode | 2 | 109 per side | 40.7 uA per side |
 | M5 | PMOS load | 2 | 57 per side | 40.7 uA per side |
 
 The bias branch is fed from ibias (10 uA) into the vbn diode. Three
@@ -122,21 +122,23 @@ are written to the sizes file, and the main ones are given here.
    least that meets settle, noise and the phase margin at every corner.
    The sources mirror the bias diodes at their gm/ID, so the currents are
    whole fingers of the bias branch. Of the designs that meet the gain and
-   the current target, the one of least gate area is kept. Long cascodes
-   give the gain but put their gate capacitance on the fold and load
-   nodes. With all three lengths at 2 um the loop rang in an int1
-   transient (the model gives -10 degrees of phase margin, an ngspice loop
-   of the OTA 25 degrees), so the margin of 25 degrees on the model is a
-   target. It leaves the NMOS cascode at 0.5 um and the PMOS cascode at
-   1 um, and gm/ID 11 needs the least gate area. The gain margin is 49 dB
-   for it, 3 dB over the row.
+   the current target, the one of least gate area is kept. A long NMOS
+   cascode gives gain but puts its gate capacitance on the fold node,
+   whose pole is in the loop. With all three lengths at 2 um, as an
+   earlier sizing with no stability target chose, the loop rang in an
+   int1 transient, so the phase margin of 60 degrees is a target. It
+   leaves the NMOS cascode at 0.5 um, and gm/ID 11 needs the least gate
+   area. No design met the earlier gain margin of 52 dB with it on the
+   gain model, so the gain margin is 49.5 dB, 3.5 dB over the row.
 
 The OTA's figures at each corner come from these models.
 
-- **Phase margin** is that of the loop in p1 and p2 with the dominant
-  pole, the fold node's pole and the load node's pole. Each node holds
-  the cascode's gate capacitance and the overlap of the devices on it.
-  The crossover is found by bisection.
+- **Phase margin** is taken at the unity-gain frequency of the worse of
+  the p1 and p2 loops with the dominant pole alone, less the phase of the
+  fold node's pole there. The fold node holds the NMOS cascode's gate
+  capacitance and the overlaps of the input pair and the sink. The load
+  node takes no pole, because the PMOS loads' gates are fixed and no
+  differential signal passes through it.
 - **Gain** is gm1 times the output resistance at each of nine output
   levels across the swing, the least kept. The sink and load sit at their
   designed drops, and each cascode takes the rest of the way to the
@@ -171,16 +173,16 @@ are stretch rows and are predicted to miss.
 
 | Row | Limit | Margin | tt | ss_lv | ff_hv |
 |---|---|---|---|---|---|
-| ota_gain (dB) | 46 min | 49 min | 50.6 | 49.5 | 49.3 |
-| settle (ns) | 11 max | 9 max | 7.98 | 8.97 | 7.25 |
-| settle in p1 (ns) | | 9 max | 7.00 | 7.85 | 6.34 |
-| coef (%) | -2 to 2 | within 1 | -0.39 | -0.44 | -0.46 |
-| noise (uVrms) | 60 max | 53 max | 47.4 | 42.8 | 52.6 |
+| ota_gain (dB) | 46 min | 49.5 min | 52.3 | 51.6 | 50.0 |
+| settle (ns) | 11 max | 9 max | 7.98 | 8.97 | 7.26 |
+| settle in p1 (ns) | | 9 max | 6.99 | 7.85 | 6.34 |
+| coef (%) | -2 to 2 | within 1 | -0.32 | -0.35 | -0.43 |
+| noise (uVrms) | 60 max | 53 max | 47.4 | 42.8 | 52.5 |
 | sndr (dB) | 60 min | | 54.6 | 54.7 | 54.5 |
-| current (uA) | 600 max | 450 max | 309 | 309 | 309 |
-| area (um2) | 30000 max | | 31478 | 31478 | 31478 |
-| offset (mV, 3 sigma) | -5 to 5 | | 6.76 | 6.73 | 6.80 |
-| phase margin (degrees) | | 25 min | 45.1 | 47.2 | 42.7 |
+| current (uA) | 600 max | 450 max | 311 | 311 | 311 |
+| area (um2) | 30000 max | | 34941 | 34941 | 34941 |
+| offset (mV, 3 sigma) | -5 to 5 | | 6.76 | 6.72 | 6.80 |
+| phase margin (degrees) | | 60 min | 77.6 | 78.2 | 76.7 |
 
 Settle at ss_lv sits at the margin because the tail is the least that
 meets it. Noise is worst at ff_hv, where the MIM is at its low corner and
@@ -197,12 +199,12 @@ following table. The other corners are in the predictions file.
 | Fault | Judged by | Nominal | Faulted | Verdict |
 |---|---|---|---|---|
 | switch_w_div8 | spec:settle | 8.97 ns | 25 ns (3.1 ns sampling leaves 2.4 % of the step) | caught |
-| open_fb_unit | spec:coef | -0.44 % | +0.62 % (one of 48 units open, +1.06 %) | predicted miss |
+| open_fb_unit | spec:coef | -0.35 % | +0.72 % (one of 48 units open, +1.06 %) | predicted miss |
 | open_fb_unit | lvs | | an unconnected capacitor | caught |
-| early_phase_swapped | spec:coef | -0.44 % | +0.10 % (S1 step 5.4 mV per V of input) | predicted miss |
+| early_phase_swapped | spec:coef | -0.35 % | +0.19 % (S1 step 5.4 mV per V of input) | predicted miss |
 | ln_eps_inverted | check-predict | 8.93 ns | -8.93 ns, rejected by t_settle | caught |
 | cin_dropped_from_beta | check-predict | beta 0.755 | 0.800, and beta_divider reads 91 % high | caught |
-| tiler_bottom_plate_flipped | check-layout | -0.44 % | -0.45 % (73 fF on the summing node) | caught by the layout check only |
+| tiler_bottom_plate_flipped | check-layout | -0.35 % | -0.35 % (73 fF on the summing node) | caught by the layout check only |
 | guard_segment_removed | check-layout | | an open ring | caught |
 
 switch_w_div8 is caught at tt and ss_lv and predicted to miss at ff_hv,
@@ -212,12 +214,10 @@ and the design is not changed to show them.
 
 ## 5. Limits of the predictions
 
-- The phase margin leaves out the junction capacitance of the fold,
-  load and output nodes. Against an ngspice loop of the OTA at the same
-  feedback factor and load (beta 0.72, 1 pF) it read 11 to 35 degrees
-  low over cascodes of 0.5 to 2 um, so its target of 25 degrees stands
-  for about 60 degrees in ngspice. The dcgain bench prints the simulated
-  margin.
+- The phase margin leaves out the junction capacitance of the fold and
+  output nodes, which lowers the margin. The dcgain bench prints the
+  simulated margin of both loops, and the predictions datasheet compares
+  the two.
 - The tables are taken at VSB = 0 for gm/ID, so the cascodes' body effect
   is left out, and the cascode bias diodes are sized without it.
 - Junction capacitances are not in the tables, so the drains of the
