@@ -5,17 +5,19 @@
 namespace eval gopsat::bench::settle {
     # Cycles before the measured one hold the negative peak state with the
     # input at the DAC level (-FS), so the last of them leaves the bottom
-    # plates of Cs at -FS. Both forms share the sequence, so the post needs
-    # no form.
-    variable measured  4
+    # plates of Cs at -FS. The runs are compared at the same point of the
+    # measured cycle, so the small error that each earlier cycle leaves adds
+    # up in the figure. One cycle settles the start, and no more are run.
+    # Both forms share the sequence, so the post needs no form.
+    variable measured  2
 
     # half period of the reference run
     variable stretched 500e-9
 
     # transient steps, clocked run and stretched run
     variable steps {
-        short {0.1e-9  1e-9}
-        long  {0.05e-9 0.5e-9}
+        short {0.05e-9  1e-9}
+        long  {0.025e-9 0.5e-9}
     }
 
     variable files {clocked settle_clocked.txt stretched settle_stretched.txt}
