@@ -76,10 +76,13 @@ proc gopsat::bench::settle::deck {context form step stretched_step} {
 
     # vcmfb starts at the sink bias of the corner, which the operating point
     # gives before the transient, so the SC CMFB starts near its own level.
+    # reltol is set 100 times under its default, which moved the held
+    # output by up to 0.3 mV between steps of 0.05 ns and 0.025 ns, more
+    # than the band.
     lappend lines {*}[gopsat::bench::rule "Runs"]
     lappend lines "* negative peak state" \
         ".ic v(outp)={vdd/2-peak/2} v(outn)={vdd/2+peak/2} v(xdut.sump)={vcmi} v(xdut.sumn)={vcmi} v(xdut.vcmfb)={sink}" \
-        ".option method=gear klu" \
+        ".option method=gear klu reltol=1e-5" \
         ".save v(outp) v(outn) v(ibias)"
 
     set stop [expr {$gopsat::bench::start + (2 * $measured + 2) * $half}]
