@@ -135,6 +135,34 @@ proc gopsat::bench::clocks {} {
     return $lines
 }
 
+# The same phases as piecewise-linear sources for cycles 0 to last, where
+# the last cycle's half period is the parameter lasthalf, so a run can
+# stretch that cycle alone and reach it from the same state.
+proc gopsat::bench::clocks_to {last} {
+    set lines [list "* clocks, the last cycle of half period lasthalf"]
+    foreach {phase rise fall} {
+        p1  0 {h-gap}
+        p1e 0 {h-gap-lead}
+        p2  h {2*h-gap}
+        p2e h {2*h-gap-lead}
+    } {
+        set points {0 0}
+        for {set k 0} {$k <= $last} {incr k} {
+            set h [expr {$k == $last ? "lasthalf" : "half"}]
+            set cycle [expr {$k ? "start+[expr {2 * $k}]*half" : "start"}]
+            foreach {time from to} [list $rise 0 1 $fall 1 0] {
+                set at [expr {$time eq "0" ? $cycle : "$cycle+[string map [list h $h] $time]"}]
+                lappend points "{$at-edge/2}" $from "{$at+edge/2}" $to
+            }
+        }
+        set high [lmap {time level} $points {list $time [lindex {0 {{vdd}}} $level]}]
+        set low [lmap {time level} $points {list $time [lindex {{{vdd}} 0} $level]}]
+        lappend lines [format "v%-4s %-4s 0 pwl(%s)" $phase $phase [join [concat {*}$high]]]
+        lappend lines [format "v%-4s %-4s 0 pwl(%s)" ${phase}b ${phase}b [join [concat {*}$low]]]
+    }
+    return $lines
+}
+
 # int1 itself
 proc gopsat::bench::dut {} {
     list "* integrator" \

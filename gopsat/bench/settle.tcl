@@ -5,10 +5,9 @@
 namespace eval gopsat::bench::settle {
     # Cycles before the measured one hold the negative peak state with the
     # input at the DAC level (-FS), so the last of them leaves the bottom
-    # plates of Cs at -FS. The runs are compared at the same point of the
-    # measured cycle, so the small error that each earlier cycle leaves adds
-    # up in the figure. One cycle settles the start, and no more are run.
-    # Both forms share the sequence, so the post needs no form.
+    # plates of Cs at -FS. Only the measured cycle is stretched in the
+    # reference run, so both runs reach it from the same state. Both forms
+    # share the sequence, so the post needs no form.
     variable measured  2
 
     # half period of the reference run
@@ -48,13 +47,13 @@ proc gopsat::bench::settle::deck {context form step stretched_step} {
     set lines [gopsat::bench::title settle_$form \
         "largest step at fs from the peak state, against a run with stretched phases" $context]
     lappend lines {*}[gopsat::bench::parameters $context]
-    foreach {name value} [list peak [dict get $context peak] sink 0.6] {
+    foreach {name value} [list peak [dict get $context peak] sink 0.6 lasthalf $half] {
         lappend lines [format ".param %-10s = %s" $name [gopsat::bench::number $value]]
     }
     lappend lines ""
 
     lappend lines {*}[gopsat::bench::rule "Sources"]
-    lappend lines {*}[gopsat::bench::supplies] {*}[gopsat::bench::clocks]
+    lappend lines {*}[gopsat::bench::supplies] {*}[gopsat::bench::clocks_to $measured]
 
     # The input moves from -FS to +FS in the p2 before the measured cycle,
     # while S1 is open. d stays low, so the DAC level is -FS throughout.
@@ -86,7 +85,7 @@ proc gopsat::bench::settle::deck {context form step stretched_step} {
         ".save v(outp) v(outn) v(ibias)"
 
     set stop [expr {$gopsat::bench::start + (2 * $measured + 2) * $half}]
-    set stretched_stop [expr {$gopsat::bench::start + (2 * $measured + 2) * $stretched}]
+    set stretched_stop [expr {$gopsat::bench::start + 2 * $measured * $half + 2 * $stretched}]
     lappend lines ".control" \
         "set wr_singlescale" \
         "set wr_vecnames" \
@@ -100,8 +99,8 @@ proc gopsat::bench::settle::deck {context form step stretched_step} {
         "let vout = v(outp) - v(outn)" \
         "wrdata [dict get $files clocked] vout" \
         "" \
-        "* both phases stretched" \
-        "alterparam half = [gopsat::bench::number $stretched]" \
+        "* both phases of the measured cycle stretched" \
+        "alterparam lasthalf = [gopsat::bench::number $stretched]" \
         "reset" \
         "tran [gopsat::bench::number $stretched_step] [gopsat::bench::number $stretched_stop]" \
         "let vout = v(outp) - v(outn)" \
@@ -130,7 +129,7 @@ proc gopsat::bench::settle::timing {context} {
     foreach phase {p1 p2} offset {0 1} {
         set window [dict get $context window_$phase]
         set rise [expr {$start + (2 * $measured + $offset) * $half}]
-        set stretched_rise [expr {$start + (2 * $measured + $offset) * $stretched}]
+        set stretched_rise [expr {$start + 2 * $measured * $half + $offset * $stretched}]
         dict set timing $phase $rise
         dict set timing ${phase}_end [expr {$rise + $window}]
         dict set timing stretched_$phase $stretched_rise
