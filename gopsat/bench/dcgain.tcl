@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# dcgain.tcl: OTA low-frequency gain and its loop in p2
+# dcgain.tcl: OTA low-frequency gain and its loops in p1 and p2
 # ------------------------------------------------------------------------------
 
 namespace eval gopsat::bench::dcgain {
@@ -33,24 +33,105 @@ namespace eval gopsat::bench::dcgain {
 
     # The summing nodes of the loop copies take their level through
     # inductors, whose resonance with Ci and Cs lies near 0.1 Hz.
-    variable choke 1e12
-    variable sweep {dec 50 1e3 1e10}
+    variable choke  1e12
+    variable sweep  {dec 50 1e3 1e10}
+    variable mim    sky130_fd_pr__cap_mim_m3_1
+    variable tables [file join $gopsat::root tables]
 }
 
 gopsat::bench::register dcgain
 
 # ------------------------------------------------------------------------------
-# Deck
+# Design values
 # ------------------------------------------------------------------------------
 
-# Output load in p2 apart from Ci: the CMFB sense capacitors, whose far
-# plate is a differential ground, and int2's wiring
-proc gopsat::bench::dcgain::load {context} {
+# What the loop copies take from the sizes file beyond the context. The
+# kit's MIM model has no bottom plate, so each unit's comes from the Magic
+# extraction in the tt table, which every corner's table repeats.
+proc gopsat::bench::dcgain::values {context} {
+    variable tables
     set path [dict get $context sizes]
     set sizes [gopsat::netlist::read_sizes $path]
-    set sense [gopsat::netlist::size $sizes $path cap cmfb_sense units count]
-    expr {$sense * [dict get $context unit] + [dict get $context int2_wiring]}
+    set get [list gopsat::netlist::size $sizes $path]
+    set w [{*}$get cap unit w number]
+    set l [{*}$get cap unit l number]
+    set values [dict create w $w l $l \
+        sense [{*}$get cap cmfb_sense units count] \
+        refresh [{*}$get cap cmfb_refresh units count] \
+        bottom [gopsat::size::bottom_cap [dict create table [gopsat::tables::read tt $tables]] $w $l]]
+    foreach position {S4 CMFB} {
+        dict set values $position [list [{*}$get switch $position device] \
+            [{*}$get switch $position finger_w number] \
+            [{*}$get switch $position finger_l number] \
+            [{*}$get switch $position fingers count]]
+    }
+    dict set values int2 [list [dict get $context int2_device] [dict get $context int2_w] \
+        [dict get $context int2_l] [dict get $context int2_fingers]]
+    return $values
 }
+
+# Gain point load: the CMFB sense capacitors, whose far plate is a
+# differential ground, and int2's wiring
+proc gopsat::bench::dcgain::load {context values} {
+    expr {[dict get $values sense] * [dict get $context unit] + [dict get $context int2_wiring]}
+}
+
+# ------------------------------------------------------------------------------
+# Loop elements
+# ------------------------------------------------------------------------------
+
+# MIM units from top to bottom, and their bottom plate to vss
+proc gopsat::bench::dcgain::mim {name top bottom units values {plate 1}} {
+    variable mim
+    set w [gopsat::bench::number [dict get $values w]]
+    set l [gopsat::bench::number [dict get $values l]]
+    set lines [list "x$name $top $bottom $mim W=$w L=$l m=$units"]
+    if {$plate} {
+        lappend lines "c${name}_bottom $bottom vss {$units*cbottom}"
+    }
+    return $lines
+}
+
+proc gopsat::bench::dcgain::transistor {name drain gate source values position} {
+    lassign [dict get $values $position] device w l fingers
+    gopsat::netlist::mos $name [list $drain $gate $source vss] $device $w $l $fingers
+}
+
+# Ci, and each phase's elements on the summing node and the output as
+# one-port subcircuits. In p2 the resistance of S3 and S4 is left out, so
+# Cs runs from the summing node to the DAC level. The far sides of the
+# open switches sit on the levels that the other phase's switches hold.
+proc gopsat::bench::dcgain::elements {context values} {
+    set lines {}
+    lappend lines "* Ci, top plate on the summing node" ".subckt feedback sum out vss" \
+        {*}[mim ci sum out [dict get $context ci_units] $values] ".ends feedback" ""
+
+    # Cs's bottom plate is on a held node, so its parasitic is left out.
+    lappend lines "* summing node in p2" ".subckt summing_p2 sum dac vss" \
+        {*}[mim cs sum dac [dict get $context cs_units] $values 0] ".ends summing_p2" ""
+    lappend lines "* summing node in p1" ".subckt summing_p1 sum hold vss" \
+        [transistor s4 hold vss sum $values S4] ".ends summing_p1" ""
+
+    set sense [mim sense vcmfb out [dict get $values sense] $values]
+    lappend lines "* output in p2" ".subckt load_p2 out vcmfb dac vcmo vss" {*}$sense \
+        "cwire out vss {wiring}" \
+        [transistor cmfb out vss vcmo $values CMFB] \
+        [transistor int2 out vss dac $values int2] \
+        ".ends load_p2" ""
+    lappend lines "* output in p1" ".subckt load_p1 out vcmfb hold vdd vss" {*}$sense \
+        "cwire out vss {wiring}" \
+        [transistor cmfb_out out vdd refresh_bottom $values CMFB] \
+        {*}[mim refresh refresh_top refresh_bottom [dict get $values refresh] $values] \
+        [transistor cmfb_feed refresh_top vdd vcmfb $values CMFB] \
+        [transistor int2 out vdd int2_bottom $values int2] \
+        {*}[mim cs2 hold int2_bottom [dict get $context cs2_units] $values] \
+        ".ends load_p1"
+    return $lines
+}
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
 
 proc gopsat::bench::dcgain::deck {context form} {
     variable servo
@@ -61,15 +142,14 @@ proc gopsat::bench::dcgain::deck {context form} {
     if {"mid" ni [lmap {name fraction offset} $points {set name}]} {
         error "dcgain: the $form form has no mid point for the loop"
     }
+    set values [values $context]
 
     set lines [gopsat::bench::title dcgain \
-        "OTA gain over the output levels and its loop in p2, $form form" $context]
+        "OTA gain over the output levels and its loops in p1 and p2, $form form" $context]
     lappend lines {*}[gopsat::bench::parameters $context]
-    set unit [dict get $context unit]
     foreach {name value} [list peak [dict get $context peak] \
-            ci [expr {[dict get $context ci_units] * $unit}] \
-            cs [expr {[dict get $context cs_units] * $unit}] \
-            cload [load $context] {*}$servo] {
+            cload [load $context $values] cbottom [dict get $values bottom] \
+            wiring [dict get $context int2_wiring] {*}$servo] {
         lappend lines [format ".param %-10s = %s" $name [gopsat::bench::number $value]]
     }
 
@@ -92,6 +172,8 @@ proc gopsat::bench::dcgain::deck {context form} {
         "cln   outn vss {cload}" \
         ".ends gainpoint"
 
+    lappend lines "" {*}[gopsat::bench::rule "Loop elements"] {*}[elements $context $values]
+
     lappend lines "" {*}[gopsat::bench::rule "Output points"] "vvdd vdd 0 {vdd}"
     foreach {name fraction offset} $points {
         switch -- $fraction {
@@ -109,21 +191,29 @@ proc gopsat::bench::dcgain::deck {context form} {
     # voltage and the other the current, both antiphase on the two sides
     # and placed between the summing node and the OTA's gate. The copies
     # share the mid point's levels, so their operating point is its own.
-    lappend lines "" {*}[gopsat::bench::rule "Loop in p2"]
-    foreach copy {v i} {
-        lappend lines "* [dict get {v "voltage injection" i "current injection"} $copy]" \
-            "xloop_$copy gate_n_$copy gate_p_$copy out_p_$copy out_n_$copy vcmfb_mid ibias_$copy vdd 0 ota" \
-            "iloop_$copy 0 ibias_$copy {ibias}"
-        foreach side {p n} level {inn_mid inp_mid} phase {"" " 180"} {
-            set injected [expr {$copy eq "v" ? " ac 1$phase" : ""}]
-            lappend lines \
-                "lsum_${side}_$copy  sum_${side}_$copy $level $choke" \
-                "cci_${side}_$copy   sum_${side}_$copy out_${side}_$copy {ci}" \
-                "ccs_${side}_$copy   sum_${side}_$copy 0 {cs}" \
-                "cload_${side}_$copy out_${side}_$copy 0 {cload}" \
-                "vprobe_${side}_$copy sum_${side}_$copy gate_${side}_$copy dc 0$injected"
-            if {$copy eq "i"} {
-                lappend lines "iinject_${side}_$copy 0 gate_${side}_$copy dc 0 ac 1$phase"
+    lappend lines "" {*}[gopsat::bench::rule "Loops in p2 and p1"] \
+        "vhold hold 0 {vcmi}" \
+        "vdac  dac  0 {vdd/2+fullscale/2}" \
+        "vvcmo vcmo 0 {vdd/2}"
+    foreach phase {p2 p1} {
+        set summing [dict get {p2 "dac 0 summing_p2" p1 "hold 0 summing_p1"} $phase]
+        set load [dict get {p2 "vcmfb_mid dac vcmo 0 load_p2" p1 "vcmfb_mid hold vdd 0 load_p1"} $phase]
+        foreach copy {v i} {
+            set tag ${phase}_$copy
+            lappend lines "* $phase, [dict get {v "voltage injection" i "current injection"} $copy]" \
+                "xloop_$tag gate_n_$tag gate_p_$tag out_p_$tag out_n_$tag vcmfb_mid ibias_$tag vdd 0 ota" \
+                "iloop_$tag 0 ibias_$tag {ibias}"
+            foreach side {p n} level {inn_mid inp_mid} phase_shift {"" " 180"} {
+                set injected [expr {$copy eq "v" ? " ac 1$phase_shift" : ""}]
+                lappend lines \
+                    "lsum_${side}_$tag   sum_${side}_$tag $level $choke" \
+                    "xci_${side}_$tag    sum_${side}_$tag out_${side}_$tag 0 feedback" \
+                    "xsum_${side}_$tag   sum_${side}_$tag $summing" \
+                    "xload_${side}_$tag  out_${side}_$tag $load" \
+                    "vprobe_${side}_$tag sum_${side}_$tag gate_${side}_$tag dc 0$injected"
+                if {$copy eq "i"} {
+                    lappend lines "iinject_${side}_$tag 0 gate_${side}_$tag dc 0 ac 1$phase_shift"
+                }
             }
         }
     }
@@ -148,16 +238,31 @@ proc gopsat::bench::dcgain::deck {context form} {
     # With Tv = -v(sum)/v(gate) and the probe current I of the current
     # copy, T = (Tv Ti - 1)/(Tv + Ti + 2) and Ti = -I/(1 + I). It is
     # written without Ti, because I is -1 where the gate draws nothing.
-    lappend lines "" "* loop gain" "ac $sweep" \
-        "let tv = -v(sum_p_v)/v(gate_p_v)" \
-        "let probe = i(vprobe_p_i)" \
-        "let loop = -(1 + probe + tv*probe)/(tv*(1 + probe) + probe + 2)" \
-        "let loop_db = db(loop)" \
-        "let loop_deg = cph(loop)*180/pi" \
-        "meas ac ugf_hz when loop_db=0 fall=1" \
-        "meas ac ugf_deg find loop_deg at=ugf_hz" \
-        "let ugf_mhz = ugf_hz/1e6" \
-        "let pm_deg = 180 + ugf_deg" \
+    lappend lines "" "* loop gains" "ac $sweep"
+    foreach phase {p2 p1} {
+        lappend lines \
+            "let tv_$phase = -v(sum_p_${phase}_v)/v(gate_p_${phase}_v)" \
+            "let probe_$phase = i(vprobe_p_${phase}_i)" \
+            "let loop_$phase = -(1 + probe_$phase + tv_$phase*probe_$phase)/(tv_$phase*(1 + probe_$phase) + probe_$phase + 2)" \
+            "let loop_db_$phase = db(loop_$phase)" \
+            "let loop_deg_$phase = cph(loop_$phase)*180/pi" \
+            "meas ac ugf_hz_$phase when loop_db_$phase=0 fall=1" \
+            "meas ac ugf_deg_$phase find loop_deg_$phase at=ugf_hz_$phase" \
+            "let ugf_${phase}_mhz = ugf_hz_$phase/1e6" \
+            "let pm_${phase}_deg = 180 + ugf_deg_$phase" \
+            "print ugf_${phase}_mhz" \
+            "print pm_${phase}_deg"
+    }
+
+    # the worse loop, p2 on a tie
+    lappend lines "" "* worse loop" \
+        "if pm_p1_deg < pm_p2_deg" \
+        "  let pm_deg = pm_p1_deg" \
+        "  let ugf_mhz = ugf_p1_mhz" \
+        "else" \
+        "  let pm_deg = pm_p2_deg" \
+        "  let ugf_mhz = ugf_p2_mhz" \
+        "end" \
         "print ugf_mhz" \
         "print pm_deg" \
         ".endc"
