@@ -268,13 +268,22 @@ test dcgain-switches {S4 is open in p1, the CMFB and int2 switches closed in p1 
 
 test dcgain-copies {each phase has a voltage and a current copy, antiphase on the two sides} -body {
     set text [dcgain_text short]
-    list [regexp -all -inline -line {^vprobe_\S+ .* ac 1.*$} $text] \
+    list [regexp -all -inline -line {^v(?:hold|top|dac|vcmo) .*$} $text] \
+        [regexp -all -inline -line {^vprobe_\S+ .* ac 1.*$} $text] \
         [regexp -all -inline -line {^iinject_\S+ .*$} $text] \
-        [regexp -all -line {^xsum_[pn]_p1_[vi] +\S+ hold 0 summing_p1$} $text] \
+        [regexp -all -line {^xsum_[pn]_p1_[vi] +\S+ top 0 summing_p1$} $text] \
         [regexp -all -line {^xload_[pn]_p1_[vi] +\S+ vcmfb_mid hold vdd 0 load_p1$} $text] \
         [regexp -all -line {^xsum_[pn]_p2_[vi] +\S+ dac 0 summing_p2$} $text] \
         [regexp -all -line {^xload_[pn]_p2_[vi] +\S+ vcmfb_mid dac vcmo 0 load_p2$} $text]
-} -result {{{vprobe_p_p2_v sum_p_p2_v gate_p_p2_v dc 0 ac 1} {vprobe_n_p2_v sum_n_p2_v gate_n_p2_v dc 0 ac 1 180} {vprobe_p_p1_v sum_p_p1_v gate_p_p1_v dc 0 ac 1} {vprobe_n_p1_v sum_n_p1_v gate_n_p1_v dc 0 ac 1 180}} {{iinject_p_p2_i 0 gate_p_p2_i dc 0 ac 1} {iinject_n_p2_i 0 gate_n_p2_i dc 0 ac 1 180} {iinject_p_p1_i 0 gate_p_p1_i dc 0 ac 1} {iinject_n_p1_i 0 gate_n_p1_i dc 0 ac 1 180}} 4 4 4 4}
+} -result {{{vhold hold 0 {vcmi}} {vtop  top  0 {vcmi+0.01}} {vdac  dac  0 {vdd/2+fullscale/2}} {vvcmo vcmo 0 {vdd/2}}} {{vprobe_p_p2_v sum_p_p2_v gate_p_p2_v dc 0 ac 1} {vprobe_n_p2_v sum_n_p2_v gate_n_p2_v dc 0 ac 1 180} {vprobe_p_p1_v sum_p_p1_v gate_p_p1_v dc 0 ac 1} {vprobe_n_p1_v sum_n_p1_v gate_n_p1_v dc 0 ac 1 180}} {{iinject_p_p2_i 0 gate_p_p2_i dc 0 ac 1} {iinject_n_p2_i 0 gate_n_p2_i dc 0 ac 1 180} {iinject_p_p1_i 0 gate_p_p1_i dc 0 ac 1} {iinject_n_p1_i 0 gate_n_p1_i dc 0 ac 1 180}} 4 4 4 4}
+
+test dcgain-differential {the loop quantities of both phases are taken between the sides} -body {
+    set text [dcgain_text short]
+    lmap phase {p2 p1} {
+        list [regexp -line "^let tv_$phase = -\\(v\\(sum_p_${phase}_v\\) - v\\(sum_n_${phase}_v\\)\\)/\\(v\\(gate_p_${phase}_v\\) - v\\(gate_n_${phase}_v\\)\\)\$" $text] \
+            [regexp -line "^let probe_$phase = \\(i\\(vprobe_p_${phase}_i\\) - i\\(vprobe_n_${phase}_i\\)\\)/2\$" $text]
+    }
+} -result {{1 1} {1 1}}
 
 test dcgain-prints {every point's gain, the least and both loops' figures are printed} -body {
     set text [dcgain_text long]

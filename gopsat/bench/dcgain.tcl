@@ -37,6 +37,12 @@ namespace eval gopsat::bench::dcgain {
     variable sweep  {dec 50 1e3 1e10}
     variable mim    sky130_fd_pr__cap_mim_m3_1
     variable tables [file join $gopsat::root tables]
+
+    # Cs's top plate sits this far above vcmi in the p1 copies. The kit's
+    # off lvt NMOS shows 11 fF at its source and 15.6 fF at its drain near
+    # VDS = 0, so S4's orientation must not rest on the sign of the
+    # summing node's microvolt offset, which differs between the sides.
+    variable lift   0.01
 }
 
 gopsat::bench::register dcgain
@@ -109,8 +115,8 @@ proc gopsat::bench::dcgain::elements {context values} {
     # Cs's bottom plate is on a held node, so its parasitic is left out.
     lappend lines "* summing node in p2" ".subckt summing_p2 sum dac vss" \
         {*}[mim cs sum dac [dict get $context cs_units] $values 0] ".ends summing_p2" ""
-    lappend lines "* summing node in p1" ".subckt summing_p1 sum hold vss" \
-        [transistor s4 hold vss sum $values S4] ".ends summing_p1" ""
+    lappend lines "* summing node in p1" ".subckt summing_p1 sum top vss" \
+        [transistor s4 top vss sum $values S4] ".ends summing_p1" ""
 
     set sense [mim sense vcmfb out [dict get $values sense] $values]
     lappend lines "* output in p2" ".subckt load_p2 out vcmfb dac vcmo vss" {*}$sense \
@@ -137,6 +143,7 @@ proc gopsat::bench::dcgain::deck {context form} {
     variable servo
     variable choke
     variable sweep
+    variable lift
     variable $form
     set points [set $form]
     if {"mid" ni [lmap {name fraction offset} $points {set name}]} {
@@ -193,10 +200,11 @@ proc gopsat::bench::dcgain::deck {context form} {
     # share the mid point's levels, so their operating point is its own.
     lappend lines "" {*}[gopsat::bench::rule "Loops in p2 and p1"] \
         "vhold hold 0 {vcmi}" \
+        "vtop  top  0 {vcmi+[gopsat::bench::number $lift]}" \
         "vdac  dac  0 {vdd/2+fullscale/2}" \
         "vvcmo vcmo 0 {vdd/2}"
     foreach phase {p2 p1} {
-        set summing [dict get {p2 "dac 0 summing_p2" p1 "hold 0 summing_p1"} $phase]
+        set summing [dict get {p2 "dac 0 summing_p2" p1 "top 0 summing_p1"} $phase]
         set load [dict get {p2 "vcmfb_mid dac vcmo 0 load_p2" p1 "vcmfb_mid hold vdd 0 load_p1"} $phase]
         foreach copy {v i} {
             set tag ${phase}_$copy
@@ -238,11 +246,13 @@ proc gopsat::bench::dcgain::deck {context form} {
     # With Tv = -v(sum)/v(gate) and the probe current I of the current
     # copy, T = (Tv Ti - 1)/(Tv + Ti + 2) and Ti = -I/(1 + I). It is
     # written without Ti, because I is -1 where the gate draws nothing.
+    # Every quantity is taken between the sides, so that the copies' open
+    # common-mode loop adds nothing.
     lappend lines "" "* loop gains" "ac $sweep"
     foreach phase {p2 p1} {
         lappend lines \
-            "let tv_$phase = -v(sum_p_${phase}_v)/v(gate_p_${phase}_v)" \
-            "let probe_$phase = i(vprobe_p_${phase}_i)" \
+            "let tv_$phase = -(v(sum_p_${phase}_v) - v(sum_n_${phase}_v))/(v(gate_p_${phase}_v) - v(gate_n_${phase}_v))" \
+            "let probe_$phase = (i(vprobe_p_${phase}_i) - i(vprobe_n_${phase}_i))/2" \
             "let loop_$phase = -(1 + probe_$phase + tv_$phase*probe_$phase)/(tv_$phase*(1 + probe_$phase) + probe_$phase + 2)" \
             "let loop_db_$phase = db(loop_$phase)" \
             "let loop_deg_$phase = cph(loop_$phase)*180/pi" \
