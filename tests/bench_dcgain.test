@@ -39,9 +39,10 @@ proc sizes_with {pattern replacement} {
 }
 
 # One run on a stand-in, kept for the tests that read it. Each element
-# subcircuit of the p side's voltage copies is also placed alone behind
-# an AC source at its node's level, the stand-in's output sitting at
-# VDD/2, so that the hand figures take the same kit devices. The kit
+# subcircuit of the p side's voltage copies, and Ci with its output held,
+# is also placed alone behind an AC source at its node's level, the
+# stand-in's output sitting at VDD/2, so that the hand figures take the
+# same kit devices. The kit
 # library and the stand-in go after the title, and the end marker before
 # the end of the control block.
 proc dcgain_run {standin form {sizes ""}} {
@@ -56,17 +57,23 @@ proc dcgain_run {standin form {sizes ""}} {
         set probes {}
         set names {}
         set reads {}
-        foreach phase {p2 p1} {
-            foreach {element node source} {load out "0 dc {vdd/2}" sum sum "inn_mid dc 0"} {
-                set pattern "^x${element}_p_${phase}_v\\s+${node}_p_${phase}_v\\s+(.+)\$"
-                if {![regexp -line $pattern $text -> ports]} {
-                    error "deck has no x${element}_p_${phase}_v"
-                }
-                set name y${element}_$phase
-                lappend probes "v$name $name $source ac 1" "x$name $name $ports"
-                lappend names ${name}_re ${name}_im
-                lappend reads "let ${name}_re = -real(i(v$name))" "let ${name}_im = -imag(i(v$name))"
+        foreach {name pattern source} {
+            yload_p2 {^xload_p_p2_v\s+out_p_p2_v\s+(.+)$} "0 dc {vdd/2}"
+            ysum_p2  {^xsum_p_p2_v\s+sum_p_p2_v\s+(.+)$}  "inn_mid dc 0"
+            yload_p1 {^xload_p_p1_v\s+out_p_p1_v\s+(.+)$} "0 dc {vdd/2}"
+            ysum_p1  {^xsum_p_p1_v\s+sum_p_p1_v\s+(.+)$}  "inn_mid dc 0"
+            yci      {^xci_p_p2_v\s+sum_p_p2_v\s+out_p_p2_v\s+(.+)$} "inn_mid dc 0"
+        } {
+            if {![regexp -line $pattern $text -> ports]} {
+                error "deck has no line like $pattern"
             }
+            if {$name eq "yci"} {
+                set ports "yci_out $ports"
+                lappend probes "vyci_out yci_out 0 dc {vdd/2}"
+            }
+            lappend probes "v$name $name $source ac 1" "x$name $name $ports"
+            lappend names ${name}_re ${name}_im
+            lappend reads "let ${name}_re = -real(i(v$name))" "let ${name}_im = -imag(i(v$name))"
         }
         set lines [split $text \n]
         set deck [join [list [lindex $lines 0] ".lib \"[gopsat::ngspice::library]\" tt" \
@@ -248,7 +255,7 @@ proc element_caps {text cell} {
 test dcgain-units {Ci, Cs and the loads are kit MIM units of the sizes, plates as in int1} -body {
     set text [dcgain_text short]
     lmap cell {feedback summing_p2 load_p2 load_p1} {element_caps $text $cell}
-} -result {{{ci sum out 4.85 4.85 48 1}} {{cs sum dac 4.85 4.85 12 0}} {{sense vcmfb out 4.85 4.85 3 1}} {{sense vcmfb out 4.85 4.85 3 1} {refresh refresh_top refresh_bottom 4.85 4.85 2 1} {cs2 hold int2_bottom 4.85 4.85 6 1}}}
+} -result {{{ci sum out 4.85 4.85 48 1}} {{cs cs_top cs_bottom 4.85 4.85 12 1}} {{sense vcmfb out 4.85 4.85 3 1}} {{sense vcmfb out 4.85 4.85 3 1} {refresh refresh_top refresh_bottom 4.85 4.85 2 1} {cs2 hold int2_bottom 4.85 4.85 6 1}}}
 
 # switches of an element subcircuit as name, gate, device, W, L and fingers
 proc element_switches {text cell} {
@@ -261,10 +268,10 @@ proc element_switches {text cell} {
     }
 }
 
-test dcgain-switches {S4 is open in p1, the CMFB and int2 switches closed in p1 and open in p2} -body {
+test dcgain-switches {S3 and S4 closed in p2, S4 open in p1, the CMFB and int2 switches closed in p1 and open in p2} -body {
     set text [dcgain_text short]
-    lmap cell {summing_p1 load_p2 load_p1} {element_switches $text $cell}
-} -result {{{s4 vss sky130_fd_pr__nfet_01v8_lvt 2 0.35 15}} {{cmfb vss sky130_fd_pr__nfet_03v3_nvt 2 0.5 1} {int2 vss sky130_fd_pr__nfet_03v3_nvt 2 0.5 4}} {{cmfb_out vdd sky130_fd_pr__nfet_03v3_nvt 2 0.5 1} {cmfb_feed vdd sky130_fd_pr__nfet_03v3_nvt 2 0.5 1} {int2 vdd sky130_fd_pr__nfet_03v3_nvt 2 0.5 4}}}
+    lmap cell {summing_p2 summing_p1 load_p2 load_p1} {element_switches $text $cell}
+} -result {{{s4 vdd sky130_fd_pr__nfet_01v8_lvt 2 0.35 15} {s3 vdd sky130_fd_pr__nfet_03v3_nvt 2 0.5 34} {s3d vdd sky130_fd_pr__nfet_03v3_nvt 2 0.5 34}} {{s4 vss sky130_fd_pr__nfet_01v8_lvt 2 0.35 15}} {{cmfb vss sky130_fd_pr__nfet_03v3_nvt 2 0.5 1} {int2 vss sky130_fd_pr__nfet_03v3_nvt 2 0.5 4}} {{cmfb_out vdd sky130_fd_pr__nfet_03v3_nvt 2 0.5 1} {cmfb_feed vdd sky130_fd_pr__nfet_03v3_nvt 2 0.5 1} {int2 vdd sky130_fd_pr__nfet_03v3_nvt 2 0.5 4}}}
 
 test dcgain-copies {each phase has a voltage and a current copy, antiphase on the two sides} -body {
     set text [dcgain_text short]
@@ -273,9 +280,9 @@ test dcgain-copies {each phase has a voltage and a current copy, antiphase on th
         [regexp -all -inline -line {^iinject_\S+ .*$} $text] \
         [regexp -all -line {^xsum_[pn]_p1_[vi] +\S+ top 0 summing_p1$} $text] \
         [regexp -all -line {^xload_[pn]_p1_[vi] +\S+ vcmfb_mid hold vdd 0 load_p1$} $text] \
-        [regexp -all -line {^xsum_[pn]_p2_[vi] +\S+ dac 0 summing_p2$} $text] \
+        [regexp -all -line {^xsum_[pn]_p2_[vi] +\S+ dac vdd 0 summing_p2$} $text] \
         [regexp -all -line {^xload_[pn]_p2_[vi] +\S+ vcmfb_mid dac vcmo 0 load_p2$} $text]
-} -result {{{vhold hold 0 {vcmi}} {vtop  top  0 {vcmi+0.01}} {vdac  dac  0 {vdd/2+fullscale/2}} {vvcmo vcmo 0 {vdd/2}}} {{vprobe_p_p2_v sum_p_p2_v gate_p_p2_v dc 0 ac 1} {vprobe_n_p2_v sum_n_p2_v gate_n_p2_v dc 0 ac 1 180} {vprobe_p_p1_v sum_p_p1_v gate_p_p1_v dc 0 ac 1} {vprobe_n_p1_v sum_n_p1_v gate_n_p1_v dc 0 ac 1 180}} {{iinject_p_p2_i 0 gate_p_p2_i dc 0 ac 1} {iinject_n_p2_i 0 gate_n_p2_i dc 0 ac 1 180} {iinject_p_p1_i 0 gate_p_p1_i dc 0 ac 1} {iinject_n_p1_i 0 gate_n_p1_i dc 0 ac 1 180}} 4 4 4 4}
+} -result {{{vhold hold 0 {vcmi}} {vtop  top  0 {vcmi+0.01}} {vdac  dac  0 {vdd/2-fullscale/2}} {vvcmo vcmo 0 {vdd/2}}} {{vprobe_p_p2_v sum_p_p2_v gate_p_p2_v dc 0 ac 1} {vprobe_n_p2_v sum_n_p2_v gate_n_p2_v dc 0 ac 1 180} {vprobe_p_p1_v sum_p_p1_v gate_p_p1_v dc 0 ac 1} {vprobe_n_p1_v sum_n_p1_v gate_n_p1_v dc 0 ac 1 180}} {{iinject_p_p2_i 0 gate_p_p2_i dc 0 ac 1} {iinject_n_p2_i 0 gate_n_p2_i dc 0 ac 1 180} {iinject_p_p1_i 0 gate_p_p1_i dc 0 ac 1} {iinject_n_p1_i 0 gate_n_p1_i dc 0 ac 1 180}} 4 4 4 4}
 
 test dcgain-differential {the loop quantities of both phases are taken between the sides} -body {
     set text [dcgain_text short]
@@ -364,12 +371,12 @@ proc loop_misses {run phase} {
         [expr {abs($error) <= 0.2 ? "pm" : "pm off by $error degrees"}]
 }
 
-test dcgain-cs-run {the p2 summing element reads 12 MIM units at 1 MHz within 0.1 %, so m reaches the kit device} -body {
+test dcgain-ci-run {Ci reads 48 MIM units at 1 MHz within 0.1 %, so m reaches the kit device} -body {
     set run [dcgain_run rising short]
-    set y [admittance [dict get $run admittances] ysum_p2 1e6]
-    set ratio [expr {[lindex $y 1] / (2 * acos(-1) * 1e6) / (12 * [dict get $run context unit])}]
-    expr {abs($ratio - 1) <= 0.001 ? "cs" : "cs ratio $ratio"}
-} -result cs
+    set y [admittance [dict get $run admittances] yci 1e6]
+    set ratio [expr {[lindex $y 1] / (2 * acos(-1) * 1e6) / (48 * [dict get $run context unit])}]
+    expr {abs($ratio - 1) <= 0.001 ? "ci" : "ci ratio $ratio"}
+} -result ci
 
 test dcgain-loop-p2 {p2 loop: unity-gain frequency within 0.2 % and phase margin within 0.2 degrees of the hand figures} -body {
     loop_misses [dcgain_run rising short] p2

@@ -38,10 +38,10 @@ namespace eval gopsat::bench::dcgain {
     variable mim    sky130_fd_pr__cap_mim_m3_1
     variable tables [file join $gopsat::root tables]
 
-    # Cs's top plate sits this far above vcmi in the p1 copies. The kit's
-    # off lvt NMOS shows 11 fF at its source and 15.6 fF at its drain near
-    # VDS = 0, so S4's orientation must not rest on the sign of the
-    # summing node's microvolt offset, which differs between the sides.
+    # Cs's top plate sits this far above vcmi in the p1 copies. Just either
+    # side of VDS = 0 the kit's off lvt NMOS shows about 11 fF at its source
+    # and 16 fF at its drain, so S4's orientation must not rest on the sign
+    # of the summing node's microvolt offset, which differs between sides.
     variable lift   0.01
 }
 
@@ -65,7 +65,7 @@ proc gopsat::bench::dcgain::values {context} {
         sense [{*}$get cap cmfb_sense units count] \
         refresh [{*}$get cap cmfb_refresh units count] \
         bottom [gopsat::size::bottom_cap [dict create table [gopsat::tables::read tt $tables]] $w $l]]
-    foreach position {S4 CMFB} {
+    foreach position {S3 S4 CMFB} {
         dict set values $position [list [{*}$get switch $position device] \
             [{*}$get switch $position finger_w number] \
             [{*}$get switch $position finger_l number] \
@@ -87,15 +87,11 @@ proc gopsat::bench::dcgain::load {context values} {
 # ------------------------------------------------------------------------------
 
 # MIM units from top to bottom, and their bottom plate to vss
-proc gopsat::bench::dcgain::mim {name top bottom units values {plate 1}} {
+proc gopsat::bench::dcgain::mim {name top bottom units values} {
     variable mim
     set w [gopsat::bench::number [dict get $values w]]
     set l [gopsat::bench::number [dict get $values l]]
-    set lines [list "x$name $top $bottom $mim W=$w L=$l m=$units"]
-    if {$plate} {
-        lappend lines "c${name}_bottom $bottom vss {$units*cbottom}"
-    }
-    return $lines
+    list "x$name $top $bottom $mim W=$w L=$l m=$units" "c${name}_bottom $bottom vss {$units*cbottom}"
 }
 
 proc gopsat::bench::dcgain::transistor {name drain gate source values position} {
@@ -104,17 +100,20 @@ proc gopsat::bench::dcgain::transistor {name drain gate source values position} 
 }
 
 # Ci, and each phase's elements on the summing node and the output as
-# one-port subcircuits. In p2 the resistance of S3 and S4 is left out, so
-# Cs runs from the summing node to the DAC level. The far sides of the
+# one-port subcircuits. In p2, Cs reaches the summing node through S4 and
+# the DAC level through S3 and a decision switch. The far sides of the
 # open switches sit on the levels that the other phase's switches hold.
 proc gopsat::bench::dcgain::elements {context values} {
     set lines {}
     lappend lines "* Ci, top plate on the summing node" ".subckt feedback sum out vss" \
         {*}[mim ci sum out [dict get $context ci_units] $values] ".ends feedback" ""
 
-    # Cs's bottom plate is on a held node, so its parasitic is left out.
-    lappend lines "* summing node in p2" ".subckt summing_p2 sum dac vss" \
-        {*}[mim cs sum dac [dict get $context cs_units] $values 0] ".ends summing_p2" ""
+    lappend lines "* summing node in p2" ".subckt summing_p2 sum dac vdd vss" \
+        [transistor s4 cs_top vdd sum $values S4] \
+        {*}[mim cs cs_top cs_bottom [dict get $context cs_units] $values] \
+        [transistor s3 cs_bottom vdd dac_side $values S3] \
+        [transistor s3d dac_side vdd dac $values S3] \
+        ".ends summing_p2" ""
     lappend lines "* summing node in p1" ".subckt summing_p1 sum top vss" \
         [transistor s4 top vss sum $values S4] ".ends summing_p1" ""
 
@@ -194,17 +193,20 @@ proc gopsat::bench::dcgain::deck {context form} {
             $name $name $name $name $name $name $level $common]
     }
 
+    # Both sides take refn as the DAC level, where S3 conducts best and
+    # the p2 margin is least, 0.2 to 0.6 degrees under that at refp.
+    lappend lines "" {*}[gopsat::bench::rule "Loops in p2 and p1"] \
+        "vhold hold 0 {vcmi}" \
+        "vtop  top  0 {vcmi+[gopsat::bench::number $lift]}" \
+        "vdac  dac  0 {vdd/2-fullscale/2}" \
+        "vvcmo vcmo 0 {vdd/2}"
+
     # Middlebrook's double injection in Tian's form: one copy takes the
     # voltage and the other the current, both antiphase on the two sides
     # and placed between the summing node and the OTA's gate. The copies
     # share the mid point's levels, so their operating point is its own.
-    lappend lines "" {*}[gopsat::bench::rule "Loops in p2 and p1"] \
-        "vhold hold 0 {vcmi}" \
-        "vtop  top  0 {vcmi+[gopsat::bench::number $lift]}" \
-        "vdac  dac  0 {vdd/2+fullscale/2}" \
-        "vvcmo vcmo 0 {vdd/2}"
     foreach phase {p2 p1} {
-        set summing [dict get {p2 "dac 0 summing_p2" p1 "top 0 summing_p1"} $phase]
+        set summing [dict get {p2 "dac vdd 0 summing_p2" p1 "top 0 summing_p1"} $phase]
         set load [dict get {p2 "vcmfb_mid dac vcmo 0 load_p2" p1 "vcmfb_mid hold vdd 0 load_p1"} $phase]
         foreach copy {v i} {
             set tag ${phase}_$copy
