@@ -47,7 +47,7 @@ proc gopsat::bench::context {path} {
         foreach {edge_name expected} [list rise $rise fall $fall] {
             set given [{*}$get clock $phase $edge_name]
             if {![string is double -strict $given] || abs($given - $expected) > 1e-13} {
-                error "$path: clock $phase $edge_name is $given s, where the period, gap and lead give $expected s"
+                error "$path: clock $phase $edge_name is $given s, where the period, gap and lead give [number $expected] s"
             }
         }
     }
@@ -173,9 +173,9 @@ proc gopsat::bench::at {cycle offset} {
     return "start+[number [expr {2 * $cycle + $offset}]]*half"
 }
 
-# Source holding values(k) through cycle k. Each change takes one edge and
-# starts at the offset within its cycle, so it can be placed where the
-# switches that see the node are open.
+# Source that takes values(k) at the offset within cycle k and holds it
+# until the offset within cycle k + 1. Each change takes one edge, so it
+# can be placed where the switches that see the node are open.
 proc gopsat::bench::staircase {name node values offset} {
     set points [list 0 [lindex $values 0]]
     for {set k 1} {$k < [llength $values]} {incr k} {

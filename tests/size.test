@@ -330,6 +330,45 @@ test size-loop-tone-band {a tone past the band is refused} -body {
 } -returnCodes error -result {size: sndr tone of 300 cycles is not a whole number inside the band (3 to 253)}
 
 # ------------------------------------------------------------------------------
+# Phase margin
+# ------------------------------------------------------------------------------
+
+# A pole at the unity-gain frequency takes 45 degrees, and a dominant pole
+# at a gain of 1e4 takes 89.9943.
+test size-phase-margin-hand {a pole at the unity-gain frequency leaves 45 degrees, a far one 90} -body {
+    lmap pole {1e8 1e13} {format %.3f [lindex [gopsat::size::phase_margin 1e8 1e4 $pole] 1]}
+} -result {45.006 90.005}
+
+test size-phase-margin-worse {the loop of higher unity-gain frequency sets the margin, in either order} -body {
+    lmap unities {{1e8 2e8} {2e8 1e8}} {
+        lassign [gopsat::size::phase_margin $unities 1e4 2e8] unity margin
+        format "%.3g %.3f" $unity $margin
+    }
+} -result {{2e+08 45.006} {2e+08 45.006}}
+
+# an OTA whose figures meet settle and noise everywhere, with the margins given
+proc margin_ota {margins} {
+    set figures [dict create]
+    foreach corner {tt ss_lv ff_hv} margin $margins {
+        dict set figures $corner [dict create ts_p2 5e-9 ts_p1 5e-9 noise 40e-6 phase_margin $margin]
+    }
+    dict create figures $figures
+}
+
+test size-phase-margin-short {a margin just under the target, at any corner, is the shortfall; one just over is not} -body {
+    set design [gopsat::size::load $targets]
+    dict set design targets phase_margin_least 25.0
+    list [gopsat::size::shortfall $design [margin_ota {30 24.9 40}]] \
+        [gopsat::size::shortfall $design [margin_ota {24.9 30 40}]] \
+        [gopsat::size::shortfall $design [margin_ota {25.1 30 40}]]
+} -match glob -result {{phase_margin ss_lv 24.9 25.0 1.004*} {phase_margin tt 24.9 25.0 1.004*} {}}
+
+test size-phase-margin-negative {a loop past instability is farther short than any margin above zero} -body {
+    set design [gopsat::size::load $targets]
+    lindex [gopsat::size::shortfall $design [margin_ota {1 -5 40}]] 1
+} -result ss_lv
+
+# ------------------------------------------------------------------------------
 # Whole runs
 # ------------------------------------------------------------------------------
 
