@@ -43,8 +43,10 @@ built yet, the pending row that stands for it is named.
        to 500 ns. The patch divides the finger count and keeps every finger
        inside the bins.
      - the swfinger cells refuse a W under 0.42 um (``tests/swfinger.test``);
-       the bench is not built yet (``int1:spec:settle``,
-       ``gopsat:fault:switch_w_div8``)
+       the settle bench times the step against a run with the measured
+       cycle stretched to 500 ns (``tests/bench_settle.test``), and the
+       fault ``switch_w_div8`` (S1 and S2 at one finger each) fails
+       ``spec:settle/schematic`` in signoff's faults check
    * - DR3
      - One open Ci unit moves the differential coefficient by 1/(2(N - 1)),
        which finite gain can cancel, so the coef row may still pass.
@@ -64,10 +66,10 @@ built yet, the pending row that stands for it is named.
      - The tool predicts the shift and the coef bench takes the worst level.
        A fault inside the row is listed with its figure, and switches are not
        enlarged to show it.
-     - ``gopsat size`` predicts +0.26 % to +0.35 % with the phases
-       swapped, a predicted miss, and the switches are sized without regard
-       to it; the bench is not built yet
-       (``gopsat:fault:early_phase_swapped``)
+     - ``gopsat size`` predicts +0.19 % to +0.28 % with the phases
+       swapped, and the switches are sized without regard to it; on the
+       schematic the coef bench moves from -0.13 % to +0.35 % at tt, a
+       listed miss inside the row (``int1:faults:early_phase_swapped``)
    * - DR5
      - A native nfet_03v3_nvt conducts 34 uA at tt with its gate, source and
        body at 0 V, so a native switch near ground stays on.
@@ -153,7 +155,10 @@ following table.
      - high
      - An output that is outside the band at the end of p2 is printed as one
        full clock period (25 ns), which always fails the row.
-     - not built yet (``int1:spec:settle``)
+     - the settle post prints 25 ns for an output outside the band at
+       the end of its window (``settle-p2-just-late``,
+       ``settle-p1-just-late`` in ``tests/bench_settle.test``), and
+       ``switch_w_div8`` reads 25 ns at tt and ss_lv on the schematic
    * - SR2
      - The coef bench divides the step by the sampled input alone, so d and
        db exchanged at S3 pass every row, and the settle step never meets the
@@ -163,7 +168,12 @@ following table.
        checks sign and size of the step against Cs/Ci times the input minus
        the DAC level. The settle bench steps a full-scale input against the
        opposite DAC level.
-     - not built yet (``int1:spec:coef``, ``int1:spec:settle``)
+     - the coef bench fits both decisions with refp apart from refn and
+       fails a wrong sign of k or of the decisions' difference
+       (``bench_coef-k-sign``, ``bench_coef-decision-sign``); int1 with d
+       and db exchanged at S3 reads -170 % at tt
+       (``bench_coef-dac-polarity``); the settle bench samples +FS and
+       integrates against -FS (``settle-decks-input-change``)
    * - SR3
      - int1 is sized and benched without the sampling capacitors of int2.
        With 0.25 pF per side, tau_amp grows from 0.76 pF/gm to 1.16 pF/gm, so
@@ -173,8 +183,10 @@ following table.
        targets, the sizing includes them, and every int1 bench connects that
        switched load.
      - int2's branch is a design target, and the sizing takes its load in
-       p1 and its kick into the recovery (doc/sizing.md, section 2); the
-       benches are not built yet (``gopsat:benches``)
+       p1 and its kick into the recovery (doc/sizing.md, section 2); every
+       int1 bench carries the branch as int2 will build it
+       (``bench-int2-load`` in ``tests/bench.test`` and each bench's deck
+       tests)
    * - SR4
      - A coefficient that falls with the square of the input (0 % to -1.9 %
        at full scale) passes the coef row, but its third harmonic at
@@ -206,7 +218,9 @@ the following table with the test or run that covers each.
      - high
      - Per decision a least-squares line step = k (Vin - Vdac) + c, the
        error k/(Cs/Ci) - 1, signs checked, c printed as an offset.
-     - not built yet (``int1:spec:coef``)
+     - the coef post fits a line per decision and divides by no step, and
+       an ideal integrator with Vin = Vdac among its points reads 0 %
+       (``bench_coef-ideal``, ``bench_coef-exact``)
    * - DR11
      - One tone's SNDR scatters by about 1 dB, more than the loss goal.
      - high
@@ -218,10 +232,12 @@ the following table with the test or run that covers each.
      - high
      - The measured p1 starts with the bottom plate at the opposite DAC
        level.
-     - ``gopsat size`` predicts the fault from the whole bottom-plate move
-       (caught at tt and ss_lv, a predicted miss at ff_hv); the settle
-       bench is not built yet (``int1:spec:settle``,
-       ``gopsat:fault:switch_w_div8``)
+     - the settle bench runs one cycle with Vin = Vdac = -FS before the
+       measured one (``settle-decks-input-change``); with S1 and S2 at one
+       finger each, the p2 window ends 0.19 mV (tt) and 2.1 mV (ss_lv) off
+       the stretched run against a band of 0.138 mV, so the fault reads
+       25 ns there, as ``gopsat size`` predicts, and 8.2 ns at ff_hv, a
+       predicted miss (runs of section 4)
    * - DR13
      - The noise bench counts output noise that is never stored on Ci.
      - high
@@ -236,7 +252,8 @@ the following table with the test or run that covers each.
      - high
      - int2's branch is modelled as built, int1 starts at its peak state,
        and ts_p1_ns is held by a goal before p1e falls.
-     - ``gopsat size`` sizes the OTA for the kick (69 fC per side at tt,
-       80 fC at ss_lv) and predicts the recovery at every corner (6.54 to
-       7.86 ns against a window of 11.55 ns); the bench is not built yet
-       (``int1:spec:settle``, ``gopsat:benches``)
+     - ``gopsat size`` sizes the OTA for the kick and predicts the
+       recovery at every corner; the settle bench starts int1 at its
+       negative peak with int2's DAC level opposite, prints ts_p1_ns, and a
+       goal holds it under 11.55 ns: 7.43, 8.10 and 6.63 ns at tt, ss_lv and
+       ff_hv on the schematic (runs of section 4)

@@ -368,6 +368,33 @@ test size-phase-margin-negative {a loop past instability is farther short than a
     lindex [gopsat::size::shortfall $design [margin_ota {1 -5 40}]] 1
 } -result ss_lv
 
+# The predicted margin at tt against the dcgain bench's worse loop, run by
+# ngspice on the committed netlists. 10 degrees catches a factor of 2 on
+# either side of 60.
+test size-phase-margin-ngspice {the predicted margin at tt lies within 10 degrees of the dcgain bench's} -body {
+    set deck [gopsat::ngspice::read_file [file join $gopsat::root bench dcgain_short.spice]]
+    set text "* phase margin against the dcgain bench\n.lib \"[gopsat::ngspice::library]\" tt\n.temp 27\n"
+    foreach cell {unitcap swfinger_nvt swfinger_nlvt quad ota} {
+        append text ".include \"[file join $gopsat::root netlist $cell.spice]\"\n"
+    }
+    append text [string map [list "\n.endc\n" "\necho GOPSAT DONE\n.endc\n"] \
+        [join [lrange [split $deck \n] 1 end] \n]]
+    set log [gopsat::ngspice::run [scratch] margin $text]
+    set measured [dict get [gopsat::ngspice::read_values $log margin.log] pm_deg]
+    set predicted ""
+    foreach line [split [gopsat::ngspice::read_file [file join $gopsat::root design int1.predict.tsv]] \n] {
+        set fields [split $line \t]
+        if {[lrange $fields 0 2] eq {design phase_margin tt}} {
+            set predicted [lindex $fields 4]
+        }
+    }
+    set difference [expr {$predicted - $measured}]
+    if {abs($difference) > 10} {
+        return "predicted $predicted against $measured degrees, ratio [format %.3f [expr {$predicted / $measured}]]"
+    }
+    return within
+} -result within
+
 # ------------------------------------------------------------------------------
 # Whole runs
 # ------------------------------------------------------------------------------
