@@ -14,9 +14,12 @@ rsync, tcl, tcllib) and stops with a message naming any tool below that is not
 on PATH.
 
 ```
-make          # draws the leaf cells and runs the whole sign-off
-make test     # runs the tests, the prediction check and the sizing
-make size     # sizes int1 from design/int1.tcl and the device tables
+make            # draws the leaf cells and runs the whole sign-off
+make test       # runs the tests, the prediction check and the sizing
+make size       # sizes int1 from design/int1.tcl and the device tables
+make netlist    # writes netlist/ota.spice and netlist/int1.spice from the sizes
+make bench      # writes the testbenches in bench/ from the sizes
+make spec-long  # runs the long forms of the benches in the sign-off
 ```
 
 The Tcl tests end with a line `N passed, N failed`. Failing cases that are
@@ -29,7 +32,12 @@ that `tests/cases/predict/misses.tsv` does not list, or whose error leaves
 the band listed for it, and `make test` runs it after the Tcl tests.
 `make test` then sizes int1 into `build/size` and fails unless the result
 equals the committed sizes and predictions. `make bench-size` times the
-sizing on its own.
+sizing on its own. `make views` writes the netlists and benches under
+`build/`, where the sign-off holds the committed ones equal to them, and
+`.ci/run` runs it before the tests. `gopsat compare --values FILE` sets the
+predicted rows against the values of a sign-off run
+(`build/signoff/int1/spec/values.csv`) and exits 1 when one lies more than
+30 % from its prediction.
 
 ## 2. Tools
 
@@ -62,13 +70,15 @@ The repository keeps one folder per view, as listed in the following table.
 | mag/ | leaf cells, the Magic Tcl that draws each, and `cells.tsv` |
 | tables/ | device fits per corner, written by `gopsat extract` (`make tables`) |
 | design/ | `int1.tcl`, the design targets, and the sizes and predictions that `gopsat size` writes |
-| netlist/ | schematics for LVS |
+| netlist/ | schematics of the leaf cells, and ota.spice and int1.spice, written by `gopsat netlist` |
+| bench/ | signoff testbenches, written by `gopsat bench` |
 | signoff/ | `int1.toml`, the locked `int1.limits.toml`, and `pending` |
 | doc/ | design review table, reports |
 | doc/extraction.md | how the device tables are extracted, and their values |
 | doc/predictions.md | the sizing equations against ngspice, and the known misses |
 | doc/sizing.md | the int1 design, the choices of the sizing and the predicted rows |
-| tests/ | `all.tcl`, test files, `cases/` (own inputs) |
+| doc/benches.md | the netlists and testbenches, and the measured rows |
+| tests/ | `all.tcl`, test files, `cases/` (own inputs), `fixtures/` (a sign-off run's values), `faults/` (planted bugs) |
 
 `gopsat leaf [CELL ...]` redraws the leaf cells listed in `mag/cells.tsv`. A
 view whose content is unchanged is not rewritten.

@@ -1,0 +1,79 @@
+# int1 testbenches
+
+## 1. Design
+
+`gopsat netlist` (`make netlist`) writes `netlist/ota.spice` and
+`netlist/int1.spice` from `design/int1.sizes.tsv`, and `gopsat bench`
+(`make bench`) writes the testbenches in `bench/`. Both name their generator
+in their first line, and `make views` writes them again under `build/`,
+where signoff's rebuilt check holds the committed files equal to them.
+
+The OTA is the folded cascode of the sizing. Its input pair is made of
+repeated quad cells, every other device is one kit transistor whose
+fingers `m` counts, and its common-mode control is the gate port vcmfb.
+int1 holds both sampling halves, the switched-capacitor CMFB and the OTA.
+Every switch is a row of repeated swfinger cells, and every capacitor a row
+of repeated unitcap cells with its bottom plate on the input side. The ports
+are those of the plan, in its order, and are given in the following table.
+
+| Cell | Ports |
+|---|---|
+| ota | inp inn outp outn vcmfb ibias vdd vss |
+| int1 | vinp vinn outp outn refp refn d db vcmi vcmo ibias p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss |
+
+The p side samples vinp on Cs, and its summing node (sump) is the OTA's inn,
+so Ci of the p side closes the loop from outp. d puts refp on the p side in
+p2, so the output steps by a1 ((vinp - vinn) - Vdac) with Vdac = +FS for d
+high. S3 is a p2 switch in series with a d switch to one reference and a db
+switch to the other. The CMFB's refresh capacitors join the output and vcmfb
+in p1 and are charged between vcmo and the sink bias (ibias) in p2. The
+complementary clock ports are not used by the NMOS switches of this sizing.
+
+Each bench is a signoff deck with a title line, fed from {vdd}, whose
+figures are printed as `name = value`. The short forms run in CI, and the
+long forms (finer steps, more points or cycles) run with `make spec-long`.
+Every int1 bench carries int2's input branch on both outputs as int2 will
+build it: Cs2 of six kit MIM units with 20 fF of wiring, whose bottom plate
+samples int1's output in p1 and goes to int2's DAC level in p2, opposite to
+int1's output, and whose top plate is held by a p1e switch and taken to
+int2's summing node in p2. Its switches are four native fingers of the S1
+type.
+
+## 2. Benches
+
+The benches are described in the following table.
+
+| Bench | Cell | Measurement | Figures |
+|---|---|---|---|
+| dcgain | ota | One OTA copy per output point, held by a differential and a common-mode servo through 1 GOhm and 1 F; gain from .ac at 10 Hz. Two more copies close the p1 and p2 loops of int1 with kit capacitors and switches, and double injection gives their loop gain. | gain_db (least of the points), gain_db_low, _mid, _high, pm_p1_deg, pm_p2_deg, ugf_p1_mhz, ugf_p2_mhz |
+| settle | int1 | int1 starts at the negative peak state with int2's DAC level opposite. One cycle with Vin = Vdac = -FS leaves the bottom plates at -FS, then +FS is sampled and integrated against -FS. A second run stretches only the measured cycle to 500 ns a phase. | ts_ns, ts_p1_ns, ts_p2_ns, the reference and end levels |
+| coef | int1 | Seven input levels (thirteen in the long form), each with d high and d low, every fitted step from the same state; a least-squares line per decision | err_pct, err_high_pct, err_low_pct, k and c per decision, dac_err_pct |
+| noise | int1 | Static .noise of int1 in p1 and p2 across Cs with the switch loops' noise set to 4kT R, the OTA's output noise from an OTA-alone .noise, and its flicker from fs/16384 to 625 kHz | vn_uvrms and its parts |
+| supply | int1 | Zero input with alternating decisions, as the loop idles, ten settling cycles and eight averaged (twenty and forty in the long form) | idd_ua, ivdd_ua, ibias_ua |
+
+The settle band is 0.1 % of the full-scale output step (a1 2 FS, 138 uV)
+around the stretched run's value at the end of the same window. An output
+that is still outside the band when its window ends is printed as the full
+period, 25 ns. The coef error is the worse of k/(Cs/Ci) - 1 of the two
+decisions. A wrong sign of k, or of the difference between the decisions,
+prints a failing figure (about -200 %). No error is divided by a step.
+
+The noise bench departs from the row's text, which asks for a transient
+with trnoise sources. A trnoise grid of 100 ps kept 83 % of the p1 switch
+noise and 25 % of the p2 switch noise, whose bands reach 1 to 10 GHz, and a
+grid of 10 ps cost about 30 s of CPU a cycle. The switch loops are therefore
+integrated in static phases. The kit's switch models give 0.5 to 0.8 of
+4kT/Ron at zero drain-source voltage, so each loop is probed for its
+resistance and its noise set to 4kT R.
+
+## 3. Results
+
+The figures come from `signoff run signoff/int1.toml`, run on this machine
+on 2026-12-25 (section 4 names the run), on the schematic netlists. They
+are given in the following table with the row's limit.
+
+RESULTS
+
+## 4. Runs
+
+RUNS
