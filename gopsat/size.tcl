@@ -1360,13 +1360,10 @@ proc gopsat::size::meets {design ota} {
     expr {[shortfall $design $ota] eq ""}
 }
 
-# 5. The folded cascode for one input gm/ID. Every pair of source and
-# cascode lengths is tried, the tail current is searched by bisection
-# for the least that meets settle and noise, and the pair of least
-# current that meets gain and current is kept.
-proc gopsat::size::amplifier {design caps scale switches gm_id} {
-    variable lengths
-    variable max_steps
+# Current densities and bias fingers of one choice of input gm/ID and
+# lengths, at the swing corner. ibias feeds the vbn diode, and the three
+# branches it mirrors into run at the bias share of it.
+proc gopsat::size::plan {design gm_id l_source l_cascode l_pcascode} {
     variable quad_units
     set targets [dict get $design targets]
     set design_corner [dict get $targets swing_corner]
@@ -1375,10 +1372,32 @@ proc gopsat::size::amplifier {design caps scale switches gm_id} {
     set pfet sky130_fd_pr__pfet_01v8_lvt
     set quad [leaf_params quad]
     set l_input [dict get $quad l]
-    set quad_width [expr {$quad_units * [dict get $quad w]}]
     set width [lindex [finger nlvt] 0]
     set ibias [dict get $targets ibias]
-    set density_in [density $corner $pfet $l_input $gm_id]
+    set density_n [density $corner $nfet $l_source [dict get $targets gm_id_sink]]
+    set density_p [density $corner $pfet $l_source [dict get $targets gm_id_load]]
+    set bias_n [expr {max(1, int(round($ibias / ($density_n * $width))))}]
+    set mirror_n [expr {max(1, int(round([dict get $targets bias_share] * $bias_n)))}]
+    set branch [expr {$ibias * $mirror_n / $bias_n}]
+    set bias_p [expr {max(1, int(round($branch / ($density_p * $width))))}]
+    dict create design_corner $design_corner l_input $l_input \
+        l_source $l_source l_cascode $l_cascode l_pcascode $l_pcascode \
+        width $width quad_width [expr {$quad_units * [dict get $quad w]}] \
+        density_in [density $corner $pfet $l_input $gm_id] \
+        density_nc [density $corner $nfet $l_cascode [dict get $targets gm_id_ncascode]] \
+        density_pc [density $corner $pfet $l_pcascode [dict get $targets gm_id_pcascode]] \
+        bias_n $bias_n mirror_n $mirror_n bias_p $bias_p branch $branch \
+        finger_n [expr {$ibias / $bias_n}] finger_p [expr {$branch / $bias_p}]
+}
+
+# 5. The folded cascode for one input gm/ID. Every pair of source and
+# cascode lengths is tried, the tail current is searched by bisection
+# for the least that meets settle and noise, and the pair of least
+# current that meets gain and current is kept.
+proc gopsat::size::amplifier {design caps scale switches gm_id} {
+    variable lengths
+    variable max_steps
+    set targets [dict get $design targets]
 
     set best ""
     set tried {}
@@ -1393,21 +1412,7 @@ proc gopsat::size::amplifier {design caps scale switches gm_id} {
     }
     foreach combo $combos {
         lassign $combo l_source l_cascode l_pcascode
-        set density_n [density $corner $nfet $l_source [dict get $targets gm_id_sink]]
-        set density_p [density $corner $pfet $l_source [dict get $targets gm_id_load]]
-        # ibias feeds the vbn diode, and the three branches it mirrors into
-        # run at the bias share of it
-        set bias_n [expr {max(1, int(round($ibias / ($density_n * $width))))}]
-        set mirror_n [expr {max(1, int(round([dict get $targets bias_share] * $bias_n)))}]
-        set branch [expr {$ibias * $mirror_n / $bias_n}]
-        set bias_p [expr {max(1, int(round($branch / ($density_p * $width))))}]
-        set plan [dict create design_corner $design_corner l_input $l_input \
-            l_source $l_source l_cascode $l_cascode l_pcascode $l_pcascode \
-            width $width quad_width $quad_width density_in $density_in \
-            density_nc [density $corner $nfet $l_cascode [dict get $targets gm_id_ncascode]] \
-            density_pc [density $corner $pfet $l_pcascode [dict get $targets gm_id_pcascode]] \
-            bias_n $bias_n mirror_n $mirror_n bias_p $bias_p branch $branch \
-            finger_n [expr {$ibias / $bias_n}] finger_p [expr {$branch / $bias_p}]]
+        set plan [plan $design $gm_id $l_source $l_cascode $l_pcascode]
 
         # Tail finger counts in steps of about 15 %, then bisection
         # between the last that fails and the first that meets. Noise

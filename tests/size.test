@@ -368,6 +368,33 @@ test size-phase-margin-negative {a loop past instability is farther short than a
     lindex [gopsat::size::shortfall $design [margin_ota {1 -5 40}]] 1
 } -result ss_lv
 
+# The review's case: a 2 um NMOS cascode with a 0.35 um PMOS cascode passed
+# the first margin model at about 30 degrees and rang at 13 to 21 degrees
+# in ngspice. Its fold pole must now keep it under the target.
+test size-phase-margin-long-cascode {a 2 um NMOS cascode falls short of the margin at every tail current of the scan} -body {
+    set design [gopsat::size::load $targets]
+    set params [gopsat::size::leaf_params unitcap]
+    set unit [list [dict get $params w] [dict get $params l]]
+    set cs [gopsat::size::sampling_cap $design $unit]
+    set scale [gopsat::size::scale $design]
+    set caps [gopsat::size::capacitors $design [dict get $cs units] [dict get $scale ratio] $unit]
+    set timing [gopsat::size::timing [dict get $design targets]]
+    set common [gopsat::size::input_common_mode $design 12 [dict get $scale full_scale] [dict get $scale ratio]]
+    dict set design a1 [dict get $scale a1]
+    set switches [gopsat::size::switches $design $caps [dict get $scale full_scale] [dict get $common vcmi] \
+        [dict get $scale swing span] $timing]
+    dict set switches vcmi [dict get $common vcmi]
+    set plan [gopsat::size::plan $design 12 2 2 0.35]
+    set margins {}
+    foreach count {100 200 300 400} {
+        set ota [gopsat::size::candidate $design $caps $scale $switches $plan $count]
+        lappend margins [tcl::mathfunc::max {*}[lmap corner {tt ss_lv ff_hv} {
+            dict get $ota figures $corner phase_margin}]]
+    }
+    expr {[tcl::mathfunc::max {*}$margins] < [dict get $design targets phase_margin_least]
+        ? "short" : "margins [join $margins {, }]"}
+} -result short
+
 # The predicted margin at tt against the dcgain bench's worse loop, run by
 # ngspice on the committed netlists. 10 degrees catches a factor of 2 on
 # either side of 60.
