@@ -257,3 +257,80 @@ the following table with the test or run that covers each.
        negative peak with int2's DAC level opposite, prints ts_p1_ns, and a
        goal holds it under 11.55 ns: 7.43, 8.10 and 6.63 ns at tt, ss_lv and
        ff_hv on the schematic (runs of section 4)
+
+4. Review of the phase-margin target
+====================================
+
+The first int1 netlist, with all cascodes at L = 2 um, rang in an int1
+transient, because the sizing held no stability target. A phase-margin
+target was added to the sizing, and one fresh reviewer read that change
+before the benches were signed off. Its seven findings are given in the
+following table with what was done and the test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - PM1
+     - The load node's pole was counted in the loop, although no
+       differential signal passes through it, and the crossover was found
+       with the fold pole's roll-off. A 2 um NMOS cascode with a 0.35 um
+       PMOS cascode read about 30 degrees on that model and 13 to 21 degrees
+       in ngspice.
+     - high
+     - The margin is taken at the unity-gain frequency of the worse loop
+       with the fold pole alone, and the target is 60 degrees.
+     - ``size-phase-margin-hand``, ``size-phase-margin-worse``,
+       ``size-phase-margin-long-cascode`` and ``size-phase-margin-ngspice``
+       (the prediction at tt within 10 degrees of the dcgain bench) in
+       ``tests/size.test``
+   * - PM2
+     - Nothing gated the margin, and the p1 loop was never measured.
+     - high
+     - The dcgain bench measures both loops, and the rows loop_p1 and
+       loop_p2 hold each at 60 degrees or more. signoff's goals see only a
+       run's own figures, so the holds are rows of the design.
+     - ``dcgain-loop-p1``, ``dcgain-loop-p2``, ``dcgain-worse-p1``,
+       ``dcgain-worse-p2`` in ``tests/bench_dcgain.test``, and the rows in
+       ``signoff run``
+   * - PM3
+     - The sizing datasheet stated the model's bias wrongly and named no
+       run.
+     - high
+     - The limits section of the sizing datasheet says that the junctions
+       lower the margin, and the predictions datasheet compares the
+       predicted and measured margins.
+     - the int1 sizing datasheet, section 5, and the prediction check
+       datasheet, section 6
+   * - PM4
+     - The gain margin was given up for the false pole.
+     - medium
+     - The sizing was run again with the corrected model, and the gain
+       margin (49.5 dB) and its reason are written beside the target.
+     - ``design/int1.tcl``; the dcgain bench measures 51.5 to 52.6 dB
+   * - PM5
+     - The plan's sizing procedure, its equations, its prediction check
+       and its benches do not name the phase margin.
+     - medium
+     - Not done: the plan is kept outside this repository. The tool's
+       datasheets describe the criterion.
+     - the int1 sizing datasheet, section 2
+   * - PM6
+     - The model's unity-gain frequency reads high against the loops in
+       ngspice.
+     - medium
+     - Not corrected. Only the margin is compared with a second
+       simulation.
+     - ``size-phase-margin-ngspice`` holds the margin, not the frequency
+   * - PM7
+     - The bench's loop used nominal Ci and Cs and left out Ci's bottom
+       plate.
+     - low
+     - The loops are built from kit MIM units, which follow the corner,
+       with a bottom plate on each.
+     - ``dcgain-units`` in ``tests/bench_dcgain.test``

@@ -224,8 +224,7 @@ proc gopsat::bench::register {name} {
     }
 }
 
-# Every bench's decks are built before any is written, and all are
-# written under temporary names and renamed together.
+# Every bench's decks are built before any is written.
 proc gopsat::bench::run {args} {
     variable sizes
     variable outdir
@@ -237,24 +236,7 @@ proc gopsat::bench::run {args} {
         lappend files {*}[${name}::decks $context]
     }
 
-    set out [dict get $options -out]
-    file mkdir $out
-    if {[catch {
-        foreach {file text} $files {
-            gopsat::ngspice::write_file [file join $out $file.new] $text
-        }
-    } message]} {
-        foreach {file text} $files {
-            file delete -force [file join $out $file.new]
-        }
-        error $message
-    }
-    set written {}
-    foreach {file text} $files {
-        file rename -force [file join $out $file.new] [file join $out $file]
-        lappend written [file join $out $file]
-    }
-    return $written
+    gopsat::ngspice::write_files [dict get $options -out] $files
 }
 
 foreach path [lsort [glob -nocomplain -directory [file join $gopsat::root gopsat bench] *.tcl]] {

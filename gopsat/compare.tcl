@@ -19,25 +19,9 @@ namespace eval gopsat::compare {
 
 # {row corner} -> {value unit} of the rows of the predictions file
 proc gopsat::compare::read_predicted {path} {
-    if {![file readable $path]} {
-        error "$path: no predictions file"
-    }
     set rows [dict create]
-    set header 0
-    set number 0
-    foreach line [split [gopsat::ngspice::read_file $path] \n] {
-        incr number
-        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        set fields [split $line \t]
-        if {!$header} {
-            if {[lrange $fields 0 5] ne {kind name corner figure value unit}} {
-                error "$path:$number: expected the header kind name corner figure value unit"
-            }
-            set header 1
-            continue
-        }
+    foreach row [gopsat::ngspice::read_rows $path {kind name corner figure value unit} "predictions file"] {
+        lassign $row number fields
         lassign $fields kind name corner figure value unit
         if {$kind ne "row"} {
             continue
@@ -46,9 +30,6 @@ proc gopsat::compare::read_predicted {path} {
             error "$path:$number: $name at $corner is '$value', not a number"
         }
         dict set rows [list $name $corner] [list $value $unit]
-    }
-    if {!$header} {
-        error "$path: no header line"
     }
     return $rows
 }

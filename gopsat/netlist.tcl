@@ -27,27 +27,11 @@ namespace eval gopsat::netlist {
 # {block item quantity} -> value. Every line must hold six fields, and a
 # key given twice is an error, so a garbled file never gives a netlist.
 proc gopsat::netlist::read_sizes {path} {
-    if {![file readable $path]} {
-        error "$path: no sizes file"
-    }
     set values [dict create]
-    set number 0
-    set header 0
-    foreach line [split [gopsat::ngspice::read_file $path] \n] {
-        incr number
-        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        set fields [split $line \t]
+    foreach row [gopsat::ngspice::read_rows $path {block item quantity value unit reason} "sizes file"] {
+        lassign $row number fields
         if {[llength $fields] != 6} {
             error "$path:$number: expected six tab-separated fields, found [llength $fields]"
-        }
-        if {!$header} {
-            if {$fields ne {block item quantity value unit reason}} {
-                error "$path:$number: expected the header block item quantity value unit reason"
-            }
-            set header 1
-            continue
         }
         lassign $fields block item quantity value
         set key [list $block $item $quantity]
@@ -55,9 +39,6 @@ proc gopsat::netlist::read_sizes {path} {
             error "$path:$number: $block $item $quantity is given twice"
         }
         dict set values $key $value
-    }
-    if {!$header} {
-        error "$path: no header line"
     }
     return $values
 }
@@ -248,8 +229,7 @@ proc gopsat::netlist::int1 {sizes path} {
 # Writing
 # ------------------------------------------------------------------------------
 
-# Both netlists are built before either is written, and written under
-# temporary names and renamed together.
+# Both netlists are built before either is written.
 proc gopsat::netlist::run {args} {
     variable sizes
     variable outdir
@@ -258,22 +238,5 @@ proc gopsat::netlist::run {args} {
     set values [read_sizes $path]
     set files [list ota.spice [ota $values $path] int1.spice [int1 $values $path]]
 
-    set out [dict get $options -out]
-    file mkdir $out
-    set written {}
-    if {[catch {
-        foreach {name text} $files {
-            gopsat::ngspice::write_file [file join $out $name.new] $text
-        }
-    } message]} {
-        foreach {name text} $files {
-            file delete -force [file join $out $name.new]
-        }
-        error $message
-    }
-    foreach {name text} $files {
-        file rename -force [file join $out $name.new] [file join $out $name]
-        lappend written [file join $out $name]
-    }
-    return $written
+    gopsat::ngspice::write_files [dict get $options -out] $files
 }

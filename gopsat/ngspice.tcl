@@ -173,3 +173,56 @@ proc gopsat::ngspice::write_file {path text} {
     close $channel
     file rename -force $partial $path
 }
+
+# Files (names and texts) into a folder, all or none. Every file is
+# written under a temporary name before any is renamed.
+proc gopsat::ngspice::write_files {folder files} {
+    file mkdir $folder
+    if {[catch {
+        foreach {name text} $files {
+            write_file [file join $folder $name.new] $text
+        }
+    } message]} {
+        foreach {name text} $files {
+            file delete -force [file join $folder $name.new]
+        }
+        error $message
+    }
+    set written {}
+    foreach {name text} $files {
+        file rename -force [file join $folder $name.new] [file join $folder $name]
+        lappend written [file join $folder $name]
+    }
+    return $written
+}
+
+# Tab-separated table whose first line that is not blank or a comment is
+# the header, as {line fields} pairs of the lines after it. what names the
+# file in the error when it is missing.
+proc gopsat::ngspice::read_rows {path header what} {
+    if {![file readable $path]} {
+        error "$path: no $what"
+    }
+    set rows {}
+    set found 0
+    set number 0
+    foreach line [split [read_file $path] \n] {
+        incr number
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [split $line \t]
+        if {!$found} {
+            if {[lrange $fields 0 [llength $header]-1] ne $header} {
+                error "$path:$number: expected the header [join $header]"
+            }
+            set found 1
+            continue
+        }
+        lappend rows [list $number $fields]
+    }
+    if {!$found} {
+        error "$path: no header line"
+    }
+    return $rows
+}

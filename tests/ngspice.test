@@ -94,5 +94,38 @@ test values-twice {a name printed twice fails} -body {
     gopsat::ngspice::read_values "gain = 1\ngain = 2\n" deck.sp
 } -returnCodes error -result {deck.sp: gain is printed twice}
 
+# ------------------------------------------------------------------------------
+# File sets and tables
+# ------------------------------------------------------------------------------
+
+test ngspice-write-files {files are written together, and a failure leaves none of them} -body {
+    set folder [scratch]
+    gopsat::ngspice::write_files $folder {a.txt one b.txt two}
+    set failed [catch {gopsat::ngspice::write_files $folder {a.txt three absent/c.txt four}}]
+    list $failed [gopsat::ngspice::read_file [file join $folder a.txt]] [lsort [glob -tails -directory $folder *]]
+} -result {1 one {a.txt b.txt}}
+
+test ngspice-read-rows {rows after the header, with their line numbers} -body {
+    set path [file join [scratch] table.tsv]
+    gopsat::ngspice::write_file $path "# generated\nname\tvalue\tnote\n\nalpha\t1\n# kept out\nbeta\t2\tx\n"
+    gopsat::ngspice::read_rows $path {name value} table
+} -result {{4 {alpha 1}} {6 {beta 2 x}}}
+
+test ngspice-read-rows-header {a table whose first line is not the header names the file and line} -body {
+    set path [file join [scratch] table.tsv]
+    gopsat::ngspice::write_file $path "# generated\nvalue\tname\n"
+    gopsat::ngspice::read_rows $path {name value} table
+} -returnCodes error -match glob -result {*table.tsv:2: expected the header name value}
+
+test ngspice-read-rows-missing {a missing table is named} -body {
+    gopsat::ngspice::read_rows [file join [scratch] none.tsv] {name value} "demo table"
+} -returnCodes error -match glob -result {*none.tsv: no demo table}
+
+test ngspice-read-rows-empty {a table of comments alone has no header} -body {
+    set path [file join [scratch] table.tsv]
+    gopsat::ngspice::write_file $path "# only\n"
+    gopsat::ngspice::read_rows $path {name value} table
+} -returnCodes error -match glob -result {*table.tsv: no header line}
+
 cleanupTests
 file delete -force $tmp

@@ -175,34 +175,15 @@ proc gopsat::bench::coef::deck {context form cycles} {
 # ------------------------------------------------------------------------------
 
 proc gopsat::bench::coef::read_schedule {path} {
-    if {![file readable $path]} {
-        error "$path: no coef schedule"
-    }
     set cycles {}
-    set header 0
-    set number 0
-    foreach line [split [gopsat::ngspice::read_file $path] \n] {
-        incr number
-        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        set fields [split $line \t]
-        if {!$header} {
-            if {$fields ne {cycle level decision fit}} {
-                error "$path:$number: expected the header cycle level decision fit"
-            }
-            set header 1
-            continue
-        }
+    foreach row [gopsat::ngspice::read_rows $path {cycle level decision fit} "coef schedule"] {
+        lassign $row number fields
         lassign $fields index level decision fit
         if {[llength $fields] != 4 || $index ne [llength $cycles] || ![gopsat::ngspice::number $level]
                 || $decision ni {0 1} || $fit ni {0 1}} {
             error "$path:$number: expected cycle [llength $cycles], a level, a decision of 0 or 1 and a fit flag of 0 or 1"
         }
         lappend cycles [list [expr {double($level)}] $decision $fit]
-    }
-    if {!$header} {
-        error "$path: no header line"
     }
     if {![llength $cycles]} {
         error "$path: no cycles"
