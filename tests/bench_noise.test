@@ -51,9 +51,9 @@ proc header_file {folder} {
 # Decks
 # ------------------------------------------------------------------------------
 
-test noise-decks-names {the generator writes the amplifier deck and a switch deck per form} -body {
+test noise-decks-names {the generator writes the amplifier deck, and a switch deck and a clocked deck per form} -body {
     lmap {name text} [gopsat::bench::noise::decks $context] {list $name [lindex [split $text \n] 0]}
-} -match glob -result {{noise_amplifier.spice {\* noise_amplifier: *}} {noise_short.spice {\* noise_short: *}} {noise_long.spice {\* noise_long: *}}}
+} -match glob -result {{noise_amplifier.spice {\* noise_amplifier: *}} {noise_short.spice {\* noise_short: *}} {noise_long.spice {\* noise_long: *}} {noise_record_short.spice {\* noise_record_short: *}} {noise_record_long.spice {\* noise_record_long: *}}}
 
 test noise-decks-sweeps {the long form sweeps a decade further with twice the points} -body {
     set decks [gopsat::bench::noise::decks $context]
@@ -66,7 +66,7 @@ test noise-decks-committed {the committed decks are the generator's} -body {
     lmap {name text} [gopsat::bench::noise::decks $context] {
         expr {[gopsat::ngspice::read_file [file join $gopsat::root bench $name]] eq $text}
     }
-} -result {1 1 1}
+} -result {1 1 1 1 1}
 
 test noise-band {the band runs from fs/16384 to fs/(2 OSR)} -body {
     list [dict get $band low] [dict get $band high] [dict get $band osr]
@@ -75,6 +75,43 @@ test noise-band {the band runs from fs/16384 to fs/(2 OSR)} -body {
 test noise-levels-missing {a shared line that is not there fails} -body {
     gopsat::bench::noise::levels {"vrefp refp 0 {vdd}" {"vrefp refp 0 0"}}
 } -returnCodes error -result {gopsat::bench::supplies has no line 'vrefp refp 0 {vdd}'}
+
+test noise-decks-record {the clocked decks run 256 and 1024 cycles after 4, on grids of 125 ps and 100 ps} -body {
+    set decks [gopsat::bench::noise::decks $context]
+    lmap name {noise_record_short.spice noise_record_long.spice} {
+        set text [dict get $decks $name]
+        lmap parameter {noise_step warmup cycles} {
+            regexp -line "^\\.param $parameter +=\\s*(\\S+)" $text -> value
+            set value
+        }
+    }
+} -result {{1.25e-10 4 256} {1e-10 4 1024}}
+
+test noise-decks-record-levels {the clocked deck holds both references at VDD/2, d high and a trnoise source per output} -body {
+    set text [dict get [gopsat::bench::noise::decks $context] noise_record_short.spice]
+    regexp -all -inline -line {^(?:vrefp|vrefn|vd |vdb|vinp|vinn|inoise).*$} $text
+} -result {{vrefp refp 0 {vdd/2}} {vrefn refn 0 {vdd/2}} {vinp  vinp 0 {vdd/2}} {vinn  vinn 0 {vdd/2}} {vd    d    0 {vdd}} {vdb   db   0 0} {inoisep outp 0 dc 0 trnoise({ota_noise} {noise_step} 0 0)} {inoisen outn 0 dc 0 trnoise({ota_noise} {noise_step} 0 0)}}
+
+# The design's edges lie 12 ps under a point of a 100 ps grid at the
+# nearest, and 38 ps over one. The run fails for an edge within edge/10
+# (5 ps) of a grid point, from either side.
+test noise-grid-clear {a start moved 6.9 ps later or 32.9 ps earlier keeps every edge 5.1 ps off the grid} -body {
+    lmap shift {6.9e-12 -32.9e-12} {
+        gopsat::bench::noise::grid_clear $context [expr {$gopsat::bench::start + $shift}] 1e-10 261
+    }
+} -result {{} {}}
+
+test noise-grid-under {an edge 4.9 ps under a grid point fails} -body {
+    gopsat::bench::noise::grid_clear $context [expr {$gopsat::bench::start + 7.1e-12}] 1e-10 261
+} -returnCodes error -result {a trnoise step of 1e-10 s puts a grid point on the clock edge at 9.951e-10 s}
+
+test noise-grid-over {an edge 4.9 ps over a grid point fails} -body {
+    gopsat::bench::noise::grid_clear $context [expr {$gopsat::bench::start - 33.1e-12}] 1e-10 261
+} -returnCodes error -result {a trnoise step of 1e-10 s puts a grid point on the clock edge at 1.0049e-09 s}
+
+test noise-grid-late-cycle {a period off the grid brings an edge onto it in a later cycle} -body {
+    gopsat::bench::noise::grid_clear [dict replace $context period 25.001e-9] $gopsat::bench::start 1e-10 261
+} -returnCodes error -match glob -result {a trnoise step of 1e-10 s puts a grid point on the clock edge at *}
 
 # ------------------------------------------------------------------------------
 # Integration
@@ -125,34 +162,212 @@ test noise-density-flicker {1/f read between two points is exact} -body {
 # ------------------------------------------------------------------------------
 
 # Parts whose in-band sum is exactly total^2: the two switch phases and the
-# OTA share the white part equally and the flicker takes a tenth of it
+# OTA's part across Ci share the white part equally and the flicker takes
+# a tenth of it. The static OTA part is twice a switch phase and the share
+# that follows the summing node is as large as the flicker, and both stay
+# out of the sum. The unit generators put the OTA at 4e-23 A^2/Hz per side.
 proc parts {total} {
     set inband [expr {$total ** 2}]
     set white [expr {0.9 * $inband * 32 / 3}]
+    set unit [expr {2 * $white * 4 * $::kt / 4e-23}]
     list [dict create flicker [expr {0.1 * $inband}] input_white 6.8e-17 output_white 9.3e-23] \
-        [dict create kelvin $::kelvin sample $white integrate $white ota $white loop_sample 829 loop_integrate 178]
+        [dict create kelvin $::kelvin sample $white integrate $white ota [expr {2 * $white}] ota_unit $unit \
+            loop_sample 829 loop_integrate 178] \
+        [dict create stored [expr {0.9 * $inband / 3}] unstored [expr {0.1 * $inband}]]
 }
 
 test noise-figures-over {parts that add to 0.01 uV over 60 uV read over 60 uV} -body {
-    lassign [parts 60.01e-6] amplifier switches
-    set figures [gopsat::bench::noise::figures $amplifier $switches $cs 32]
+    lassign [parts 60.01e-6] amplifier switches clocked
+    set figures [gopsat::bench::noise::figures $amplifier $switches $clocked $cs 32]
     list [format %.4f [dict get $figures vn_uvrms]] [expr {[dict get $figures vn_uvrms] > 60}]
 } -result {60.0100 1}
 
 test noise-figures-under {parts that add to 0.01 uV under 60 uV read under 60 uV} -body {
-    lassign [parts 59.99e-6] amplifier switches
-    set figures [gopsat::bench::noise::figures $amplifier $switches $cs 32]
+    lassign [parts 59.99e-6] amplifier switches clocked
+    set figures [gopsat::bench::noise::figures $amplifier $switches $clocked $cs 32]
     list [format %.4f [dict get $figures vn_uvrms]] [expr {[dict get $figures vn_uvrms] > 60}]
 } -result {59.9900 0}
 
-test noise-figures-parts {each part is its variance over OSR, and the densities follow} -body {
-    lassign [parts 50e-6] amplifier switches
-    set figures [gopsat::bench::noise::figures $amplifier $switches $cs 32]
+test noise-figures-parts {each part is its variance over OSR, the OTA part across Ci is in the sum, the others beside it} -body {
+    lassign [parts 50e-6] amplifier switches clocked
+    set figures [gopsat::bench::noise::figures $amplifier $switches $clocked $cs 32]
     lmap name {vn_white_uvrms vn_flicker_uvrms vn_switch_p1_uvrms vn_switch_p2_uvrms vn_ota_uvrms
-            ktc_uvrms switch_p1_nv switch_p2_nv ota_in_nv ota_out_pa} {
+            vn_ota_static_uvrms vn_ota_p1_uvrms ktc_uvrms switch_p1_nv switch_p2_nv ota_in_nv ota_out_pa
+            ota_loop_pa} {
         format %.4g [dict get $figures $name]
     }
-} -result {47.43 15.81 27.39 27.39 27.39 29.38 3.707 1.718 8.246 6.819}
+} -result {47.43 15.81 27.39 27.39 27.39 38.73 15.81 29.38 3.707 1.718 8.246 6.819 6.325}
+
+test noise-figures-beside {static and summing-node parts ten times larger leave the sum alone} -body {
+    lassign [parts 50e-6] amplifier switches clocked
+    set before [dict get [gopsat::bench::noise::figures $amplifier $switches $clocked $cs 32] vn_uvrms]
+    dict set switches ota [expr {10 * [dict get $switches ota]}]
+    dict set clocked unstored [expr {10 * [dict get $clocked unstored]}]
+    set after [dict get [gopsat::bench::noise::figures $amplifier $switches $clocked $cs 32] vn_uvrms]
+    list [format %.4f $before] [format %.4f $after]
+} -result {50.0000 50.0000}
+
+# ------------------------------------------------------------------------------
+# Clocked records
+# ------------------------------------------------------------------------------
+
+# Gaussian samples of a fixed seed, by Box-Muller
+proc gaussian {count sigma seed} {
+    expr {srand($seed)}
+    set values {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend values [expr {$sigma * sqrt(-2 * log(1 - rand())) * cos(2 * acos(-1) * rand())}]
+    }
+    return $values
+}
+
+# Integrator state of input steps e: y[n] = pole y[n-1] + a1 e[n], with a
+# drift of 1 uV a cycle
+proc integrate_steps {steps a1 {pole 1.0}} {
+    set state 0.0
+    set values [list $state]
+    foreach step $steps {
+        set state [expr {$pole * $state + $a1 * $step + 1e-6}]
+        lappend values $state
+    }
+    return $values
+}
+
+proc sample_variance {values} {
+    set mean [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    expr {$sum / ([llength $values] - 1)}
+}
+
+# wrdata record of the across, output and summing node columns
+proc record_file {folder across} {
+    set rows {}
+    set time 0.0
+    foreach y $across {
+        lappend rows [list $time $y [expr {3 * $y}] [expr {2 * $y}]]
+        set time [expr {$time + 25e-9}]
+    }
+    table_file $folder noise_record.txt {tsample y out sum} $rows
+}
+
+test noise-stored-known {steps of 160 uV read their sample variance over OSR, within 3.5 sigma of the true one} -body {
+    set steps [gaussian 4096 160e-6 7]
+    set value [gopsat::bench::noise::stored [integrate_steps $steps 0.25] 0.25 32]
+    set sigma [expr {sqrt(2.0 / 4095)}]
+    list [near $value [expr {[sample_variance $steps] / 32}] 1e-9] \
+        [expr {abs($value / (160e-6 ** 2 / 32) - 1) <= 3.5 * $sigma}]
+} -result {1 1}
+
+test noise-stored-pole {a leaky state reads its steps with its own pole and more with a pole of 1} -body {
+    set steps [gaussian 1024 160e-6 11]
+    set values [integrate_steps $steps 0.25 0.9]
+    set exact [expr {[sample_variance $steps] / 32}]
+    list [near [gopsat::bench::noise::stored $values 0.25 32 0.9] $exact 1e-9] \
+        [expr {[gopsat::bench::noise::stored $values 0.25 32] > 1.02 * $exact}]
+} -result {1 1}
+
+test noise-stored-few {two samples are too few for a variance} -body {
+    gopsat::bench::noise::stored {0 1e-6} 0.25 32
+} -returnCodes error -result {stored: expected three or more samples, found 2}
+
+test noise-record-least {a record of 256 steps is read} -body {
+    set path [record_file [scratch] [integrate_steps [gaussian 256 1e-4 3] 0.25]]
+    llength [dict get [gopsat::bench::noise::record $path] across]
+} -result 257
+
+test noise-record-short {a record of 255 steps fails and names the file} -body {
+    set path [record_file [scratch] [integrate_steps [gaussian 255 1e-4 3] 0.25]]
+    gopsat::bench::noise::record $path
+} -returnCodes error -match glob -result {*noise_record.txt: the record holds 255 steps, fewer than 256}
+
+test noise-record-missing {a missing record names the file} -body {
+    gopsat::bench::noise::record [file join [scratch] noise_record.txt]
+} -returnCodes error -match glob -result {*noise_record.txt: no such ngspice output}
+
+test noise-record-empty {an empty record names the file} -body {
+    set path [file join [scratch] noise_record.txt]
+    gopsat::ngspice::write_file $path ""
+    gopsat::bench::noise::record $path
+} -returnCodes error -match glob -result {*noise_record.txt: ngspice output has no data rows}
+
+test noise-record-garbled {a sample that is not a number names the file and line} -body {
+    set path [record_file [scratch] [integrate_steps [gaussian 300 1e-4 3] 0.25]]
+    set lines [split [gopsat::ngspice::read_file $path] \n]
+    lset lines 100 [regsub {^ (\S+)  \S+} [lindex $lines 100] { \1  nan}]
+    gopsat::ngspice::write_file $path [join $lines \n]
+    gopsat::bench::noise::record $path
+} -returnCodes error -match glob -result {*noise_record.txt:101: y is 'nan', not a number}
+
+test noise-record-no-column {a record without the across column names the file} -body {
+    set rows [lmap value [gaussian 300 1e-4 3] {list 0 $value}]
+    set path [table_file [scratch] noise_record.txt {tsample out} $rows]
+    gopsat::bench::noise::record $path
+} -returnCodes error -match glob -result {*noise_record.txt: ngspice output has no column y}
+
+test noise-record-no-summing {a record without the summing node column names the file} -body {
+    set rows [lmap value [gaussian 300 1e-4 3] {list 0 $value $value}]
+    set path [table_file [scratch] noise_record.txt {tsample y out} $rows]
+    gopsat::bench::noise::record $path
+} -returnCodes error -match glob -result {*noise_record.txt: ngspice output has no column sum}
+
+# The summing node of a p1 noise of 400 uV a sample, and 8 % of it across
+# Ci on top of a stored walk of 160 uV steps. Its share in band is
+# 0.08^2 2 (400 uV)^2 / (0.25^2 32), 32 uV rms. With 4096 steps the fitted
+# share has a spread near 1.1 %, so 5 % holds it.
+test noise-unstored-share {8 % of the summing node across Ci reads its share within 5 %} -body {
+    set summing [gaussian 4097 400e-6 5]
+    set across [lmap value [integrate_steps [gaussian 4096 160e-6 9] 0.25] part $summing {
+        expr {$value + 0.08 * $part}
+    }]
+    set value [gopsat::bench::noise::unstored $across $summing 0.25 32]
+    set expected [expr {0.08 ** 2 * 2 * 400e-6 ** 2 / 0.25 ** 2 / 32}]
+    set ratio [expr {sqrt($value / $expected)}]
+    expr {abs($ratio - 1) <= 0.05 ? "within" : "ratio [format %.4f $ratio]"}
+} -result within
+
+test noise-unstored-none {a summing node apart from Ci reads under 5 % of the stored part} -body {
+    set summing [gaussian 4097 400e-6 5]
+    set across [integrate_steps [gaussian 4096 160e-6 9] 0.25]
+    set ratio [expr {sqrt([gopsat::bench::noise::unstored $across $summing 0.25 32] /
+        [gopsat::bench::noise::stored $across 0.25 32])}]
+    expr {$ratio < 0.05 ? "under" : "ratio [format %.4f $ratio]"}
+} -result under
+
+test noise-unstored-still {a summing node that does not move fails} -body {
+    gopsat::bench::noise::unstored {0 1e-6 3e-6 2e-6} {0.1 0.1 0.1 0.1} 0.25 32
+} -returnCodes error -result {unstored: the summing node does not move}
+
+test noise-unstored-lengths {records of unequal length fail} -body {
+    gopsat::bench::noise::unstored {0 1e-6 3e-6 2e-6} {0.1 0.2 0.1} 0.25 32
+} -returnCodes error -result {unstored: expected two records of equal length, three or more samples each}
+
+test noise-amplitude {a density S on a step nt is an rms value of sqrt(S/(2 nt))} -body {
+    format %.6g [gopsat::bench::noise::amplitude 4e-23 1e-10]
+} -result 4.47214e-07
+
+test noise-amplitude-zero {a density of zero fails} -body {
+    gopsat::bench::noise::amplitude 0 1e-10
+} -returnCodes error -result {amplitude: density 0 A^2/Hz and step 1e-10 s must be positive}
+
+test noise-parameter {the trnoise step is read from the deck} -body {
+    set path [file join [scratch] noise_record_short.spice]
+    gopsat::ngspice::write_file $path [dict get [gopsat::bench::noise::decks $context] noise_record_short.spice]
+    gopsat::bench::noise::parameter $path noise_step
+} -result 1.25e-10
+
+test noise-parameter-missing {a deck without the parameter names the file} -body {
+    set path [file join [scratch] noise_record_short.spice]
+    gopsat::ngspice::write_file $path "* title\n.param noise_step = abc\n"
+    gopsat::bench::noise::parameter $path noise_step
+} -returnCodes error -match glob -result {*noise_record_short.spice: no numeric parameter noise_step}
+
+test noise-loop-density {the loop density is 4kT times the OTA's integral over the unit one} -body {
+    lassign [parts 50e-6] amplifier switches
+    format %.6g [gopsat::bench::noise::loop_density $switches]
+} -result 4e-23
 
 # ------------------------------------------------------------------------------
 # Amplifier spectra
@@ -375,13 +590,25 @@ test noise-run-nokit {a header naming a kit that is not there fails the run} -bo
 # kT/Cs per side, 2kT/(Cs osr) in band for both sides, and the OTA's output
 # noise is 4kT/rload per side with gm = 1 S and rload = 1 kOhm. The static
 # runs have no spread, so 0.5 % holds the integration alone.
-test noise-hand-ideal-int1 {the bench reads kT/Cs per phase and the OTA's load noise on an ideal int1} -body {
+# The bench's decks written to a folder
+proc deck_folder {} {
     set folder [scratch]
-    foreach {name text} [gopsat::bench::noise::decks $context] {
+    foreach {name text} [gopsat::bench::noise::decks $::context] {
         gopsat::ngspice::write_file [file join $folder $name] $text
     }
-    set figures [gopsat::bench::noise::measure [file join $folder noise_amplifier.spice] \
-        [file join $folder noise_short.spice] $folder [header_file $folder] [file join $cases ideal.spice]]
+    return $folder
+}
+
+test noise-hand-ideal-int1 {the static runs read kT/Cs per phase and the OTA's load noise on an ideal int1} -body {
+    set folder [deck_folder]
+    set header [header_file $folder]
+    set cells [file join $cases ideal.spice]
+    set amplifier [gopsat::bench::noise::amplifier_run [file join $folder noise_amplifier.spice] $folder \
+        $header $cells $band]
+    set switches [gopsat::bench::noise::switches_run [file join $folder noise_short.spice] $folder \
+        $header $cells $amplifier]
+    set clocked [dict create stored [expr {[dict get $switches ota] / 32}] unstored 0.0]
+    set figures [gopsat::bench::noise::figures $amplifier $switches $clocked $cs 32]
     set phase [expr {1e6 * sqrt(2 * $kt / ($cs * 32))}]
     set results {}
     foreach {name expected} [list vn_switch_p1_uvrms $phase vn_switch_p2_uvrms $phase \
@@ -392,6 +619,33 @@ test noise-hand-ideal-int1 {the bench reads kT/Cs per phase and the OTA's load n
     }
     lappend results vn_flicker_uvrms [dict get $figures vn_flicker_uvrms]
 } -result {vn_switch_p1_uvrms within vn_switch_p2_uvrms within ota_out_pa within ota_in_nv within switch_p1_nv within switch_p2_nv within vn_flicker_uvrms 0.0}
+
+# DR13 on an ideal int1 whose OTA loop the trnoise grid resolves. The whole
+# bench runs with the short clocked deck. The record across Ci holds the
+# OTA noise that p2 leaves on Ci, which the static run gives as the noise
+# across Cs at the end of p2. With 256 steps the rms read from the record
+# has a spread of 4.4 %, and the 100 ps grid takes about 1 % off it, so
+# 15 % holds both at more than three standard deviations. The output
+# carries the OTA's noise of p1 as well, which is never stored, and its
+# own record must read at least four times higher. The ideal OTA has no
+# input capacitance, so the share across Ci that follows the summing node
+# is only the fit's own spread, near 6 % of the part across Ci and under
+# 25 % but for one run in a thousand.
+test noise-hand-dr13 {the record across Ci reads the static OTA part within 15 %, the output's record four times more} -body {
+    set folder [deck_folder]
+    set figures [gopsat::bench::noise::measure [file join $folder noise_amplifier.spice] \
+        [file join $folder noise_short.spice] [file join $folder noise_record_short.spice] \
+        $folder [header_file $folder] [file join $cases ideal_loop.spice]]
+    set path [file join $folder noise_record.txt]
+    set record [gopsat::bench::noise::record $path]
+    set output [expr {1e6 * sqrt([gopsat::bench::noise::stored [dict get $record output] 0.25 32])}]
+    set across [dict get $figures vn_ota_uvrms]
+    set static [dict get $figures vn_ota_static_uvrms]
+    set share [expr {[dict get $figures vn_ota_p1_uvrms] / $across}]
+    list [expr {abs($across / $static - 1) <= 0.15 ? "within" : "ratio [format %.4f [expr {$across / $static}]]"}] \
+        [expr {$output >= 4 * $across ? "higher" : "ratio [format %.4f [expr {$output / $across}]]"}] \
+        [expr {$share <= 0.25 ? "apart" : "ratio [format %.4f $share]"}]
+} -result {within higher apart}
 
 # Switched RC: a non-inverting integrator of ideal switches and an ideal
 # amplifier, whose input and reference each reach Cs through 2 kOhm with

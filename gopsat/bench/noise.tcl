@@ -17,12 +17,27 @@ namespace eval gopsat::bench::noise {
 
     variable boltzmann 1.380649e-23
 
+    # Clocked records: cycles measured and trnoise step per form, and the
+    # cycles run before the first sample. A 125 ps grid keeps 99 % of the
+    # rms OTA noise that the static p2 loop leaves across Cs at tt, and
+    # costs about 1.8 s of CPU a cycle, where 100 ps costs 2.2 s.
+    variable records {short {cycles 256 step 1.25e-10} long {cycles 1024 step 1e-10}}
+    variable warmup  4
+    variable vcmfb   0.67
+
+    # fewest steps a record may hold
+    variable least   256
+
+    # time limit of the clocked run per cycle, in seconds
+    variable cycle_limit 5
+
     # files the decks write in their run folder
     variable files {
         amplifier  noise_amplifier.txt
         resistance noise_resistance.txt
         sample     noise_sample.txt
         integrate  noise_integrate.txt
+        record     noise_record.txt
     }
 }
 
@@ -37,6 +52,9 @@ proc gopsat::bench::noise::decks {context} {
     set files [list noise_amplifier.spice [join [amplifier_deck $context [band $context]] \n]\n]
     foreach form [dict keys $sweeps] {
         lappend files noise_$form.spice [join [switches_deck $context $form] \n]\n
+    }
+    foreach form [dict keys $sweeps] {
+        lappend files noise_record_$form.spice [join [record_deck $context $form] \n]\n
     }
     return $files
 }
@@ -197,6 +215,95 @@ proc gopsat::bench::noise::switches_deck {context form} {
         "wrdata [dict get $files integrate] onoise_rgen2p onoise_rgen2n onoise_rgen3p onoise_rgen3n" \
         "echo $gopsat::ngspice::marker" ".endc"
     return $lines
+}
+
+# int1 clocked with zero input and no DAC step, and a trnoise current
+# from each output to ground that stands for the OTA's own noise. The post
+# sets ota_noise, the rms value per trnoise step, after the OTA alone has
+# run. The record holds the voltage across Ci, the output and the summing
+# node, all differential, between the fall of p1e and the fall of p1 of
+# each cycle.
+proc gopsat::bench::noise::record_deck {context form} {
+    variable records
+    variable warmup
+    variable vcmfb
+    variable files
+    set number gopsat::bench::number
+    set count [dict get $records $form cycles]
+    set step [dict get $records $form step]
+    grid_clear $context $gopsat::bench::start $step [expr {$warmup + $count + 1}]
+
+    set lines [gopsat::bench::title noise_record_$form "int1 clocked with trnoise at the OTA outputs" $context]
+    lappend lines {*}[gopsat::bench::parameters $context]
+    foreach {name value} [list ota_noise 0 noise_step [$number $step] warmup $warmup cycles $count \
+            tstop "{[gopsat::bench::at [expr {$warmup + $count}] 1]}"] {
+        lappend lines [format ".param %-10s = %s" $name $value]
+    }
+    foreach name {start half gap lead warmup cycles} {
+        lappend lines ".csparam $name = {$name}"
+    }
+
+    lappend lines "" {*}[gopsat::bench::rule "Sources"]
+    lappend lines {*}[levels {
+        "vrefp refp 0 {vdd/2+fullscale/2}" {"vrefp refp 0 {vdd/2}"}
+        "vrefn refn 0 {vdd/2-fullscale/2}" {"vrefn refn 0 {vdd/2}"}
+    }]
+    lappend lines {*}[gopsat::bench::clocks] "* input and decision" \
+        "vinp  vinp 0 {vdd/2}" "vinn  vinn 0 {vdd/2}" {*}[decision]
+
+    lappend lines "" {*}[gopsat::bench::rule "Circuit"]
+    lappend lines {*}[gopsat::bench::dut] "" {*}[gopsat::bench::int2_load $context]
+    lappend lines "" "* OTA noise" \
+        "inoisep outp 0 dc 0 trnoise({ota_noise} {noise_step} 0 0)" \
+        "inoisen outn 0 dc 0 trnoise({ota_noise} {noise_step} 0 0)"
+
+    lappend lines "" {*}[gopsat::bench::rule "Run"]
+    foreach {node value} [list outp "{vdd/2}" outn "{vdd/2}" xdut.sump "{vcmi}" xdut.sumn "{vcmi}" \
+            xdut.vcmfb [$number $vcmfb]] {
+        lappend lines ".ic v($node)=$value"
+    }
+    lappend lines ".option method=gear klu reltol=1e-5 bypass=1" \
+        ".save v(outp) v(outn) v(xdut.sump) v(xdut.sumn)" \
+        ".tran {noise_step} {tstop}"
+    lappend lines ".control" "run" \
+        "let across = v(outp) - v(xdut.sump) - v(outn) + v(xdut.sumn)" \
+        "let output = v(outp) - v(outn)" \
+        "let summing = v(xdut.sump) - v(xdut.sumn)" \
+        "set tranplot = \$curplot" \
+        "setplot new" \
+        "let tsample = start + 2*half*(warmup + vector(cycles+1)) + half - gap - lead/2" \
+        "setscale tsample" \
+        "let y = interpolate(\{\$tranplot\}.across)" \
+        "let out = interpolate(\{\$tranplot\}.output)" \
+        "let sum = interpolate(\{\$tranplot\}.summing)" \
+        "set wr_singlescale" "set wr_vecnames" \
+        "wrdata [dict get $files record] y out sum" \
+        "echo $gopsat::ngspice::marker" ".endc"
+    return $lines
+}
+
+# Every clock edge of the run must start and end off the trnoise grid,
+# because an edge on a grid point stops ngspice with a timestep too small.
+proc gopsat::bench::noise::grid_clear {context start step cycles} {
+    set half [expr {[dict get $context period] / 2}]
+    set edge [dict get $context edge]
+    set least [expr {$edge / 10}]
+    set offsets [list 0 $half]
+    foreach rise [list 0 $half] {
+        lappend offsets [expr {$rise + $half - [dict get $context gap]}] \
+            [expr {$rise + $half - [dict get $context gap] - [dict get $context lead]}]
+    }
+    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+        foreach offset $offsets {
+            foreach corner {-0.5 0.5} {
+                set at [expr {$start + 2 * $cycle * $half + $offset + $corner * $edge}]
+                set off [expr {fmod($at, $step)}]
+                if {min($off, $step - $off) < $least} {
+                    error "a trnoise step of [gopsat::bench::number $step] s puts a grid point on the clock edge at [gopsat::bench::number $at] s"
+                }
+            }
+        }
+    }
 }
 
 # ------------------------------------------------------------------------------
@@ -407,9 +514,9 @@ proc gopsat::bench::noise::loops {path names weights} {
 # Runs
 # ------------------------------------------------------------------------------
 
-# A bench deck with the run's header and cells after it, so that the
-# header's parameters win
-proc gopsat::bench::noise::assemble {deck header netlist} {
+# A bench deck with the given lines, and the run's header and cells after
+# them, so that the header's parameters win
+proc gopsat::bench::noise::assemble {deck header netlist {extra {}}} {
     if {![file readable $deck]} {
         error "$deck: no such deck"
     }
@@ -422,7 +529,7 @@ proc gopsat::bench::noise::assemble {deck header netlist} {
             error "$path: no such file"
         }
     }
-    lappend lines ".include \"[file normalize $header]\"" ".include \"[file normalize $netlist]\"" .end
+    lappend lines {*}$extra ".include \"[file normalize $header]\"" ".include \"[file normalize $netlist]\"" .end
     return [join $lines \n]\n
 }
 
@@ -459,7 +566,8 @@ proc gopsat::bench::noise::switches_run {deck folder header netlist amplifier} {
         loop_integrate [expr {[tcl::mathop::+ {*}$integrate] / 2}] \
         sample [loops [file join $folder [dict get $files sample]] {onoise_rgen1p onoise_rgen1n} $sample] \
         integrate [loops $path {onoise_rgen2p onoise_rgen2n} $integrate] \
-        ota [loops $path {onoise_rgen3p onoise_rgen3n} [lrepeat 2 [list ota_weight $amplifier $kelvin]]]
+        ota [loops $path {onoise_rgen3p onoise_rgen3n} [lrepeat 2 [list ota_weight $amplifier $kelvin]]] \
+        ota_unit [loops $path {onoise_rgen3p onoise_rgen3n} {1 1}]
 }
 
 # The OTA's output white density per side over 4kT at a frequency
@@ -469,40 +577,160 @@ proc gopsat::bench::noise::ota_weight {amplifier kelvin f} {
     expr {$white / (2 * 4 * $boltzmann * $kelvin)}
 }
 
-# The figures from the two runs: each part in band, their sum, and the
-# densities, with 4kT/(Cs osr) beside them
-proc gopsat::bench::noise::figures {amplifier switches cs osr} {
+# The OTA's white density per side as the p2 loop weighs it across Cs.
+# A unit generator's current density is 4kT over 1 Ohm, so the ratio of
+# the two integrals is the density over 4kT.
+proc gopsat::bench::noise::loop_density {switches} {
+    variable boltzmann
+    expr {4 * $boltzmann * [dict get $switches kelvin] * [dict get $switches ota] / [dict get $switches ota_unit]}
+}
+
+# A parameter of a deck, as the generator writes it
+proc gopsat::bench::noise::parameter {deck name} {
+    if {![file readable $deck]} {
+        error "$deck: no such deck"
+    }
+    set text [gopsat::ngspice::read_file $deck]
+    if {![regexp -line "^\\.param\\s+$name\\s*=\\s*(\\S+)\\s*\$" $text -> value] || ![gopsat::ngspice::number $value]} {
+        error "$deck: no numeric parameter $name"
+    }
+    expr {double($value)}
+}
+
+# rms value per trnoise step of a one-sided white density
+proc gopsat::bench::noise::amplitude {density step} {
+    if {!($density > 0) || !($step > 0)} {
+        error "amplitude: density [gopsat::bench::number $density] A^2/Hz and step [gopsat::bench::number $step] s must be positive"
+    }
+    expr {sqrt($density / (2 * $step))}
+}
+
+# The record of a clocked run: a column each for the voltage across Ci (y),
+# the output (out) and the summing node (sum), one row per cycle
+proc gopsat::bench::noise::record {path} {
+    variable least
+    set table [table $path]
+    lassign [columns $table $path y out sum] across output summing
+    set steps [expr {[llength $across] - 1}]
+    if {$steps < $least} {
+        error "$path: the record holds $steps steps, fewer than $least"
+    }
+    dict create across $across output $output summing $summing
+}
+
+# In-band variance of a sampled integrator state y referred to the input
+# by e[n] = (y[n] - pole y[n-1]) / a1, after its mean is removed
+proc gopsat::bench::noise::stored {values a1 osr {pole 1.0}} {
+    if {[llength $values] < 3} {
+        error "stored: expected three or more samples, found [llength $values]"
+    }
+    if {!($a1 > 0) || !($osr > 0)} {
+        error "stored: a1 and the oversampling ratio must be positive"
+    }
+    set steps [lmap now [lrange $values 1 end] before [lrange $values 0 end-1] {
+        expr {($now - $pole * $before) / $a1}
+    }]
+    set mean [expr {[tcl::mathop::+ {*}$steps] / [llength $steps]}]
+    set sum 0.0
+    foreach value $steps {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    expr {$sum / ([llength $steps] - 1) / $osr}
+}
+
+# In-band variance of the part of the steps across Ci that follows the
+# steps of the summing node, by least squares. In p1 the summing node
+# carries the OTA's output noise, and its input capacitance against Ci
+# puts a share of it across Ci that is never stored.
+proc gopsat::bench::noise::unstored {across summing a1 osr} {
+    if {[llength $across] != [llength $summing] || [llength $across] < 3} {
+        error "unstored: expected two records of equal length, three or more samples each"
+    }
+    set x [lmap now [lrange $summing 1 end] before [lrange $summing 0 end-1] {expr {($now - $before) / $a1}}]
+    set y [lmap now [lrange $across 1 end] before [lrange $across 0 end-1] {expr {($now - $before) / $a1}}]
+    set count [llength $x]
+    set mean_x [expr {[tcl::mathop::+ {*}$x] / $count}]
+    set mean_y [expr {[tcl::mathop::+ {*}$y] / $count}]
+    set xx 0.0
+    set xy 0.0
+    foreach value_x $x value_y $y {
+        set xx [expr {$xx + ($value_x - $mean_x) ** 2}]
+        set xy [expr {$xy + ($value_x - $mean_x) * ($value_y - $mean_y)}]
+    }
+    if {!($xx > 0)} {
+        error "unstored: the summing node does not move"
+    }
+    expr {$xy ** 2 / $xx / ($count - 1) / $osr}
+}
+
+# The switch parts stay with the static runs. A trnoise transient on a
+# 100 ps grid kept only 83 % of the p1 and 25 % of the p2 switch noise, and
+# a 10 ps grid took about 30 s a cycle, while kT/C per phase does not
+# depend on the grid. The OTA part comes from the clocked record, because
+# the trnoise grid resolves the OTA's slower loop.
+proc gopsat::bench::noise::record_run {deck folder header netlist density} {
+    variable files
+    variable cycle_limit
+    set level [amplitude $density [parameter $deck noise_step]]
+    set text [assemble $deck $header $netlist [list [format ".param %-10s = %.6e" ota_noise $level]]]
+
+    # The long form runs past the usual limit of an ngspice run, so the
+    # limit follows the cycles for this run alone.
+    set limit $gopsat::ngspice::timeout
+    set gopsat::ngspice::timeout [expr {max($limit, $cycle_limit * int([parameter $deck warmup] + [parameter $deck cycles]))}]
+    try {
+        gopsat::ngspice::run $folder noise_record $text
+    } finally {
+        set gopsat::ngspice::timeout $limit
+    }
+    record [file join $folder [dict get $files record]]
+}
+
+# The figures from the three runs: each part in band, their sum, and the
+# densities, with 4kT/(Cs osr) beside them. The OTA's part in the sum is
+# the one the clocked record holds across Ci. The static part and the
+# record's share that follows the summing node are printed beside it.
+proc gopsat::bench::noise::figures {amplifier switches clocked cs osr} {
     variable boltzmann
     set kt4 [expr {4 * $boltzmann * [dict get $switches kelvin]}]
     set sample [expr {[dict get $switches sample] / $osr}]
     set integrate [expr {[dict get $switches integrate] / $osr}]
-    set ota [expr {[dict get $switches ota] / $osr}]
-    set white [expr {$sample + $integrate + $ota}]
+    set stored [dict get $clocked stored]
+    set white [expr {$sample + $integrate + $stored}]
     set flicker [dict get $amplifier flicker]
     dict create \
-        vn_uvrms           [expr {1e6 * sqrt($white + $flicker)}] \
-        vn_white_uvrms     [expr {1e6 * sqrt($white)}] \
-        vn_flicker_uvrms   [expr {1e6 * sqrt($flicker)}] \
-        vn_switch_p1_uvrms [expr {1e6 * sqrt($sample)}] \
-        vn_switch_p2_uvrms [expr {1e6 * sqrt($integrate)}] \
-        vn_ota_uvrms       [expr {1e6 * sqrt($ota)}] \
-        ktc_uvrms          [expr {1e6 * sqrt($kt4 / ($cs * $osr))}] \
-        switch_p1_nv       [expr {1e9 * sqrt($kt4 * [dict get $switches loop_sample])}] \
-        switch_p2_nv       [expr {1e9 * sqrt($kt4 * [dict get $switches loop_integrate])}] \
-        ota_in_nv          [expr {1e9 * sqrt([dict get $amplifier input_white])}] \
-        ota_out_pa         [expr {1e12 * sqrt([dict get $amplifier output_white] / 2)}]
+        vn_uvrms            [expr {1e6 * sqrt($white + $flicker)}] \
+        vn_white_uvrms      [expr {1e6 * sqrt($white)}] \
+        vn_flicker_uvrms    [expr {1e6 * sqrt($flicker)}] \
+        vn_switch_p1_uvrms  [expr {1e6 * sqrt($sample)}] \
+        vn_switch_p2_uvrms  [expr {1e6 * sqrt($integrate)}] \
+        vn_ota_uvrms        [expr {1e6 * sqrt($stored)}] \
+        vn_ota_static_uvrms [expr {1e6 * sqrt([dict get $switches ota] / $osr)}] \
+        vn_ota_p1_uvrms     [expr {1e6 * sqrt([dict get $clocked unstored])}] \
+        ktc_uvrms           [expr {1e6 * sqrt($kt4 / ($cs * $osr))}] \
+        switch_p1_nv        [expr {1e9 * sqrt($kt4 * [dict get $switches loop_sample])}] \
+        switch_p2_nv        [expr {1e9 * sqrt($kt4 * [dict get $switches loop_integrate])}] \
+        ota_in_nv           [expr {1e9 * sqrt([dict get $amplifier input_white])}] \
+        ota_out_pa          [expr {1e12 * sqrt([dict get $amplifier output_white] / 2)}] \
+        ota_loop_pa         [expr {1e12 * sqrt([loop_density $switches])}]
 }
 
-# Both runs share one folder
-proc gopsat::bench::noise::measure {amplifier_deck switches_deck folder header netlist {sizes ""}} {
+# All runs share one folder. The clocked run's trnoise takes the OTA's
+# density as the p2 loop weighs it.
+proc gopsat::bench::noise::measure {amplifier_deck switches_deck record_deck folder header netlist {sizes ""}} {
     if {$sizes eq ""} {
         set sizes $gopsat::bench::sizes
     }
     set context [gopsat::bench::context $sizes]
     set band [band $context]
+    set osr [dict get $band osr]
     set amplifier [amplifier_run $amplifier_deck $folder $header $netlist $band]
     set switches [switches_run $switches_deck $folder $header $netlist $amplifier]
-    figures $amplifier $switches [expr {[dict get $context cs_units] * [dict get $context unit]}] [dict get $band osr]
+    set record [record_run $record_deck $folder $header $netlist [loop_density $switches]]
+    set a1 [dict get $context a1]
+    set clocked [dict create stored [stored [dict get $record across] $a1 $osr] \
+        unstored [unstored [dict get $record across] [dict get $record summing] $a1 $osr]]
+    figures $amplifier $switches $clocked [expr {[dict get $context cs_units] * [dict get $context unit]}] $osr
 }
 
 # signoff command: gopsat post noise FORM, which runs the amplifier deck
@@ -519,9 +747,10 @@ proc gopsat::bench::noise::post {args} {
         }
     }
     set folder $gopsat::bench::outdir
-    set figures [measure [file join $folder noise_amplifier.spice] [file join $folder noise_[lindex $args 0].spice] \
-        $::env(SIGNOFF_DIR) $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)]
+    set form [lindex $args 0]
+    set figures [measure [file join $folder noise_amplifier.spice] [file join $folder noise_$form.spice] \
+        [file join $folder noise_record_$form.spice] $::env(SIGNOFF_DIR) $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)]
     dict for {name value} $figures {
-        puts [format "%-18s = %.4g" $name $value]
+        puts [format "%-19s = %.4g" $name $value]
     }
 }
