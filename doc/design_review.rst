@@ -110,8 +110,12 @@ built yet, the pending row that stands for it is named.
        .noise density. Clock edges stay off the trnoise grid, and the sizing
        keeps 53 uVrms.
      - the sizing holds the predicted total at 53 uVrms or less at every
-       corner (52.6 uVrms at ff_hv); the bench is not built yet
-       (``int1:spec:noise``, ``gopsat:benches``)
+       corner; the noise bench refers the record across Ci to the input
+       through a1 with the pole taken as 1, takes the flicker part from the
+       .noise density (``tests/bench_noise.test``), and keeps its clock
+       edges 5 ps or more off the trnoise grid; the switch parts are
+       integrated in static phases, because the trnoise grid cannot
+       resolve them (``gopsat:bench:noise-switches``)
    * - DR8
      - Seven corners need about 95 minutes on 2 cores against 60 for CI.
      - high
@@ -242,10 +246,13 @@ the following table with the test or run that covers each.
      - The noise bench counts output noise that is never stored on Ci.
      - high
      - The bench samples the voltage across Ci.
-     - the sizing predicts the OTA noise stored on Ci, and the cases
-       amp_noise and amp_noise_cin hold that model against ngspice
-       ``.noise`` within 2 % (``make check-predict``); the bench is not
-       built yet (``int1:spec:noise``)
+     - the noise bench samples the voltage across Ci; on an ideal int1
+       (``tests/cases/noise/ideal_loop.spice``) the record across Ci reads
+       within 15 % of the stored noise and the output's own record reads
+       more than four times higher, and a switched RC reads its in-band
+       kT/C within 5 % (``tests/bench_noise.test``); on int1 the record
+       still holds 0.06 to 0.13 of the summing node's noise in p1, so the
+       OTA's part errs high
    * - DR14
      - The int2 load understates the kick and the recovery is judged too
        late.

@@ -48,7 +48,7 @@ The benches are described in the following table.
 | dcgain | ota | One OTA copy per output point, held by a differential and a common-mode servo through 1 GOhm and 1 F; gain from .ac at 10 Hz. Two more copies close the p1 and p2 loops of int1 with kit capacitors and switches, and double injection gives their loop gain. | gain_db (least of the points), gain_db_low, _mid, _high, pm_p1_deg, pm_p2_deg, ugf_p1_mhz, ugf_p2_mhz |
 | settle | int1 | int1 starts at the negative peak state with int2's DAC level opposite. One cycle with Vin = Vdac = -FS leaves the bottom plates at -FS, then +FS is sampled and integrated against -FS. A second run stretches only the measured cycle to 500 ns a phase. | ts_ns, ts_p1_ns, ts_p2_ns, the reference and end levels |
 | coef | int1 | Seven input levels (thirteen in the long form), each with d high and d low, every fitted step from the same state; a least-squares line per decision | err_pct, err_high_pct, err_low_pct, k and c per decision, dac_err_pct |
-| noise | int1 | Static .noise of int1 in p1 and p2 across Cs with the switch loops' noise set to 4kT R, the OTA's output noise from an OTA-alone .noise, and its flicker from fs/16384 to 625 kHz | vn_uvrms and its parts |
+| noise | int1 | The switch loops' sampled noise from static .noise runs of int1 in p1 and p2 across Cs, with each loop's noise set to 4kT R. The OTA's white part from a clocked transient of 256 cycles (1024 in the long form) with trnoise currents at the outputs, sized from an OTA-alone .noise, read across Ci at the end of p1. Its flicker from fs/16384 to 625 kHz. | vn_uvrms, vn_white_uvrms, vn_flicker_uvrms, the switch and OTA parts |
 | supply | int1 | Zero input with alternating decisions, as the loop idles, ten settling cycles and eight averaged (twenty and forty in the long form) | idd_ua, ivdd_ua, ibias_ua |
 
 The settle band is 0.1 % of the full-scale output step (a1 2 FS, 138 uV)
@@ -58,13 +58,19 @@ period, 25 ns. The coef error is the worse of k/(Cs/Ci) - 1 of the two
 decisions. A wrong sign of k, or of the difference between the decisions,
 prints a failing figure (about -200 %). No error is divided by a step.
 
-The noise bench departs from the row's text, which asks for a transient
-with trnoise sources. A trnoise grid of 100 ps kept 83 % of the p1 switch
-noise and 25 % of the p2 switch noise, whose bands reach 1 to 10 GHz, and a
-grid of 10 ps cost about 30 s of CPU a cycle. The switch loops are therefore
-integrated in static phases. The kit's switch models give 0.5 to 0.8 of
-4kT/Ron at zero drain-source voltage, so each loop is probed for its
-resistance and its noise set to 4kT R.
+The noise bench takes only the OTA's part from the transient that the
+row's text names. The switch loops' noise reaches 1 to 10 GHz, where a
+trnoise grid of 100 ps kept 83 % of the p1 part and 25 % of the p2 part, and
+a grid of 10 ps cost about 30 s of CPU a cycle. The switch parts are
+therefore integrated in static phases, and the kit's switch models, which
+give 0.5 to 0.8 of 4kT/Ron at zero drain-source voltage, are replaced by
+4kT R of each loop's probed resistance. The OTA's part is shaped by its
+loop (unity-gain frequencies of 105 to 155 MHz), and a trnoise grid of
+125 ps keeps 98.8 % or more of it. The record is the voltage across Ci,
+e[n] = (y[n] - y[n-1])/a1 with a1 = Cs/Ci and the pole taken as 1, and the
+white part is var(e)/OSR. The record also holds a share (0.06 to 0.13) of
+the summing node's noise in p1, which is never stored, so the OTA's part
+reads 5 to 13 uV above the static one, and the figure errs high.
 
 ## 3. Results
 
