@@ -70,16 +70,85 @@ loop (unity-gain frequencies of 105 to 155 MHz), and a trnoise grid of
 e[n] = (y[n] - y[n-1])/a1 with a1 = Cs/Ci and the pole taken as 1, and the
 white part is var(e)/OSR. The record also holds a share (0.06 to 0.13) of
 the summing node's noise in p1, which is never stored, so the OTA's part
-reads 5 to 13 uV above the static one, and the figure errs high.
+reads 6 to 9 uV above the static one in the run of section 4, and the
+figure errs high.
 
 ## 3. Results
 
-The figures come from `signoff run signoff/int1.toml`, run on this machine
-on 2026-12-25 (section 4 names the run), on the schematic netlists. They
-are given in the following table with the row's limit.
+The figures come from the sign-off run of section 4, on the schematic
+netlists. The rows are given in the following table with their limits.
+Every row is met on the schematic, and each stays in `signoff/pending`
+until int1 and the OTA are laid out and judged on their extracted netlists.
 
-RESULTS
+| Row | Figure | Limit | tt | ss_lv | ff_hv |
+|---|---|---|---|---|---|
+| ota_gain | dcgain.gain_db (dB) | 46 min | 52.59 | 52.37 | 51.53 |
+| settle | settle.ts_ns (ns) | 11 max | 8.96 | 10.58 | 8.21 |
+| settle_p1 | settle.ts_p1_ns (ns) | 11.55 max | 7.43 | 8.10 | 6.63 |
+| coef | coef.err_pct (%) | -2 to 2 | -0.127 | -0.105 | -0.318 |
+| noise | noise.vn_uvrms (uVrms) | 60 max | 42.76 | 39.37 | 46.58 |
+| current | supply.idd_ua (uA) | 600 max | 298.6 | 286.2 | 307.9 |
+| loop_p1 | dcgain.pm_p1_deg (degrees) | 60 min | 77.1 | 79.6 | 75.6 |
+| loop_p2 | dcgain.pm_p2_deg (degrees) | 60 min | 79.6 | 81.7 | 78.4 |
+
+settle_p1 and the two loop rows are the design's own, held in
+`signoff/int1.toml` beside the specification's rows, because signoff's
+goals see only a run's own figures. The lowest gain sits at the peak
+states, 0.3 dB (ff_hv) to 1.2 dB (ss_lv) under the gain at zero. The p1
+loop is the worse one at every corner, at 141 to 152 MHz. The settle time
+is set by p2 at every corner. The parts of the noise figure are given in the following table, in uVrms.
+
+| Part | tt | ss_lv | ff_hv |
+|---|---|---|---|
+| switches in p1 (static) | 20.71 | 19.32 | 22.30 |
+| switches in p2 (static) | 13.85 | 12.89 | 15.09 |
+| OTA, record across Ci | 34.15 | 31.10 | 37.47 |
+| OTA, static for comparison | 26.77 | 24.74 | 28.70 |
+| flicker | 6.43 | 6.58 | 6.40 |
+| total | 42.76 | 39.37 | 46.58 |
+
+The faults of the benches are given in the following table. Each is a
+patch to the netlist writer in `tests/faults/`, and signoff's faults check
+plants it in a copy and runs the row on the schematic.
+
+| Fault | Judged by | Clean | Faulted | Verdict |
+|---|---|---|---|---|
+| switch_w_div8 | spec:settle/schematic | 8.96, 10.58, 8.21 ns | 25, 25, 8.18 ns | caught at tt and ss_lv |
+| early_phase_swapped | spec:coef/schematic | -0.13, -0.10, -0.32 % | +0.35, +0.28, +0.37 % | a listed miss inside the row (design review DR4) |
+
+With S1 and S2 at one finger each, the p2 window ends 0.19 mV (tt) and
+2.1 mV (ss_lv) from the stretched run against a band of 0.138 mV. At ff_hv
+one finger still samples in time, as the sizing predicts.
+
+The netlists and benches have these limits.
+
+- The SC CMFB charges its refresh capacitors between vcmo and the sink
+  bias, so it holds vcmfb less the output common mode at the sink bias
+  less vcmo. The sink fingers on vcmfb need more or less than the bias:
+  vcmfb settles 13 mV over it at tt, 30 mV under at ss_lv and 44 mV over
+  at ff_hv, and the output common mode leaves vcmo by as much, which
+  takes that much of the swing margin at one peak.
+- int2's top-plate switches are native devices at vcmi (0.11 V), which
+  conduct with their gates at 0 V. Both plates they join sit at vcmi, so
+  int1 sees the same load.
+- The noise figure's OTA part holds a share of the summing node's noise,
+  as section 2 says, and trnoise does not repeat under a fixed seed, so a
+  run scatters by about 4 %.
 
 ## 4. Runs
 
-RUNS
+The runs named in this datasheet are given in the following table. The CPU
+times are the wall times of the one-thread ngspice runs in the sign-off run
+on this machine with other work going, per corner at tt, ss_lv and ff_hv.
+
+| Run | Command | Date (UTC) | Time |
+|---|---|---|---|
+| sign-off | `signoff run signoff/int1.toml` | 2026-12-25 13:11 | 9 min 44 s wall, 28 min CPU on 8 cores |
+| dcgain, short form | part of the sign-off | | 3, 5, 2 s |
+| settle, short form | part of the sign-off | | 11, 11, 10 s |
+| coef, short form | part of the sign-off | | 19, 20, 19 s |
+| noise, short form | part of the sign-off | | 419, 406, 411 s |
+| supply, short form | part of the sign-off | | 11, 10, 11 s |
+| faults | part of the sign-off | | 161 s wall |
+| faulted settle and coef | `signoff sim signoff/int1.toml settle` and `coef --corner C --schematic` on a copy with each patch | 2026-12-25 11:59 to 12:05 | |
+| output common mode | the supply bench's decks of the sign-off run, with v(ibias) and v(xdut.vcmfb) averaged over 200 to 400 ns | 2026-12-25 12:40 | |

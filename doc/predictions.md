@@ -385,3 +385,37 @@ off-current misses are on the safe side. The Ron and injection misses bear on
 the settle and coef rows and stand in the pending list. ron_switch_tg and
 ron_switch_nvt meet the tolerance at the points of the Ron misses
 (section 4).
+
+## 6. Predictions against the benches
+
+The sizing's predicted rows (`design/int1.predict.tsv`) are set against the
+measured rows of a sign-off run by `gopsat compare`. A measured value may
+lie within 30 % either side of its prediction, as in this check where a
+kit device sets the value, and a gain in dB is compared as a voltage ratio.
+`tests/compare.test` runs the comparison on the values of the sign-off run
+of 2026-12-25 at 13:11 UTC, kept in `tests/fixtures/spec_values.csv`, one
+test a row. The rows measured on the schematic are given in the following
+table as predicted and measured values and their ratio.
+
+| Row | tt | ss_lv | ff_hv | Verdict |
+|---|---|---|---|---|
+| ota_gain (dB) | 52.34 / 52.59 (1.03) | 51.62 / 52.37 (1.09) | 49.97 / 51.53 (1.20) | within |
+| settle (ns) | 7.98 / 8.96 (1.12) | 8.97 / 10.58 (1.18) | 7.26 / 8.21 (1.13) | within |
+| settle_p1 (ns) | 6.99 / 7.43 (1.06) | 7.85 / 8.10 (1.03) | 6.34 / 6.63 (1.05) | within |
+| coef (%) | -0.323 / -0.127 (0.39) | -0.347 / -0.105 (0.30) | -0.430 / -0.318 (0.74) | listed miss |
+| noise (uVrms) | 47.39 / 42.76 (0.90) | 42.75 / 39.37 (0.92) | 52.54 / 46.58 (0.89) | within |
+| current (uA) | 310.7 / 298.6 (0.96) | 310.7 / 286.2 (0.92) | 310.7 / 307.9 (0.99) | within |
+
+The phase margin of the loop is predicted too. The sizing gives 77.6,
+78.2 and 76.7 degrees, and the dcgain bench's worse loop (p1) reads 77.1,
+79.6 and 75.6 degrees in the same run. `size-phase-margin-ngspice` in
+`tests/size.test` holds the prediction at tt within 10 degrees of the bench
+run by ngspice.
+
+The coefficient is the one miss, and it is listed (compare-coef, ratios
+0.25 to 0.80). The sizing predicts it from the finite gain alone, on a gain
+model that reads 0.25 to 1.6 dB under the dcgain bench. With the gain
+corrected the bench still reads +0.04 % (ff_hv) to +0.21 % (ss_lv) above
+the prediction, from the switches' charge and int2's kick, which the
+sizing does not model. The row keeps more than 1.6 % of margin at every
+corner.
