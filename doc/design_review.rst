@@ -55,9 +55,10 @@ built yet, the pending row that stands for it is named.
        the row is listed as a miss with its figure. The design is not changed
        to show it.
      - ``gopsat size`` predicts the shift at every corner: one of 48 Ci
-       units open moves the coefficient by +1.06 %, to +0.71 % to +0.81 %,
-       a predicted miss (doc/sizing.md, section 4); the bench, the tile and
-       the case are not built yet (``gopsat:fault:open_fb_unit:coef``,
+       units open moves the coefficient by +1.06 %, to +0.63 % to +0.74 %,
+       a predicted miss (the int1 sizing datasheet, section 4); the coef
+       bench exists, and the tile and the case are not built yet
+       (``gopsat:fault:open_fb_unit:coef``,
        ``gopsat:check-predict:open_unit``)
    * - DR4
      - Swapping p1 and p1e moved the coefficient of a bottom-plate sampler
@@ -89,7 +90,7 @@ built yet, the pending row that stands for it is named.
        rejects every switch type whose off current at any corner and level
        exceeds its limit, so S2 and S4 near ground are lvt, and S1 and S3
        are native only where they hold off (``tests/size.test``,
-       doc/sizing.md, section 2)
+       the int1 sizing datasheet, section 2)
    * - DR6
      - nfet_03v3_nvt has model bins only from L = 0.5 um to 0.908 um, and one
        out-of-bin instance stops the whole extraction deck.
@@ -187,7 +188,7 @@ following table.
        targets, the sizing includes them, and every int1 bench connects that
        switched load.
      - int2's branch is a design target, and the sizing takes its load in
-       p1 and its kick into the recovery (doc/sizing.md, section 2); every
+       p1 and its kick into the recovery (the int1 sizing datasheet, section 2); every
        int1 bench carries the branch as int2 will build it
        (``bench-int2-load`` in ``tests/bench.test`` and each bench's deck
        tests)
@@ -241,7 +242,7 @@ the following table with the test or run that covers each.
        finger each, the p2 window ends 0.19 mV (tt) and 2.1 mV (ss_lv) off
        the stretched run against a band of 0.138 mV, so the fault reads
        25 ns there, as ``gopsat size`` predicts, and 8.2 ns at ff_hv, a
-       predicted miss (runs of section 4)
+       predicted miss (the int1 testbenches datasheet, sections 3 and 4)
    * - DR13
      - The noise bench counts output noise that is never stored on Ci.
      - high
@@ -263,7 +264,7 @@ the following table with the test or run that covers each.
        recovery at every corner; the settle bench starts int1 at its
        negative peak with int2's DAC level opposite, prints ts_p1_ns, and a
        goal holds it under 11.55 ns: 7.43, 8.10 and 6.63 ns at tt, ss_lv and
-       ff_hv on the schematic (runs of section 4)
+       ff_hv on the schematic (the int1 testbenches datasheet, sections 3 and 4)
 
 4. Review of the phase-margin target
 ====================================
