@@ -90,7 +90,9 @@ proc gopsat::ngspice::run {folder name deck} {
 
 # wrdata table
 # Written with wr_singlescale and wr_vecnames: one header line of names, then
-# rows of numbers. Returns a dict of column name to list of values.
+# rows of numbers. Returns a dict of column name to list of values. A name
+# written twice (wrdata all repeats the sweep variable) keeps its first
+# column.
 proc gopsat::ngspice::read_data {path {columns {}}} {
     if {![file readable $path]} {
         error "$path: no such ngspice output"
@@ -117,11 +119,15 @@ proc gopsat::ngspice::read_data {path {columns {}}} {
         if {[llength $values] != [llength $names]} {
             error "$path:$number: expected [llength $names] values, found [llength $values]"
         }
+        set seen {}
         foreach name $names value $values {
             if {![number $value]} {
                 error "$path:$number: $name is '$value', not a number"
             }
-            dict lappend data $name [expr {double($value)}]
+            if {$name ni $seen} {
+                lappend seen $name
+                dict lappend data $name [expr {double($value)}]
+            }
         }
     }
     return $data

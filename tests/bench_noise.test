@@ -689,7 +689,7 @@ test noise-hand-switched-rc {a sampled switched RC reads its in-band kT/C within
     gopsat::ngspice::run $folder switched_rc [gopsat::bench::noise::assemble $deck [header_file $folder] $cells]
 
     set path [file join $folder record.txt]
-    set y [lindex [gopsat::bench::noise::columns [gopsat::bench::noise::table $path] $path y] 0]
+    set y [lindex [gopsat::bench::noise::columns [gopsat::ngspice::read_data $path] $path y] 0]
     set steps [lmap now [lrange $y 1 end] before [lrange $y 0 end-1] {expr {($now - $before) / 0.25}}]
     set mean [expr {[tcl::mathop::+ {*}$steps] / [llength $steps]}]
     set sum 0.0

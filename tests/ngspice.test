@@ -98,6 +98,13 @@ test values-twice {a name printed twice fails} -body {
 # File sets and tables
 # ------------------------------------------------------------------------------
 
+test ngspice-data-repeated {a column written twice keeps its first values} -body {
+    set path [file join [scratch] repeated.txt]
+    gopsat::ngspice::write_file $path "frequency onoise frequency inoise\n1 2 1 3\n10 4 10 5\n"
+    set data [gopsat::ngspice::read_data $path {frequency onoise inoise}]
+    list [dict keys $data] [dict get $data frequency] [dict get $data inoise]
+} -result {{frequency onoise inoise} {1.0 10.0} {3.0 5.0}}
+
 test ngspice-write-files {files are written together, and a failure leaves none of them} -body {
     set folder [scratch]
     gopsat::ngspice::write_files $folder {a.txt one b.txt two}

@@ -374,45 +374,6 @@ proc gopsat::bench::noise::density {frequencies densities f} {
 # Outputs of the decks
 # ------------------------------------------------------------------------------
 
-# Columns of a wrdata table by name. A name written twice (the sweep
-# variable is) keeps its first column.
-proc gopsat::bench::noise::table {path} {
-    if {![file readable $path]} {
-        error "$path: no such ngspice output"
-    }
-    set lines [split [string trim [gopsat::ngspice::read_file $path]] \n]
-    if {[llength $lines] < 2} {
-        error "$path: ngspice output has no data rows"
-    }
-    set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    set columns [dict create]
-    foreach name $names {
-        if {![dict exists $columns $name]} {
-            dict set columns $name {}
-        }
-    }
-    set row 1
-    foreach line [lrange $lines 1 end] {
-        incr row
-        set values [regexp -all -inline {\S+} $line]
-        if {[llength $values] != [llength $names]} {
-            error "$path:$row: expected [llength $names] values, found [llength $values]"
-        }
-        set seen {}
-        foreach name $names value $values {
-            if {![gopsat::ngspice::number $value]} {
-                error "$path:$row: $name is '$value', not a number"
-            }
-            if {$name in $seen} {
-                continue
-            }
-            lappend seen $name
-            dict lappend columns $name [expr {double($value)}]
-        }
-    }
-    return $columns
-}
-
 proc gopsat::bench::noise::columns {table path args} {
     lmap name $args {
         if {![dict exists $table $name]} {
@@ -453,7 +414,7 @@ proc gopsat::bench::noise::kelvin {log source} {
 # swept frequency, its value and the input-referred one at the top of the
 # band, and the flicker referred to the input and integrated over the band
 proc gopsat::bench::noise::amplifier {path band} {
-    set table [table $path]
+    set table [gopsat::ngspice::read_data $path]
     lassign [columns $table $path frequency onoise_spectrum inoise_spectrum] frequencies output input
     set flicker [lrepeat [llength $frequencies] 0.0]
     set parts 0
@@ -489,7 +450,7 @@ proc gopsat::bench::noise::amplifier {path band} {
 # or a command that gives the weight at a frequency.
 proc gopsat::bench::noise::loops {path names weights} {
     variable tail_most
-    set table [table $path]
+    set table [gopsat::ngspice::read_data $path]
     set frequencies [lindex [columns $table $path frequency] 0]
     set top [lindex $frequencies end]
     set sum [lrepeat [llength $frequencies] 0.0]
@@ -609,7 +570,7 @@ proc gopsat::bench::noise::amplitude {density step} {
 # the output (out) and the summing node (sum), one row per cycle
 proc gopsat::bench::noise::record {path} {
     variable least
-    set table [table $path]
+    set table [gopsat::ngspice::read_data $path]
     lassign [columns $table $path y out sum] across output summing
     set steps [expr {[llength $across] - 1}]
     if {$steps < $least} {
