@@ -96,7 +96,21 @@ settle_p1 and the two loop rows are the design's own, held in
 goals see only a run's own figures. The lowest gain sits at the peak
 states, 0.3 dB (ff_hv) to 1.2 dB (ss_lv) under the gain at zero. The p1
 loop is the worse one at every corner, at 141 to 152 MHz. The settle time
-is set by p2 at every corner. The parts of the noise figure are given in the following table, in uVrms.
+is set by p2 at every corner. The long forms of four benches were run once at each corner with
+`signoff sim signoff/int1.toml BENCH --corner C --schematic -D form=long`
+(2026-12-25, 13:42 to 13:50 UTC), and their rows are given in the
+following table. They lie within 0.5 dB, 0.11 ns, 0.03 % and 0.4 uA of the
+short forms. The long form of the noise bench takes about 40 minutes a
+corner and was not run.
+
+| Row | tt | ss_lv | ff_hv |
+|---|---|---|---|
+| ota_gain (dB), eleven points with the common mode 30 mV either side | 52.44 | 52.10 | 51.48 |
+| settle (ns) | 9.00 | 10.57 | 8.10 |
+| coef (%) | -0.129 | -0.105 | -0.297 |
+| current (uA) | 298.7 | 286.7 | 307.6 |
+
+The parts of the noise figure are given in the following table, in uVrms.
 
 | Part | tt | ss_lv | ff_hv |
 |---|---|---|---|
