@@ -99,7 +99,7 @@ loop is the worse one at every corner, at 141 to 152 MHz. The settle time
 is set by p2 at every corner. The long forms of four benches were run once at each corner with
 `signoff sim signoff/int1.toml BENCH --corner C --schematic -D form=long`
 (2026-12-25, 13:42 to 13:50 UTC), and their rows are given in the
-following table. They lie within 0.5 dB, 0.11 ns, 0.03 % and 0.4 uA of the
+following table. They lie within 0.3 dB, 0.11 ns, 0.03 % and 0.5 uA of the
 short forms. The long form of the noise bench takes about 40 minutes a
 corner and was not run.
 
