@@ -1392,8 +1392,8 @@ proc gopsat::size::plan {design gm_id l_source l_cascode l_pcascode} {
 
 # 5. The folded cascode for one input gm/ID. Every pair of source and
 # cascode lengths is tried, the tail current is searched by bisection
-# for the least that meets settle and noise, and the pair of least
-# current that meets gain and current is kept.
+# for the least that meets settle, noise and the phase margin, and the
+# pair of least gate area that meets gain and current is kept.
 proc gopsat::size::amplifier {design caps scale switches gm_id} {
     variable lengths
     variable max_steps
