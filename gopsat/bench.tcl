@@ -65,7 +65,8 @@ proc gopsat::bench::context {path} {
 
     set vcmi [{*}$get levels vcmi value number]
     set ibias [{*}$get bias ibias current number]
-    dict create sizes $path a1 [expr {double($top) / $bottom}] a1_text $a1_text \
+    dict create sizes $path entries $sizes a1 [expr {double($top) / $bottom}] a1_text $a1_text \
+        unit_w [{*}$get cap unit w number] unit_l [{*}$get cap unit l number] \
         cs_units $cs ci_units $ci unit $unit full_scale $full peak $peak \
         period $period gap $gap lead $lead edge $edge \
         window_p1 [{*}$get clock window_p1 value number] \
@@ -185,7 +186,7 @@ proc gopsat::bench::int2_load {context} {
         "xs2 dac p2 bottom vss $device $size" \
         "xs3 top p1e hold vss $device $size" \
         "xs4 top p2 sum vss $device $size" \
-        "xc1 top bottom sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m=[dict get $context cs2_units]" \
+        "xc1 top bottom sky130_fd_pr__cap_mim_m3_1 W=[number [dict get $context unit_w]] L=[number [dict get $context unit_l]] m=[dict get $context cs2_units]" \
         "cwire out vss [number [dict get $context int2_wiring]]" \
         ".ends int2load" "" \
         "vhold2 hold2 0 {vcmi}" \
@@ -211,6 +212,15 @@ proc gopsat::bench::staircase {name node values offset} {
         lappend points "{$time}" [lindex $values [expr {$k - 1}]] "{$time+edge}" [lindex $values $k]
     }
     return "$name $node 0 pwl([join $points])"
+}
+
+# Run folder of a post: signoff names it in SIGNOFF_DIR. what names the
+# argument that would stand in for it.
+proc gopsat::bench::signoff_dir {bench what} {
+    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+        error "$bench: no $what given and SIGNOFF_DIR is not set"
+    }
+    return $::env(SIGNOFF_DIR)
 }
 
 # ------------------------------------------------------------------------------

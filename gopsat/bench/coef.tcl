@@ -310,10 +310,7 @@ proc gopsat::bench::coef::post {args} {
     }
     lassign $args schedule data
     if {$data eq ""} {
-        if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
-            error "coef: no data file given and SIGNOFF_DIR is not set"
-        }
-        set data [file join $::env(SIGNOFF_DIR) $output]
+        set data [file join [gopsat::bench::signoff_dir coef "data file"] $output]
     }
     set a1 [dict get [gopsat::bench::context $gopsat::bench::sizes] a1]
     set result [figures [points $schedule $data] $a1 $schedule]

@@ -56,11 +56,9 @@ gopsat::bench::register dcgain
 # extraction in the tt table, which every corner's table repeats.
 proc gopsat::bench::dcgain::values {context} {
     variable tables
-    set path [dict get $context sizes]
-    set sizes [gopsat::netlist::read_sizes $path]
-    set get [list gopsat::netlist::size $sizes $path]
-    set w [{*}$get cap unit w number]
-    set l [{*}$get cap unit l number]
+    set get [list gopsat::netlist::size [dict get $context entries] [dict get $context sizes]]
+    set w [dict get $context unit_w]
+    set l [dict get $context unit_l]
     set values [dict create w $w l $l \
         sense [{*}$get cap cmfb_sense units count] \
         refresh [{*}$get cap cmfb_refresh units count] \

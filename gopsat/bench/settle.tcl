@@ -257,10 +257,8 @@ proc gopsat::bench::settle::post {args} {
     }
     if {[llength $args]} {
         set folder [lindex $args 0]
-    } elseif {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
-        set folder $::env(SIGNOFF_DIR)
     } else {
-        error "settle: no run folder given and SIGNOFF_DIR is not set"
+        set folder [gopsat::bench::signoff_dir settle "run folder"]
     }
     set figures [measure [gopsat::bench::context $gopsat::bench::sizes] $folder]
     foreach name {ts_ns ts_p1_ns ts_p2_ns ref_p1_mv out_p1_mv ref_p2_mv out_p2_mv} {
