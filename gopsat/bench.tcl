@@ -79,9 +79,7 @@ proc gopsat::bench::context {path} {
 # Deck parts
 # ------------------------------------------------------------------------------
 
-proc gopsat::bench::number {value} {
-    format %.6g $value
-}
+interp alias {} gopsat::bench::number {} gopsat::netlist::number
 
 # Title line, which signoff drops, and the generator
 proc gopsat::bench::title {name text context} {
@@ -175,17 +173,14 @@ proc gopsat::bench::dut {} {
 # its bottom plate goes to int2's DAC level and its top plate to int2's
 # summing node, held here at vcmi.
 proc gopsat::bench::int2_load {context} {
-    set device [dict get $context int2_device]
-    set size "W=[number [dict get $context int2_w]] L=[number [dict get $context int2_l]] nf=1"
-    if {[dict get $context int2_fingers] > 1} {
-        append size " m=[dict get $context int2_fingers]"
-    }
+    set switch [list [dict get $context int2_device] [dict get $context int2_w] \
+        [dict get $context int2_l] [dict get $context int2_fingers]]
     set lines [rule "int2 input branch"]
     lappend lines ".subckt int2load out dac hold sum p1 p1e p2 vss" \
-        "xs1 out p1 bottom vss $device $size" \
-        "xs2 dac p2 bottom vss $device $size" \
-        "xs3 top p1e hold vss $device $size" \
-        "xs4 top p2 sum vss $device $size" \
+        [gopsat::netlist::mos s1 {out p1 bottom vss} {*}$switch] \
+        [gopsat::netlist::mos s2 {dac p2 bottom vss} {*}$switch] \
+        [gopsat::netlist::mos s3 {top p1e hold vss} {*}$switch] \
+        [gopsat::netlist::mos s4 {top p2 sum vss} {*}$switch] \
         "xc1 top bottom sky130_fd_pr__cap_mim_m3_1 W=[number [dict get $context unit_w]] L=[number [dict get $context unit_l]] m=[dict get $context cs2_units]" \
         "cwire out vss [number [dict get $context int2_wiring]]" \
         ".ends int2load" "" \
