@@ -54,6 +54,16 @@ proc lines_of {high_pct low_pct {high_c 0} {low_c 0}} {
         low [list [expr {$::a1 * (1 + $low_pct / 100.0)}] $low_c]
 }
 
+# Lines of a cell whose step is k_in Vin - k_dac Vdac + offset, from the
+# errors of the input and DAC paths in %. Per decision this is
+# k_in (Vin - Vdac) + c with c = (k_in - k_dac) Vdac + offset.
+proc paths_of {input_pct dac_pct {offset 0}} {
+    set k_in [expr {$::a1 * (1 + $input_pct / 100.0)}]
+    set k_dac [expr {$::a1 * (1 + $dac_pct / 100.0)}]
+    set shift [expr {($k_in - $k_dac) * $::fs}]
+    dict create high [list $k_in [expr {$offset + $shift}]] low [list $k_in [expr {$offset - $shift}]]
+}
+
 proc figures_of {paths} {
     lassign $paths schedule_path data_path
     gopsat::bench::coef::figures [gopsat::bench::coef::points $schedule_path $data_path] \
@@ -212,8 +222,36 @@ test bench_coef-int2 {int2's DAC level is opposite to int1's output at the next 
 
 test bench_coef-exact {known lines are fitted exactly} -body {
     rounded [figures_of [synthetic [scratch] [lines_of 1 -0.5 1e-3 -2e-3]]] \
-        err err_high err_low k_high k_low c_high c_low
-} -result {1 1 -0.5 0.2525 0.24875 0.001 -0.002}
+        err_in err_high err_low k_high k_low c_high c_low offset
+} -result {1 1 -0.5 0.2525 0.24875 0.001 -0.002 -0.0005}
+
+# The review's deck read -0.31 % on the input path and -1.06 % on the DAC
+# path at tt.
+test bench_coef-dac-path {a known DAC-path gain is read from the decisions' offsets} -body {
+    rounded [figures_of [synthetic [scratch] [paths_of -0.31 -1.06 4e-4]]] \
+        err_in err_dac err offset
+} -result {-0.31 -1.06 -1.06 0.0004}
+
+foreach {name input dac worst} {
+    dac-worse    -0.31 -1.06 -1.06
+    input-worse  -1.06 -0.31 -1.06
+    dac-positive  0.5   1.4   1.4
+    input-positive 1.4  0.5   1.4
+} {
+    test bench_coef-path-$name "the worse path of $input % (input) and $dac % (DAC) is taken with its sign" -body {
+        format %.6g [dict get [figures_of [synthetic [scratch] [paths_of $input $dac]]] err]
+    } -result $worst
+}
+
+test bench_coef-dac-past-high {a DAC-path error just past +2 % fails the row} -body {
+    set err [dict get [figures_of [synthetic [scratch] [paths_of 0.3 2.001]]] err]
+    list [format %.6g $err] [expr {$err > [dict get $row max]}]
+} -result {2.001 1}
+
+test bench_coef-dac-past-low {a DAC-path error just past -2 % fails the row} -body {
+    set err [dict get [figures_of [synthetic [scratch] [paths_of -0.3 -2.001]]] err]
+    list [format %.6g $err] [expr {$err < [dict get $row min]}]
+} -result {-2.001 1}
 
 test bench_coef-past-high {an error just past +2 % fails the row} -body {
     set err [dict get [figures_of [synthetic [scratch] [lines_of 2.001 0.3]]] err]
@@ -243,7 +281,7 @@ test bench_coef-k-sign {a falling step against the input fails} -body {
 
 test bench_coef-decision-sign {exchanged decisions fail by the sign of their difference} -body {
     set figures [figures_of [synthetic [scratch] [lines_of 0 0] {swap 1}]]
-    rounded $figures k_high k_low dac_err err
+    rounded $figures k_high k_low err_dac err
 } -result {0.25 0.25 -200 -200}
 
 # An ideal integrator gives a zero step at Vin = Vdac, where a per-point
@@ -258,10 +296,10 @@ test bench_coef-ideal {an ideal integrator reads 0 % with Vin = Vdac among its p
         }
     }
     set figures [figures_of $paths]
-    list $zero [lmap key {err err_high err_low dac_err} {
+    list $zero [lmap key {err err_in err_dac err_high err_low offset} {
         expr {abs([dict get $figures $key]) < 1e-9}
     }]
-} -result {{1 0 0 0} {1 1 1 1}}
+} -result {{1 0 0 0} {1 1 1 1 1 1}}
 
 test bench_coef-few {four levels per decision are too few} -body {
     set cycles {}
@@ -356,14 +394,16 @@ test bench_coef-post {gopsat post coef prints the figures of the run folder} -se
 } -cleanup {
     unset -nocomplain ::env(SIGNOFF_DIR)
     array set ::env $saved
-} -result {err_pct = -0.4
+} -result {err_pct = -0.512319
+err_in_pct = -0.4
+err_dac_pct = -0.512319
 err_high_pct = -0.4
 err_low_pct = 0.1
-dac_err_pct = -0.512319
 k_high = 0.249
 k_low = 0.25025
 c_high_mv = 0.2
-c_low_mv = -0.3}
+c_low_mv = -0.3
+offset_mv = -0.05}
 
 test bench_coef-post-error {a failing post exits non-zero and names the file} -body {
     set folder [scratch]
@@ -400,7 +440,7 @@ test bench_coef-finite-gain {the short deck reads a finite gain as the hand calc
     set figures [coef_run stand-in [list [file join $cases int1_gain.spice]] \
         ".param standin_gain=$gain standin_cin=$cin\n"]
     set outside {}
-    foreach key {err err_high err_low} {
+    foreach key {err err_in err_dac err_high err_low} {
         set ratio [expr {[dict get $figures $key] / $expected}]
         if {abs($ratio - 1) > 0.01} {
             lappend outside "$key [format %.4g [dict get $figures $key]] % against\

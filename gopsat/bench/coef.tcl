@@ -248,11 +248,12 @@ proc gopsat::bench::coef::line {pairs} {
     list $slope [expr {$mean_y - $slope * $mean_x}]
 }
 
-# Figures from the fitted points against a1. A slope error is k/a1 - 1 for
-# each decision, and the difference between the decisions at zero input is
-# held against a1 times twice the reference. err_pct is the larger of the
-# slope errors, or the difference's error when that has the wrong sign, so
-# exchanged decisions fail at about -200 %.
+# Figures from the fitted points against a1. The input path's error is
+# k/a1 - 1, the worse of the two decisions. The DAC path's gain is the
+# difference between the decisions' steps at zero input over twice the
+# reference, so a DAC step unequal to the input's moves c apart between the
+# decisions. err is the worse path by magnitude, and exchanged decisions
+# fail at about -200 % by the sign of that difference.
 proc gopsat::bench::coef::figures {points a1 source} {
     variable least
     set result [dict create]
@@ -284,21 +285,18 @@ proc gopsat::bench::coef::figures {points a1 source} {
     }
     dict with result {
         set difference [expr {($k_low + $k_high) * $ref + $c_low - $c_high}]
+        set offset [expr {($c_high + $c_low) / 2}]
     }
-    dict set result dac_err [expr {100 * ($difference / (2 * $a1 * $ref) - 1)}]
-
-    set candidates [list [dict get $result err_high] [dict get $result err_low]]
-    if {!($difference > 0)} {
-        lappend candidates [dict get $result dac_err]
-    }
-    set worst [lindex $candidates 0]
-    foreach value $candidates {
-        if {abs($value) > abs($worst)} {
-            set worst $value
-        }
-    }
-    dict set result err $worst
+    dict set result err_dac [expr {100 * ($difference / (2 * $a1 * $ref) - 1)}]
+    dict set result offset $offset
+    dict set result err_in [worse [dict get $result err_high] [dict get $result err_low]]
+    dict set result err [worse [dict get $result err_in] [dict get $result err_dac]]
     return $result
+}
+
+# the larger of two errors by magnitude, the first on a tie
+proc gopsat::bench::coef::worse {first second} {
+    expr {abs($second) > abs($first) ? $second : $first}
 }
 
 # gopsat post coef SCHEDULE [DATA]; DATA defaults to the deck's output in
@@ -316,13 +314,15 @@ proc gopsat::bench::coef::post {args} {
     set result [figures [points $schedule $data] $a1 $schedule]
     foreach {name key scale} {
         err_pct       err       1
+        err_in_pct    err_in    1
+        err_dac_pct   err_dac   1
         err_high_pct  err_high  1
         err_low_pct   err_low   1
-        dac_err_pct   dac_err   1
         k_high        k_high    1
         k_low         k_low     1
         c_high_mv     c_high    1000
         c_low_mv      c_low     1000
+        offset_mv     offset    1000
     } {
         puts "$name = [format %.6g [expr {$scale * [dict get $result $key]}]]"
     }
