@@ -6,6 +6,7 @@ source [file join [file dirname [info script]] common.tcl]
 
 set cases   [file join $gopsat::root tests cases dcgain]
 set context [gopsat::bench::context $gopsat::bench::sizes]
+set gopsat  [file join $gopsat::root bin gopsat]
 
 proc dcgain_text {form {context ""}} {
     if {$context eq ""} {
@@ -82,7 +83,7 @@ proc dcgain_run {standin form {sizes ""}} {
             "\n.endc\n" "\nset wr_singlescale\nset wr_vecnames\n[join $reads \n]\nwrdata admittances.txt [join $names]\necho GOPSAT DONE\n.endc\n"] $deck]
         set folder [scratch]
         set log [gopsat::ngspice::run $folder dcgain $deck]
-        set dcgain_runs($key) [dict create text $text context $context \
+        set dcgain_runs($key) [dict create text $text context $context folder $folder \
             figures [gopsat::ngspice::read_values $log dcgain] \
             admittances [gopsat::ngspice::read_data [file join $folder admittances.txt] [concat frequency $names]]]
     }
@@ -279,10 +280,61 @@ test dcgain-copies {each phase has a voltage and a current copy, antiphase on th
         [regexp -all -inline -line {^vprobe_\S+ .* ac 1.*$} $text] \
         [regexp -all -inline -line {^iinject_\S+ .*$} $text] \
         [regexp -all -line {^xsum_[pn]_p1_[vi] +\S+ top 0 summing_p1$} $text] \
-        [regexp -all -line {^xload_[pn]_p1_[vi] +\S+ vcmfb_mid hold vdd 0 load_p1$} $text] \
+        [regexp -all -line {^xload_[pn]_p1_[vi] +\S+ vcmfb_loop hold vdd 0 load_p1$} $text] \
         [regexp -all -line {^xsum_[pn]_p2_[vi] +\S+ dac vdd 0 summing_p2$} $text] \
-        [regexp -all -line {^xload_[pn]_p2_[vi] +\S+ vcmfb_mid dac vcmo 0 load_p2$} $text]
+        [regexp -all -line {^xload_[pn]_p2_[vi] +\S+ vcmfb_loop dac vcmo 0 load_p2$} $text]
 } -result {{{vhold hold 0 {vcmi}} {vtop  top  0 {vcmi+0.01}} {vdac  dac  0 {vdd/2-fullscale/2}} {vvcmo vcmo 0 {vdd/2}}} {{vprobe_p_p2_v sum_p_p2_v gate_p_p2_v dc 0 ac 1} {vprobe_n_p2_v sum_n_p2_v gate_n_p2_v dc 0 ac 1 180} {vprobe_p_p1_v sum_p_p1_v gate_p_p1_v dc 0 ac 1} {vprobe_n_p1_v sum_n_p1_v gate_n_p1_v dc 0 ac 1 180}} {{iinject_p_p2_i 0 gate_p_p2_i dc 0 ac 1} {iinject_n_p2_i 0 gate_n_p2_i dc 0 ac 1 180} {iinject_p_p1_i 0 gate_p_p1_i dc 0 ac 1} {iinject_n_p1_i 0 gate_n_p1_i dc 0 ac 1 180}} 4 4 4 4}
+
+test dcgain-servo {the common-mode servo drives vcmfb to the sink bias plus the common mode's offset from its level} -body {
+    set text [dcgain_text short]
+    list [regexp -all -inline -line {^bcm .*$} $text] [regexp -all -inline -line {^[rc]cm .*$} $text]
+} -result {{{bcm   cms vss v = v(ibias) + (v(outp) + v(outn))/2 - {common}}} {{rcm   cms vcmfb 1e9} {ccm   vcmfb vss 1}}}
+
+test dcgain-copies-vcmfb {every loop copy takes the mid point's vcmfb through the buffer} -body {
+    set text [dcgain_text short]
+    list [regexp -all -inline -line {^e\S+ .*$} $text] \
+        [regexp -all -line {^xloop_p[12]_[vi] \S+ \S+ \S+ \S+ vcmfb_loop ibias_\S+ vdd 0 ota$} $text] \
+        [regexp -all -line {vcmfb_mid} $text]
+} -result {{{ecmfb vcmfb_loop 0 vcmfb_mid 0 1}} 4 2}
+
+test dcgain-cm-print {the mid point's common mode is printed against vcmo after the operating point} -body {
+    set text [dcgain_text long]
+    regexp -inline {\nop\n(let cm_offset_mv = [^\n]*)\n(print cm_offset_mv)\n} $text
+} -result {{
+op
+let cm_offset_mv = 1000*((v(outp_mid) + v(outn_mid))/2 - v(vcmo))
+print cm_offset_mv
+} {let cm_offset_mv = 1000*((v(outp_mid) + v(outn_mid))/2 - v(vcmo))} {print cm_offset_mv}}
+
+# The devices, their kit types, L and nets come from the netlist writer
+# on the sizes file.
+test dcgain-devices {current sources and cascodes of the OTA, with kind, type, L and nets} -body {
+    join [gopsat::bench::dcgain::devices $context] \n
+} -result {M0 tail sky130_fd_pr__pfet_01v8_lvt 2 {tail vbp vdd vdd}
+M2P sink sky130_fd_pr__nfet_01v8_lvt 2 {foldp ibias vss vss}
+M2CP cmfb sky130_fd_pr__nfet_01v8_lvt 2 {foldp vcmfb vss vss}
+M2N sink sky130_fd_pr__nfet_01v8_lvt 2 {foldn ibias vss vss}
+M2CN cmfb sky130_fd_pr__nfet_01v8_lvt 2 {foldn vcmfb vss vss}
+M3P ncascode sky130_fd_pr__nfet_01v8_lvt 0.5 {outp vbnc foldp vss}
+M4P pcascode sky130_fd_pr__pfet_01v8_lvt 2 {outp vbpc loadp vdd}
+M5P load sky130_fd_pr__pfet_01v8_lvt 2 {loadp vbp vdd vdd}
+M3N ncascode sky130_fd_pr__nfet_01v8_lvt 0.5 {outn vbnc foldn vss}
+M4N pcascode sky130_fd_pr__pfet_01v8_lvt 2 {outn vbpc loadn vdd}
+M5N load sky130_fd_pr__pfet_01v8_lvt 2 {loadn vbp vdd vdd}}
+
+test dcgain-devices-length {a cascode length changed in the sizes file reaches the headroom's devices} -body {
+    set path [sizes_with {^(ota\tM3\tl\t)0\.5\t} "\\11\t"]
+    lmap device [gopsat::bench::dcgain::devices [gopsat::bench::context $path]] {
+        if {[lindex $device 1] ne "ncascode"} continue
+        lrange $device 0 3
+    }
+} -result {{M3P ncascode sky130_fd_pr__nfet_01v8_lvt 1} {M3N ncascode sky130_fd_pr__nfet_01v8_lvt 1}}
+
+test dcgain-operating {the deck writes every OTA net of both peaks after the operating point, vss being ground} -body {
+    set text [dcgain_text short]
+    list [regexp -all -line {^set wr_singlescale$} $text] [regexp -all -line {^set wr_vecnames$} $text] \
+        [regexp -inline -line {^wrdata dcgain_op.txt .*$} $text]
+} -result {1 1 {{wrdata dcgain_op.txt v(xlow.xota.tail) v(xlow.xota.vbp) v(vdd) v(xlow.xota.foldp) v(xlow.ibias) v(vcmfb_low) v(xlow.xota.foldn) v(outp_low) v(xlow.xota.vbnc) v(xlow.xota.vbpc) v(xlow.xota.loadp) v(outn_low) v(xlow.xota.loadn) v(xhigh.xota.tail) v(xhigh.xota.vbp) v(xhigh.xota.foldp) v(xhigh.ibias) v(vcmfb_high) v(xhigh.xota.foldn) v(outp_high) v(xhigh.xota.vbnc) v(xhigh.xota.vbpc) v(xhigh.xota.loadp) v(outn_high) v(xhigh.xota.loadn)}}}
 
 test dcgain-differential {the loop quantities of both phases are taken between the sides} -body {
     set text [dcgain_text short]
@@ -333,6 +385,15 @@ test dcgain-no-mid {a form without the mid point has no loop and fails} -setup {
 } -cleanup {
     set gopsat::bench::dcgain::short $saved
 } -returnCodes error -result {dcgain: the short form has no mid point for the loop}
+
+test dcgain-no-peak {a form without a peak point has no headroom and fails} -setup {
+    set saved $gopsat::bench::dcgain::short
+    set gopsat::bench::dcgain::short {low -1 0 mid 0 0}
+} -body {
+    dcgain_text short
+} -cleanup {
+    set gopsat::bench::dcgain::short $saved
+} -returnCodes error -result {dcgain: the short form has no high point for the headroom}
 
 # ------------------------------------------------------------------------------
 # Runs on stand-ins
@@ -415,5 +476,424 @@ test dcgain-worse-p1 {with the p1 margin the smaller, pm_deg and ugf_mhz are p1'
 test dcgain-worse-p2 {with the p2 margin the smaller, pm_deg and ugf_mhz are p2's} -body {
     worse_loop [dcgain_figures rising short [sizes_with {^(cap\tcs\tunits\t)12\t} "\\14\t"]]
 } -result {p2 1 1 1}
+
+test dcgain-cm-rising {the rising stand-in centres its outputs on VDD/2, so the common mode reaches vcmo} -body {
+    format %.3f [dict get [dcgain_figures rising short] cm_offset_mv]
+} -result 0.000
+
+# The shifted stand-in's outputs sit at 0.62 V - (vcmfb - ibias) and the
+# servo holds vcmfb - ibias = vocm - 0.6 V, so vocm - vcmo = 0.02 V - (vocm
+# - vcmo), which is 10 mV.
+test dcgain-cm-shifted {the common mode settles where the stand-in needs vcmfb, 10 mV above vcmo} -body {
+    set offset [dict get [dcgain_figures shifted short] cm_offset_mv]
+    expr {abs($offset - 10) <= 0.01 ? "cm" : "cm_offset_mv $offset, ratio [expr {$offset / 10}]"}
+} -result cm
+
+# The stand-ins' inner nets are dividers of vdd, and their outputs sit the
+# peak apart about VDD/2.
+test dcgain-standin-nets {the post reads each net of both peaks where the stand-in puts it} -body {
+    set run [dcgain_run rising short]
+    set voltages [gopsat::bench::dcgain::read_operating \
+        [file join [dict get $run folder] dcgain_op.txt] $context {low high}]
+    set peak [dict get $context peak]
+    set misses {}
+    foreach point {low high} sign {-1 1} {
+        set levels [dict get $voltages $point]
+        set expected [dict create vdd 1.2 vss 0 tail 0.62 vbp 0.6 foldp 0.2 foldn 0.2 vbnc 0.77 \
+            vbpc 0.43 loadp 1.01 loadn 1.01 ibias 0.5 vcmfb 0.5 \
+            outp [expr {0.6 + $sign * $peak / 2}] outn [expr {0.6 - $sign * $peak / 2}]]
+        dict for {net value} $expected {
+            if {abs([dict get $levels $net] - $value) > 1e-5} {
+                lappend misses "$point $net [dict get $levels $net] V against $value V"
+            }
+        }
+        if {[dict size $levels] != [dict size $expected]} {
+            lappend misses "$point has nets [lsort [dict keys $levels]]"
+        }
+    }
+    set misses
+} -result {}
+
+test dcgain-standin-post {gopsat post dcgain prints the headroom of a stand-in's run folder} -body {
+    set folder [dict get [dcgain_run rising short] folder]
+    set output [exec env SIGNOFF_DIR=$folder SIGNOFF_PROCESS=tt SIGNOFF_TEMP=27 \
+        [info nameofexecutable] $gopsat post dcgain]
+    set lines [split $output \n]
+    list [lmap line $lines {lindex $line 0}] [regexp {^least VDS - VDSAT: \S+ \(\w+\) at the (low|high) point, VDS [-0-9.]+ mV against VDSAT [0-9.]+ mV$} [lindex $lines end]] \
+        [string first = [lindex $lines end]]
+} -result {{vds_margin_mv vds_margin_tail_mv vds_margin_sink_mv vds_margin_cmfb_mv vds_margin_load_mv vds_margin_ncascode_mv vds_margin_pcascode_mv least} 1 -1}
+
+# ------------------------------------------------------------------------------
+# Headroom on given operating points
+# ------------------------------------------------------------------------------
+
+# Net levels of both peaks, every device clear of 50 mV on the tt table,
+# the outputs 0.1 V apart. The pcascodes are the least at 59.309 mV.
+proc base_levels {} {
+    set nets {vdd 1.2 vss 0 tail 0.8 vbp 0.65 foldp 0.3 foldn 0.3 ibias 0.6 vcmfb 0.6 vbnc 0.95 vbpc 0.3 loadp 0.9 loadn 0.9}
+    dict create low [dict merge $nets {outp 0.55 outn 0.65}] high [dict merge $nets {outp 0.65 outn 0.55}]
+}
+
+# Operating point file as the deck writes it, ngspice's scale first. A
+# column named in skip is left out.
+proc write_operating {levels {skip ""}} {
+    set names {vdd}
+    set values {1.2}
+    foreach point {low high} {
+        dict for {net value} [dict get $levels $point] {
+            set column [gopsat::bench::dcgain::probe $point $net]
+            if {$net eq "vss" || $column eq $skip || $column in $names} continue
+            lappend names $column
+            if {[gopsat::ngspice::number $value]} {
+                set value [format %.12e $value]
+            }
+            lappend values $value
+        }
+    }
+    set folder [scratch]
+    gopsat::ngspice::write_file [file join $folder dcgain_op.txt] "[join $names]\n[join $values]\n"
+    return $folder
+}
+
+# Environment variables set for a script, "-" to leave one out
+proc with_env {settings script} {
+    set saved [dict create]
+    foreach {name value} $settings {
+        if {[info exists ::env($name)]} {
+            dict set saved $name $::env($name)
+        }
+        unset -nocomplain ::env($name)
+        if {$value ne "-"} {
+            set ::env($name) $value
+        }
+    }
+    try {
+        uplevel 1 $script
+    } finally {
+        foreach {name value} $settings {
+            unset -nocomplain ::env($name)
+            if {[dict exists $saved $name]} {
+                set ::env($name) [dict get $saved $name]
+            }
+        }
+    }
+}
+
+# base levels with one net of one point changed
+proc base_with {point net value} {
+    set levels [base_levels]
+    dict set levels $point $net $value
+    return $levels
+}
+
+proc tt_corner {{temp 27}} {
+    with_env [list SIGNOFF_PROCESS tt SIGNOFF_TEMP $temp] {
+        gopsat::bench::dcgain::corner
+    }
+}
+
+proc device_named {name} {
+    lindex [gopsat::bench::dcgain::devices $::context] \
+        [lsearch -index 0 [gopsat::bench::dcgain::devices $::context] $name]
+}
+
+# one device's figures at one point of the levels, in V
+proc device_at {name point levels {temp 27}} {
+    gopsat::bench::dcgain::margin [tt_corner $temp] [device_named $name] [dict get $levels $point]
+}
+
+# Levels with one device's margin set by its drain, or by its source
+# where the drain is a rail. VDSAT does not depend on that net.
+proc with_margin {levels name point margin} {
+    lassign [device_named $name] device kind model l nets
+    set now [dict get [device_at $name $point $levels] margin]
+    set step [expr {$margin - $now}]
+    lassign $nets drain gate source body
+    if {[string match *pfet* $model]} {
+        dict set levels $point $drain [expr {[dict get $levels $point $drain] - $step}]
+    } else {
+        dict set levels $point $drain [expr {[dict get $levels $point $drain] + $step}]
+    }
+    return $levels
+}
+
+# Printed figures and the least's line, from the post's own steps, with
+# the devices and points in the order given
+proc headroom_of {folder {devices ""} {points {low high}}} {
+    if {$devices eq ""} {
+        set devices [gopsat::bench::dcgain::devices $::context]
+    }
+    set voltages [gopsat::bench::dcgain::read_operating [file join $folder dcgain_op.txt] $::context $points]
+    set lines [gopsat::bench::dcgain::headroom [tt_corner] $devices $points $voltages]
+    list [gopsat::ngspice::read_values [join $lines \n] headroom] [lindex $lines end]
+}
+
+proc figures_in {result args} {
+    lmap name $args {format %.3f [dict get [lindex $result 0] $name]}
+}
+
+# M3P at the low point: VGS = 0.95 - 0.30 = 0.65 V and VSB = 0.30 V. The
+# tt rows at L = 0.5 um give VTH 0.535137 V at VSB = 0 and 0.56759 and
+# 0.597048 V at 0.2 and 0.4 V, so VTH rises 0.047182 V, and gm/ID is read
+# at 0.602818 V between 15.9587 (0.60 V) and 12.6008 (0.65 V), 15.7694. So
+# VDSAT = 2/15.7694 = 0.126828 V, above 4 kT/q (0.103460 V), and VDS =
+# 0.55 - 0.30 = 0.25 V leaves 123.172 mV.
+test dcgain-hand-ncascode {an NMOS cascode's margin with its body effect, as the hand calculation} -body {
+    set shift [expr {(0.56759 + 0.597048) / 2 - 0.535137}]
+    set gm_id [expr {15.9587 + (12.6008 - 15.9587) * (0.65 - $shift - 0.60) / 0.05}]
+    set hand [dict create vgs 0.65 vds 0.25 vsb 0.3 shift $shift gm_id $gm_id \
+        vdsat [expr {2 / $gm_id}] margin [expr {0.25 - 2 / $gm_id}]]
+    set figures [device_at M3P low [base_levels]]
+    list [lmap name [dict keys $hand] {
+        expr {abs([dict get $figures $name] - [dict get $hand $name]) <= 1e-6 ? $name : "$name [dict get $figures $name]"}
+    }] [format %.3f [expr {1000 * [dict get $figures margin]}]]
+} -result {{vgs vds vsb shift gm_id vdsat margin} 123.172}
+
+# M4P at the high point, voltages as magnitudes: VSG = 0.90 - 0.30 =
+# 0.60 V, VBS = 1.20 - 0.90 = 0.30 V and VSD = 0.90 - 0.65 = 0.25 V. The
+# tt rows at L = 2 um give VTH 0.666808, 0.682573 and 0.700459 V at VSB =
+# 0, 0.2 and 0.4 V, a rise of 0.024708 V, and gm/ID at 0.575292 V between
+# 11.3698 (0.55 V) and 9.62689 (0.60 V) is 10.4882, so VDSAT = 0.190691 V
+# and the margin 59.309 mV.
+test dcgain-hand-pcascode {a PMOS cascode's margin with its body effect, as the hand calculation} -body {
+    set shift [expr {(0.682573 + 0.700459) / 2 - 0.666808}]
+    set gm_id [expr {11.3698 + (9.62689 - 11.3698) * (0.6 - $shift - 0.55) / 0.05}]
+    set hand [dict create vgs 0.6 vds 0.25 vsb 0.3 shift $shift gm_id $gm_id \
+        vdsat [expr {2 / $gm_id}] margin [expr {0.25 - 2 / $gm_id}]]
+    set figures [device_at M4P high [base_levels]]
+    list [lmap name [dict keys $hand] {
+        expr {abs([dict get $figures $name] - [dict get $hand $name]) <= 1e-6 ? $name : "$name [dict get $figures $name]"}
+    }] [format %.3f [expr {1000 * [dict get $figures margin]}]]
+} -result {{vgs vds vsb shift gm_id vdsat margin} 59.309}
+
+# With ibias at 0.30 V the sink's gm/ID is 29.1812 and 2/(gm/ID) 68.5 mV,
+# so the floor of four thermal voltages holds: 103.460 mV at 27 C and
+# 137.929 mV at 127 C.
+test dcgain-hand-floor {a sink in weak inversion takes four thermal voltages at the run's temperature} -body {
+    set levels [base_with low ibias 0.3]
+    lmap temp {27 127} {
+        set figures [device_at M2P low $levels $temp]
+        list [format %.4f [dict get $figures gm_id]] [format %.3f [expr {1000 * [dict get $figures vdsat]}]]
+    }
+} -result {{29.1812 103.460} {29.1812 137.929}}
+
+test dcgain-base {the base levels hold every kind clear of 50 mV, the pcascodes least} -body {
+    set result [headroom_of [write_operating [base_levels]]]
+    list [figures_in $result vds_margin_mv vds_margin_pcascode_mv] [lindex $result 1]
+} -result {{59.309 59.309} {least VDS - VDSAT: M4N (pcascode) at the low point, VDS 250.0 mV against VDSAT 190.7 mV}}
+
+# The headroom row's bound is 50 mV.
+test dcgain-past-bound {a load at 49.9 mV is the least and reads under the bound, one at 50.1 mV over it} -body {
+    lmap margin {0.0499 0.0501} {
+        set result [headroom_of [write_operating [with_margin [base_levels] M5N low $margin]]]
+        set least [dict get [lindex $result 0] vds_margin_mv]
+        list [format %.3f $least] [expr {$least < 50}] [figures_in $result vds_margin_load_mv] \
+            [regexp -inline {M5N \(load\) at the low point} [lindex $result 1]]
+    }
+} -result {{49.900 1 49.900 {{M5N (load) at the low point}}} {50.100 0 50.100 {{M5N (load) at the low point}}}}
+
+# Two devices in two orders of margin. Each is run with the devices and
+# points as the netlist gives them and reversed.
+proc least_of {first second} {
+    set levels [with_margin [base_levels] M5N low $first]
+    set levels [with_margin $levels M3P high $second]
+    set folder [write_operating $levels]
+    set devices [gopsat::bench::dcgain::devices $::context]
+    lmap order [list [list $devices {low high}] [list [lreverse $devices] {high low}]] {
+        lassign $order devices points
+        set result [headroom_of $folder $devices $points]
+        list {*}[figures_in $result vds_margin_mv vds_margin_load_mv vds_margin_ncascode_mv] \
+            [lindex [regexp -inline {: (\S+) \(\w+\) at the (\w+) point} [lindex $result 1]] 0]
+    }
+}
+
+test dcgain-least-load {a load under a cascode is the least, in either order of devices and points} -body {
+    least_of 0.040 0.045
+} -result {{40.000 40.000 45.000 {: M5N (load) at the low point}} {40.000 40.000 45.000 {: M5N (load) at the low point}}}
+
+test dcgain-least-cascode {a cascode under a load is the least, in either order of devices and points} -body {
+    least_of 0.045 0.040
+} -result {{40.000 45.000 40.000 {: M3P (ncascode) at the high point}} {40.000 45.000 40.000 {: M3P (ncascode) at the high point}}}
+
+test dcgain-least-tie {of two equal least margins the first device by name is named, in either order} -body {
+    set levels [with_margin [base_levels] M5P high 0.045]
+    set levels [with_margin $levels M5N low 0.045]
+    set folder [write_operating $levels]
+    set devices [gopsat::bench::dcgain::devices $::context]
+    lsort -unique [lmap order [list [list $devices {low high}] [list [lreverse $devices] {high low}]] {
+        lassign $order devices points
+        regexp -inline {M5. \(load\) at the \w+ point} [lindex [headroom_of $folder $devices $points] 1]
+    }]
+} -result {{{M5N (load) at the low point}}}
+
+# Margins within half a microvolt tie, as the two sides' mirror images
+# do, and 2 uV apart they do not.
+test dcgain-least-microvolt {a tie within the microvolt goes by name, a margin 2 uV less is the least} -body {
+    lmap above {0.4e-6 2e-6} {
+        set levels [with_margin [base_levels] M5N low [expr {0.045 + $above}]]
+        set levels [with_margin $levels M5P high 0.045]
+        regexp -inline {M5. \(load\) at the \w+ point} [lindex [headroom_of [write_operating $levels]] 1]
+    }
+} -result {{{M5N (load) at the low point}} {{M5P (load) at the high point}}}
+
+test dcgain-post-output {gopsat post dcgain prints the figures and the least's line from SIGNOFF_DIR} -body {
+    set folder [write_operating [with_margin [base_levels] M5N low 0.0499]]
+    exec env SIGNOFF_DIR=$folder SIGNOFF_PROCESS=tt SIGNOFF_TEMP=27 [info nameofexecutable] $gopsat post dcgain
+} -result {vds_margin_mv          = 49.900
+vds_margin_tail_mv     = 224.095
+vds_margin_sink_mv     = 131.245
+vds_margin_cmfb_mv     = 131.245
+vds_margin_load_mv     = 49.900
+vds_margin_ncascode_mv = 123.172
+vds_margin_pcascode_mv = 59.309
+least VDS - VDSAT: M5N (load) at the low point, VDS 225.8 mV against VDSAT 175.9 mV}
+
+# ------------------------------------------------------------------------------
+# Headroom inputs that cannot be read
+# ------------------------------------------------------------------------------
+
+proc post_in {folder {settings {SIGNOFF_PROCESS tt SIGNOFF_TEMP 27}}} {
+    with_env $settings {
+        gopsat::bench::dcgain::post $folder
+    }
+}
+
+test dcgain-op-missing {a run folder without the operating point file is named} -body {
+    post_in [scratch]
+} -returnCodes error -match glob -result {*/dcgain_op.txt: no such ngspice output}
+
+test dcgain-op-garbled {a value that is not a number is named with its line} -body {
+    set folder [write_operating [base_with low foldp nan]]
+    post_in $folder
+} -returnCodes error -match glob -result {*/dcgain_op.txt:2: v(xlow.xota.foldp) is 'nan', not a number}
+
+test dcgain-op-empty {an operating point file without a row is named} -body {
+    set folder [scratch]
+    gopsat::ngspice::write_file [file join $folder dcgain_op.txt] "vdd v(vdd)\n"
+    post_in $folder
+} -returnCodes error -match glob -result {*/dcgain_op.txt: ngspice output has no data rows}
+
+test dcgain-op-rows {an operating point file of two rows is named} -body {
+    set folder [write_operating [base_levels]]
+    set path [file join $folder dcgain_op.txt]
+    set text [gopsat::ngspice::read_file $path]
+    gopsat::ngspice::write_file $path $text[lindex [split $text \n] 1]\n
+    post_in $folder
+} -returnCodes error -match glob -result {*/dcgain_op.txt: 2 rows, where an operating point gives one}
+
+test dcgain-op-column {an operating point file without a net's column is named with the column} -body {
+    post_in [write_operating [base_levels] v(xhigh.xota.vbnc)]
+} -returnCodes error -match glob -result {*/dcgain_op.txt: ngspice output has no column v(xhigh.xota.vbnc)}
+
+test dcgain-op-no-table {a process without a device table is named with the file} -body {
+    post_in [write_operating [base_levels]] {SIGNOFF_PROCESS xx SIGNOFF_TEMP 27}
+} -returnCodes error -match glob -result {*/tables/xx.tsv: no table for corner xx *}
+
+test dcgain-op-no-process {a run without SIGNOFF_PROCESS fails and names it} -body {
+    post_in [write_operating [base_levels]] {SIGNOFF_PROCESS - SIGNOFF_TEMP 27}
+} -returnCodes error -result {dcgain: SIGNOFF_PROCESS is not set, so no device table can be chosen}
+
+test dcgain-op-no-temp {a run without SIGNOFF_TEMP fails and names it} -body {
+    post_in [write_operating [base_levels]] {SIGNOFF_PROCESS tt SIGNOFF_TEMP -}
+} -returnCodes error -result {dcgain: SIGNOFF_TEMP is not set, so the thermal voltage is unknown}
+
+test dcgain-op-garbled-temp {a temperature that is not a number is named} -body {
+    post_in [write_operating [base_levels]] {SIGNOFF_PROCESS tt SIGNOFF_TEMP warm}
+} -returnCodes error -result {dcgain: SIGNOFF_TEMP is 'warm', not a temperature in C}
+
+test dcgain-op-no-folder {without a run folder or SIGNOFF_DIR the post fails} -body {
+    with_env {SIGNOFF_DIR - SIGNOFF_PROCESS tt SIGNOFF_TEMP 27} {
+        gopsat::bench::dcgain::post
+    }
+} -returnCodes error -result {dcgain: no run folder given and SIGNOFF_DIR is not set}
+
+test dcgain-op-body {a source below its body, off the vth table, is named with the table} -body {
+    post_in [write_operating [base_with high foldn -0.1]]
+} -returnCodes error -match glob -result {*/tt.tsv: VSB = -0.1 V is outside the vth table of sky130_fd_pr__nfet_01v8_lvt at L = 0.5 (0* to 1.2 V)}
+
+test dcgain-op-gate {a gate past the gm/ID table is named with the table} -body {
+    post_in [write_operating [base_with low ibias 1.5]]
+} -returnCodes error -match glob -result {*/tt.tsv: vgs = 1.5 V is outside the gm_id table of sky130_fd_pr__nfet_01v8_lvt at L = 2 *}
+
+test dcgain-post-exit {a failing post exits non-zero and names the file} -body {
+    list [catch {exec env SIGNOFF_DIR=[scratch] SIGNOFF_PROCESS=tt SIGNOFF_TEMP=27 \
+        [info nameofexecutable] $gopsat post dcgain} message] \
+        [string match "gopsat: *dcgain_op.txt: no such ngspice output*" $message]
+} -result {1 1}
+
+# ------------------------------------------------------------------------------
+# Against the kit's model
+# ------------------------------------------------------------------------------
+
+# The short deck up to its operating point file, at tt on the committed
+# OTA, with the kit model's own VGS, VDS, gm, ID and VDSAT of every device
+# at both peaks. The model gives PMOS voltages as magnitudes too.
+proc model_run {} {
+    global model_figures
+    if {![info exists model_figures]} {
+        set text [gopsat::ngspice::read_file [file join $gopsat::root bench dcgain_short.spice]]
+        set lines [split $text \n]
+        set last [lsearch -regexp $lines {^wrdata }]
+        set deck [list [lindex $lines 0] ".lib \"[gopsat::ngspice::library]\" tt" ".temp 27"]
+        foreach cell {quad ota} {
+            lappend deck ".include \"[file join $gopsat::root netlist $cell.spice]\""
+        }
+        lappend deck {*}[lrange $lines 1 $last]
+        foreach point {low high} {
+            foreach device [gopsat::bench::dcgain::devices $::context] {
+                lassign $device name kind model
+                foreach quantity {vgs vds gm id vdsat} {
+                    lappend deck "print @m.x$point.xota.x[string tolower $name].m$model\[$quantity\]"
+                }
+            }
+        }
+        lappend deck "echo $gopsat::ngspice::marker" ".endc" ".end"
+        set folder [scratch]
+        set log [gopsat::ngspice::run $folder model [join $deck \n]\n]
+        set model_figures [dict create folder $folder values [gopsat::ngspice::read_values $log model.log]]
+    }
+    return $model_figures
+}
+
+# The model's VDS leaves out the drop across the kit's series drain and
+# source resistance, which is 0.4 mV at most here. The table's gm/ID,
+# taken at VDS = 0.6 V, read 0.87 to 1.06 of the model's at tt, and
+# 2/(gm/ID) 1.23 to 1.54 times the model's VDSAT (1.5 for the cascodes,
+# held at four thermal voltages), because the square law's saturation
+# voltage lies above BSIM4's in moderate inversion. A halved or doubled
+# VDSAT or a swapped sign falls outside these bounds.
+test dcgain-model {the post's VGS, VDS, gm/ID and VDSAT of every device against the kit model's at tt} -body {
+    set run [model_run]
+    set values [dict get $run values]
+    set voltages [gopsat::bench::dcgain::read_operating \
+        [file join [dict get $run folder] dcgain_op.txt] $context {low high}]
+    set corner [tt_corner]
+    set misses {}
+    set ratios {}
+    foreach point {low high} {
+        foreach device [gopsat::bench::dcgain::devices $context] {
+            lassign $device name kind model
+            set figures [gopsat::bench::dcgain::margin $corner $device [dict get $voltages $point]]
+            set own {}
+            foreach quantity {vgs vds gm id vdsat} {
+                dict set own $quantity [dict get $values "@m.x$point.xota.x[string tolower $name].m$model\[$quantity\]"]
+            }
+            foreach quantity {vgs vds} {
+                if {abs([dict get $figures $quantity] - [dict get $own $quantity]) > 1e-3} {
+                    lappend misses "$name $point $quantity [dict get $figures $quantity] V against [dict get $own $quantity] V"
+                }
+            }
+            set gm_id [expr {[dict get $figures gm_id] / ([dict get $own gm] / [dict get $own id])}]
+            set vdsat [expr {[dict get $figures vdsat] / [dict get $own vdsat]}]
+            if {!($gm_id >= 0.8 && $gm_id <= 1.2)} {
+                lappend misses "$name $point gm/ID ratio $gm_id"
+            }
+            if {!($vdsat >= 1.1 && $vdsat <= 1.7)} {
+                lappend misses "$name $point VDSAT ratio $vdsat"
+            }
+        }
+    }
+    set misses
+} -result {}
 
 cleanupTests

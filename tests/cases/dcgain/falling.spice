@@ -22,4 +22,23 @@ gcmp   outp mid vcmfb ibias 100u
 gcmn   outn mid vcmfb ibias 100u
 rp     outp mid 500k
 rn     outn mid 500k
+
+* Inner nets of the OTA at about its levels at tt, each a divider of
+* 1.2 MOhm from vdd, for the operating point file
+rtail   vdd   tail  580k
+rtail0  tail  vss   620k
+rvbp    vdd   vbp   600k
+rvbp0   vbp   vss   600k
+rfoldp  vdd   foldp 1000k
+rfoldp0 foldp vss   200k
+rfoldn  vdd   foldn 1000k
+rfoldn0 foldn vss   200k
+rvbnc   vdd   vbnc  430k
+rvbnc0  vbnc  vss   770k
+rvbpc   vdd   vbpc  770k
+rvbpc0  vbpc  vss   430k
+rloadp  vdd   loadp 190k
+rloadp0 loadp vss   1010k
+rloadn  vdd   loadn 190k
+rloadn0 loadn vss   1010k
 .ends ota

@@ -1,0 +1,43 @@
+* ------------------------------------------------------------------------------
+* shifted.spice: stand-in OTA, common mode 20 mV above VDD/2
+* ------------------------------------------------------------------------------
+
+* The rising stand-in with its outputs centred 20 mV above VDD/2, and
+* vcmfb above ibias pulling both outputs down by 1 V/V, so that the
+* static balance of the common-mode servo can be worked by hand.
+.subckt ota inp inn outp outn vcmfb ibias vdd vss
+rbias  ibias vss 50k
+cinp   inp vss 300f
+cinn   inn vss 300f
+bmid   mid vss v = v(vdd)/2 + 0.02
+bin    in vss v = v(inp) - v(inn)
+rpole  in lag 1k
+cpole  lag vss 1p
+bdiff  vss diff i = 1u*(exp(1000*v(lag)) - 1)
+rdiff  diff vss 1
+gp     mid outp diff vss 0.5
+gn     outn mid diff vss 0.5
+gcmp   outp mid vcmfb ibias 2u
+gcmn   outn mid vcmfb ibias 2u
+rp     outp mid 500k
+rn     outn mid 500k
+
+* Inner nets of the OTA at about its levels at tt, each a divider of
+* 1.2 MOhm from vdd, for the operating point file
+rtail   vdd   tail  580k
+rtail0  tail  vss   620k
+rvbp    vdd   vbp   600k
+rvbp0   vbp   vss   600k
+rfoldp  vdd   foldp 1000k
+rfoldp0 foldp vss   200k
+rfoldn  vdd   foldn 1000k
+rfoldn0 foldn vss   200k
+rvbnc   vdd   vbnc  430k
+rvbnc0  vbnc  vss   770k
+rvbpc   vdd   vbpc  770k
+rvbpc0  vbpc  vss   430k
+rloadp  vdd   loadp 190k
+rloadp0 loadp vss   1010k
+rloadn  vdd   loadn 190k
+rloadn0 loadn vss   1010k
+.ends ota
