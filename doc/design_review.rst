@@ -45,8 +45,10 @@ built yet, the pending row that stands for it is named.
      - the swfinger cells refuse a W under 0.42 um (``tests/swfinger.test``);
        the settle bench times the step against a run with the measured
        cycle stretched to 500 ns (``tests/bench_settle.test``), and the
-       fault ``switch_w_div8`` (S1 and S2 at one finger each) fails
-       ``spec:settle/schematic`` in signoff's faults check
+       fault ``switch_w_div8`` (S1 and S2 at one finger each) is planted by
+       signoff's faults check on ``spec:settle/schematic``, which the clean
+       design now misses at tt and ss_lv, so the fault stands in
+       ``signoff/pending`` until the sizing meets the row
    * - DR3
      - One open Ci unit moves the differential coefficient by 1/(2(N - 1)),
        which finite gain can cancel, so the coef row may still pass.
@@ -237,12 +239,15 @@ the following table with the test or run that covers each.
      - high
      - The measured p1 starts with the bottom plate at the opposite DAC
        level.
-     - the settle bench runs one cycle with Vin = Vdac = -FS before the
-       measured one (``settle-decks-input-change``); with S1 and S2 at one
-       finger each, the p2 window ends 0.19 mV (tt) and 2.1 mV (ss_lv) off
-       the stretched run against a band of 0.138 mV, so the fault reads
-       25 ns there, as ``gopsat size`` predicts, and 8.2 ns at ff_hv, a
-       predicted miss (the int1 testbenches datasheet, sections 3 and 4)
+     - the settle bench holds every start for two cycles with
+       Vin = Vdac at the opposite level before the measured one
+       (``settle-decks-input-change``, ``settle-decks-schedule``); with S1
+       and S2 at one finger each the bench reads 25 ns at tt and ss_lv, as
+       ``gopsat size`` predicts, and 9.74 ns at ff_hv, a predicted miss;
+       the clean design now misses the settle row at tt and ss_lv too, so
+       the fault cannot be judged there until the sizing meets the row
+       (``int1:faults:switch_w_div8``, the int1 testbenches datasheet,
+       section 3)
    * - DR13
      - The noise bench counts output noise that is never stored on Ci.
      - high
@@ -261,10 +266,11 @@ the following table with the test or run that covers each.
      - int2's branch is modelled as built, int1 starts at its peak state,
        and ts_p1_ns is held by a goal before p1e falls.
      - ``gopsat size`` sizes the OTA for the kick and predicts the
-       recovery at every corner; the settle bench starts int1 at its
-       negative peak with int2's DAC level opposite, prints ts_p1_ns, and a
-       goal holds it under 11.55 ns: 7.43, 8.10 and 6.63 ns at tt, ss_lv and
-       ff_hv on the schematic (the int1 testbenches datasheet, sections 3 and 4)
+       recovery at every corner; the settle bench starts int1 at each of
+       its starting states with int2's DAC level opposite, prints the worst
+       ts_p1_ns, and the design row settle_p1 holds it under 11.55 ns:
+       7.44, 8.11 and 6.88 ns at tt, ss_lv and ff_hv on the schematic (the
+       int1 testbenches datasheet, sections 3 and 4)
 
 4. Review of the phase-margin target
 ====================================
@@ -342,3 +348,157 @@ following table with what was done and the test or run that covers each.
      - The loops are built from kit MIM units, which follow the corner,
        with a bottom plate on each.
      - ``dcgain-units`` in ``tests/bench_dcgain.test``
+
+5. Findings of the third review
+===============================
+
+The sized int1 was taken apart on its schematic at the three corners by
+two readers, one with decks of its own, written apart from the project's
+benches, and one with operating points and parasitic variants of the
+netlist. Their eleven findings are given in the following table with the
+test or run that covers each. The benches now see every finding, and the
+rows that the present sizing misses stand in ``signoff/pending`` with their
+figures. Where the fix is the sizing's, it is left to the next repair
+issue, and the design is not changed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR15
+     - With 3 of 29 sink fingers on vcmfb, the SC CMFB left the output
+       common mode +28, -21 and +63 mV off vcmo at tt, ss_lv and ff_hv,
+       and the vcmfb fingers were in triode at ff_hv.
+     - high
+     - About half of the sink on vcmfb, or a replica reference at the fold
+       node's VDS. The settle bench prints the output common mode against
+       vcmo, held by the design row cm_error, and the dcgain bench runs at
+       the common mode that the CMFB reaches.
+     - the settle bench prints vocm_err_mv (``settle-cm-hand``,
+       ``settle-cm-just-over``, ``settle-cm-just-under``,
+       ``settle-cm-worst`` in ``tests/bench_settle.test``), and the dcgain
+       bench runs at the CMFB's static balance and prints it as
+       cm_offset_mv (``dcgain-servo``, ``dcgain-cm-shifted`` in
+       ``tests/bench_dcgain.test``); on the schematic cm_error reads
+       +45.4, +14.6 and +70.9 mV, a miss at every corner
+       (``int1:spec:cm_error``), and the sizing is the next repair
+       issue's
+   * - DR16
+     - Within 0.25 ns of p2e falling, the summing nodes reached -32, -15
+       and -43 mV, against the sizing's rule of 50 mV above ground.
+     - high
+     - vcmi is chosen with S4's step included, and S4's charge is reduced
+       where vcmi alone cannot hold the margin. The settle bench prints the
+       lowest summing node over the cycle, held by the design row
+       summing_floor.
+     - the settle bench prints vsum_min_mv over the measured cycle
+       (``settle-sum-just-under``, ``settle-sum-nodes``,
+       ``settle-sum-cycle``, ``settle-sum-worst``); on the schematic the
+       summing nodes alone reach -16.7, -9.4 and -30.1 mV after p2e falls,
+       and the Cs top plates, left floating when S3 opens at the end of
+       p2, reach -359, -360 and -362 mV, so summing_floor misses at every
+       corner (``int1:spec:summing_floor``); the sizing is the next repair
+       issue's
+   * - DR17
+     - The cascode bias diodes ignore the cascodes' body effect, so the
+       sinks kept 32 to 38 mV and the loads 2 to 35 mV of VDS - VDSAT.
+     - high
+     - The bias diodes are sized with the cascodes' own L and body effect.
+       The dcgain bench prints the least VDS - VDSAT, held by the design
+       row headroom.
+     - the dcgain post prints vds_margin_mv and the least of each kind
+       of device (``dcgain-hand-ncascode``, ``dcgain-hand-pcascode``,
+       ``dcgain-past-bound``, ``dcgain-least-load``,
+       ``dcgain-least-cascode``), with VDSAT from the sizing's own rule
+       on the corner's table, held against the model's VDSAT at tt
+       (``dcgain-model``); on the schematic headroom reads -25.7, -6.5
+       and -61.3 mV, a miss at every corner (``int1:spec:headroom``), and
+       the bias diodes are the next repair issue's
+   * - DR18
+     - The netlists give no junction areas, so the models leave out every
+       drain and source junction, and the schematic settling does not
+       bound the extracted one.
+     - high
+     - Every finger carries ad, as, pd and ps as the kit's symbols compute
+       them, the extraction tabulates junction capacitance, and the sizing
+       includes it.
+     - next repair issue; until then the schematic figures leave out the
+       junctions (``gopsat:netlist:junctions``)
+   * - DR19
+     - The settle bench's one start (-0.187 to -0.049 V) read 9.04 ns at
+       tt in the review's deck, where a step from -0.070 to +0.068 V took
+       9.78 ns.
+     - high
+     - The settle bench takes the worst of at least five starting states
+       across the output range in both directions, each with the
+       full-scale step.
+     - the settle bench runs five starts each way, nine in the long
+       form (``settle-decks-schedule``, ``settle-schedule-starts``,
+       ``settle-worst-start``, ``settle-worst-start-down``,
+       ``settle-worst-phases``); on the schematic at tt the old start
+       reads 8.96 ns and the review's step from -0.069 to +0.069 V
+       9.78 ns, and the worst start is the step that ends at the far peak,
+       11.24 ns at tt and never inside the band at ss_lv, so the settle
+       row misses at tt and ss_lv (``int1:spec:settle``)
+   * - DR20
+     - With Vin equal to the DAC level the output still moved with the
+       decision, a DAC-path gain of -1.06 % at tt against -0.31 % on the
+       input path, and coef judged only the input path.
+     - high
+     - The DAC path's gain follows from the difference of c between the
+       decisions over the DAC step, and err_pct is the worse path.
+     - the coef post prints err_in_pct, err_dac_pct and the worse as
+       err_pct (``bench_coef-dac-path``, ``bench_coef-path-*``,
+       ``bench_coef-dac-past-high``, ``bench_coef-dac-past-low`` in
+       ``tests/bench_coef.test``); on the schematic the DAC path is the
+       worse at every corner, -1.13, -0.56 and -2.32 %, so coef misses at
+       ff_hv (``int1:spec:coef``)
+   * - DR21
+     - Raising vcmi alone fails at ff_hv, because S4 grows as its overdrive
+       falls, and a complementary S4 has no PMOS channel at this level.
+     - high
+     - A half-size dummy on p2eb, vcmi from the worse of the two edges of
+       p2, S4 sized again at that vcmi.
+     - next repair issue; the design row summing_floor judges the result
+   * - DR22
+     - The settle margin was taken on a prediction that reads 12 to 18 %
+       under the bench.
+     - high
+     - The design is sized until the bench's worst-start figure at ss_lv
+       is at most 10 ns, through a committed calibration table.
+     - next repair issue (``gopsat:calibration``); the settle bench's
+       worst start, which the table will hold, is built
+   * - DR23
+     - At ss_lv the full scale fills the output stack's range with 0.5 mV
+       to spare, vcmo sits at VDD/2 off the stack's centre, and no row
+       sees the cascodes' VDS move with the output.
+     - high
+     - vcmo at the stack's centre, full scale from the range less the
+       common-mode window, and both cascodes in the headroom row.
+     - both cascodes are in the dcgain bench's headroom figure at the
+       output's two peaks and at the CMFB's common mode
+       (``dcgain-least-cascode``); they keep 105 to 316 mV, and the
+       miss is in the sinks, loads and vcmfb fingers; vcmo and the full scale are the next repair issue's
+   * - DR24
+     - Read at the end of p2, the common mode holds S4's kick of 130 to
+       200 mV, whatever the CMFB does.
+     - medium
+     - The common mode is averaged over the last 1 ns before p2e falls,
+       and its excursion over the cycle is printed apart.
+     - the settle post averages the common mode over the last 1 ns
+       before p2e falls and prints vocm_low_mv and vocm_high_mv apart
+       (``settle-cm-hand``, ``settle-cm-excursion``); the excursion reads
+       -128 to +138 mV at tt
+   * - DR25
+     - A sizing that reads an extraction back finds none on a clean clone,
+       so ``make test`` either fails or sizes from estimates.
+     - medium
+     - Bench figures and net capacitances are kept in a committed
+       calibration table that the sizing reads, and a check after the
+       sign-off holds the table to fresh figures within 5 %.
+     - next repair issue (``gopsat:calibration``)

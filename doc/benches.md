@@ -45,18 +45,44 @@ The benches are described in the following table.
 
 | Bench | Cell | Measurement | Figures |
 |---|---|---|---|
-| dcgain | ota | One OTA copy per output point, held by a differential and a common-mode servo through 1 GOhm and 1 F; gain from .ac at 10 Hz. Two more copies close the p1 and p2 loops of int1 with kit capacitors and switches, and double injection gives their loop gain. | gain_db (least of the points), gain_db_low, _mid, _high, pm_p1_deg, pm_p2_deg, ugf_p1_mhz, ugf_p2_mhz |
-| settle | int1 | int1 starts at the negative peak state with int2's DAC level opposite. One cycle with Vin = Vdac = -FS leaves the bottom plates at -FS, then +FS is sampled and integrated against -FS. A second run stretches only the measured cycle to 500 ns a phase. | ts_ns, ts_p1_ns, ts_p2_ns, the reference and end levels |
-| coef | int1 | Seven input levels (thirteen in the long form), each with d high and d low, every fitted step from the same state; a least-squares line per decision | err_pct, err_high_pct, err_low_pct, k and c per decision, dac_err_pct |
+| dcgain | ota | One OTA copy per output point, held by a differential servo and by a common-mode servo that sets vcmfb to the sink bias plus the output common mode less vcmo, as int1's SC CMFB holds it in steady state, both through 1 GOhm and 1 F; gain from .ac at 10 Hz. Two more copies close the p1 and p2 loops of int1 with kit capacitors and switches, and double injection gives their loop gain. The OTA's nets at the two peaks are written after the operating point, and a post takes VDS - VDSAT of every current source and cascode from them. | gain_db (least of the points), gain_db_low, _mid, _high, pm_p1_deg, pm_p2_deg, ugf_p1_mhz, ugf_p2_mhz, cm_offset_mv, vds_margin_mv and the least of each kind of device |
+| settle | int1 | Five starting states each way (nine in the long form) across the output range of +-peak, each stepped by the full-scale input against the opposite DAC level, upward from -peak to peak less the step and downward as its mirror. For each start, two cycles with Vin = Vdac hold the state and leave the bottom plates at the opposite DAC level, int2's DAC level is opposite to the start, and a second run stretches only the measured cycle to 500 ns a phase. The starts are listed in `bench/settle_FORM.tsv`. | ts_ns, ts_p1_ns and ts_p2_ns, each the worst over the starts, the start and end of the worst (ts_from_mv, ts_to_mv), vocm_err_mv, vocm_low_mv, vocm_high_mv, vsum_min_mv, and in the long form every start's own figures |
+| coef | int1 | Seven input levels (thirteen in the long form), each with d high and d low, every fitted step from the same state; a least-squares line step = k (Vin - Vdac) + c per decision | err_pct, the worse of err_in_pct and err_dac_pct; err_high_pct, err_low_pct, k and c per decision, offset_mv |
 | noise | int1 | The switch loops' sampled noise from static .noise runs of int1 in p1 and p2 across Cs, with each loop's noise set to 4kT R. The OTA's white part from a clocked transient of 256 cycles (1024 in the long form) with trnoise currents at the outputs, sized from an OTA-alone .noise, read across Ci at the end of p1. Its flicker from fs/16384 to 625 kHz. | vn_uvrms, vn_white_uvrms, vn_flicker_uvrms, the switch and OTA parts |
 | supply | int1 | Zero input with alternating decisions, as the loop idles, ten settling cycles and eight averaged (twenty and forty in the long form) | idd_ua, ivdd_ua, ibias_ua |
 
 The settle band is 0.1 % of the full-scale output step (a1 2 FS, 138 uV)
 around the stretched run's value at the end of the same window. An output
 that is still outside the band when its window ends is printed as the full
-period, 25 ns. The coef error is the worse of k/(Cs/Ci) - 1 of the two
-decisions. A wrong sign of k, or of the difference between the decisions,
-prints a failing figure (about -200 %). No error is divided by a step.
+period, 25 ns. Each start's clocked run also gives the output common mode
+against vcmo. vocm_err_mv is its mean over the last 1 ns before p2e falls,
+so that S4's kick at that edge is left out, and it is the worst start's by
+magnitude. vocm_low_mv and vocm_high_mv are its extremes over the measured
+cycle. vsum_min_mv is the lowest of both summing nodes and both Cs top
+plates over the measured cycle, which ends at the next p1 edge and so
+holds both edges of p2. These nodes are read by their schematic names
+(xdut.sump, sumn, tpp, tpn), so int1's layout must label them.
+
+The coef bench reads the input path's error as k/(Cs/Ci) - 1, the worse of
+the two decisions. The DAC path's gain is the difference between the
+decisions' steps at zero input over twice the reference, which is
+(k_high + k_low) Vref + c_low - c_high, so a DAC step unequal to the input
+step shows as c apart between the decisions. err_pct is the worse path by
+magnitude, and the mean of c is printed as the offset. A wrong sign of k,
+or of the difference between the decisions, prints a failing figure (about
+-200 %). No error is divided by a step.
+
+The dcgain bench's headroom covers the tail, the sinks on the bias, the
+sink fingers on vcmfb, the PMOS loads and both cascodes, on both sides, at
+the low and high points (the differential peak state either way). The
+post reads VGS, VDS and VSB of each device from the nets that the deck
+writes, so it serves an extracted netlist whose inner nets keep their
+schematic names. VDSAT is the sizing's own rule, 2/(gm/ID) and never under
+four thermal voltages, with gm/ID read from the corner's table at the
+device's L and at VGS less the body effect's shift of VTH. The rule reads
+1.2 to 1.6 times the model's own VDSAT at tt (``dcgain-model``), so the
+figure is 34 to 63 mV under the one that the model's VDSAT gives. It is
+kept because the sizing plans its 50 mV margin on the same rule.
 
 The noise bench takes only the OTA's part from the transient that the
 row's text names. The switch loops' noise reaches 1 to 10 GHz, where a
@@ -77,38 +103,86 @@ figure errs high.
 
 The figures come from the sign-off run of section 4, on the schematic
 netlists. The rows are given in the following table with their limits.
-Every row is met on the schematic, and each stays in `signoff/pending`
-until int1 and the OTA are laid out and judged on their extracted netlists.
+The settle, coef, cm_error, summing_floor and headroom rows are missed on
+the schematic, and every row stays in `signoff/pending` until int1 and the
+OTA are laid out and judged on their extracted netlists.
 
 | Row | Figure | Limit | tt | ss_lv | ff_hv |
 |---|---|---|---|---|---|
-| ota_gain | dcgain.gain_db (dB) | 46 min | 52.59 | 52.37 | 51.53 |
-| settle | settle.ts_ns (ns) | 11 max | 8.96 | 10.58 | 8.21 |
-| settle_p1 | settle.ts_p1_ns (ns) | 11.55 max | 7.43 | 8.10 | 6.63 |
-| coef | coef.err_pct (%) | -2 to 2 | -0.127 | -0.105 | -0.318 |
-| noise | noise.vn_uvrms (uVrms) | 60 max | 42.76 | 39.37 | 46.58 |
+| ota_gain | dcgain.gain_db (dB) | 46 min | 52.52 | 52.37 | 51.41 |
+| settle | settle.ts_ns (ns) | 11 max | 11.24 | 25 | 9.84 |
+| settle_p1 | settle.ts_p1_ns (ns) | 11.55 max | 7.44 | 8.11 | 6.88 |
+| coef | coef.err_pct (%) | -2 to 2 | -1.131 | -0.564 | -2.321 |
+| noise | noise.vn_uvrms (uVrms) | 60 max | 41.61 | 39.91 | 48.96 |
 | current | supply.idd_ua (uA) | 600 max | 298.6 | 286.2 | 307.9 |
-| loop_p1 | dcgain.pm_p1_deg (degrees) | 60 min | 77.1 | 79.6 | 75.6 |
-| loop_p2 | dcgain.pm_p2_deg (degrees) | 60 min | 79.6 | 81.7 | 78.4 |
+| loop_p1 | dcgain.pm_p1_deg (degrees) | 60 min | 77.2 | 79.5 | 75.7 |
+| loop_p2 | dcgain.pm_p2_deg (degrees) | 60 min | 79.7 | 81.7 | 78.5 |
+| cm_error | settle.vocm_err_mv (mV) | -10 to 10 | +45.4 | +14.6 | +70.9 |
+| summing_floor | settle.vsum_min_mv (mV) | 50 min | -358.6 | -360.1 | -362.1 |
+| headroom | dcgain.vds_margin_mv (mV) | 50 min | -25.7 | -6.5 | -61.3 |
 
-settle_p1 and the two loop rows are the design's own, held in
-`signoff/int1.toml` beside the specification's rows, because signoff's
-goals see only a run's own figures. The lowest gain sits at the peak
-states, 0.3 dB (ff_hv) to 1.2 dB (ss_lv) under the gain at zero. The p1
-loop is the worse one at every corner, at 141 to 152 MHz. The settle time
-is set by p2 at every corner. The long forms of four benches were run once at each corner with
+settle_p1, the loop rows, cm_error, summing_floor and headroom are the
+design's own, held in `signoff/int1.toml` beside the specification's rows,
+because signoff's goals see only a run's own figures. The lowest gain sits
+at the peak states, 0.4 dB (ff_hv) to 1.1 dB (ss_lv) under the gain at
+zero. The p1 loop is the worse one at every corner, at 141 to 152 MHz.
+
+The settle time rises with the distance of the step's end from zero, so
+the worst start is a step that ends at a peak (49 to 187 mV at tt, -49 to
+-187 mV at ff_hv). The step from the negative peak that the bench took
+before reads 8.96 ns at tt, and the step from -69 to +69 mV 9.78 ns. At
+ss_lv the four steps that end at 128 and 187 mV either way are still 0.1
+to 0.24 mV off the stretched run at the end of the window, on a tail of 2
+to 3 ns, against a band of 0.138 mV, so the row reads 25 ns. The p2 time
+sets ts at every corner.
+
+The coef bench's DAC path is the worse at every corner. Its error is
+-1.13, -0.56 and -2.32 % at tt, ss_lv and ff_hv, against -0.13, -0.10 and
+-0.32 % for the input path, so the row misses at ff_hv. The decisions' c
+lie 1.4 (tt) to 2.9 mV (ff_hv) apart, and their mean, the offset, is under
+0.11 mV.
+
+The output common mode sits +45.4, +14.6 and +70.9 mV off vcmo in the
+last 1 ns before p2e falls, and it grows with the step's end (+38.7 mV for
+the step from the negative peak at tt). The dcgain bench's static balance
+of the CMFB gives +18.6, -27.8 and +51.1 mV, so the clocked circuit adds
+20 to 42 mV to the static balance. Over the cycle the common
+mode moves from -128 to +138 mV at tt.
+
+The summing nodes alone reach -16.7, -9.4 and -30.1 mV after p2e falls.
+The lowest node is a Cs top plate, which falls to about -360 mV at every
+corner, 25 ps after p2 falls at tt. S4 has opened 0.4 ns before, so both
+plates of Cs float when S3 opens, and S3's channel charge moves them
+together. The schematic holds no junction capacitance on these nodes, so
+the extracted swing is expected to be smaller, but the lvt S2 and S4 see
+a VGS of about 0.36 V there.
+
+The least VDS - VDSAT lies in the vcmfb fingers at tt and ff_hv and in the
+sinks at ss_lv. The least of each kind of device is given in the
+following table, in mV.
+
+| Device | tt | ss_lv | ff_hv |
+|---|---|---|---|
+| tail | 371.9 | 176.5 | 567.0 |
+| sinks on the bias | -9.9 | -6.5 | -12.9 |
+| sink fingers on vcmfb | -25.7 | 16.7 | -61.3 |
+| PMOS loads | -19.8 | -3.7 | -34.7 |
+| NMOS cascodes | 216.7 | 105.2 | 315.9 |
+| PMOS cascodes | 114.8 | 102.5 | 139.7 |
+
+The long forms of three benches were run once at each corner with
 `signoff sim signoff/int1.toml BENCH --corner C --schematic -D form=long`
-(2026-12-25, 13:42 to 13:50 UTC), and their rows are given in the
-following table. They lie within 0.3 dB, 0.11 ns, 0.03 % and 0.5 uA of the
-short forms. The long form of the noise bench takes about 40 minutes a
-corner and was not run.
+(2026-12-25, 17:48 to 17:59 UTC), and their rows are given in the
+following table. The long form of the noise bench takes about 40 minutes a
+corner and was not run, and the supply bench's long form was not run
+again, because its deck did not change.
 
 | Row | tt | ss_lv | ff_hv |
 |---|---|---|---|
-| ota_gain (dB), eleven points with the common mode 30 mV either side | 52.44 | 52.10 | 51.48 |
-| settle (ns) | 9.00 | 10.57 | 8.10 |
-| coef (%) | -0.129 | -0.105 | -0.297 |
-| current (uA) | 298.7 | 286.7 | 307.6 |
+| ota_gain (dB), eleven points with the common mode 30 mV either side | 52.27 | 52.07 | 51.20 |
+| settle (ns), nine starts each way | 11.37 | 25 | 9.92 |
+| settle_p1 (ns) | 7.40 | 8.12 | 7.10 |
+| coef (%) | -1.043 | -0.489 | -2.314 |
 
 The parts of the noise figure are given in the following table, in uVrms.
 
@@ -116,10 +190,10 @@ The parts of the noise figure are given in the following table, in uVrms.
 |---|---|---|---|
 | switches in p1 (static) | 20.71 | 19.32 | 22.30 |
 | switches in p2 (static) | 13.85 | 12.89 | 15.09 |
-| OTA, record across Ci | 34.15 | 31.10 | 37.47 |
+| OTA, record across Ci | 32.70 | 31.78 | 40.39 |
 | OTA, static for comparison | 26.77 | 24.74 | 28.70 |
 | flicker | 6.43 | 6.58 | 6.40 |
-| total | 42.76 | 39.37 | 46.58 |
+| total | 41.61 | 39.91 | 48.96 |
 
 The faults of the benches are given in the following table. Each is a
 patch to the netlist writer in `tests/faults/`, and signoff's faults check
@@ -127,21 +201,25 @@ plants it in a copy and runs the row on the schematic.
 
 | Fault | Judged by | Clean | Faulted | Verdict |
 |---|---|---|---|---|
-| switch_w_div8 | spec:settle/schematic | 8.96, 10.58, 8.21 ns | 25, 25, 8.18 ns | caught at tt and ss_lv |
-| early_phase_swapped | spec:coef/schematic | -0.13, -0.10, -0.32 % | +0.35, +0.28, +0.37 % | a listed miss inside the row (design review DR4) |
+| switch_w_div8 | spec:settle/schematic | 11.24, 25, 9.84 ns | 25, 25, 9.74 ns | not judged at tt and ss_lv, missed at ff_hv |
+| early_phase_swapped | spec:coef/schematic | -1.13, -0.56, -2.32 % | -1.02, -0.53, -2.04 % | not judged at ff_hv, a listed miss inside the row (design review DR4) |
 
-With S1 and S2 at one finger each, the p2 window ends 0.19 mV (tt) and
-2.1 mV (ss_lv) from the stretched run against a band of 0.138 mV. At ff_hv
-one finger still samples in time, as the sizing predicts.
+The clean design now misses the settle row at tt and ss_lv and the coef
+row at ff_hv, so signoff's faults check cannot judge the faults there,
+and both stand in `signoff/pending` until the sizing meets those rows.
+With the phases swapped, the input path moves from -0.13, -0.10 and
+-0.32 % to +0.35, +0.28 and +0.37 %, but err_pct follows the DAC path. At
+ff_hv one finger of S1 and S2 still samples in time, as the sizing
+predicts.
 
 The netlists and benches have these limits.
 
-- The SC CMFB charges its refresh capacitors between vcmo and the sink
-  bias, so it holds vcmfb less the output common mode at the sink bias
-  less vcmo. The sink fingers on vcmfb need more or less than the bias:
-  vcmfb settles 13 mV over it at tt, 30 mV under at ss_lv and 44 mV over
-  at ff_hv, and the output common mode leaves vcmo by as much, which
-  takes that much of the swing margin at one peak.
+- The settle and dcgain benches read the summing nodes, the Cs top
+  plates and the OTA's inner nets by their schematic names, so the layout
+  must label them for the extracted runs.
+- The headroom figure takes gm/ID from the tables at VDS = 0.6 V and at
+  27 C, where the sinks run at about 0.2 V, and it covers the long form's
+  low and high points only, not its common-mode points.
 - int2's top-plate switches are native devices at vcmi (0.11 V), which
   conduct with their gates at 0 V. Both plates they join sit at vcmi, so
   int1 sees the same load.
@@ -157,12 +235,11 @@ on this machine with other work going, per corner at tt, ss_lv and ff_hv.
 
 | Run | Command | Date (UTC) | Time |
 |---|---|---|---|
-| sign-off | `signoff run signoff/int1.toml` | 2026-12-25 13:11 | 9 min 44 s wall, 28 min CPU on 8 cores |
-| dcgain, short form | part of the sign-off | | 3, 5, 2 s |
-| settle, short form | part of the sign-off | | 11, 11, 10 s |
-| coef, short form | part of the sign-off | | 19, 20, 19 s |
-| noise, short form | part of the sign-off | | 419, 406, 411 s |
-| supply, short form | part of the sign-off | | 11, 10, 11 s |
-| faults | part of the sign-off | | 161 s wall |
-| faulted settle and coef | `signoff sim signoff/int1.toml settle` and `coef --corner C --schematic` on a copy with each patch | 2026-12-25 11:59 to 12:05 | |
-| output common mode | the supply bench's decks of the sign-off run, with v(ibias) and v(xdut.vcmfb) averaged over 200 to 400 ns | 2026-12-25 12:40 | |
+| sign-off | `signoff run signoff/int1.toml` | 2026-12-25 17:35 | 9 min 16 s wall on 8 cores, with the Tcl tests running on two others |
+| dcgain, short form | part of the sign-off | | 8, 2, 4 s |
+| settle, short form | part of the sign-off | | 93, 85, 92 s |
+| coef, short form | part of the sign-off | | 21, 22, 21 s |
+| noise, short form | part of the sign-off | | 388, 378, 385 s |
+| supply, short form | part of the sign-off | | 11, 11, 11 s |
+| faults | part of the sign-off | | 151 s wall |
+| long forms | `signoff sim signoff/int1.toml BENCH --corner C --schematic -D form=long` | 2026-12-25 17:48 to 17:59 | settle about 200 s a corner |

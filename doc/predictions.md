@@ -393,29 +393,33 @@ measured rows of a sign-off run by `gopsat compare`. A measured value may
 lie within 30 % either side of its prediction, as in this check where a
 kit device sets the value, and a gain in dB is compared as a voltage ratio.
 `tests/compare.test` runs the comparison on the values of the sign-off run
-of 2026-12-25 at 13:11 UTC, kept in `tests/fixtures/spec_values.csv`, one
+of 2026-12-25 at 17:35 UTC, kept in `tests/fixtures/spec_values.csv`, one
 test a row. The rows measured on the schematic are given in the following
 table as predicted and measured values and their ratio.
 
 | Row | tt | ss_lv | ff_hv | Verdict |
 |---|---|---|---|---|
-| ota_gain (dB) | 52.34 / 52.59 (1.03) | 51.62 / 52.37 (1.09) | 49.97 / 51.53 (1.20) | within |
-| settle (ns) | 7.98 / 8.96 (1.12) | 8.97 / 10.58 (1.18) | 7.26 / 8.21 (1.13) | within |
-| settle_p1 (ns) | 6.99 / 7.43 (1.06) | 7.85 / 8.10 (1.03) | 6.34 / 6.63 (1.05) | within |
-| coef (%) | -0.323 / -0.127 (0.39) | -0.347 / -0.105 (0.30) | -0.430 / -0.318 (0.74) | listed miss |
-| noise (uVrms) | 47.39 / 42.76 (0.90) | 42.75 / 39.37 (0.92) | 52.54 / 46.58 (0.89) | within |
+| ota_gain (dB) | 52.34 / 52.52 (1.02) | 51.62 / 52.37 (1.09) | 49.97 / 51.41 (1.18) | within |
+| settle (ns) | 7.98 / 11.24 (1.41) | 8.97 / 25 (2.79) | 7.26 / 9.84 (1.35) | listed miss |
+| settle_p1 (ns) | 6.99 / 7.44 (1.06) | 7.85 / 8.11 (1.03) | 6.34 / 6.88 (1.09) | within |
+| coef (%) | -0.323 / -1.131 (3.50) | -0.347 / -0.564 (1.62) | -0.430 / -2.321 (5.39) | listed miss |
+| noise (uVrms) | 47.39 / 41.61 (0.88) | 42.75 / 39.91 (0.93) | 52.54 / 48.96 (0.93) | within |
 | current (uA) | 310.7 / 298.6 (0.96) | 310.7 / 286.2 (0.92) | 310.7 / 307.9 (0.99) | within |
 
 The phase margin of the loop is predicted too. The sizing gives 77.6,
-78.2 and 76.7 degrees, and the dcgain bench's worse loop (p1) reads 77.1,
-79.6 and 75.6 degrees in the same run. `size-phase-margin-ngspice` in
-`tests/size.test` holds the prediction at tt within 10 degrees of the bench
-run by ngspice.
+78.2 and 76.7 degrees, and the dcgain bench's worse loop (p1), at the
+common mode that the CMFB reaches, reads 77.2, 79.5 and 75.7 degrees in
+the same run. `size-phase-margin-ngspice` in `tests/size.test` holds the
+prediction at tt within 10 degrees of the bench run by ngspice.
 
-The coefficient is the one miss, and it is listed (compare-coef, ratios
-0.25 to 0.80). The sizing predicts it from the finite gain alone, on a gain
-model that reads 0.25 to 1.6 dB under the dcgain bench. With the gain
-corrected the bench still reads +0.04 % (ff_hv) to +0.21 % (ss_lv) above
-the prediction, from the switches' charge and int2's kick, which the
-sizing does not model. The row keeps more than 1.6 % of margin at every
-corner.
+Two rows are listed misses. The settle bench takes the worst of five
+starts each way, and the worst step ends at the far peak, which the
+sizing's single step from the peak state does not model. Its prediction
+reads 29 % to 35 % under the bench at tt and ff_hv, and at ss_lv the
+bench never enters the band (printed as 25 ns), so the ratios are 1.35
+to 2.79 (compare-settle). The coef bench now judges the DAC path as well
+as the input path, and the DAC path is the worse at every corner. The
+sizing predicts the finite-gain error alone, which bears on both paths
+alike, so the DAC path's decision-dependent error is left out and the
+ratios are 1.62 to 5.39 (compare-coef). The settle prediction is to be
+held to the bench by the calibration table of the next repair issue.

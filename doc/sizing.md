@@ -207,8 +207,8 @@ following table. The other corners are in the predictions file.
 | tiler_bottom_plate_flipped | check-layout | -0.35 % | -0.35 % (73 fF on the summing node) | caught by the layout check only |
 | guard_segment_removed | check-layout | | an open ring | caught |
 
-switch_w_div8 is caught at tt and ss_lv and predicted to miss at ff_hv,
-where an eighth of S1 and S2 still samples in time. The two coefficient
+switch_w_div8 is predicted to be caught at tt and ss_lv and to miss at
+ff_hv, where an eighth of S1 and S2 still samples in time. The two coefficient
 faults stay inside the row at every corner. They stay as predicted misses,
 and the design is not changed to show them.
 
