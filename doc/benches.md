@@ -243,5 +243,5 @@ on this machine with other work going, per corner at tt, ss_lv and ff_hv.
 | supply, short form | part of the sign-off | | 11, 11, 11 s |
 | faults | part of the sign-off | | 151 s wall |
 | long forms | `signoff sim signoff/int1.toml BENCH --corner C --schematic -D form=long` | 2026-12-25 17:48 to 17:59 | settle about 200 s a corner |
-| CI, clean clone | `CI=true HOME=$(mktemp -d) bash .ci/run` | 2026-12-25 18:03 | 987 s wall on 8 cores |
-| CI, clean clone on 2 cores | the same under `taskset -c 0,1` | 2026-12-25 18:21 | 1584 s wall |
+| CI, clean clone | `CI=true HOME=$(mktemp -d) bash .ci/run` | 2026-12-25 18:05 | 987 s wall on 8 cores |
+| CI, clean clone on 2 cores | the same under `taskset -c 0,1` | 2026-12-25 18:26 | 1584 s wall |
