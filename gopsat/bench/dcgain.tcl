@@ -263,8 +263,9 @@ proc gopsat::bench::dcgain::deck {context form} {
     # The mid point's common mode against vcmo, and the nets of the OTAs at
     # the peaks for the headroom post
     set probes {}
+    set nets [nets $context]
     foreach peak $peaks {
-        foreach net [nets $context] {
+        foreach net $nets {
             if {$net ne "vss" && [probe $peak $net] ni $probes} {
                 lappend probes [probe $peak $net]
             }
