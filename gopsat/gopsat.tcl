@@ -6,6 +6,6 @@ namespace eval gopsat {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
-foreach stage {devices magic ngspice fit extract tables equations check size netlist bench compare} {
+foreach stage {devices magic ngspice fit extract tables equations check size netlist bench compare calibration} {
     source [file join $gopsat::root gopsat $stage.tcl]
 }

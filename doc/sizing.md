@@ -226,3 +226,62 @@ and the design is not changed to show them.
   takes the kick as charge shared at once. Both are to be held against the
   settle and noise benches.
 - The offset leaves out the mismatch of the switches' charge.
+
+## 6. Calibration table
+
+The sizing's settle time reads under the settle bench's worst-of-five
+figure, so the bench's figure at each corner is kept beside the prediction
+in `design/int1.calibration.tsv`. The sizing reads only this committed
+table, never a run folder or an extraction, so `make test` sizes the same
+design on a clean clone. `gopsat calibrate` writes it from a sign-off run's
+`spec/values.csv` (by default `build/signoff/int1/spec/values.csv`) and
+`design/int1.predict.tsv`, one entry per corner and figure. The file is
+written under a temporary name and read back before it replaces the old
+one, so a failed write leaves the old table.
+
+The columns of the table are given in the following table. The factor
+measured/predicted of each entry is what the sizing takes from it.
+
+| Column | Content |
+|---|---|
+| corner | tt, ss_lv or ff_hv, every corner of the limits file for each figure |
+| figure | the bench figure, settle.ts_ns |
+| predicted | the sizing's prediction when the run was made |
+| measured | the bench's figure in that run |
+| unit | the unit of both figures |
+| netlist | schematic, or layout for the extracted netlist, as the sign-off names it |
+| run | the run that measured the figure, as "sign-off run of YYYY-MM-DD HH:MM UTC" (`--run`, or the values file's time) |
+
+The first table comes from the sign-off run of 2026-12-25 at 17:35 UTC on
+the schematic, kept in `tests/fixtures/spec_values.csv`. Its entries are
+given in the following table.
+
+| Corner | Predicted (ns) | Measured (ns) | Factor |
+|---|---|---|---|
+| tt | 7.98 | 11.24 | 1.41 |
+| ss_lv | 8.97 | 25 | 2.79 |
+| ff_hv | 7.26 | 9.84 | 1.35 |
+
+At ss_lv the bench never entered the band in that run and printed the
+full clock period, so this factor is a lower bound and not a measured
+ratio. The extracted capacitances of the summing, fold, output and tail
+nets are to join the table once a tile exists.
+
+`gopsat calibration check` runs after `signoff run` in `.ci/run` and fails
+CI when the table no longer holds. It prints one line per entry with the
+table's and the fresh figure, the current and the table's prediction and
+both ratios, and ends with `CALIBRATION PASS` or `CALIBRATION FAIL`. A
+missing or garbled table, values file or predictions file fails the check.
+The faults that fail an entry are given in the following table.
+
+| Fault | Condition |
+|---|---|
+| MISS | the fresh figure lies more than 5 % from the table's measured figure |
+| STALE | the current prediction lies more than 5 % from the table's, because the design changed after the run |
+| NO FRESH FIGURE | the run did not measure the entry's figure at its corner |
+| NO ENTRY | the run measured the figure where the table holds no entry for it |
+| NO PREDICTION | the predictions file has no row for the entry |
+| NETLIST, UNIT, PREDICTED UNIT | the run used another netlist than the entry, or the run or the predictions file gives another unit |
+
+A table that fails is written again from the run that the check read, with
+`gopsat calibrate`, and committed with the design it was measured on.
