@@ -97,6 +97,92 @@ proc gopsat::eq::vth {table device l vsb} {
     threshold vth $table $device $l $vsb
 }
 
+# VGS (a magnitude for a PMOS) at which a device carries density A/um with its
+# source vsb above its body. The id_w rows give it at VSB = 0, in log between
+# tabulated points as the sizing reads them, and the vth rows add the rise of
+# the threshold from VSB = 0, linear between their levels.
+proc gopsat::eq::vgs_body {table device l density vsb} {
+    require vgs_body positive l $l density $density
+    require vgs_body magnitude vsb $vsb
+    set vgs [vgs_at_density vgs_body $table $device $l $density]
+    expr {$vgs + [vth_rise vgs_body $table $device $l $vsb]}
+}
+
+# current density (A/um) at a VGS and VSB, the inverse of vgs_body
+proc gopsat::eq::density_body {table device l vgs vsb} {
+    require density_body positive l $l
+    require density_body finite vgs $vgs
+    require density_body magnitude vsb $vsb
+    set shifted [expr {$vgs - [vth_rise density_body $table $device $l $vsb]}]
+    if {[catch {gopsat::tables::levels $table $device $l id_w vgs} levels]} {
+        error "density_body: $levels"
+    }
+    set low [lindex $levels 0]
+    set high [lindex $levels end]
+    if {$shifted < $low - 1e-9 || $shifted > $high + 1e-9} {
+        error "density_body: [dict get $table file]: vgs = $vgs V at vsb = $vsb V is\
+            [format %.4g $shifted] V at VSB = 0, outside the id_w table of $device at\
+            L = $l ([format %g $low] to [format %g $high] V)"
+    }
+    lookup density_body $table $device $l id_w vgs $shifted
+}
+
+# first crossing of the id_w rows, which rise with VGS
+proc gopsat::eq::vgs_at_density {caller table device l density} {
+    set file [dict get $table file]
+    if {[catch {gopsat::tables::levels $table $device $l id_w vgs} levels]} {
+        error "$caller: $levels"
+    }
+    if {[llength $levels] < 2} {
+        error "$caller: $file: the id_w rows of $device at L = $l hold fewer than two VGS levels"
+    }
+    set previous ""
+    foreach level $levels {
+        set here [lookup $caller $table $device $l id_w vgs $level]
+        if {$previous ne ""} {
+            lassign $previous low below
+            if {($below - $density) * ($here - $density) <= 0 && $below != $here} {
+                if {$below <= 0 || $here <= 0} {
+                    error "$caller: $file: id_w of $device at L = $l is not positive between\
+                        VGS = $low and $level V, so it cannot be read in log"
+                }
+                set fraction [expr {log($density / $below) / log($here / $below)}]
+                return [expr {$low + $fraction * ($level - $low)}]
+            }
+        }
+        set previous [list $level $here]
+    }
+    set first [lookup $caller $table $device $l id_w vgs [lindex $levels 0]]
+    error "$caller: $file: density = $density A/um is outside the id_w table of $device at\
+        L = $l ([format %.4g $first] to [format %.4g $here] A/um between VGS =\
+        [format %g [lindex $levels 0]] and [format %g [lindex $levels end]] V)"
+}
+
+# VTH(vsb) - VTH(0) from the vth rows, never extrapolated
+proc gopsat::eq::vth_rise {caller table device l vsb} {
+    set file [dict get $table file]
+    if {[catch {gopsat::tables::levels $table $device $l vth vsb} levels]} {
+        error "$caller: $levels"
+    }
+    set bottom [lindex $levels 0]
+    set top [lindex $levels end]
+    if {abs($bottom) > 1e-9} {
+        error "$caller: $file: the vth rows of $device at L = $l start at VSB = $bottom V, not 0"
+    }
+    if {$vsb > $top + 1e-9} {
+        error "$caller: $file: vsb = $vsb V is outside the vth table of $device at L = $l\
+            ([format %g $bottom] to [format %g $top] V)"
+    }
+    lassign [bracket $levels $vsb] low high
+    set zero [lookup $caller $table $device $l vth vsb $bottom]
+    set first [lookup $caller $table $device $l vth vsb $low]
+    if {$high == $low} {
+        return [expr {$first - $zero}]
+    }
+    set second [lookup $caller $table $device $l vth vsb $high]
+    expr {$first + ($second - $first) * (min($vsb, $high) - $low) / ($high - $low) - $zero}
+}
+
 # Source and drain at vin, body at 0
 proc gopsat::eq::ron_n {table device w l vg vin} {
     require ron_n positive w $w l $l
