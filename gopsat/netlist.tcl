@@ -18,6 +18,9 @@ namespace eval gopsat::netlist {
         plvt swfinger_plvt
         nvt  swfinger_nvt
     }
+
+    # drain and source length of the kit's xschem symbols, in um
+    variable diffusion 0.29
 }
 
 # ------------------------------------------------------------------------------
@@ -73,12 +76,28 @@ proc gopsat::netlist::number {value} {
 # Cards
 # ------------------------------------------------------------------------------
 
-# kit transistor, whose parallel fingers m counts
+# ad, as, pd and ps of one finger (nf = 1) of width w in um, as the kit's
+# symbols give them
+proc gopsat::netlist::junctions {w} {
+    variable diffusion
+    set area [expr {$w * $diffusion}]
+    set perimeter [expr {2.0 * ($w + $diffusion)}]
+    dict create ad $area as $area pd $perimeter ps $perimeter
+}
+
+# Kit transistor, whose parallel fingers m counts. The junctions go on a
+# continuation line, as the kit's symbols write them, so the first line keeps
+# the W, L, nf and m that the headroom post reads.
 proc gopsat::netlist::mos {name nodes device w l count} {
     set card "X$name [join $nodes] $device W=[number $w] L=[number $l] nf=1"
     if {$count > 1} {
         append card " m=$count"
     }
+    set words {}
+    dict for {key value} [junctions $w] {
+        lappend words $key=[number $value]
+    }
+    append card "\n+ [join $words]"
     return $card
 }
 
