@@ -50,6 +50,20 @@ namespace eval gopsat::extract {
     # Library sections that hold the MIM at its high and low passive corners
     variable passive {high hh low ll}
 
+    # Drain junctions of the lvt devices at these reverse biases, from the
+    # symbol's finger at two widths and checked at a third, in um
+    variable junction_devices {sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__pfet_01v8_lvt}
+    variable junction_vr      {0 0.3 0.6 1.0 1.32}
+    variable junction_fit     {0.5 4}
+    variable junction_check   2
+    variable junction_l       0.35
+
+    # At exactly zero bias the kit's model gives a twin with pd = 0 a negative
+    # sidewall term (its pd less the finger width), so the difference would
+    # read high by that term. The 0 V point is therefore taken 1 uV into
+    # reverse bias, where the term is dropped.
+    variable junction_floor   1e-6
+
     variable cache  [dict create]
     variable worst  [dict create]
     variable header "device\tl_um\tquantity\tvgs\tvds\tvsb\tvalue\tunit"
@@ -358,6 +372,142 @@ proc gopsat::extract::passive_deck {section} {
     append text ".endc\n"
     append text ".end\n"
     return $text
+}
+
+# ------------------------------------------------------------------------------
+# Junctions
+# ------------------------------------------------------------------------------
+
+# Each finger with the symbol's ad, as, pd and ps, and its twin with zero
+# areas, named by polarity, width index and z for the twin (xjn1, xjn1z).
+proc gopsat::extract::junction_instances {owner} {
+    variable junction_devices
+    variable junction_fit
+    variable junction_check
+    variable junction_l
+    set list {}
+    foreach device $junction_devices {
+        set letter [expr {[string match *pfet* $device] ? "p" : "n"}]
+        set index 0
+        foreach w [concat $junction_fit [list $junction_check]] {
+            gopsat::devices::check $owner $device $w $junction_l
+            incr index
+            foreach twin {"" z} {
+                set geometry [gopsat::netlist::junctions $w]
+                if {$twin eq "z"} {
+                    set geometry [dict map {key value} $geometry {expr {0}}]
+                }
+                lappend list [dict create name xj$letter$index$twin tag j$letter$index$twin \
+                    device $device w $w l $junction_l geometry $geometry \
+                    sign [expr {$letter eq "p" ? -1 : 1}]]
+            }
+        }
+    }
+    return $list
+}
+
+# Gate, source and body sit at 0 and the drain at the reverse bias, below 0
+# for PMOS. The channel is off in both twins, so its capacitances cancel.
+proc gopsat::extract::junction_deck {corner instances} {
+    variable temp
+    variable probe
+    variable junction_vr
+    variable junction_floor
+    set text "* gopsat extract, drain junctions at corner $corner\n"
+    append text ".lib \"[gopsat::ngspice::library]\" $corner\n"
+    append text ".temp $temp\n"
+
+    append text "\n* bias sources\n"
+    append text "vd d 0 0 ac 1\n"
+    append text "ed dp 0 d 0 -1\n"
+
+    append text "\n* fingers and their twins\n"
+    set names {}
+    foreach instance $instances {
+        dict with instance {
+            set side [expr {$sign > 0 ? "d" : "dp"}]
+            set areas [join [lmap {key value} $geometry {string cat $key = [gopsat::netlist::number $value]}]]
+            append text "$name d$tag 0 0 0 $device w=$w l=$l $areas\n"
+            append text "v$tag $side d$tag 0\n"
+            lappend names c$tag
+        }
+    }
+
+    append text "\n.control\n"
+    append text "set wr_singlescale\n"
+    append text "set wr_vecnames\n"
+    foreach vr $junction_vr {
+        append text "\n* reverse bias $vr V\n"
+        append text "alter vd dc = [expr {max($vr, $junction_floor)}]\n"
+        append text "ac lin 1 $probe $probe\n"
+        foreach instance $instances {
+            set tag [dict get $instance tag]
+            append text "let c$tag = imag(i(v$tag))\n"
+        }
+        append text "wrdata junction_$vr [join $names]\n"
+        append text "destroy all\n"
+    }
+    append text "\necho GOPSAT DONE\n"
+    append text ".endc\n"
+    append text ".end\n"
+    return $text
+}
+
+# cj_area per um2 of ad and cj_perim per um of pd less the finger width, at
+# each reverse bias. The kit's model takes the gate edge out of pd and models
+# it apart, with or without areas.
+proc gopsat::extract::junction_rows {corner folder instances} {
+    variable probe
+    variable junction_devices
+    variable junction_vr
+    variable junction_fit
+    variable junction_check
+    set omega [expr {2 * acos(-1) * $probe}]
+    set rows {}
+    foreach device $junction_devices {
+        foreach vr $junction_vr {
+            guard "corner $corner" $device - "junction at VR = $vr V" {
+                set path [file join $folder junction_$vr]
+                set data [load $path]
+                set widths {}
+                set values {}
+                foreach instance $instances {
+                    set tag [dict get $instance tag]
+                    if {[dict get $instance device] ne $device || [string match *z $tag]} {
+                        continue
+                    }
+                    set w [dict get $instance w]
+                    set with [lindex [column $data $path c$tag] 0]
+                    set without [lindex [column $data $path c${tag}z] 0]
+                    set value [expr {[dict get $instance sign] * ($with - $without) / $omega}]
+                    if {!($value > 0)} {
+                        error "$path: junction capacitance [format %.3g $value] F at W = $w um is not positive"
+                    }
+                    lappend widths $w
+                    lappend values $value
+                }
+                set basis [lmap w $widths {
+                    set geometry [gopsat::netlist::junctions $w]
+                    list [dict get $geometry ad] [expr {[dict get $geometry pd] - $w}]
+                }]
+                set count [llength $junction_fit]
+                lassign [gopsat::fit::lsq "junction fit" [lrange $basis 0 $count-1] \
+                    [lrange $values 0 $count-1]] coefficients
+                lassign $coefficients area perimeter
+                if {!($area > 0 && $perimeter > 0)} {
+                    error "$path: junction fit gives [format %.3g $area] F/um2 and\
+                        [format %.3g $perimeter] F/um, not both positive"
+                }
+                lassign [lindex $basis end] ad edge
+                set predicted [expr {$area * $ad + $perimeter * $edge}]
+                check "relative error at W = $junction_check um" \
+                    [expr {abs($predicted / [lindex $values end] - 1)}] capacitance
+            }
+            lappend rows [row $device - cj_area - $vr 0 $area F/um2]
+            lappend rows [row $device - cj_perim - $vr 0 $perimeter F/um]
+        }
+    }
+    return $rows
 }
 
 # ------------------------------------------------------------------------------
@@ -781,7 +931,8 @@ proc gopsat::extract::table {corner rows} {
     variable temp
     set model [file join sky130A libs.tech combined sky130.lib.spice]
     set text "# generated by gopsat extract from $model, corner $corner\n"
-    append text "# PMOS voltages, currents and gm are magnitudes. Sweeps use zero junction areas.\n"
+    append text "# PMOS voltages, currents and gm are magnitudes. Sweeps use zero junction areas, except\
+        the cj rows, which set the kit symbol's ad, as, pd and ps against zero areas.\n"
     append text "# Rows come from ngspice at $temp C, the MIM _high and _low rows from library\
         sections [dict get $passive high] and [dict get $passive low], and cbot rows from a Magic extraction of unitcap.\n"
     append text $header\n
@@ -809,6 +960,7 @@ proc gopsat::extract::run {names tables build} {
         }
     }
     set instances [instances "extraction deck"]
+    set junctions [junction_instances "junction deck"]
     set times [dict create]
     set worst [dict create]
 
@@ -837,11 +989,18 @@ proc gopsat::extract::run {names tables build} {
         gopsat::ngspice::run $folder extract [deck $name $instances]
         set spice [expr {[clock milliseconds] - $start}]
 
+        set before [clock milliseconds]
+        set junction_folder [file join $build ${name}_junction]
+        file delete -force $junction_folder
+        gopsat::ngspice::run $junction_folder junction [junction_deck $name $junctions]
+        incr spice [expr {[clock milliseconds] - $before}]
+
         set rows {}
         foreach instance $instances {
             lappend rows {*}[mos_rows $name $folder $instance]
         }
         lappend rows {*}[cox_rows $name $folder $instances]
+        lappend rows {*}[junction_rows $name $junction_folder $junctions]
         lappend rows {*}[mim_rows $name [file join $folder capacitance] ""] {*}$shared
 
         file mkdir $tables

@@ -787,6 +787,138 @@ test refuse-keeps-table {a failed corner leaves the old table untouched} -setup 
 } tt.tsv}
 
 # ------------------------------------------------------------------------------
+# Junctions
+# ------------------------------------------------------------------------------
+
+test junction-files {the tt junction run writes one file per reverse bias in its own folder} -body {
+    fresh
+    set folder [file join $fresh_build tt_junction]
+    list [file exists [file join $folder junction.sp]] [file exists [file join $folder .spiceinit]] \
+        [lsort -dictionary [glob -nocomplain -tails -directory $folder junction_*]]
+} -result {1 1 {junction_0 junction_0.3 junction_0.6 junction_1.0 junction_1.32}}
+
+# BSIM4's own drain junction capacitance (capbd) of a 1.5 um finger, a width
+# the fit did not use, with the symbol's areas (0.435 um2 and 3.58 um) less
+# the same finger with none. A perimeter taken as all of pd reads 11 to 12 %
+# high for the NMOS and 27 % for the PMOS, so 2 % catches it.
+test second-junction {the junction rows against the model's capbd at another width} -body {
+    fresh
+    set table [gopsat::tables::read tt $fresh_tables]
+    set devices {
+        sky130_fd_pr__nfet_01v8_lvt   1
+        sky130_fd_pr__pfet_01v8_lvt  -1
+    }
+    set deck "* second measurement of the drain junction\n"
+    append deck ".lib \"[gopsat::ngspice::library]\" tt\n.temp 27\n"
+    set names {}
+    set index 0
+    foreach {device sign} $devices {
+        foreach vr {0.45 1.0} {
+            incr index
+            append deck "vd$index d$index 0 [expr {$sign * $vr}]\n"
+            append deck "x${index}a d$index 0 0 0 $device w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58\n"
+            append deck "x${index}z d$index 0 0 0 $device w=1.5 l=0.35 ad=0 as=0 pd=0 ps=0\n"
+            lappend names $index $device $vr
+        }
+    }
+    append deck ".control\nop\n"
+    foreach {index device vr} $names {
+        append deck "let cj$index = @m.x${index}a.m$device\[capbd\] - @m.x${index}z.m$device\[capbd\]\n"
+        append deck "print cj$index\n"
+    }
+    append deck "echo GOPSAT DONE\n.endc\n.end\n"
+    set folder [scratch]
+    set log [gopsat::ngspice::run $folder second $deck]
+    set values [gopsat::ngspice::read_values $log [file join $folder second.log]]
+
+    set outside {}
+    foreach {index device vr} $names {
+        set predicted [gopsat::eq::junction $table $device 1.5 $vr]
+        set model [dict get $values cj$index]
+        if {!($model > 0) || abs($predicted / $model - 1) > 0.02} {
+            lappend outside "$device at $vr V: $predicted against $model F"
+        }
+    }
+    set outside
+} -result {}
+
+# The fresh tt junction run again, in a folder of links to its files. Each
+# file named in changes is replaced by its text, or left out when the text
+# is empty.
+proc altered_junction {changes} {
+    fresh
+    set source [file join $::fresh_build tt_junction]
+    set folder [scratch]
+    foreach path [glob -directory $source *] {
+        set tail [file tail $path]
+        if {![dict exists $changes $tail]} {
+            file link -symbolic [file join $folder $tail] $path
+        }
+    }
+    dict for {name text} $changes {
+        if {$text ne ""} {
+            gopsat::ngspice::write_file [file join $folder $name] $text
+        }
+    }
+    return $folder
+}
+
+proc junction_rows {changes} {
+    gopsat::extract::junction_rows tt [altered_junction $changes] [gopsat::extract::junction_instances test]
+}
+
+# one column of a fresh junction file, changed by body with value set
+proc junction_column {file column body} {
+    set rows {}
+    foreach line [split [gopsat::ngspice::read_file [file join $::fresh_build tt_junction $file]] \n] {
+        if {[string trim $line] ne ""} {
+            lappend rows [regexp -all -inline {\S+} $line]
+        }
+    }
+    set index [lsearch -exact [lindex $rows 0] $column]
+    set value [lindex $rows 1 $index]
+    lset rows 1 $index [apply [list value $body] $value]
+    join [lmap row $rows {join $row}] \n
+}
+
+test junction-rows {a fresh junction run gives both rows of both devices at every reverse bias} -body {
+    set rows [junction_rows {}]
+    list [llength $rows] [lsort -unique [lmap row $rows {lindex $row 2}]] \
+        [lsort -unique [lmap row $rows {lindex $row 4}]] [lsort -unique [lmap row $rows {lindex $row 7}]]
+} -result {20 {cj_area cj_perim} {0 0.3 0.6 1.0 1.32} {F/um F/um2}}
+
+test junction-missing {a missing junction file stops the corner with its name} -body {
+    junction_rows [dict create junction_0.6 ""]
+} -returnCodes error -match glob -result {corner tt, sky130_fd_pr__nfet_01v8_lvt, junction at VR = 0.6 V: */junction_0.6: no such ngspice output}
+
+test junction-garbled {a garbled junction file stops the corner with its name and line} -body {
+    junction_rows [dict create junction_1.0 [junction_column junction_1.0 cjp2z {string cat oops}]]
+} -returnCodes error -match glob -result {corner tt, sky130_fd_pr__nfet_01v8_lvt, junction at VR = 1.0 V: */junction_1.0:2: cjp2z is 'oops', not a number}
+
+test junction-column {a junction file without a twin's column is named} -body {
+    set text [gopsat::ngspice::read_file [file join $fresh_build tt_junction junction_0.3]]
+    regsub {cjn3z} $text {cjn3y} text
+    junction_rows [dict create junction_0.3 $text]
+} -returnCodes error -match glob -result {corner tt, sky130_fd_pr__nfet_01v8_lvt, junction at VR = 0.3 V: */junction_0.3: ngspice output has no column cjn3z}
+
+# The PMOS currents are negative, so a lost sign makes the difference negative.
+test junction-sign {a junction that is not positive stops the corner} -body {
+    junction_rows [dict create junction_0 [junction_column junction_0 cjp1 {expr {-$value}}]]
+} -returnCodes error -match glob -result {corner tt, sky130_fd_pr__pfet_01v8_lvt, junction at VR = 0 V: */junction_0: junction capacitance -* F at W = 0.5 um is not positive}
+
+# The check width's difference is cut by 1 %, through its twin.
+test junction-check {a fit that misses the check width is named} -body {
+    set file junction_0.6
+    set text [gopsat::ngspice::read_file [file join $fresh_build tt_junction $file]]
+    set row [regexp -all -inline {\S+} [lindex [split $text \n] 1]]
+    set names [regexp -all -inline {\S+} [lindex [split $text \n] 0]]
+    set with [lindex $row [lsearch -exact $names cjn3]]
+    set without [lindex $row [lsearch -exact $names cjn3z]]
+    set changed [expr {$without + 0.01 * ($with - $without)}]
+    junction_rows [dict create $file [junction_column $file cjn3z [list expr $changed]]]
+} -returnCodes error -match glob -result {corner tt, sky130_fd_pr__nfet_01v8_lvt, junction at VR = 0.6 V: relative error at W = 2 um 0.01* is above its limit of 0.005}
+
+# ------------------------------------------------------------------------------
 # Every size the tool can emit (DR6)
 # ------------------------------------------------------------------------------
 

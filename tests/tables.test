@@ -252,7 +252,7 @@ test committed-2 {every corner holds the same rows} -body {
         }
     }
     list [llength $reference] $differ
-} -result {209 {}}
+} -result {213 {}}
 
 test committed-3 {every device and L of the sweep is tabulated} -body {
     set table [gopsat::tables::read tt]
@@ -436,6 +436,93 @@ test committed-body {the body-biased off current of every device and L at two VS
     }
     set missing
 } -result {}
+
+# ------------------------------------------------------------------------------
+# Junction rows
+# ------------------------------------------------------------------------------
+
+# The NMOS sidewall hardly moves with bias (its grading coefficient is 0.001),
+# so the rows need only not rise. The bounds hold every corner with margin and
+# catch a slip of the F/um2 and F/um units or of omega.
+test committed-junction {both lvt devices have area and perimeter rows at five reverse biases in every corner} -body {
+    set missing {}
+    foreach corner $gopsat::extract::corners {
+        set table [gopsat::tables::read $corner]
+        foreach device {sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__pfet_01v8_lvt} {
+            foreach {quantity unit low high} {
+                cj_area   F/um2  3e-16  3e-15
+                cj_perim  F/um   1e-17  3e-16
+            } {
+                if {[catch {
+                    set levels [gopsat::tables::levels $table $device - $quantity vds]
+                    set found [gopsat::tables::unit $table $device - $quantity]
+                } message]} {
+                    lappend missing "$corner $device: $message"
+                    continue
+                }
+                if {$levels ne {0.0 0.3 0.6 1.0 1.32} || $found ne $unit} {
+                    lappend missing "$corner $device $quantity at VDS = $levels in $found"
+                }
+                set previous Inf
+                foreach vds $levels {
+                    set value [gopsat::tables::value $table $device - $quantity vds $vds]
+                    if {!($value > $low && $value < $high) || $value > $previous} {
+                        lappend missing "$corner $device $quantity at VDS = $vds: $value"
+                    }
+                    set previous $value
+                }
+            }
+        }
+    }
+    set missing
+} -result {}
+
+# copy of the committed tt table with the lines that match pattern changed by
+# body (with line set), or left out when body is empty
+proc table_with {name pattern body} {
+    set lines {}
+    set found 0
+    foreach line [split [gopsat::ngspice::read_file [gopsat::tables::path tt]] \n] {
+        if {[regexp $pattern $line]} {
+            incr found
+            if {$body eq ""} {
+                continue
+            }
+            set line [apply [list line $body] $line]
+        }
+        lappend lines $line
+    }
+    if {!$found} {
+        error "table_with: no line matches $pattern"
+    }
+    set folder [scratch]
+    gopsat::ngspice::write_file [file join $folder $name.tsv] [join $lines \n]
+    return $folder
+}
+
+test table-junction-garbled {a garbled junction row is refused with its file and line} -body {
+    set folder [table_with garbled_junction {^sky130_fd_pr__pfet_01v8_lvt\t-\tcj_perim\t-\t0.6\t} {
+        join [lreplace [split $line \t] 6 6 3.5e-l7] \t
+    }]
+    gopsat::tables::read garbled_junction $folder
+} -returnCodes error -match glob -result {*garbled_junction.tsv:*: value is '3.5e-l7', not a number}
+
+test table-junction-short {a junction row of seven fields is refused with its file and line} -body {
+    set folder [table_with short_junction {^sky130_fd_pr__nfet_01v8_lvt\t-\tcj_area\t-\t1.0\t} {
+        join [lrange [split $line \t] 0 end-1] \t
+    }]
+    gopsat::tables::read short_junction $folder
+} -returnCodes error -match glob -result {*short_junction.tsv:*: expected 8 tab-separated fields, found 7}
+
+test table-junction-missing {a missing junction row is named with its file at lookup} -body {
+    set folder [table_with missing_junction {^sky130_fd_pr__nfet_01v8_lvt\t-\tcj_area\t-\t0.3\t} ""]
+    gopsat::tables::value [gopsat::tables::read missing_junction $folder] $nlvt - cj_area vds 0.3
+} -returnCodes error -match glob -result {*missing_junction.tsv: cj_area of sky130_fd_pr__nfet_01v8_lvt at L = - is not tabulated at vds = 0.3 V (only at 0.0, 0.6, 1.0, 1.32)}
+
+test table-junction-absent {a table without junction rows is named at lookup} -body {
+    set folder [table_with old_junction {\tcj_(area|perim)\t} ""]
+    gopsat::tables::value [gopsat::tables::read old_junction $folder] $nlvt - cj_perim vds 0.6
+} -returnCodes error -match glob -result {*old_junction.tsv: no cj_perim for sky130_fd_pr__nfet_01v8_lvt at L = -}
 
 cleanupTests
 file delete -force $tmp
