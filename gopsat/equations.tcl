@@ -420,3 +420,48 @@ proc gopsat::eq::leak_per_width {table device l vgs vds {vsb 0}} {
     set upper [lookup off_leak $table $device $l $quantity vgs $vgs vds $high {*}$body]
     expr {$current + ($upper - $current) * ($vds - $low) / ($high - $low)}
 }
+
+# ------------------------------------------------------------------------------
+# Junctions
+# ------------------------------------------------------------------------------
+
+# Drain junction of one finger of width w at reverse bias vr, with the ad and
+# pd that the netlist writer gives the finger, so it is what those add to a
+# finger with zero areas. The perimeter row is per um of pd less w, because
+# the kit's model takes the gate edge out of pd. vr is interpolated linearly
+# between the tabulated biases and is refused outside them.
+proc gopsat::eq::junction {table device w vr} {
+    require junction positive w $w
+    require junction magnitude vr $vr
+    set found {}
+    foreach quantity {cj_area cj_perim} {
+        if {[catch {gopsat::tables::levels $table $device - $quantity vds} levels]} {
+            error "junction: $levels"
+        }
+        lappend found $levels
+    }
+    if {[lindex $found 0] ne [lindex $found 1]} {
+        error "junction: [dict get $table file]: cj_area of $device is tabulated at\
+            [join [lindex $found 0] {, }] V and cj_perim at [join [lindex $found 1] {, }] V"
+    }
+    set low [lindex $levels 0]
+    set high [lindex $levels end]
+    if {$vr < $low - 1e-9 || $vr > $high + 1e-9} {
+        error "junction: [dict get $table file]: vr = $vr V is outside the junction rows\
+            of $device ($low to $high V)"
+    }
+
+    set geometry [gopsat::netlist::junctions $w]
+    set area [dict get $geometry ad]
+    set edge [expr {[dict get $geometry pd] - $w}]
+    lassign [bracket $levels $vr] below above
+    set values [lmap level [list $below $above] {
+        expr {$area * [lookup junction $table $device - cj_area vds $level]
+            + $edge * [lookup junction $table $device - cj_perim vds $level]}
+    }]
+    lassign $values first second
+    if {$above == $below} {
+        return $first
+    }
+    expr {$first + ($second - $first) * ($vr - $below) / ($above - $below)}
+}

@@ -601,5 +601,75 @@ test amp-noise-resistance {a negative switch resistance is refused} -body {
     gopsat::eq::tau_noise 0.3e-12 1.1e-12 0.55e-12 0.2e-12 1.5e-3 -1
 } -returnCodes error -result {tau_noise: r = '-1' must be zero or positive (Inf for an open switch)}
 
+# ------------------------------------------------------------------------------
+# Junctions
+# ------------------------------------------------------------------------------
+
+# Area and perimeter rows at 0, 0.6 and 1.32 V, with a row left out by name
+# (cj_area@0.6) or the whole quantity (cj_perim)
+proc junction_table {name {without ""}} {
+    set rows {}
+    foreach {vr area perimeter} {0 1.2e-15 4e-17 0.6 0.9e-15 3e-17 1.32 0.8e-15 2.5e-17} {
+        foreach quantity {cj_area cj_perim} value [list $area $perimeter] unit {F/um2 F/um} {
+            if {$without in [list $quantity $quantity@$vr]} {
+                continue
+            }
+            lappend rows [list $::nlvt - $quantity - $vr 0 $value $unit]
+        }
+    }
+    synthetic $name $rows
+}
+
+# W = 2 um: ad = 0.58 um2 and pd - W = 2.58 um. At 0.6 V, 0.58 x 0.9 fF +
+# 2.58 x 0.03 fF = 0.5994 fF, and at 0 V 0.6960 + 0.1032 = 0.7992 fF.
+test cj-hand {the junction of a 2 um finger agrees with the hand calculation} -body {
+    set table [junction_table hand]
+    list [agrees [gopsat::eq::junction $table $nlvt 2 0.6] 5.994e-16] \
+        [agrees [gopsat::eq::junction $table $nlvt 2 0] 7.992e-16]
+} -result {1 1}
+
+# W = 0.5 um: ad = 0.145 um2 and pd - W = 1.08 um, so 0.174 + 0.0432 fF at 0 V.
+test cj-width {the junction of a 0.5 um finger agrees with the hand calculation} -body {
+    agrees [gopsat::eq::junction [junction_table width] $nlvt 0.5 0] 2.172e-16
+} -result 1
+
+# Halfway from 0 to 0.6 V, and a quarter of the way from 0.6 to 1.32 V,
+# where 0.58 x 0.8 fF + 2.58 x 0.025 fF = 0.5285 fF at the top.
+test cj-between {a reverse bias between rows is interpolated linearly} -body {
+    set table [junction_table between]
+    list [agrees [gopsat::eq::junction $table $nlvt 2 0.3] 6.993e-16] \
+        [agrees [gopsat::eq::junction $table $nlvt 2 0.78] [expr {5.994e-16 + 0.25 * (5.285e-16 - 5.994e-16)}]]
+} -result {1 1}
+
+test cj-top {the highest tabulated bias is taken} -body {
+    agrees [gopsat::eq::junction [junction_table top] $nlvt 2 1.32] 5.285e-16
+} -result 1
+
+test cj-past-top {a reverse bias just past the table is refused with the file} -body {
+    gopsat::eq::junction [junction_table past] $nlvt 2 1.321
+} -returnCodes error -match glob -result {junction: *past.tsv: vr = 1.321 V is outside the junction rows of sky130_fd_pr__nfet_01v8_lvt (0.0 to 1.32 V)}
+
+test cj-forward {a forward bias is refused} -body {
+    gopsat::eq::junction [junction_table forward] $nlvt 2 -0.001
+} -returnCodes error -result {junction: vr = '-0.001' must be zero or a positive finite number}
+
+test cj-no-perimeter {a table without the perimeter rows is named} -body {
+    gopsat::eq::junction [junction_table no_perimeter cj_perim] $nlvt 2 0.6
+} -returnCodes error -match glob -result {junction: *no_perimeter.tsv: no cj_perim for sky130_fd_pr__nfet_01v8_lvt at L = -}
+
+# The perimeter row at 0.6 V alone would otherwise be interpolated from its
+# neighbours without a word.
+test cj-missing-row {an area row missing at one bias is named with the file} -body {
+    gopsat::eq::junction [junction_table missing_row cj_area@0.6] $nlvt 2 0.3
+} -returnCodes error -match glob -result {junction: *missing_row.tsv: cj_area of sky130_fd_pr__nfet_01v8_lvt is tabulated at 0.0, 1.32 V and cj_perim at 0.0, 0.6, 1.32 V}
+
+test cj-device {a device without junction rows is named} -body {
+    gopsat::eq::junction $tt $nvt 2 0.6
+} -returnCodes error -match glob -result {junction: *tt.tsv: no cj_area for sky130_fd_pr__nfet_03v3_nvt at L = -}
+
+test cj-width-zero {a finger of no width is refused} -body {
+    gopsat::eq::junction $tt $nlvt 0 0.6
+} -returnCodes error -result {junction: w = '0' must be a positive finite number}
+
 cleanupTests
 file delete -force $tmp
