@@ -98,89 +98,169 @@ proc gopsat::eq::vth {table device l vsb} {
 }
 
 # VGS (a magnitude for a PMOS) at which a device carries density A/um with its
-# source vsb above its body. The id_w rows give it at VSB = 0, in log between
-# tabulated points as the sizing reads them, and the vth rows add the rise of
-# the threshold from VSB = 0, linear between their levels.
+# source vsb above its body, at the drain bias of the id_w rows. At each
+# tabulated VSB, the id_w rows at 0 and the id_w_body rows above it, VGS is
+# read in log of the density as the sizing reads id_w, and between the two
+# levels either side of vsb it is linear in VSB.
 proc gopsat::eq::vgs_body {table device l density vsb} {
     require vgs_body positive l $l density $density
     require vgs_body magnitude vsb $vsb
-    set vgs [vgs_at_density vgs_body $table $device $l $density]
-    expr {$vgs + [vth_rise vgs_body $table $device $l $vsb]}
+    body_vgs vgs_body $table $device $l $density $vsb
 }
 
-# current density (A/um) at a VGS and VSB, the inverse of vgs_body
+# Current density (A/um) at a VGS and VSB, the inverse of vgs_body. Between
+# two levels vgs_body is piecewise linear in ln(density), with its corners at
+# the tabulated densities of both levels, so it is inverted exactly between
+# the two corners that bracket vgs.
 proc gopsat::eq::density_body {table device l vgs vsb} {
     require density_body positive l $l
     require density_body finite vgs $vgs
     require density_body magnitude vsb $vsb
-    set shifted [expr {$vgs - [vth_rise density_body $table $device $l $vsb]}]
-    if {[catch {gopsat::tables::levels $table $device $l id_w vgs} levels]} {
-        error "density_body: $levels"
+    set levels [lsort -real -unique [body_levels density_body $table $device $l $vsb]]
+
+    # densities that every level holds
+    set floor 0.0
+    set ceiling Inf
+    set corners {}
+    foreach level $levels {
+        set densities [lmap point [density_rows density_body $table $device $l $level] {lindex $point 1}]
+        set floor [expr {max($floor, [tcl::mathfunc::min {*}$densities])}]
+        set ceiling [expr {min($ceiling, [tcl::mathfunc::max {*}$densities])}]
+        lappend corners {*}$densities
     }
-    set low [lindex $levels 0]
-    set high [lindex $levels end]
-    if {$shifted < $low - 1e-9 || $shifted > $high + 1e-9} {
-        error "density_body: [dict get $table file]: vgs = $vgs V at vsb = $vsb V is\
-            [format %.4g $shifted] V at VSB = 0, outside the id_w table of $device at\
-            L = $l ([format %g $low] to [format %g $high] V)"
+    if {$floor > $ceiling} {
+        error "density_body: [dict get $table file]: the levels of $device at L = $l either side of\
+            vsb = $vsb V share no density"
     }
-    lookup density_body $table $device $l id_w vgs $shifted
+    set corners [lsort -real -unique [lmap density [concat $corners [list $floor $ceiling]] {
+        if {$density < $floor || $density > $ceiling} continue
+        set density
+    }]]
+
+    set previous ""
+    foreach density $corners {
+        set here [body_vgs density_body $table $device $l $density $vsb]
+        if {$previous ne ""} {
+            lassign $previous lower below
+            if {($below - $vgs) * ($here - $vgs) <= 0 && $below != $here} {
+                set fraction [expr {($vgs - $below) / ($here - $below)}]
+                return [expr {$lower * pow($density / $lower, $fraction)}]
+            }
+        }
+        set previous [list $density $here]
+    }
+    set bottom [body_vgs density_body $table $device $l $floor $vsb]
+    error "density_body: [dict get $table file]: vgs = $vgs V at vsb = $vsb V is outside the\
+        rows of $device at L = $l, which give [format %.4g $bottom] to [format %.4g $here] V there"
 }
 
-# first crossing of the id_w rows, which rise with VGS
-proc gopsat::eq::vgs_at_density {caller table device l density} {
-    set file [dict get $table file]
-    if {[catch {gopsat::tables::levels $table $device $l id_w vgs} levels]} {
+# VGS between the levels either side of vsb
+proc gopsat::eq::body_vgs {caller table device l density vsb} {
+    lassign [body_levels $caller $table $device $l $vsb] low high
+    set first [vgs_at_density $caller $table $device $l $density $low]
+    if {$high == $low} {
+        return $first
+    }
+    set second [vgs_at_density $caller $table $device $l $density $high]
+    expr {$first + ($second - $first) * ($vsb - $low) / ($high - $low)}
+}
+
+# The VSB levels either side of vsb, or the same level twice when vsb is on
+# one. VSB = 0 needs only the id_w rows. A vsb past the top level is refused,
+# because the body effect is never extrapolated.
+proc gopsat::eq::body_levels {caller table device l vsb} {
+    if {$vsb < 1e-9} {
+        return {0.0 0.0}
+    }
+    if {[catch {gopsat::tables::levels $table $device $l id_w_body vsb} levels]} {
         error "$caller: $levels"
     }
-    if {[llength $levels] < 2} {
-        error "$caller: $file: the id_w rows of $device at L = $l hold fewer than two VGS levels"
+    set levels [lsort -real -unique [linsert $levels 0 0.0]]
+    set top [lindex $levels end]
+    if {$vsb > $top + 1e-9} {
+        error "$caller: [dict get $table file]: vsb = $vsb V is outside the id_w_body table of\
+            $device at L = $l (0 to [format %g $top] V)"
     }
+    lassign [bracket $levels $vsb] low high
+    if {abs($high - $vsb) < 1e-9} {
+        return [list $high $high]
+    }
+    list $low $high
+}
+
+# VGS and density pairs of one VSB level in rising VGS, from the id_w rows at
+# VSB = 0 and the id_w_body rows above. A level must hold every VGS point of
+# the id_w rows, so that a lost row fails instead of widening the step that
+# is interpolated across it.
+proc gopsat::eq::density_rows {caller table device l vsb} {
+    set file [dict get $table file]
+    set grid [quantity_rows $caller $table $device $l id_w 0]
+    if {$vsb == 0} {
+        return $grid
+    }
+    set points [quantity_rows $caller $table $device $l id_w_body $vsb]
+    if {[lmap point $points {lindex $point 0}] ne [lmap point $grid {lindex $point 0}]} {
+        error "$caller: $file: the id_w_body rows of $device at L = $l at VSB = [format %g $vsb] V\
+            hold VGS = [join [lmap point $points {format %g [lindex $point 0]}] {, }] V, not the\
+            [llength $grid] points of the id_w rows"
+    }
+    return $points
+}
+
+# rows of a quantity at one VSB as VGS and value pairs, which must share
+# one VDS
+proc gopsat::eq::quantity_rows {caller table device l quantity vsb} {
+    set file [dict get $table file]
+    set key [list $device [gopsat::tables::length $l] $quantity]
+    if {![dict exists $table rows $key]} {
+        error "$caller: $file: no $quantity for $device at L = $l"
+    }
+    set drains [gopsat::tables::levels $table $device $l $quantity vds]
+    if {[llength $drains] != 1} {
+        error "$caller: $file: the $quantity rows of $device at L = $l are not at one VDS\
+            ([join $drains {, }] V)"
+    }
+    set points {}
+    foreach row [dict get $table rows $key] {
+        lassign $row vgs vds level value
+        if {$vgs eq "-" || $level eq "-" || abs($level - $vsb) > 1e-6} {
+            continue
+        }
+        lappend points [list $vgs $value]
+    }
+    if {[llength $points] < 2} {
+        error "$caller: $file: the $quantity rows of $device at L = $l at VSB = [format %g $vsb] V\
+            hold fewer than two VGS points"
+    }
+    lsort -real -index 0 $points
+}
+
+# first crossing of the rows of one VSB level, which rise with VGS
+proc gopsat::eq::vgs_at_density {caller table device l density vsb} {
+    set file [dict get $table file]
+    set points [density_rows $caller $table $device $l $vsb]
     set previous ""
-    foreach level $levels {
-        set here [lookup $caller $table $device $l id_w vgs $level]
+    foreach point $points {
+        lassign $point level here
         if {$previous ne ""} {
             lassign $previous low below
             if {($below - $density) * ($here - $density) <= 0 && $below != $here} {
                 if {$below <= 0 || $here <= 0} {
-                    error "$caller: $file: id_w of $device at L = $l is not positive between\
+                    error "$caller: $file: the density of $device at L = $l is not positive between\
                         VGS = $low and $level V, so it cannot be read in log"
                 }
                 set fraction [expr {log($density / $below) / log($here / $below)}]
                 return [expr {$low + $fraction * ($level - $low)}]
             }
         }
-        set previous [list $level $here]
+        set previous $point
     }
-    set first [lookup $caller $table $device $l id_w vgs [lindex $levels 0]]
-    error "$caller: $file: density = $density A/um is outside the id_w table of $device at\
-        L = $l ([format %.4g $first] to [format %.4g $here] A/um between VGS =\
-        [format %g [lindex $levels 0]] and [format %g [lindex $levels end]] V)"
-}
-
-# VTH(vsb) - VTH(0) from the vth rows, never extrapolated
-proc gopsat::eq::vth_rise {caller table device l vsb} {
-    set file [dict get $table file]
-    if {[catch {gopsat::tables::levels $table $device $l vth vsb} levels]} {
-        error "$caller: $levels"
-    }
-    set bottom [lindex $levels 0]
-    set top [lindex $levels end]
-    if {abs($bottom) > 1e-9} {
-        error "$caller: $file: the vth rows of $device at L = $l start at VSB = $bottom V, not 0"
-    }
-    if {$vsb > $top + 1e-9} {
-        error "$caller: $file: vsb = $vsb V is outside the vth table of $device at L = $l\
-            ([format %g $bottom] to [format %g $top] V)"
-    }
-    lassign [bracket $levels $vsb] low high
-    set zero [lookup $caller $table $device $l vth vsb $bottom]
-    set first [lookup $caller $table $device $l vth vsb $low]
-    if {$high == $low} {
-        return [expr {$first - $zero}]
-    }
-    set second [lookup $caller $table $device $l vth vsb $high]
-    expr {$first + ($second - $first) * (min($vsb, $high) - $low) / ($high - $low) - $zero}
+    set name [expr {$vsb == 0 ? "id_w table" : "id_w_body table"}]
+    set where [expr {$vsb == 0 ? "" : " at VSB = [format %g $vsb] V"}]
+    lassign [lindex $points 0] bottom first
+    error "$caller: $file: density = $density A/um is outside the $name of $device at\
+        L = $l$where ([format %.4g $first] to [format %.4g $here] A/um between VGS =\
+        [format %g $bottom] and [format %g $level] V)"
 }
 
 # Source and drain at vin, body at 0

@@ -13,6 +13,7 @@ namespace eval gopsat::extract {
     variable sat_vds     0.6
     variable sat_step    0.005
     variable low_vds     {0.15 0.25 0.4}
+    variable body_vsb    {0.1 0.2 0.3 0.4}
     variable table_top   1.3
     variable table_step  0.05
     variable leak_vgs    {-1.32 0 0.11}
@@ -36,6 +37,10 @@ namespace eval gopsat::extract {
         sky130_fd_pr__pfet_01v8_lvt  0.1
         sky130_fd_pr__nfet_03v3_nvt  -0.4
     }
+
+    # Devices swept in saturation with the source above the body, for the
+    # cascodes and their bias diodes
+    variable body_devices {sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__pfet_01v8_lvt}
 
     # Gate bias for the overlap capacitance. At VGS = 0 the lvt Cdg still
     # grows with L, so it holds channel charge, and only an accumulated
@@ -144,6 +149,7 @@ proc gopsat::extract::deck {corner instances} {
     variable triode_vds
     variable vsb_steps
     variable sat_vds
+    variable body_vsb
     variable leak_vgs
     variable leak_vds
     variable leak_vsb
@@ -221,6 +227,18 @@ proc gopsat::extract::deck {corner instances} {
     append text "  wrdata sat_\$vds $currents\n"
     append text "  destroy all\n"
     append text "end\n"
+
+    append text "\n* saturation sweeps under body bias\n"
+    append text "delete all\n"
+    append text "save $drains\n"
+    append text "alter vd dc = $sat_vds\n"
+    append text "foreach vsb $body_vsb\n"
+    append text "  alter vb dc = \$vsb\n"
+    append text "  dc vg $start $stop $step\n"
+    append text "  wrdata sat_body_\$vsb $drains\n"
+    append text "  destroy all\n"
+    append text "end\n"
+    append text "alter vb dc = 0\n"
 
     append text "\n* gate capacitance\n"
     append text "delete all\n"
@@ -586,6 +604,8 @@ proc gopsat::extract::mos_rows {corner folder instance} {
     variable sat_vds
     variable sat_step
     variable low_vds
+    variable body_vsb
+    variable body_devices
     variable cov_vgs
     variable leak_vds
     variable leak_vsb
@@ -658,6 +678,35 @@ proc gopsat::extract::mos_rows {corner folder instance} {
         lappend rows [row $device $l id_w $point $sat_vds 0 [expr {$current / $w}] A/um]
         lappend rows [row $device $l gm_gds $point $sat_vds 0 [expr {$slope / $output}] 1]
         lappend rows [row $device $l ft $point $sat_vds 0 [expr {$slope / (2 * acos(-1) * $cgg)}] Hz]
+    }
+
+    # drain current with the source above the body, kept apart from id_w so
+    # that a lookup at VSB = 0 needs no body bias. Each level must carry less
+    # current than the one below it, which catches a body forward-biased by a
+    # lost sign.
+    if {$device in $body_devices} {
+        set below [lmap point [grid $device] {lindex $id [gopsat::fit::index_of $vgs $point]}]
+        foreach vsb $body_vsb {
+            guard "corner $corner" $device $l "saturation at VSB = $vsb V" {
+                set path [file join $folder sat_body_$vsb]
+                set data [load $path]
+                set sweep [column $data $path v-sweep]
+                set biased [scaled $data $path i(vd$tag) $sign]
+                set currents {}
+                foreach point [grid $device] limit $below {
+                    set current [lindex $biased [gopsat::fit::index_of $sweep $point]]
+                    if {!($current > 0 && $current < $limit)} {
+                        error "$path: drain current [format %.4g $current] A at VGS = $point V is not\
+                            positive and below [format %.4g $limit] A, its value at the VSB below"
+                    }
+                    lappend currents $current
+                }
+            }
+            foreach point [grid $device] current $currents {
+                lappend rows [row $device $l id_w_body $point $sat_vds $vsb [expr {$current / $w}] A/um]
+            }
+            set below $currents
+        }
     }
 
     # gm/gds at the low drain biases, where the output stack sits at the

@@ -28,22 +28,36 @@ proc synthetic {name rows} {
 }
 
 # One NMOS at L = 0.5 um whose current rises a decade every 100 mV from
-# 0.1 uA/um at VGS = 0.4 V, and whose VTH is 0.5, 0.6 and 0.68 V at VSB = 0,
-# 0.5 and 1 V. order reverses the rows when it is "falling".
-proc decade_table {name {order rising} {vth yes}} {
+# 0.1 uA/um at VGS = 0.4 V. The source at 0.2 and 0.4 V above the body moves
+# the curve up by 40 and 70 mV. order reverses the rows when it is "falling",
+# and levels lists the VSB levels given by id_w_body rows.
+proc decade_rows {{levels {0.2 0.4}}} {
     set rows {}
-    foreach vgs {0.4 0.5 0.6} current {1e-7 1e-6 1e-5} {
-        lappend rows [list $::nlvt 0.5 id_w $vgs 0.6 0 $current A/um]
+    foreach vgs {0.4 0.5 0.6 0.7} {
+        lappend rows [list $::nlvt 0.5 id_w $vgs 0.6 0 [expr {pow(10, 10 * $vgs - 11)}] A/um]
     }
-    if {$vth eq "yes"} {
-        foreach vsb {0 0.5 1.0} value {0.5 0.6 0.68} {
-            lappend rows [list $::nlvt 0.5 vth - 0.05 $vsb $value V]
+    foreach vsb $levels {
+        set shift [dict get {0.2 0.04 0.4 0.07} $vsb]
+        foreach vgs {0.4 0.5 0.6 0.7} {
+            lappend rows [list $::nlvt 0.5 id_w_body $vgs 0.6 $vsb \
+                [format %.6g [expr {pow(10, 10 * ($vgs - $shift) - 11)}]] A/um]
         }
     }
+    return $rows
+}
+
+proc decade_table {name {order rising}} {
+    set rows [decade_rows]
     if {$order eq "falling"} {
         set rows [lreverse $rows]
     }
     synthetic $name $rows
+}
+
+# VGS of a tt row level for a density, read by hand between the two rows
+# that bracket it
+proc by_hand {vgs below above density} {
+    expr {$vgs + 0.05 * log($density / $below) / log($above / $below)}
 }
 
 # ------------------------------------------------------------------------------
@@ -51,45 +65,46 @@ proc decade_table {name {order rising} {vth yes}} {
 # ------------------------------------------------------------------------------
 
 # 3.162 uA/um is half a decade above the VGS = 0.5 V row, so 0.55 V at VSB = 0,
-# and VSB = 0.25 V is halfway to the 0.5 V row, so VTH rises 50 mV.
+# 0.59 V at 0.2 V and 0.62 V at 0.4 V. VSB = 0.1 V lies halfway between the
+# first two levels and VSB = 0.3 V halfway between the last two.
 foreach order {rising falling} {
     test body-decade-$order "a synthetic table gives the hand figure ($order rows)" -body {
         set table [decade_table decade_$order $order]
-        list [agrees [gopsat::eq::vgs_body $table $nlvt 0.5 [expr {pow(10, -5.5)}] 0] 0.55] \
-            [agrees [gopsat::eq::vgs_body $table $nlvt 0.5 [expr {pow(10, -5.5)}] 0.25] 0.60] \
-            [agrees [gopsat::eq::vgs_body $table $nlvt 0.5 [expr {pow(10, -5.5)}] 0.75] 0.69]
-    } -result {1 1 1}
+        set density [expr {pow(10, -5.5)}]
+        lmap {vsb expected} {0 0.55 0.1 0.57 0.2 0.59 0.3 0.605 0.4 0.62} {
+            agrees [gopsat::eq::vgs_body $table $nlvt 0.5 $density $vsb] $expected 1e-6
+        }
+    } -result {1 1 1 1 1}
 }
 
-# tt, NMOS, L = 0.5 um, 0.75 uA/um: between 0.373 uA/um at 0.50 V and
-# 1.050 uA/um at 0.55 V, so 0.50 + 0.05 ln(0.75/0.372994)/ln(1.0501/0.372994)
-# = 0.533742 V at VSB = 0. VTH is 0.535137 V at VSB = 0 and 0.567590 V at
-# 0.2 V, so 0.566195 V at VSB = 0.2 V.
+# tt, NMOS, L = 0.5 um, 0.75 uA/um at VSB = 0.2 V: between 0.532487 uA/um at
+# 0.55 V and 1.44774 uA/um at 0.60 V of the id_w_body rows, so 0.567122 V.
+# VSB = 0 gives 0.533742 V from the id_w rows.
 test body-hand-nmos {NMOS cascode finger at VSB = 0.2 V against the tt rows} -body {
-    set fraction [expr {log(0.75e-6 / 3.72994e-7) / log(1.0501e-6 / 3.72994e-7)}]
-    set plain [expr {0.50 + 0.05 * $fraction}]
-    list [agrees [gopsat::eq::vgs_body $tt $nlvt 0.5 0.75e-6 0.2] [expr {$plain + 0.56759 - 0.535137}]] \
-        [format %.6f [gopsat::eq::vgs_body $tt $nlvt 0.5 0.75e-6 0.2]]
-} -result {1 0.566195}
+    list [agrees [gopsat::eq::vgs_body $tt $nlvt 0.5 0.75e-6 0.2] [by_hand 0.55 5.32487e-7 1.44774e-6 0.75e-6]] \
+        [format %.6f [gopsat::eq::vgs_body $tt $nlvt 0.5 0.75e-6 0.2]] \
+        [format %.6f [gopsat::eq::vgs_body $tt $nlvt 0.5 0.75e-6 0]]
+} -result {1 0.567122 0.533742}
 
-# tt, PMOS, L = 2 um, 0.2 uA/um: between 0.111 uA/um at 0.50 V and 0.206 uA/um
-# at 0.55 V, so 0.547573 V at VSB = 0. VTH is 0.666808 V at VSB = 0 and
-# 0.682573 V at 0.2 V, so 0.563338 V at VSB = 0.2 V.
+# tt, PMOS, L = 2 um, 0.2 uA/um at VSB = 0.2 V: between 0.112699 uA/um at
+# 0.55 V and 0.213342 uA/um at 0.60 V, so 0.594940 V. The id_w rows give
+# 0.547573 V at VSB = 0, so the body effect is 47.4 mV, where the vth rows
+# give 15.8 mV.
 test body-hand-pmos {PMOS cascode finger at VSB = 0.2 V against the tt rows} -body {
-    set fraction [expr {log(2e-7 / 1.11058e-7) / log(2.06092e-7 / 1.11058e-7)}]
-    set plain [expr {0.50 + 0.05 * $fraction}]
-    list [agrees [gopsat::eq::vgs_body $tt $plvt 2 2e-7 0.2] [expr {$plain + 0.682573 - 0.666808}]] \
-        [format %.6f [gopsat::eq::vgs_body $tt $plvt 2 2e-7 0.2]]
-} -result {1 0.563338}
+    list [agrees [gopsat::eq::vgs_body $tt $plvt 2 2e-7 0.2] [by_hand 0.55 1.12699e-7 2.13342e-7 2e-7]] \
+        [format %.6f [gopsat::eq::vgs_body $tt $plvt 2 2e-7 0.2]] \
+        [format %.6f [gopsat::eq::vgs_body $tt $plvt 2 2e-7 0]]
+} -result {1 0.594940 0.547573}
 
 # ------------------------------------------------------------------------------
 # Zero body bias
 # ------------------------------------------------------------------------------
 
 foreach {name device l density} {
-    nmos-cascode  sky130_fd_pr__nfet_01v8_lvt  0.5  7.5e-7
-    nmos-diode    sky130_fd_pr__nfet_01v8_lvt  1    1e-5
-    pmos-cascode  sky130_fd_pr__pfet_01v8_lvt  2    2e-7
+    nmos-cascode  sky130_fd_pr__nfet_01v8_lvt  0.5   7.5e-7
+    nmos-diode    sky130_fd_pr__nfet_01v8_lvt  1     1e-5
+    pmos-cascode  sky130_fd_pr__pfet_01v8_lvt  2     2e-7
+    nmos-short    sky130_fd_pr__nfet_01v8_lvt  0.35  1e-6
 } {
     test body-zero-$name "VSB = 0 gives the sizing's own VGS ($name)" -body {
         set vgs [gopsat::eq::vgs_body $tt $device $l $density 0]
@@ -98,55 +113,76 @@ foreach {name device l density} {
     } -result {1 1}
 }
 
+# VSB = 0 reads the id_w rows alone, so a table without id_w_body rows serves.
+test body-zero-alone {VSB = 0 needs no id_w_body rows} -body {
+    set table [synthetic zero_alone [decade_rows {}]]
+    agrees [gopsat::eq::vgs_body $table $nlvt 0.5 [expr {pow(10, -5.5)}] 0] 0.55 1e-6
+} -result 1
+
 # ------------------------------------------------------------------------------
 # Body bias between the rows
 # ------------------------------------------------------------------------------
 
-proc vth_row {device l vsb} {
-    gopsat::tables::value $::tt $device $l vth vsb $vsb
-}
-
-# 10 mV inside each end of the interval from 0.2 to 0.4 V, and its middle
-foreach {name vsb} {low 0.21 middle 0.3 high 0.39} {
-    test body-between-$name "VSB = $vsb V is linear between the rows at 0.2 and 0.4 V" -body {
-        set plain [gopsat::eq::vgs_body $tt $nlvt 0.5 7.5e-7 0]
-        set first [vth_row $nlvt 0.5 0.2]
-        set second [vth_row $nlvt 0.5 0.4]
-        set rise [expr {$first + ($second - $first) * ($vsb - 0.2) / 0.2 - [vth_row $nlvt 0.5 0]}]
-        set vgs [gopsat::eq::vgs_body $tt $nlvt 0.5 7.5e-7 $vsb]
-        list [agrees $vgs [expr {$plain + $rise}]] \
-            [expr {$vgs > [gopsat::eq::vgs_body $tt $nlvt 0.5 7.5e-7 0.2]
-                && $vgs < [gopsat::eq::vgs_body $tt $nlvt 0.5 7.5e-7 0.4]}]
+# 10 mV inside each end of the interval from 0.2 to 0.3 V, and its middle
+foreach {name vsb} {low 0.21 middle 0.25 high 0.29} {
+    test body-between-$name "VSB = $vsb V is linear between the levels at 0.2 and 0.3 V" -body {
+        set first [gopsat::eq::vgs_body $tt $plvt 2 2e-7 0.2]
+        set second [gopsat::eq::vgs_body $tt $plvt 2 2e-7 0.3]
+        set vgs [gopsat::eq::vgs_body $tt $plvt 2 2e-7 $vsb]
+        list [agrees $vgs [expr {$first + ($second - $first) * ($vsb - 0.2) / 0.1}]] \
+            [expr {$vgs > $first && $vgs < $second}]
     } -result {1 1}
 }
 
-test body-top {VSB at the top row is read from it} -body {
-    agrees [gopsat::eq::vgs_body $tt $nlvt 0.5 7.5e-7 1.2] \
-        [expr {[gopsat::eq::vgs_body $tt $nlvt 0.5 7.5e-7 0] + [vth_row $nlvt 0.5 1.2] - [vth_row $nlvt 0.5 0]}]
+# Under the first level the id_w rows are the lower end.
+test body-between-first {VSB = 0.05 V is halfway between the id_w rows and the 0.1 V level} -body {
+    set first [gopsat::eq::vgs_body $tt $nlvt 0.5 7.5e-7 0]
+    set second [gopsat::eq::vgs_body $tt $nlvt 0.5 7.5e-7 0.1]
+    agrees [gopsat::eq::vgs_body $tt $nlvt 0.5 7.5e-7 0.05] [expr {($first + $second) / 2}]
+} -result 1
+
+# tt, PMOS, L = 2 um, 0.2 uA/um at VSB = 0.4 V: between 0.1225 uA/um at 0.60 V
+# and 0.233411 uA/um at 0.65 V
+test body-top {VSB at the top level is read from its rows} -body {
+    agrees [gopsat::eq::vgs_body $tt $plvt 2 2e-7 0.4] [by_hand 0.60 1.225e-7 2.33411e-7 2e-7]
 } -result 1
 
 # ------------------------------------------------------------------------------
 # Density at a gate voltage
 # ------------------------------------------------------------------------------
 
-test body-inverse {density_body undoes vgs_body between the rows} -body {
-    set vgs [gopsat::eq::vgs_body $tt $nlvt 0.5 7.5e-7 0.3]
-    list [agrees [gopsat::eq::density_body $tt $nlvt 0.5 $vgs 0.3] 7.5e-7] \
-        [agrees [gopsat::eq::density_body $tt $nlvt 0.5 0.55 0] [gopsat::tables::value $tt $nlvt 0.5 id_w vgs 0.55]]
+foreach {name device l density vsb} {
+    nmos-between  sky130_fd_pr__nfet_01v8_lvt  0.5  7.5e-7  0.25
+    pmos-between  sky130_fd_pr__pfet_01v8_lvt  2    2e-7    0.33
+    nmos-level    sky130_fd_pr__nfet_01v8_lvt  1    1e-5    0.2
+    pmos-zero     sky130_fd_pr__pfet_01v8_lvt  0.5  3e-6    0
+} {
+    test body-inverse-$name "density_body undoes vgs_body ($name)" -body {
+        set vgs [gopsat::eq::vgs_body $tt $device $l $density $vsb]
+        agrees [gopsat::eq::density_body $tt $device $l $vgs $vsb] $density
+    } -result 1
+}
+
+test body-inverse-rows {density_body on a tabulated VGS gives its row} -body {
+    list [agrees [gopsat::eq::density_body $tt $nlvt 0.5 0.55 0] [gopsat::tables::value $tt $nlvt 0.5 id_w vgs 0.55]] \
+        [agrees [gopsat::eq::density_body $tt $nlvt 0.5 0.55 0.2] 5.32487e-7]
 } -result {1 1}
 
-# Half a decade above the 0.5 V row once the 50 mV rise at VSB = 0.25 V is
-# taken off
+# 3.162 uA/um is at 0.57 V for VSB = 0.1 V and at 0.605 V for 0.3 V, each
+# halfway between the levels either side.
 test body-inverse-decade {density_body on the synthetic table} -body {
-    agrees [gopsat::eq::density_body [decade_table inverse] $nlvt 0.5 0.60 0.25] [expr {pow(10, -5.5)}]
-} -result 1
+    set table [decade_table inverse]
+    list [agrees [gopsat::eq::density_body $table $nlvt 0.5 0.57 0.1] [expr {pow(10, -5.5)}] 1e-6] \
+        [agrees [gopsat::eq::density_body $table $nlvt 0.5 0.605 0.3] [expr {pow(10, -5.5)}] 1e-6]
+} -result {1 1}
 
 # ------------------------------------------------------------------------------
 # Table edges
 # ------------------------------------------------------------------------------
 
 # The NMOS rows at L = 0.5 um run from 10.8095 pA/um at 0.10 V to
-# 116.688 uA/um at 1.30 V.
+# 116.688 uA/um at 1.30 V at VSB = 0, and from 1.00017 pA/um to
+# 102.783 uA/um at VSB = 0.4 V.
 test body-edge-top {the top id_w row gives its own VGS} -body {
     agrees [gopsat::eq::vgs_body $tt $nlvt 0.5 1.16688e-4 0] 1.30
 } -result 1
@@ -155,49 +191,94 @@ test body-edge-bottom {the bottom id_w row gives its own VGS} -body {
     agrees [gopsat::eq::vgs_body $tt $nlvt 0.5 1.08095e-11 0] 0.10
 } -result 1
 
-foreach {name density} {above 1.17855e-4 below 1.07e-11 far 1e-3} {
-    test body-outside-$name "a density $name the id_w rows is refused, naming the table" -body {
-        gopsat::eq::vgs_body $tt $nlvt 0.5 $density 0.2
+test body-edge-level {the ends of the id_w_body rows at 0.4 V give their own VGS} -body {
+    list [agrees [gopsat::eq::vgs_body $tt $nlvt 0.5 1.02783e-4 0.4] 1.30] \
+        [agrees [gopsat::eq::vgs_body $tt $nlvt 0.5 1.00017e-12 0.4] 0.10]
+} -result {1 1}
+
+foreach {name density} {above 1.03e-4 below 9.9e-13 far 1e-3} {
+    test body-outside-$name "a density $name the id_w_body rows is refused, naming the table" -body {
+        gopsat::eq::vgs_body $tt $nlvt 0.5 $density 0.4
     } -returnCodes error -match glob \
-        -result "vgs_body: */tables/tt.tsv: density = $density A/um is outside the id_w table of sky130_fd_pr__nfet_01v8_lvt at L = 0.5 (1.081e-11 to 0.0001167 A/um between VGS = 0.1 and 1.3 V)"
+        -result "vgs_body: */tables/tt.tsv: density = $density A/um is outside the id_w_body table of sky130_fd_pr__nfet_01v8_lvt at L = 0.5 at VSB = 0.4 V (1e-12 to 0.0001028 A/um between VGS = 0.1 and 1.3 V)"
 }
 
-test body-vsb-past {a VSB 10 mV past the vth rows is refused} -body {
-    gopsat::eq::vgs_body $tt $nlvt 0.5 7.5e-7 1.21
+test body-outside-zero {a density past the id_w rows is refused at VSB = 0} -body {
+    gopsat::eq::vgs_body $tt $nlvt 0.5 1.17855e-4 0
 } -returnCodes error -match glob \
-    -result {vgs_body: */tables/tt.tsv: vsb = 1.21 V is outside the vth table of sky130_fd_pr__nfet_01v8_lvt at L = 0.5 (0 to 1.2 V)}
+    -result {vgs_body: */tables/tt.tsv: density = 1.17855e-4 A/um is outside the id_w table of sky130_fd_pr__nfet_01v8_lvt at L = 0.5 (1.081e-11 to 0.0001167 A/um between VGS = 0.1 and 1.3 V)}
 
-test body-inverse-outside {a VGS that leaves the id_w rows is refused, naming the table} -body {
-    gopsat::eq::density_body $tt $nlvt 0.5 1.35 0.2
+# The top id_w row lies inside the id_w rows but above every id_w_body row,
+# so a VSB between the two levels is refused by the upper one.
+test body-outside-upper {a density inside one level and past the other is refused} -body {
+    gopsat::eq::vgs_body $tt $nlvt 0.5 1.16688e-4 0.05
 } -returnCodes error -match glob \
-    -result {density_body: */tables/tt.tsv: vgs = 1.35 V at vsb = 0.2 V is 1.318 V at VSB = 0, outside the id_w table of sky130_fd_pr__nfet_01v8_lvt at L = 0.5 (0.1 to 1.3 V)}
+    -result {vgs_body: */tables/tt.tsv: density = 1.16688e-4 A/um is outside the id_w_body table of sky130_fd_pr__nfet_01v8_lvt at L = 0.5 at VSB = 0.1 V (5.679e-12 to 0.0001129 A/um between VGS = 0.1 and 1.3 V)}
+
+test body-vsb-past {a VSB 10 mV past the top level is refused} -body {
+    gopsat::eq::vgs_body $tt $nlvt 0.5 7.5e-7 0.41
+} -returnCodes error -match glob \
+    -result {vgs_body: */tables/tt.tsv: vsb = 0.41 V is outside the id_w_body table of sky130_fd_pr__nfet_01v8_lvt at L = 0.5 (0 to 0.4 V)}
+
+test body-vsb-past-inverse {density_body refuses a VSB past the top level} -body {
+    gopsat::eq::density_body $tt $plvt 2 0.6 0.41
+} -returnCodes error -match glob \
+    -result {density_body: */tables/tt.tsv: vsb = 0.41 V is outside the id_w_body table of sky130_fd_pr__pfet_01v8_lvt at L = 2 (0 to 0.4 V)}
+
+# Both ends lie inside the levels at 0.2 and 0.3 V, at the density that both
+# hold, so they are 10 and 7 mV inside the rows' 0.1 and 1.3 V.
+foreach {name vgs pattern} {
+    above  1.35  {density_body: */tables/tt.tsv: vgs = 1.35 V at vsb = 0.25 V is outside the rows of sky130_fd_pr__nfet_01v8_lvt at L = 0.5, which give 0.11 to 1.293 V there}
+    below  0.09  {density_body: */tables/tt.tsv: vgs = 0.09 V at vsb = 0.25 V is outside the rows of sky130_fd_pr__nfet_01v8_lvt at L = 0.5, which give 0.11 to 1.293 V there}
+} {
+    test body-inverse-outside-$name "a VGS $name the rows is refused, naming the table" -body {
+        gopsat::eq::density_body $tt $nlvt 0.5 $vgs 0.25
+    } -returnCodes error -match glob -result $pattern
+}
 
 # ------------------------------------------------------------------------------
 # Missing rows
 # ------------------------------------------------------------------------------
 
-test body-no-vth {a table without vth rows is named} -body {
-    gopsat::eq::vgs_body [decade_table novth rising no] $nlvt 0.5 1e-6 0.2
-} -returnCodes error -match glob -result {vgs_body: */novth.tsv: no vth for sky130_fd_pr__nfet_01v8_lvt at L = 0.5}
+test body-no-rows {a table without id_w_body rows is named} -body {
+    gopsat::eq::vgs_body [synthetic nobody [decade_rows {}]] $nlvt 0.5 1e-6 0.2
+} -returnCodes error -match glob -result {vgs_body: */nobody.tsv: no id_w_body for sky130_fd_pr__nfet_01v8_lvt at L = 0.5}
 
-test body-no-vth-inverse {density_body names a table without vth rows} -body {
-    gopsat::eq::density_body [decade_table novth_inverse rising no] $nlvt 0.5 0.5 0.2
-} -returnCodes error -match glob -result {density_body: */novth_inverse.tsv: no vth for sky130_fd_pr__nfet_01v8_lvt at L = 0.5}
+test body-no-rows-inverse {density_body names a table without id_w_body rows} -body {
+    gopsat::eq::density_body [synthetic nobody_inverse [decade_rows {}]] $nlvt 0.5 0.5 0.2
+} -returnCodes error -match glob -result {density_body: */nobody_inverse.tsv: no id_w_body for sky130_fd_pr__nfet_01v8_lvt at L = 0.5}
 
-# Without its VSB = 0 row the rise has no reference.
-test body-no-zero {vth rows that start above VSB = 0 are refused} -body {
-    set rows [list \
-        [list $nlvt 0.5 id_w 0.4 0.6 0 1e-7 A/um] \
-        [list $nlvt 0.5 id_w 0.6 0.6 0 1e-5 A/um] \
-        [list $nlvt 0.5 vth - 0.05 0.5 0.6 V] \
-        [list $nlvt 0.5 vth - 0.05 1.0 0.68 V]]
-    gopsat::eq::vgs_body [synthetic nozero $rows] $nlvt 0.5 1e-6 0.6
+test body-no-id-w {a table without id_w rows is named} -body {
+    set rows [lmap row [decade_rows] {if {[lindex $row 2] eq "id_w"} continue; set row}]
+    gopsat::eq::vgs_body [synthetic noplain $rows] $nlvt 0.5 1e-6 0.2
+} -returnCodes error -match glob -result {vgs_body: */noplain.tsv: no id_w for sky130_fd_pr__nfet_01v8_lvt at L = 0.5}
+
+# A lost middle row would widen the step across it without a word.
+test body-lost-row {a level without one of the id_w VGS points is refused} -body {
+    set rows [lmap row [decade_rows] {
+        if {[lindex $row 2] eq "id_w_body" && [lindex $row 3] == 0.5 && [lindex $row 5] == 0.4} continue
+        set row
+    }]
+    gopsat::eq::vgs_body [synthetic lost $rows] $nlvt 0.5 1e-6 0.3
 } -returnCodes error -match glob \
-    -result {vgs_body: */nozero.tsv: the vth rows of sky130_fd_pr__nfet_01v8_lvt at L = 0.5 start at VSB = 0.5 V, not 0}
+    -result {vgs_body: */lost.tsv: the id_w_body rows of sky130_fd_pr__nfet_01v8_lvt at L = 0.5 at VSB = 0.4 V hold VGS = 0.4, 0.6, 0.7 V, not the 4 points of the id_w rows}
+
+test body-two-drains {id_w_body rows at two VDS are refused} -body {
+    set rows [decade_rows]
+    lappend rows [list $nlvt 0.5 id_w_body 0.5 0.3 0.2 1e-7 A/um]
+    gopsat::eq::vgs_body [synthetic drains $rows] $nlvt 0.5 1e-6 0.2
+} -returnCodes error -match glob \
+    -result {vgs_body: */drains.tsv: the id_w_body rows of sky130_fd_pr__nfet_01v8_lvt at L = 0.5 are not at one VDS (0.3, 0.6 V)}
+
+test body-one-row {id_w rows of a single VGS are refused} -body {
+    set rows [list [list $nlvt 0.5 id_w 0.5 0.6 0 1e-6 A/um]]
+    gopsat::eq::vgs_body [synthetic single $rows] $nlvt 0.5 1e-6 0
+} -returnCodes error -match glob \
+    -result {vgs_body: */single.tsv: the id_w rows of sky130_fd_pr__nfet_01v8_lvt at L = 0.5 at VSB = 0 V hold fewer than two VGS points}
 
 test body-no-length {a length without rows is named} -body {
     gopsat::eq::vgs_body $tt $nlvt 0.45 7.5e-7 0.2
-} -returnCodes error -match glob -result {vgs_body: */tables/tt.tsv: no id_w for sky130_fd_pr__nfet_01v8_lvt at L = 0.45}
+} -returnCodes error -match glob -result {vgs_body: */tables/tt.tsv: no id_w_body for sky130_fd_pr__nfet_01v8_lvt at L = 0.45}
 
 # ------------------------------------------------------------------------------
 # Refused arguments

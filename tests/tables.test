@@ -252,7 +252,7 @@ test committed-2 {every corner holds the same rows} -body {
         }
     }
     list [llength $reference] $differ
-} -result {213 {}}
+} -result {221 {}}
 
 test committed-3 {every device and L of the sweep is tabulated} -body {
     set table [gopsat::tables::read tt]
@@ -437,6 +437,46 @@ test committed-body {the body-biased off current of every device and L at two VS
     set missing
 } -result {}
 
+# Each VSB level has the VGS grid of the id_w rows at their VDS, and at every
+# VGS the current falls as the source rises above the body.
+test committed-body-sat {the body-biased drain current of both lvt devices at every L at four VSB in every corner} -body {
+    set missing {}
+    foreach corner $gopsat::extract::corners {
+        set table [gopsat::tables::read $corner]
+        foreach device $gopsat::extract::body_devices {
+            foreach l [dict get $gopsat::devices::sweep_l $device] {
+                if {[catch {
+                    set levels [list [gopsat::tables::levels $table $device $l id_w_body vsb] \
+                        [gopsat::tables::levels $table $device $l id_w_body vds] \
+                        [gopsat::tables::unit $table $device $l id_w_body]]
+                } message]} {
+                    lappend missing "$corner $device $l: $message"
+                    continue
+                }
+                if {$levels ne {{0.1 0.2 0.3 0.4} 0.6 A/um}} {
+                    lappend missing "$corner $device $l id_w_body at $levels"
+                }
+                set below [committed_points $table $device $l id_w 0.6 0]
+                foreach vsb {0.1 0.2 0.3 0.4} {
+                    set points [committed_points $table $device $l id_w_body 0.6 $vsb]
+                    if {[lmap point $points {lindex $point 0}] ne [lmap point $below {lindex $point 0}]} {
+                        lappend missing "$corner $device $l id_w_body at VSB = $vsb:\
+                            [llength $points] of [llength $below] VGS points"
+                        continue
+                    }
+                    foreach point $points under $below {
+                        if {!([lindex $point 1] > 0 && [lindex $point 1] < [lindex $under 1])} {
+                            lappend missing "$corner $device $l id_w_body at VSB = $vsb: $point against $under"
+                        }
+                    }
+                    set below $points
+                }
+            }
+        }
+    }
+    set missing
+} -result {}
+
 # ------------------------------------------------------------------------------
 # Junction rows
 # ------------------------------------------------------------------------------
@@ -523,6 +563,46 @@ test table-junction-absent {a table without junction rows is named at lookup} -b
     set folder [table_with old_junction {\tcj_(area|perim)\t} ""]
     gopsat::tables::value [gopsat::tables::read old_junction $folder] $nlvt - cj_perim vds 0.6
 } -returnCodes error -match glob -result {*old_junction.tsv: no cj_perim for sky130_fd_pr__nfet_01v8_lvt at L = -}
+
+# ------------------------------------------------------------------------------
+# Body-biased drain current rows
+# ------------------------------------------------------------------------------
+
+test table-body-garbled {a garbled id_w_body row is refused with its file and line} -body {
+    set folder [table_with garbled_body {^sky130_fd_pr__pfet_01v8_lvt\t2\tid_w_body\t0.60\t0.6\t0.2\t} {
+        join [lreplace [split $line \t] 6 6 2.13342e-O7] \t
+    }]
+    gopsat::tables::read garbled_body $folder
+} -returnCodes error -match glob -result {*garbled_body.tsv:*: value is '2.13342e-O7', not a number}
+
+test table-body-vsb {an id_w_body row with a garbled VSB is refused with its file and line} -body {
+    set folder [table_with vsb_body {^sky130_fd_pr__nfet_01v8_lvt\t0.5\tid_w_body\t0.55\t0.6\t0.3\t} {
+        join [lreplace [split $line \t] 5 5 0,3] \t
+    }]
+    gopsat::tables::read vsb_body $folder
+} -returnCodes error -match glob -result {*vsb_body.tsv:*: vsb is '0,3', neither a number nor -}
+
+test table-body-short {an id_w_body row of seven fields is refused with its file and line} -body {
+    set folder [table_with short_body {^sky130_fd_pr__nfet_01v8_lvt\t1\tid_w_body\t0.80\t0.6\t0.1\t} {
+        join [lrange [split $line \t] 0 end-1] \t
+    }]
+    gopsat::tables::read short_body $folder
+} -returnCodes error -match glob -result {*short_body.tsv:*: expected 8 tab-separated fields, found 7}
+
+test table-body-level {a missing VSB level is named with its file at lookup} -body {
+    set folder [table_with level_body {^sky130_fd_pr__nfet_01v8_lvt\t0.5\tid_w_body\t[0-9.]+\t0.6\t0.3\t} ""]
+    gopsat::tables::value [gopsat::tables::read level_body $folder] $nlvt 0.5 id_w_body vgs 0.6 vsb 0.3
+} -returnCodes error -match glob -result {*level_body.tsv: id_w_body of sky130_fd_pr__nfet_01v8_lvt at L = 0.5 is not tabulated at vsb = 0.3 V (only at 0.1, 0.2, 0.4)}
+
+test table-body-row {a missing id_w_body row is named with its file by vgs_body} -body {
+    set folder [table_with row_body {^sky130_fd_pr__nfet_01v8_lvt\t0.5\tid_w_body\t0.55\t0.6\t0.2\t} ""]
+    gopsat::eq::vgs_body [gopsat::tables::read row_body $folder] $nlvt 0.5 7.5e-7 0.2
+} -returnCodes error -match glob -result {vgs_body: *row_body.tsv: the id_w_body rows of sky130_fd_pr__nfet_01v8_lvt at L = 0.5 at VSB = 0.2 V hold VGS = *, not the 25 points of the id_w rows}
+
+test table-body-absent {a table without id_w_body rows is named at lookup} -body {
+    set folder [table_with old_body {\tid_w_body\t} ""]
+    gopsat::tables::value [gopsat::tables::read old_body $folder] $nlvt 0.5 id_w_body vgs 0.6 vsb 0.2
+} -returnCodes error -match glob -result {*old_body.tsv: no id_w_body for sky130_fd_pr__nfet_01v8_lvt at L = 0.5}
 
 cleanupTests
 file delete -force $tmp
