@@ -64,6 +64,7 @@ proc gopsat::bench::context {path} {
     }
 
     set vcmi [{*}$get levels vcmi value number]
+    set vcmo [{*}$get levels vcmo value number]
     set ibias [{*}$get bias ibias current number]
     dict create sizes $path entries $sizes a1 [expr {double($top) / $bottom}] a1_text $a1_text \
         unit_w [{*}$get cap unit w number] unit_l [{*}$get cap unit l number] \
@@ -71,7 +72,7 @@ proc gopsat::bench::context {path} {
         period $period gap $gap lead $lead edge $edge \
         window_p1 [{*}$get clock window_p1 value number] \
         window_p2 [{*}$get clock window_p2 value number] \
-        vcmi $vcmi ibias $ibias cs2_units $cs2 int2_wiring [{*}$get cap int2_wiring value number] \
+        vcmi $vcmi vcmo $vcmo ibias $ibias cs2_units $cs2 int2_wiring [{*}$get cap int2_wiring value number] \
         int2_device $int2_device int2_w $int2_w int2_l $int2_l int2_fingers $int2_fingers
 }
 
@@ -96,7 +97,7 @@ proc gopsat::bench::parameters {context} {
     set half [expr {[dict get $context period] / 2}]
     set lines [rule "Parameters"]
     foreach {name value} [list vdd 1.2 fullscale [dict get $context full_scale] \
-            vcmi [dict get $context vcmi] ibias [dict get $context ibias] \
+            vcmi [dict get $context vcmi] vcmo [dict get $context vcmo] ibias [dict get $context ibias] \
             half $half gap [dict get $context gap] lead [dict get $context lead] \
             edge [dict get $context edge] start $gopsat::bench::start] {
         lappend lines [format ".param %-10s = %s" $name [number $value]]
@@ -105,13 +106,14 @@ proc gopsat::bench::parameters {context} {
 }
 
 # Supply, bias current and the common-mode and reference levels. The
-# references sit half the full scale either side of VDD/2.
+# references sit half the full scale either side of VDD/2, and vcmo is a
+# share of VDD.
 proc gopsat::bench::supplies {} {
     list "* supply, bias and levels" \
         "vvdd  vdd  0 {vdd}" \
         "ibias 0 ibias {ibias}" \
         "vvcmi vcmi 0 {vcmi}" \
-        "vvcmo vcmo 0 {vdd/2}" \
+        "vvcmo vcmo 0 {vcmo*vdd}" \
         "vrefp refp 0 {vdd/2+fullscale/2}" \
         "vrefn refn 0 {vdd/2-fullscale/2}"
 }

@@ -132,6 +132,14 @@ proc gopsat::netlist::switch_cards {sizes path position prefix drain gate source
     repeat $prefix $count [list $drain $gate $source vss] [dict get $fingers $type]
 }
 
+# dummy of a position, drain and source on one node
+proc gopsat::netlist::dummy_cards {sizes path position prefix node gate} {
+    variable fingers
+    set type [size $sizes $path switch $position type]
+    set count [size $sizes $path switch $position dummy count]
+    repeat $prefix $count [list $node $gate $node vss] [dict get $fingers $type]
+}
+
 proc gopsat::netlist::banner {name text} {
     set rule "* [string repeat - 78]"
     list $rule "* $name: $text" $rule
@@ -158,17 +166,19 @@ proc gopsat::netlist::ota {sizes path} {
     lappend lines {*}[repeat q $quads {foldn foldp inp inn tail tail} quad]
 
     lappend lines "* tail"
-    lappend lines [device $sizes $path ota M0 M0 {tail vbp vdd vdd}]
+    lappend lines [device $sizes $path ota M0 M0 {tail vbpt vdd vdd}]
 
     lappend lines "* folding sinks"
     set sink [size $sizes $path ota M2 fingers count]
     set cmfb [size $sizes $path ota M2 cmfb_fingers count]
-    if {$cmfb >= $sink} {
-        error "$path: ota M2 has $sink fingers, of which $cmfb on vcmfb leave none on the bias"
+    if {$cmfb > $sink || $cmfb < 1} {
+        error "$path: ota M2 has $sink fingers, and $cmfb on vcmfb is not between 1 and $sink"
     }
     foreach side {p n} {
         set up [string toupper $side]
-        lappend lines [device $sizes $path ota M2 M2$up [list fold$side ibias vss vss] [expr {$sink - $cmfb}]]
+        if {$cmfb < $sink} {
+            lappend lines [device $sizes $path ota M2 M2$up [list fold$side ibias vss vss] [expr {$sink - $cmfb}]]
+        }
         lappend lines [device $sizes $path ota M2 M2C$up [list fold$side vcmfb vss vss] $cmfb]
     }
 
@@ -181,9 +191,14 @@ proc gopsat::netlist::ota {sizes path} {
     }
 
     lappend lines "* bias"
-    lappend lines [device $sizes $path bias MB1 MB1 {ibias ibias vss vss}]
+    lappend lines [device $sizes $path bias MB1 MB1 {vbnd ibias vss vss}]
+    lappend lines [device $sizes $path bias MB1C MB1C {ibias vbnc vbnd vss}]
     lappend lines [device $sizes $path bias MB2 MB2 {vbp ibias vss vss}]
-    lappend lines [device $sizes $path bias MB3 MB3 {vbp vbp vdd vdd}]
+    lappend lines [device $sizes $path bias MB2T MB2T {vbpt ibias vss vss}]
+    lappend lines [device $sizes $path bias MB3 MB3 {vbpd vbp vdd vdd}]
+    lappend lines [device $sizes $path bias MB3C MB3C {vbp vbpc vbpd vdd}]
+    lappend lines [device $sizes $path bias MB3T MB3T {vbptd vbpt vdd vdd}]
+    lappend lines [device $sizes $path bias MBTR MBTR {vbpt vss vbptd vbptd}]
     lappend lines [device $sizes $path bias MB4 MB4 {vbpc ibias vss vss}]
     lappend lines [device $sizes $path bias MB5 MB5 {vbpc vbpc vdd vdd}]
     lappend lines [device $sizes $path bias MB6 MB6 {vbnc vbp vdd vdd}]
@@ -227,6 +242,11 @@ proc gopsat::netlist::int1 {sizes path} {
         lappend lines {*}[switch_cards $sizes $path S4 s4$side tp$side p2e sum$side]
         lappend lines {*}[repeat ci$side $ci [list sum$side out$side] unitcap]
 
+        # Half-size dummies take back the channel charge that S3 leaves on
+        # the floating bottom plate and S4 on the summing node.
+        lappend lines {*}[dummy_cards $sizes $path S3 s3x$side bp$side p2b]
+        lappend lines {*}[dummy_cards $sizes $path S4 s4x$side sum$side p2eb]
+
         # The refresh capacitors join the output in p1 and are charged
         # between vcmo and the sink bias in p2.
         lappend lines "* common-mode feedback, side $side"
@@ -238,6 +258,8 @@ proc gopsat::netlist::int1 {sizes path} {
         lappend lines {*}[switch_cards $sizes $path CMFB srb$side rt$side p2 ibias]
     }
 
+    lappend lines "* common-mode feedback dummy"
+    lappend lines {*}[dummy_cards $sizes $path CMFB scx vcmfb p1b]
     lappend lines "* amplifier"
     lappend lines "xota sumn sump outp outn vcmfb ibias vdd vss ota"
     lappend lines ".ends int1"

@@ -43,6 +43,7 @@ namespace eval gopsat::size {
         vds_margin        magnitude
         branch_ratio      fraction
         cmfb_share        fraction
+        cm_window         magnitude
         bias_share        fraction
         routing_factor    atleastone
     }
@@ -63,7 +64,12 @@ namespace eval gopsat::size {
     variable amplitude_top 1.2
     variable amplitude_step 0.05
     variable lengths       {0.35 0.5 1 2}
-    variable diode_widths  {1 0.5}
+    variable max_passes    4
+    variable max_sense     32
+
+    # Share of the cm_error row's window that the mirrors' static error may
+    # take at every corner
+    variable cm_static_share 0.7
 
     # A stable loop keeps its second state within a few a1 of the
     # reference. Past overload it grows without bound, so 10 a1 splits the
@@ -97,7 +103,7 @@ proc gopsat::size::read_targets {path} {
     }
     variable found [dict create]
     set interp [interp create -safe]
-    foreach command {limits kit target} {
+    foreach command {limits kit calibration target} {
         interp alias $interp $command {} gopsat::size::record $path $command
     }
     set failed [catch {interp eval $interp [gopsat::ngspice::read_file $path]} message]
@@ -109,7 +115,7 @@ proc gopsat::size::read_targets {path} {
         error $message
     }
 
-    foreach key {limits kit} {
+    foreach key {limits kit calibration} {
         if {![dict exists $found $key]} {
             error "$path: no $key line"
         }
@@ -121,14 +127,15 @@ proc gopsat::size::read_targets {path} {
         }
         dict set targets $name [dict get $found target $name]
     }
-    dict create limits [dict get $found limits] kit [dict get $found kit] targets $targets
+    dict create limits [dict get $found limits] kit [dict get $found kit] \
+        calibration [dict get $found calibration] targets $targets
 }
 
 proc gopsat::size::record {path command args} {
     variable kinds
     variable found
     switch -- $command {
-        limits - kit {
+        limits - kit - calibration {
             if {[llength $args] != 1} {
                 error "$path: $command takes one value"
             }
@@ -305,8 +312,20 @@ proc gopsat::size::load {targets_path {limits_path ""} {tables ""}} {
     if {$position ni {S1 S2 S3 S4}} {
         error "$targets_path: int2_switch $position must be one of S1, S2, S3, S4"
     }
+
+    # settle bench against prediction, per corner
+    set calibration_path [file join $gopsat::root [dict get $design calibration]]
+    set entries [gopsat::calibration::read $calibration_path]
+    set factors [dict create]
+    foreach name [dict keys $corners] {
+        if {![dict exists $entries $name settle.ts_ns]} {
+            error "$calibration_path: no settle.ts_ns entry at $name"
+        }
+        dict set factors $name [dict get $entries $name settle.ts_ns factor]
+    }
     dict create targets [dict get $design targets] limits $limits corners $corners \
-        targets_file $targets_path limits_file $limits_path
+        targets_file $targets_path limits_file $limits_path \
+        calibration $factors calibration_file $calibration_path
 }
 
 # ------------------------------------------------------------------------------
@@ -442,6 +461,23 @@ proc gopsat::size::intrinsic {corner device l vgs vds} {
     }
     set second [value $corner $device $l gm_gds vgs $vgs vds $high]
     expr {$first + ($second - $first) * (min($vds, $high) - $low) / ($high - $low)}
+}
+
+# Current at a drain bias against the current at another, at one VGS:
+# d ln(ID)/dVDS = (gm/ID)/(gm/gds), integrated between the two. A mirror
+# whose diode sits at VGS and whose output sits at VDS carries this much
+# of the diode's current density.
+proc gopsat::size::mirror_ratio {corner device l vgs vds reference} {
+    set gm_id [value $corner $device $l gm_id vgs $vgs]
+    set steps 40
+    set sum 0.0
+    set width [expr {($vds - $reference) / $steps}]
+    for {set k 0} {$k <= $steps} {incr k} {
+        set here [expr {$reference + $k * $width}]
+        set weight [expr {($k == 0 || $k == $steps) ? 0.5 : 1.0}]
+        set sum [expr {$sum + $weight / [intrinsic $corner $device $l $vgs $here]}]
+    }
+    expr {exp($gm_id * $sum * $width)}
 }
 
 # saturation voltage from gm/ID, never under four thermal voltages
@@ -692,7 +728,9 @@ proc gopsat::size::swing {corner targets} {
 
 # a1 and full scale: the largest a1 whose full scale still reaches the least
 # that the targets allow, because a larger a1 keeps Ci, the OTA's load and
-# the area small.
+# the area small. vcmo is a fixed share of VDD, set to the centre of the
+# stack's range at the swing corner, and the range gives up the common-mode
+# window at both ends.
 proc gopsat::size::scale {design} {
     set targets [dict get $design targets]
     set name [dict get $targets swing_corner]
@@ -703,12 +741,15 @@ proc gopsat::size::scale {design} {
     set ratios [lsort -command {apply {{x y} {
         expr {[gopsat::size::ratio_value $x] < [gopsat::size::ratio_value $y] ? 1 : -1}
     }}} [dict get $targets a1_choices]]
+    set usable [expr {[dict get $swing span] - 2 * [dict get $targets cm_window]}]
+    set vcmo [expr {round(1000 * ([dict get $swing low] + [dict get $swing high]) / (2 * [dict get $corner vdd])) / 1000.0}]
     foreach ratio $ratios {
         set scan [loop_scan [ratio_value $ratio] $targets]
-        set full [expr {floor(1000 * [dict get $swing span] / [dict get $scan tone_peak]) / 1000.0}]
+        set full [expr {floor(1000 * $usable / [dict get $scan tone_peak]) / 1000.0}]
         lappend tried [list $ratio $full]
         if {$full >= $least - 1e-12} {
-            return [dict merge $scan [dict create ratio $ratio full_scale $full swing $swing tried $tried]]
+            return [dict merge $scan [dict create ratio $ratio full_scale $full swing $swing \
+                vcmo $vcmo usable $usable tried $tried]]
         }
     }
     lassign [lindex $tried end] ratio full
@@ -756,8 +797,9 @@ proc gopsat::size::timing {targets} {
 }
 
 # Voltages at a corner. Input and references are centred on VDD/2 and the
-# output swings about VDD/2 by the span the loop uses.
-proc gopsat::size::levels {corner full_scale span} {
+# output swings about vcmo (a share of VDD) over the range the loop uses, inside the
+# common-mode window.
+proc gopsat::size::levels {corner full_scale span vcmo} {
     variable level_count
     set vdd [dict get $corner vdd]
     set middle [expr {$vdd / 2}]
@@ -769,9 +811,9 @@ proc gopsat::size::levels {corner full_scale span} {
     }
     set outputs {}
     for {set i 0} {$i < $level_count} {incr i} {
-        lappend outputs [expr {$middle - $span / 2 + $span * $i / ($level_count - 1)}]
+        lappend outputs [expr {$vcmo * $vdd - $span / 2 + $span * $i / ($level_count - 1)}]
     }
-    dict create vdd $vdd middle $middle refn $low refp $high inputs $inputs \
+    dict create vdd $vdd middle $middle vcmo [expr {$vcmo * $vdd}] refn $low refp $high inputs $inputs \
         outputs $outputs
 }
 
@@ -963,21 +1005,21 @@ proc gopsat::size::pick_switch {design position spec} {
 # of the integrating path (S3 twice in series, S4) take the switch share of
 # the settle target. S4 gets half of it and each S3 a quarter, because S4
 # is held back by its channel charge and S3 is not.
-proc gopsat::size::switches {design caps full_scale vcmi span timing} {
+proc gopsat::size::switches {design caps full_scale vcmi span vcmo timing} {
     variable sample_error
     variable band
     variable leak_error
     set targets [dict get $design targets]
-    set settle [dict get $targets settle_most]
     set half [expr {[dict get $timing period] / 2}]
     set specs [dict create]
     dict for {name corner} [dict get $design corners] {
+        set settle [expr {[settle_target $design] / [dict get $design calibration $name]}]
         set values [dict get $caps values $name]
         set cs [dict get $values cs]
         set sampled [expr {$cs + [dict get $caps cs_units] * [dict get $values bottom]}]
         set sample_r [expr {$settle / (log(1.0 / $sample_error) * $sampled) / 2}]
         set integrate_r [expr {[dict get $targets switch_share] * $settle / (log(1.0 / $band) * $cs)}]
-        set level [levels $corner $full_scale $span]
+        set level [levels $corner $full_scale $span $vcmo]
         set inputs [dict get $level inputs]
         set refs [list [dict get $level refn] [dict get $level refp]]
         set stored [expr {$leak_error * $cs * $full_scale / $half}]
@@ -1030,16 +1072,30 @@ proc gopsat::size::switches {design caps full_scale vcmi span timing} {
         dict set chosen $position [pick_switch $design $position [dict get $specs $position]]
         dict set chosen $position limits [dict get $specs $position]
     }
+
+    # S3 and S4 each get a dummy of half their fingers, so both are even
+    foreach position {S3 S4} {
+        set fingers [dict get $chosen $position fingers]
+        if {$fingers % 2} {
+            dict set chosen $position fingers [incr fingers]
+            dict set chosen $position area [gate_area [dict get $chosen $position type] $fingers]
+            dict set chosen $position even 1
+        }
+    }
     return $chosen
 }
 
 # Input common mode. The tail must keep its saturation voltage and the
-# margin under VDD at the swing corner, which bounds vcmi from above. The
-# summing node falls by up to FS Cs/(Cs + Ci) when S4 closes and must stay
-# above ground by the margin, which bounds it from below. The lowest vcmi
-# is taken, rounded up to 10 mV, because the NMOS top-plate switches then
-# have the most overdrive.
-proc gopsat::size::input_common_mode {design gm_id full_scale ratio} {
+# margin under VDD at the swing corner, which bounds vcmi from above. Where
+# S4 closes, the bottom plate steps by up to the full scale and the top
+# plate and summing node share the step with Cin and with Ci in series with
+# the output load, so the summing node falls by FS Cs/(Cs + Cin + Ci CL/(Ci
+# + CL)) and must stay above ground by the margin. Where S4 opens, its
+# half-size dummy takes back the channel charge that S4 leaves on the
+# summing node. Without an OTA yet, the output is taken as held. The lowest
+# vcmi is taken, rounded up to 10 mV, because the NMOS top-plate switches
+# then have the most overdrive.
+proc gopsat::size::input_common_mode {design gm_id full_scale ratio {loads {}}} {
     set targets [dict get $design targets]
     set corner [dict get $design corners [dict get $targets swing_corner]]
     set device sky130_fd_pr__pfet_01v8_lvt
@@ -1049,12 +1105,22 @@ proc gopsat::size::input_common_mode {design gm_id full_scale ratio} {
     set high [expr {[dict get $corner vdd] - $tail - $vgs}]
     set a1 [ratio_value $ratio]
     set drop [expr {$full_scale * $a1 / ($a1 + 1)}]
+    set where held
+    dict for {name load} $loads {
+        dict with load {
+            set here [expr {$full_scale * $cs / ($cs + $cin + $ci * $cl / ($ci + $cl))}]
+        }
+        if {$where eq "held" || $here > $drop} {
+            set drop $here
+            set where $name
+        }
+    }
     set vcmi [expr {ceil(100 * ($drop + [dict get $targets vds_margin]) - 1e-6) / 100.0}]
     if {$vcmi > $high} {
         unmet "input common mode" [dict get $targets swing_corner] "[format %.3f $high] V" \
             "at least [format %.2f $vcmi] V"
     }
-    dict create vcmi $vcmi high $high vsg $vgs tail $tail drop $drop
+    dict create vcmi $vcmi high $high vsg $vgs tail $tail drop $drop where $where
 }
 
 # ------------------------------------------------------------------------------
@@ -1115,7 +1181,20 @@ proc gopsat::size::ota_corner {corner ota context} {
     set cov_p4 [value $corner $pfet $l_pcascode cov vgs -1.0]
     set self [expr {2 * ($cov_n3 * $w3 + $cov_p4 * $w4)}]
     set cgate2 [expr {$gm2 / (2 * $pi * [dict get $op2 ft])}]
-    set cl [expr {$cmfb + $wiring + $self + $ci_bottom + $int2_off}]
+
+    # Drain junctions of the fingers on the output and the fold node, at
+    # the reverse bias of the output's centre and of the planned sink drop.
+    # The input pair's well is the tail.
+    set table [dict get $corner table]
+    set finger [expr {$w3 / $n3}]
+    set vout [dict get $context vcmo]
+    set junction_out [expr {$n3 * [gopsat::eq::junction $table $nfet $finger $vout]
+        + $n4 * [gopsat::eq::junction $table $pfet $finger [expr {$vdd - $vout}]]}]
+    set tail [expr {$vcmi + [dict get $op1 vgs]}]
+    set units [expr {4 * $quads}]
+    set junction_fold [expr {($n2 + $n3) * [gopsat::eq::junction $table $nfet $finger $sink_drop]
+        + $units * [gopsat::eq::junction $table $pfet [expr {$w1 / $units}] [expr {$tail - $sink_drop}]]}]
+    set cl [expr {$cmfb + $wiring + $self + $ci_bottom + $int2_off + $junction_out}]
 
     # integration in p2, from the largest step
     set feedback [gopsat::eq::beta $ci $cs $cin]
@@ -1140,7 +1219,8 @@ proc gopsat::size::ota_corner {corner ota context} {
     # p2, with the fold node's pole. The load node carries no differential
     # signal, because the loads' gates are fixed, so it takes no pole.
     set cov_n2 [value $corner $nfet $l_source cov vgs -1.0]
-    set fold [expr {$gm3 / (2 * $pi * ($gm3 / (2 * $pi * [dict get $op3 ft]) + $cov_n2 * $w2 + $cov_p * $w1))}]
+    set fold [expr {$gm3 / (2 * $pi * ($gm3 / (2 * $pi * [dict get $op3 ft]) + $cov_n2 * $w2 + $cov_p * $w1
+        + $junction_fold))}]
     set unities [list [expr {$feedback * $gm1 / (2 * $pi * ($cl + (1 - $feedback) * $ci))}] \
         [expr {$feedback1 * $gm1 / (2 * $pi * ($load1 + (1 - $feedback1) * $ci))}]]
     lassign [phase_margin $unities $av $fold] unity margin
@@ -1163,13 +1243,55 @@ proc gopsat::size::ota_corner {corner ota context} {
 
     dict create gm1 $gm1 gm2 $gm2 gm5 $gm5 factor $factor av $av gain_db [expr {20 * log10($av)}] \
         gain_level $gain_level \
-        cin $cin cl $cl cgate2 $cgate2 beta $feedback beta_p1 $feedback1 tau_p2 $tau2 tau_p1 $tau1 \
+        cin $cin cl $cl cgate2 $cgate2 junction_out $junction_out junction_fold $junction_fold beta $feedback beta_p1 $feedback1 tau_p2 $tau2 tau_p1 $tau1 \
         ts_p2 $ts_p2 ts_p1 $ts_p1 slew_p2 $slew_p2 slew_p1 $slew_p1 kick $kick jump $jump \
         ktc $ktc white $white flicker $flicker noise $noise coef $coef \
         fold_pole $fold unity $unity phase_margin $margin \
         vgs1 [dict get $op1 vgs] vgs2 [dict get $op2 vgs] vgs3 [dict get $op3 vgs] \
         vgs4 [dict get $op4 vgs] vgs5 [dict get $op5 vgs] \
         gm_id1 [dict get $op1 gm_id] gm_id2 [dict get $op2 gm_id] gm_id5 [dict get $op5 gm_id]
+}
+
+# Static common-mode error of the output. The vbn and vbp diodes are
+# cascoded, so the vbn diode sits at the fold node's VDS as the sinks do
+# and the vbp diode at the loads' VSD. The tail has a diode of its own,
+# vbpt, over a replica of the input pair, so it sits near the tail's VSD.
+# What is left is the replica's error and the mirrors into the vbp and
+# vbpt branches, whose drains sit at vbp. The vcmfb fingers take up the difference, and the SC
+# CMFB moves the output common mode by as much as it moves vcmfb. Returns
+# the error with every sink finger on vcmfb, which the share divides.
+proc gopsat::size::common_mode {corner ota plan replica vcmi sink_drop load_drop} {
+    variable lookups
+    set key [list common_mode [dict get $corner table file] [dict get $corner vdd] $plan $replica $vcmi $sink_drop $load_drop]
+    if {![dict exists $lookups $key]} {
+        set nfet sky130_fd_pr__nfet_01v8_lvt
+        set pfet sky130_fd_pr__pfet_01v8_lvt
+        dict with plan {}
+        set vdd [dict get $corner vdd]
+        set vgs1 [dict get [operating $corner $pfet $l_input $density_in] vgs]
+        set op2 [operating $corner $nfet $l_source [expr {$finger_n / $width}]]
+        set vgs5 [dict get [operating $corner $pfet $l_source [expr {$finger_p / $width}]] vgs]
+        set vgs_replica [vgs_for $corner $pfet $l_input id_w $replica]
+        dict set lookups $key [list \
+            [mirror_ratio $corner $pfet $l_source $vgs5 [expr {$vdd - $vcmi - $vgs1}] [expr {$vdd - $vgs_replica}]] \
+            [mirror_ratio $corner $nfet $l_source [dict get $op2 vgs] [expr {$vdd - $vgs5}] $sink_drop] \
+            [dict get $op2 gm_id]]
+    }
+    lassign [dict get $lookups $key] source branch gm_id
+    set i1 [dict get $ota i1]
+    set i2 [dict get $ota i2]
+    expr {($branch * ($i1 * $source + $i2) - ($i1 + $i2)) / ($gm_id * ($i1 + $i2))}
+}
+
+# Current density of the tail's replica, a PMOS of the input pair's length
+# with its gate at ground, whose VSG at the swing corner is the input
+# pair's plus vcmi, so that the tail's diode sits at the tail's VSD.
+proc gopsat::size::replica_density {design plan vcmi} {
+    set corner [dict get $design corners [dict get $plan design_corner]]
+    set pfet sky130_fd_pr__pfet_01v8_lvt
+    set l [dict get $plan l_input]
+    set vgs [expr {[dict get [operating $corner $pfet $l [dict get $plan density_in]] vgs] + $vcmi}]
+    value $corner $pfet $l id_w vgs $vgs
 }
 
 # Phase margin of the worse of the loops, each with a dominant pole whose
@@ -1205,13 +1327,13 @@ proc gopsat::size::contexts {design caps scale switches sense refresh} {
     variable devices
     set targets [dict get $design targets]
     set full [dict get $scale full_scale]
-    set span [dict get $scale swing span]
+    set span [dict get $scale usable]
     set int2 [dict get $switches [dict get $targets int2_switch]]
     set result [dict create]
     dict for {name corner} [dict get $design corners] {
         set values [dict get $caps values $name]
         set table [dict get $corner table]
-        set level [levels $corner $full $span]
+        set level [levels $corner $full $span [dict get $scale vcmo]]
 
         # parasitics of the switches on the top plate and the output
         set overlap {}
@@ -1252,7 +1374,7 @@ proc gopsat::size::contexts {design caps scale switches sense refresh} {
 
         set swing [dict get $scale swing]
         dict set result $name [dict create bottom_steps $steps \
-            outputs [dict get $level outputs] vcmi [dict get $switches vcmi] \
+            outputs [dict get $level outputs] vcmo [dict get $level vcmo] vcmi [dict get $switches vcmi] \
             sink_drop [dict get $swing sink] load_drop [dict get $swing load] \
             cs [dict get $values cs] ci [dict get $values ci] cs2 [dict get $values cs2] \
             ci_bottom [expr {[dict get $caps ci_units] * [dict get $values bottom]}] \
@@ -1273,6 +1395,7 @@ proc gopsat::size::contexts {design caps scale switches sense refresh} {
 # One OTA candidate at a tail finger count, with its figures per corner
 proc gopsat::size::candidate {design caps scale switches plan count} {
     variable quad_units
+    variable max_sense
     set targets [dict get $design targets]
     dict with plan {}
     set i1 [expr {$count * $finger_p / 2}]
@@ -1287,61 +1410,169 @@ proc gopsat::size::candidate {design caps scale switches plan count} {
         w4 [expr {$n4 * $width}] w5 [expr {$n5 * $width}] \
         l_input $l_input l_source $l_source l_cascode $l_cascode l_pcascode $l_pcascode]
 
-    # CMFB capacitors from the gate capacitance of the sink fingers on
-    # vcmfb at the design corner. The other sink fingers sit on the bias
-    # line. The sense capacitors of both sides must be twice the vcmfb gate
-    # load, so that two thirds of the common mode reaches the gates, and the
-    # refresh capacitors are half of them. The refresh capacitors take two
-    # units at least, so that the charge of one CMFB switch finger stays
-    # inside the margin.
-    set corner [dict get $design corners $design_corner]
+    # The sink fingers on vcmfb take up what the mirrors leave over, so the
+    # least share whose static common-mode error stays within half the
+    # window at every corner is kept, from the share of the targets up.
     set nfet sky130_fd_pr__nfet_01v8_lvt
+    variable cm_static_share
+    set window [expr {$cm_static_share * [dict get $targets cm_window]}]
     set controlled [expr {max(1, int(round([dict get $targets cmfb_share] * $n2)))}]
-    dict set ota n2_cmfb $controlled
-    set op2 [operating $corner $nfet $l_source [expr {($i1 + $i2) / ($n2 * $width)}]]
-    set cgate [expr {2 * double($controlled) / $n2 * [dict get $op2 gm_id] * ($i1 + $i2)
-        / (2 * acos(-1) * [dict get $op2 ft])}]
-    set unit [dict get $caps values $design_corner unit]
-    set sense [expr {max(1, int(ceil($cgate / $unit - 1e-9)))}]
-    set refresh [expr {max(2, int(ceil($sense / 2.0 - 1e-9)))}]
-    dict set ota sense $sense
-    dict set ota refresh $refresh
-    variable lookups
-    set key [list contexts $switches $sense $refresh]
-    if {![dict exists $lookups $key]} {
-        dict set lookups $key [contexts $design $caps $scale $switches $sense $refresh]
-    }
-    set contexts [dict get $lookups $key]
-
-    set figures [dict create]
+    set replica [replica_density $design $plan [dict get $switches vcmi]]
+    dict set ota replica $replica
+    set full [dict create]
     dict for {name corner} [dict get $design corners] {
-        dict set figures $name [ota_corner $corner $ota [dict get $contexts $name]]
+        dict set full $name [common_mode $corner $ota $plan $replica [dict get $switches vcmi] \
+            [dict get $scale swing sink] [dict get $scale swing load]]
+        set needed [expr {int(ceil($n2 * abs([dict get $full $name]) / $window - 1e-9))}]
+        set controlled [expr {min($n2, max($controlled, $needed))}]
     }
+    dict set ota n2_cmfb $controlled
+    dict set ota cm_full $full
+    set errors [dict map {name error} $full {expr {$error * $n2 / $controlled}}]
+    dict set ota cm_static $errors
+
+    # The CMFB switches' charge that the dummy leaves over moves the common
+    # mode by about 8 mV at ff_hv on one sense unit and half of that on two
+    # (supply bench, variant runs of 2026-12-25). Three units hold it under
+    # 3 mV, beside the static error's half of the window.
+    set sense_least 3
+
+    # Sense capacitors from the speed of the common-mode loop at the design
+    # corner. vcmfb carries the gate load of the vcmfb fingers of both
+    # sides, so the sense capacitors pass 2 Cc/(2 Cc + Cg) of the output's
+    # common mode to the gates, and the loop's time constant is the output's
+    # common-mode load over that share of the vcmfb fingers' gm. The refresh
+    # sets the level once a cycle, so the loop needs only one time constant
+    # in the integration window, and larger sense capacitors would load the
+    # output for nothing. The refresh capacitors
+    # are half the sense capacitors and two units at least, so that the
+    # charge of one CMFB switch finger stays inside the margin.
+    set corner [dict get $design corners $design_corner]
+    set values [dict get $caps values $design_corner]
+    set unit [dict get $values unit]
+    set op2 [operating $corner $nfet $l_source [expr {($i1 + $i2) / ($n2 * $width)}]]
+    set share [expr {double($controlled) / $n2}]
+    set gm [expr {$share * [dict get $op2 gm_id] * ($i1 + $i2)}]
+    set cgate [expr {2 * $gm / (2 * acos(-1) * [dict get $op2 ft])}]
+    set ci [dict get $values ci]
+    set cs [dict get $values cs]
+    set window [dict get $design window]
+    for {set sense $sense_least} {$sense < 64} {incr sense} {
+        set cc [expr {$sense * $unit}]
+        set load [expr {$cc + [dict get $values cs2] + $ci * $cs / ($ci + $cs)}]
+        set tau [expr {$load * (2 * $cc + $cgate) / (2 * $cc * $gm)}]
+        if {$tau <= $window} {
+            break
+        }
+    }
+    dict set ota tau_cm $tau
+
+    # The OTA's white noise falls as its load grows, so where the least
+    # sense capacitors leave the noise over its target, more are tried:
+    # doubling, then halving back to the least count that meets it.
+    set least $sense
+    set figures [load_figures $design $caps $scale $switches $ota $sense]
+    if {[noise_short $design $figures]} {
+        set low $sense
+        set high ""
+        for {set trial [expr {2 * $sense}]} {$trial <= $max_sense} {set trial [expr {2 * $trial}]} {
+            set here [load_figures $design $caps $scale $switches $ota $trial]
+            if {![noise_short $design $here]} {
+                set high $trial
+                set figures $here
+                break
+            }
+            set low $trial
+        }
+        if {$high ne ""} {
+            while {$high - $low > 1} {
+                set middle [expr {($low + $high) / 2}]
+                set here [load_figures $design $caps $scale $switches $ota $middle]
+                if {[noise_short $design $here]} {
+                    set low $middle
+                } else {
+                    set high $middle
+                    set figures $here
+                }
+            }
+            set sense $high
+        }
+    }
+    dict set ota sense $sense
+    dict set ota sense_least $least
+    dict set ota refresh [refresh_units $sense]
     dict set ota figures $figures
-    dict set ota current [expr {2 * $i1 + 2 * $i2 + [dict get $targets ibias] + 3 * $branch}]
+    dict set ota current [expr {2 * $i1 + 2 * $i2 + [dict get $targets ibias] + 4 * $branch}]
     dict set ota gate_area [expr {2 * [dict get $ota w1] * $l_input + 2 * $count * $width * $l_source / 2
         + 2 * ([dict get $ota w2] + [dict get $ota w5]) * $l_source
         + 2 * [dict get $ota w3] * $l_cascode + 2 * [dict get $ota w4] * $l_pcascode}]
     return $ota
 }
 
-# Settle, noise and phase margin at every corner. Returns the worst
+# Figures of an OTA at every corner with a given count of sense units
+proc gopsat::size::load_figures {design caps scale switches ota sense} {
+    variable lookups
+    set refresh [refresh_units $sense]
+    set key [list contexts $switches $sense $refresh]
+    if {![dict exists $lookups $key]} {
+        dict set lookups $key [contexts $design $caps $scale $switches $sense $refresh]
+    }
+    set contexts [dict get $lookups $key]
+    set figures [dict create]
+    dict for {name corner} [dict get $design corners] {
+        dict set figures $name [ota_corner $corner $ota [dict get $contexts $name]]
+    }
+    return $figures
+}
+
+proc gopsat::size::refresh_units {sense} {
+    expr {max(2, int(ceil($sense / 2.0 - 1e-9)))}
+}
+
+proc gopsat::size::noise_short {design figures} {
+    set most [dict get $design targets noise_most]
+    dict for {name here} $figures {
+        if {[dict get $here noise] > $most} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Settle, noise and phase margin at every corner, the settle times as the
+# calibration table scales them to the settle bench. Returns the worst
 # shortfall as row, corner, value, target and how far short it is, or
 # nothing when all are met.
 proc gopsat::size::shortfall {design ota} {
+    variable cm_static_share
     set targets [dict get $design targets]
     set worst ""
     set ratio 1.0
     dict for {name figures} [dict get $ota figures] {
+        set factor [dict get $design calibration $name]
+        set settle [settle_target $design]
         foreach {row key scale target} [list \
-                settle_p2 ts_p2 1e9 [dict get $targets settle_most] \
-                settle_p1 ts_p1 1e9 [dict get $targets settle_most] \
+                settle_p2 ts_p2 1e9 $settle \
+                settle_p1 ts_p1 1e9 $settle \
                 noise noise 1e6 [dict get $targets noise_most]] {
             set value [dict get $figures $key]
+            if {[string match settle_* $row]} {
+                set value [expr {$value * $factor}]
+            }
             if {$value / $target > $ratio} {
                 set ratio [expr {$value / $target}]
                 set worst [list $row $name [expr {$scale * $value}] [expr {$scale * $target}] $ratio]
             }
+        }
+
+        # The static common-mode error with every sink finger on vcmfb
+        # takes up to the static share of the window, and the CMFB
+        # switches' charge and the output's level the rest.
+        set error [expr {abs([dict get $ota cm_full $name])}]
+        set half [expr {$cm_static_share * [dict get $targets cm_window]}]
+        if {$error / $half > $ratio} {
+            set ratio [expr {$error / $half}]
+            set worst [list cm_error $name [expr {1e3 * $error}] [expr {1e3 * $half}] $ratio]
         }
 
         # A margin under zero counts as far short.
@@ -1354,6 +1585,12 @@ proc gopsat::size::shortfall {design ota} {
         }
     }
     return $worst
+}
+
+# The calibration check passes a bench figure up to its tolerance off the
+# table, so the calibrated settle time is held that much under the target.
+proc gopsat::size::settle_target {design} {
+    expr {[dict get $design targets settle_most] / (1 + $gopsat::calibration::tolerance)}
 }
 
 proc gopsat::size::meets {design ota} {
@@ -1380,12 +1617,15 @@ proc gopsat::size::plan {design gm_id l_source l_cascode l_pcascode} {
     set mirror_n [expr {max(1, int(round([dict get $targets bias_share] * $bias_n)))}]
     set branch [expr {$ibias * $mirror_n / $bias_n}]
     set bias_p [expr {max(1, int(round($branch / ($density_p * $width))))}]
+    set density_nc [density $corner $nfet $l_cascode [dict get $targets gm_id_ncascode]]
+    set density_pc [density $corner $pfet $l_pcascode [dict get $targets gm_id_pcascode]]
     dict create design_corner $design_corner l_input $l_input \
         l_source $l_source l_cascode $l_cascode l_pcascode $l_pcascode \
         width $width quad_width [expr {$quad_units * [dict get $quad w]}] \
         density_in [density $corner $pfet $l_input $gm_id] \
-        density_nc [density $corner $nfet $l_cascode [dict get $targets gm_id_ncascode]] \
-        density_pc [density $corner $pfet $l_pcascode [dict get $targets gm_id_pcascode]] \
+        density_nc $density_nc density_pc $density_pc \
+        bias_nc [expr {max(1, int(round($ibias / ($density_nc * $width))))}] \
+        bias_pc [expr {max(1, int(round($branch / ($density_pc * $width))))}] \
         bias_n $bias_n mirror_n $mirror_n bias_p $bias_p branch $branch \
         finger_n [expr {$ibias / $bias_n}] finger_p [expr {$branch / $bias_p}]
 }
@@ -1440,6 +1680,12 @@ proc gopsat::size::amplifier {design caps scale switches gm_id} {
                 set nearest [list $ratio $row $name $value $target [dict get $trial current]]
             }
             set low $step
+
+            # The mirrors' common-mode error hardly moves with the current,
+            # so a plan that misses it misses at every count.
+            if {$row eq "cm_error"} {
+                break
+            }
         }
         if {$top eq ""} {
             lassign $nearest ratio row name value target current
@@ -1511,7 +1757,7 @@ proc gopsat::size::cmfb_switch {design caps scale timing refresh} {
     dict for {name corner} [dict get $design corners] {
         set values [dict get $caps values $name]
         set cr [expr {$refresh * [dict get $values unit]}]
-        set level [levels $corner $full [dict get $scale swing span]]
+        set level [levels $corner $full [dict get $scale usable] [dict get $scale vcmo]]
         set stored [expr {$leak_error * [dict get $values cs] * $full / $half}]
         set off {}
         foreach vout [dict get $level outputs] {
@@ -1527,32 +1773,47 @@ proc gopsat::size::cmfb_switch {design caps scale timing refresh} {
     return $chosen
 }
 
-# Cascode bias diode: of the lengths and the narrower finger variants, the
-# one whose whole fingers come nearest the wanted VGS at the branch
-# current, the widest and shortest on a tie. A diode that misses by more
-# than the margin would take the margin of the device under the cascode,
-# so it stops the sizing.
-proc gopsat::size::bias_diode {corner device vgs current width margin} {
+# Cascode bias diode: of the lengths and of one to eight fingers, each
+# under the plan's finger width and at least 0.42 um wide on a 10 nm grid,
+# the one that comes nearest the wanted VGS at the branch current on the
+# given side, the shortest on a tie. The vbnc
+# diode errs low, which moves the fold node towards the sink and leaves the
+# NMOS cascode its margin, and the vbpc diode errs high, which gives the
+# loads their drop. A diode that misses by more than the margin would take
+# the margin of the device under the cascode, so it stops the sizing.
+proc gopsat::size::bias_diode {corner device vgs current width margin side} {
     variable lengths
-    variable diode_widths
     set best ""
-    foreach finger [linsert $diode_widths 0 $width] {
-        foreach l $lengths {
-            set density [value $corner $device $l id_w vgs $vgs]
-            set fingers [expr {max(1, int(round($current / ($density * $finger))))}]
+    foreach l $lengths {
+        set density [value $corner $device $l id_w vgs $vgs]
+        for {set fingers 1} {$fingers <= 8} {incr fingers} {
+            set exact [expr {$current / ($density * $fingers)}]
+            if {$exact < 0.42} {
+                break
+            }
+
+            # A wider finger lowers VGS, so the rounding goes with the side.
+            set finger [expr {$side eq "below" ? ceil(100 * $exact - 1e-6) / 100.0 : floor(100 * $exact + 1e-6) / 100.0}]
+            set finger [expr {max(0.42, min($width, $finger))}]
             set actual [vgs_for $corner $device $l id_w [expr {$current / ($fingers * $finger)}]]
-            if {$best eq "" || abs($actual - $vgs) < abs([dict get $best vgs] - $vgs) - 1e-6} {
-                set best [dict create l $l w $finger fingers $fingers vgs $actual wanted $vgs]
+            set error [expr {$side eq "below" ? $vgs - $actual : $actual - $vgs}]
+            if {$error < -1e-6} {
+                continue
+            }
+            if {$best eq "" || $error < [dict get $best error] - 1e-6} {
+                set best [dict create l $l w $finger fingers $fingers vgs $actual wanted $vgs error $error]
             }
         }
     }
-    if {abs([dict get $best vgs] - $vgs) > $margin} {
-        error "size: no length gives a $device diode within $margin V of VGS = [format %.3f $vgs] V\
-            at [format %.3g $current] A (nearest [format %.3f [dict get $best vgs]] V)"
+    if {$best eq "" || [dict get $best error] > $margin} {
+        error "size: no length gives a $device diode within $margin V $side VGS = [format %.3f $vgs] V\
+            at [format %.3g $current] A"
     }
     return $best
 }
 
+# The cascodes' sources sit a sink drop above ground and a load drop under
+# VDD, so their VTH carries the body effect at that VSB.
 proc gopsat::size::bias_branch {design ota} {
     set targets [dict get $design targets]
     set name [dict get $targets swing_corner]
@@ -1564,11 +1825,28 @@ proc gopsat::size::bias_branch {design ota} {
     set pstack [expr {[vdsat $corner [dict get $targets gm_id_load]] + $margin}]
     set branch [dict get $plan branch]
     set width [dict get $plan width]
-    dict create \
-        vbnc [bias_diode $corner sky130_fd_pr__nfet_01v8_lvt \
-            [expr {[dict get $figures vgs3] + $nstack}] $branch $width $margin] \
-        vbpc [bias_diode $corner sky130_fd_pr__pfet_01v8_lvt \
-            [expr {[dict get $figures vgs4] + $pstack}] $branch $width $margin]
+    set table [dict get $corner table]
+    set i2 [dict get $ota i2]
+    set vgs_n [gopsat::eq::vgs_body $table sky130_fd_pr__nfet_01v8_lvt [dict get $plan l_cascode] \
+        [expr {$i2 / [dict get $ota w3]}] $nstack]
+    set vgs_p [gopsat::eq::vgs_body $table sky130_fd_pr__pfet_01v8_lvt [dict get $plan l_pcascode] \
+        [expr {$i2 / [dict get $ota w4]}] $pstack]
+
+    # The tables hold ID at VDS = 0.6 V, and at the output's top the PMOS
+    # cascode keeps only its own drop, where it carries less at the same
+    # VSG. The VSG that restores its current there holds the loads' drop.
+    set l4 [dict get $plan l_pcascode]
+    set drop4 [expr {[vdsat $corner [dict get $targets gm_id_pcascode]] + $margin}]
+    set ratio [mirror_ratio $corner sky130_fd_pr__pfet_01v8_lvt $l4 $vgs_p $drop4 0.6]
+    set gm_id4 [value $corner sky130_fd_pr__pfet_01v8_lvt $l4 gm_id vgs $vgs_p]
+    set drain_p [expr {-log($ratio) / $gm_id4}]
+    set vgs_p [expr {$vgs_p + $drain_p}]
+    set density [dict get $ota replica]
+    set replica [dict create w [expr {max(0.42, round(100 * $branch / $density) / 100.0)}] \
+        vgs [vgs_for $corner sky130_fd_pr__pfet_01v8_lvt [dict get $plan l_input] id_w $density]]
+    dict create replica $replica drain_p $drain_p shift_n [expr {$vgs_n - [dict get $figures vgs3]}] shift_p [expr {$vgs_p - [dict get $figures vgs4]}] \
+        vbnc [bias_diode $corner sky130_fd_pr__nfet_01v8_lvt [expr {$vgs_n + $nstack}] $branch $width $margin below] \
+        vbpc [bias_diode $corner sky130_fd_pr__pfet_01v8_lvt [expr {$vgs_p + $pstack}] $branch $width $margin above]
 }
 
 # ------------------------------------------------------------------------------
@@ -1602,11 +1880,11 @@ proc gopsat::size::area {design caps switches ota cmfb bias} {
     set plan [dict get $ota plan]
     set source [dict get $plan l_source]
     set rows [list \
-        swfinger_nlvt $source [expr {2 * [dict get $ota n2] + [dict get $plan bias_n] + 2 * [dict get $plan mirror_n]}] \
-        swfinger_nlvt [dict get $plan l_cascode] [expr {2 * [dict get $ota n3]}] \
+        swfinger_nlvt $source [expr {2 * [dict get $ota n2] + [dict get $plan bias_n] + 3 * [dict get $plan mirror_n]}] \
+        swfinger_nlvt [dict get $plan l_cascode] [expr {2 * [dict get $ota n3] + [dict get $plan bias_nc]}] \
         swfinger_nlvt [dict get $bias vbnc l] [dict get $bias vbnc fingers] \
-        swfinger_plvt $source [expr {[dict get $ota n0] + 2 * [dict get $ota n5] + 2 * [dict get $plan bias_p]}] \
-        swfinger_plvt [dict get $plan l_pcascode] [expr {2 * [dict get $ota n4]}] \
+        swfinger_plvt $source [expr {[dict get $ota n0] + 2 * [dict get $ota n5] + 3 * [dict get $plan bias_p]}] \
+        swfinger_plvt [dict get $plan l_pcascode] [expr {2 * [dict get $ota n4] + [dict get $plan bias_pc]}] \
         swfinger_plvt [dict get $bias vbpc l] [dict get $bias vbpc fingers]]
     set devices [expr {$devices + [dict get $ota quads] * [cell_area quad]}]
     foreach {cell l count} $rows {
@@ -1670,7 +1948,7 @@ proc gopsat::size::faults {design caps scale switches timing ota rows} {
     dict for {name corner} [dict get $design corners] {
         set figures [dict get $ota figures $name]
         set values [dict get $caps values $name]
-        set level [levels $corner $full [dict get $scale swing span]]
+        set level [levels $corner $full [dict get $scale usable] [dict get $scale vcmo]]
         set settle [dict get $rows $name settle]
         set coef [dict get $rows $name coef]
 
@@ -1769,24 +2047,16 @@ proc gopsat::size::caught {fault limits} {
 # Sizing
 # ------------------------------------------------------------------------------
 
-proc gopsat::size::size {design} {
+# One search over the input gm/IDs at the vcmi that the loads give
+proc gopsat::size::amplifiers {design scale caps timing loads} {
     set targets [dict get $design targets]
-    set params [leaf_params unitcap]
-    set unit [list [dict get $params w] [dict get $params l]]
-
-    set cs [sampling_cap $design $unit]
-    set scale [scale $design]
-    set caps [capacitors $design [dict get $cs units] [dict get $scale ratio] $unit]
-    set timing [timing $targets]
-
-    # every input gm/ID, the one of least current kept
     set options {}
     set shortfalls {}
     set sized [dict create]
     set best ""
     foreach gm_id [dict get $targets gm_id_inputs] {
         if {[catch {input_common_mode $design $gm_id [dict get $scale full_scale] \
-                [dict get $scale ratio]} common]} {
+                [dict get $scale ratio] $loads} common]} {
             lappend options [list $gm_id $common]
             continue
         }
@@ -1794,7 +2064,7 @@ proc gopsat::size::size {design} {
         dict set design a1 [dict get $scale a1]
         if {![dict exists $sized $vcmi]} {
             if {[catch {switches $design $caps [dict get $scale full_scale] $vcmi \
-                    [dict get $scale swing span] $timing} switches]} {
+                    [dict get $scale usable] [dict get $scale vcmo] $timing} switches]} {
                 set switches [list error $switches]
             }
             dict set sized $vcmi $switches
@@ -1829,6 +2099,48 @@ proc gopsat::size::size {design} {
         }
         lassign [lindex [lsort -real -index 0 $shortfalls] 0] ratio row corner value target
         unmet $row $corner [number $value] [number $target]
+    }
+    dict set best options $options
+    return $best
+}
+
+proc gopsat::size::size {design} {
+    variable max_passes
+    set targets [dict get $design targets]
+    set params [leaf_params unitcap]
+    set unit [list [dict get $params w] [dict get $params l]]
+
+    set cs [sampling_cap $design $unit]
+    set scale [scale $design]
+    set caps [capacitors $design [dict get $cs units] [dict get $scale ratio] $unit]
+    set timing [timing $targets]
+
+    # Every input gm/ID, the one of least current kept. vcmi depends on the
+    # OTA's input and load capacitance, so the search runs again at the vcmi
+    # of the OTA it chose, until vcmi no longer moves.
+    dict set design a1 [dict get $scale a1]
+    dict set design window [dict get $timing integrate]
+    set loads {}
+    set passes {}
+    for {set pass 0} {$pass < $max_passes} {incr pass} {
+        set best [amplifiers $design $scale $caps $timing $loads]
+        set ota [dict get $best ota]
+        set loads [dict map {name figures} [dict get $ota figures] {
+            dict create cs [dict get $caps values $name cs] ci [dict get $caps values $name ci] \
+                cin [dict get $figures cin] cl [dict get $figures cl]
+        }]
+        set vcmi [dict get $best switches vcmi]
+        lappend passes $vcmi
+
+        set common [input_common_mode $design [dict get $best gm_id] [dict get $scale full_scale] \
+            [dict get $scale ratio] $loads]
+        if {[dict get $common vcmi] <= $vcmi + 1e-9} {
+            dict set best common [dict merge $common [dict create vcmi $vcmi passes $passes]]
+            break
+        }
+    }
+    if {$pass == $max_passes} {
+        error "size: vcmi did not settle in $max_passes passes ([join $passes {, }] V)"
     }
     set ota [dict get $best ota]
     set switches [dict get $best switches]
@@ -1874,7 +2186,7 @@ proc gopsat::size::size {design} {
     set faults [faults $design $caps $scale $switches $timing $ota $rows]
 
     dict create design $design cs $cs scale $scale caps $caps timing $timing loop $loop \
-        options $options chosen $best ota $ota switches $switches cmfb $cmfb bias $bias \
+        options [dict get $best options] chosen $best ota $ota switches $switches cmfb $cmfb bias $bias \
         area $area rows $rows faults $faults unit $unit
 }
 
@@ -1947,12 +2259,14 @@ proc gopsat::size::sizes_rows {result} {
     lappend rows [list levels swing span [dict get $swing span] V \
         "differential output swing at $corner, the sink, NMOS cascode, PMOS cascode and load at [join [lmap name {sink ncascode pcascode load} {number [dict get $swing $name]}] {, }] V"]
     lappend rows [list levels full_scale value [dict get $scale full_scale] V \
-        "refp - refn, the swing over peak_tone, rounded down to 1 mV"]
+        "refp - refn, the swing less [dict get $targets cm_window] V of common-mode window at each end, over peak_tone, rounded down to 1 mV"]
     lappend rows [list levels input_cm value VDD/2 V "input and references centred on VDD/2"]
-    lappend rows [list levels vcmo value VDD/2 V "output centred in the swing"]
+    set vdd [dict get $design corners $corner vdd]
+    lappend rows [list levels vcmo value [dict get $scale vcmo] 1 \
+        "share of VDD, the centre of the stack's range at $corner ([number [dict get $swing low]] to [number [dict get $swing high]] V of [number $vdd] V)"]
     set common [dict get $chosen common]
     lappend rows [list levels vcmi value [dict get $common vcmi] V \
-        "lowest that keeps the summing node [dict get $targets vds_margin] V above ground after a drop of [number [dict get $common drop]] V; the tail allows up to [number [dict get $common high]] V"]
+        "lowest that keeps the summing node [dict get $targets vds_margin] V above ground where S4 closes, after a drop of [number [dict get $common drop]] V at [dict get $common where] with Cin and Ci in series with the output load; S4's dummy takes back its charge where it opens; the tail allows up to [number [dict get $common high]] V; passes at [join [dict get $common passes] {, }] V"]
 
     # capacitors
     lassign [dict get $result unit] w l
@@ -1965,8 +2279,12 @@ proc gopsat::size::sizes_rows {result} {
     lappend rows [list cap ci units [dict get $caps ci_units] 1 "Cs/a1, an exact ratio"]
     lappend rows [list cap cs2 value [dict get $caps values tt cs2] F "int2 branch, [dict get $targets cs2_ratio] of Cs per side"]
     lappend rows [list cap int2_wiring value [dict get $targets int2_wiring] F "int2 branch wiring per side"]
-    lappend rows [list cap cmfb_sense units [dict get $ota sense] 1 "twice the vcmfb gate load over both sides"]
-    lappend rows [list cap cmfb_refresh units [dict get $ota refresh] 1 "half the sense capacitors"]
+    set sense_reason "least that keeps one time constant of the common-mode loop, [number [expr {1e9 * [dict get $ota tau_cm]}]] ns, in the window"
+    if {[dict get $ota sense] > [dict get $ota sense_least]} {
+        set sense_reason "least that holds the noise target, over the [dict get $ota sense_least] units that keep the common-mode loop within the window"
+    }
+    lappend rows [list cap cmfb_sense units [dict get $ota sense] 1 $sense_reason]
+    lappend rows [list cap cmfb_refresh units [dict get $ota refresh] 1 "half the sense capacitors, two at least"]
 
     # clocks
     lappend rows [list clock period value [dict get $timing period] s "1/fs"]
@@ -1984,7 +2302,13 @@ proc gopsat::size::sizes_rows {result} {
     foreach {position gate} {S1 p1 S2 p1e S3 "p2 in series with d or db" S4 p2e} {
         lappend rows {*}[switch_rows $position [dict get $switches $position] $gate]
     }
+    lappend rows [list switch S3 dummy [expr {[dict get $switches S3 fingers] / 2}] 1 \
+        "half of S3's p2 fingers on p2b, drain and source on the bottom plate"]
+    lappend rows [list switch S4 dummy [expr {[dict get $switches S4 fingers] / 2}] 1 \
+        "half of S4 on p2eb, drain and source on the summing node"]
     lappend rows {*}[switch_rows CMFB [dict get $result cmfb] "p1 and p2"]
+    lappend rows [list switch CMFB dummy 2 1 \
+        "on p1b at vcmfb, one finger for each of the two switches that leave it, whose far side floats as they open"]
     set int2 [dict get $targets int2_switch]
     lappend rows [list switch int2 copy $int2 - "int2's input switches are of the $int2 finger"]
 
@@ -2002,10 +2326,15 @@ proc gopsat::size::sizes_rows {result} {
     set lengths [join [lmap entry [dict get $chosen tried] {format "%s/%s/%s: %s" {*}$entry}] "; "]
     set width [dict get $plan width]
     lappend rows {*}[device_rows M0 $pfet [dict get $ota n0] $width [dict get $plan l_source] [expr {2 * [dict get $ota i1]}] \
-        "tail, mirror of the PMOS bias diode"]
+        "tail, mirror of the vbpt diode"]
     lappend rows {*}[device_rows M2 $nfet [dict get $ota n2] $width [dict get $plan l_source] [expr {[dict get $ota i1] + [dict get $ota i2]}] \
         "folding sink at gm/ID [dict get $targets gm_id_sink], [dict get $ota n2_cmfb] fingers on vcmfb and the rest on vbn"]
-    lappend rows [list ota M2 cmfb_fingers [dict get $ota n2_cmfb] 1 "[dict get $targets cmfb_share] of the sink"]
+    lappend rows [list ota M2 cmfb_fingers [dict get $ota n2_cmfb] 1 \
+        "least from [dict get $targets cmfb_share] of the sink that holds the static common-mode error within [number [expr {$::gopsat::size::cm_static_share * [dict get $targets cm_window]}]] V at every corner, or every finger"]
+    dict for {name error} [dict get $ota cm_static] {
+        lappend rows [list ota cm_error $name $error V \
+            "static common-mode error at $name from the mirrors' drain biases, taken up by the vcmfb fingers"]
+    }
     lappend rows {*}[device_rows M3 $nfet [dict get $ota n3] $width [dict get $plan l_cascode] [dict get $ota i2] "NMOS cascode at gm/ID [dict get $targets gm_id_ncascode]"]
     lappend rows {*}[device_rows M4 $pfet [dict get $ota n4] $width [dict get $plan l_pcascode] [dict get $ota i2] "PMOS cascode at gm/ID [dict get $targets gm_id_pcascode]"]
     lappend rows {*}[device_rows M5 $pfet [dict get $ota n5] $width [dict get $plan l_source] [dict get $ota i2] \
@@ -2020,16 +2349,25 @@ proc gopsat::size::sizes_rows {result} {
     lappend rows [list bias ibias current $ibias A "design target"]
     set branch [dict get $plan branch]
     lappend rows {*}[lmap row [device_rows MB1 $nfet [dict get $plan bias_n] $width [dict get $plan l_source] $ibias "vbn diode fed from ibias"] {lreplace $row 0 0 bias}]
+    lappend rows {*}[lmap row [device_rows MB1C $nfet [dict get $plan bias_nc] $width [dict get $plan l_cascode] $ibias \
+        "cascode of the vbn diode on vbnc at the NMOS cascode's density, so the diode sits at the fold node's VDS as the sinks do"] {lreplace $row 0 0 bias}]
     lappend rows {*}[lmap row [device_rows MB2 $nfet [dict get $plan mirror_n] $width [dict get $plan l_source] $branch "mirror into the vbp diode, at the bias share of ibias"] {lreplace $row 0 0 bias}]
-    lappend rows {*}[lmap row [device_rows MB3 $pfet [dict get $plan bias_p] $width [dict get $plan l_source] $branch "vbp diode"] {lreplace $row 0 0 bias}]
+    lappend rows {*}[lmap row [device_rows MB2T $nfet [dict get $plan mirror_n] $width [dict get $plan l_source] $branch "mirror into the vbpt diode, at the bias share of ibias"] {lreplace $row 0 0 bias}]
+    lappend rows {*}[lmap row [device_rows MB3 $pfet [dict get $plan bias_p] $width [dict get $plan l_source] $branch "vbp diode of the loads"] {lreplace $row 0 0 bias}]
+    lappend rows {*}[lmap row [device_rows MB3C $pfet [dict get $plan bias_pc] $width [dict get $plan l_pcascode] $branch \
+        "cascode of the vbp diode on vbpc at the PMOS cascode's density, so the diode sits at the loads' VSD"] {lreplace $row 0 0 bias}]
+    lappend rows {*}[lmap row [device_rows MB3T $pfet [dict get $plan bias_p] $width [dict get $plan l_source] $branch "vbpt diode of the tail"] {lreplace $row 0 0 bias}]
+    set replica [dict get $result bias replica]
+    lappend rows {*}[lmap row [device_rows MBTR $pfet 1 [dict get $replica w] [dict get $plan l_input] $branch \
+        "replica of the input pair under the vbpt diode, gate at ground, VSG [number [dict get $replica vgs]] V at [dict get $targets swing_corner], the input pair's plus vcmi, so the diode sits at the tail's VSD"] {lreplace $row 0 0 bias}]
     lappend rows {*}[lmap row [device_rows MB4 $nfet [dict get $plan mirror_n] $width [dict get $plan l_source] $branch "mirror into the vbpc diode"] {lreplace $row 0 0 bias}]
     set vbpc [dict get $result bias vbpc]
     lappend rows {*}[lmap row [device_rows MB5 $pfet [dict get $vbpc fingers] [dict get $vbpc w] [dict get $vbpc l] $branch \
-        "vbpc diode, VSG [number [dict get $vbpc vgs]] V for [number [dict get $vbpc wanted]] V, the nearest of the lengths"] {lreplace $row 0 0 bias}]
+        "vbpc diode, VSG [number [dict get $vbpc vgs]] V for [number [dict get $vbpc wanted]] V (the PMOS cascode's body effect adds [number [dict get $result bias shift_p]] V and its drain at the output's top [number [dict get $result bias drain_p]] V), the nearest at or above it"] {lreplace $row 0 0 bias}]
     lappend rows {*}[lmap row [device_rows MB6 $pfet [dict get $plan bias_p] $width [dict get $plan l_source] $branch "mirror into the vbnc diode"] {lreplace $row 0 0 bias}]
     set vbnc [dict get $result bias vbnc]
     lappend rows {*}[lmap row [device_rows MB7 $nfet [dict get $vbnc fingers] [dict get $vbnc w] [dict get $vbnc l] $branch \
-        "vbnc diode, VGS [number [dict get $vbnc vgs]] V for [number [dict get $vbnc wanted]] V, the nearest of the lengths"] {lreplace $row 0 0 bias}]
+        "vbnc diode, VGS [number [dict get $vbnc vgs]] V for [number [dict get $vbnc wanted]] V (the NMOS cascode's body effect adds [number [dict get $result bias shift_n]] V), the nearest at or under it"] {lreplace $row 0 0 bias}]
     return $rows
 }
 
@@ -2073,6 +2411,34 @@ proc gopsat::size::predict_rows {result} {
             lappend rows [list row $name $corner $figure [number $value] $unit $limit $margin $verdict]
         }
     }
+    # Design rows of the sign-off configuration: the common mode, the
+    # summing node where S4 closes and the settle time that the
+    # calibration table expects of the bench
+    set full [dict get $result scale full_scale]
+    set vcmi [dict get $result chosen common vcmi]
+    set margin [dict get $targets vds_margin]
+    dict for {corner figures} [dict get $result ota figures] {
+        set error [expr {1e3 * [dict get $result ota cm_static $corner]}]
+        set window [expr {1e3 * [dict get $targets cm_window]}]
+        lappend rows [list design cm_error $corner supply.vocm_err_mv [number $error] mV - \
+            "within [number $window]" [expr {abs($error) <= $window ? "meets" : "short of the margin"}] \
+            "static error of the mirrors, without the CMFB switches' charge"]
+        set cs [dict get $result caps values $corner cs]
+        set ci [dict get $result caps values $corner ci]
+        set cin [dict get $figures cin]
+        set cl [dict get $figures cl]
+        set floor [expr {1e3 * ($vcmi - $full * $cs / ($cs + $cin + $ci * $cl / ($ci + $cl)))}]
+        lappend rows [list design summing_floor $corner settle.vsum_min_mv [number $floor] mV - \
+            "min [number [expr {1e3 * $margin}]]" [expr {$floor >= 1e3 * $margin - 1e-6 ? "meets" : "short of the margin"}] \
+            "where S4 closes on a full-scale step, with its dummy taking back its charge where it opens"]
+        set factor [dict get $design calibration $corner]
+        set calibrated [expr {1e9 * $factor * max([dict get $figures ts_p2], [dict get $figures ts_p1])}]
+        set most [expr {1e9 * [settle_target $design]}]
+        lappend rows [list design settle_calibrated $corner settle.ts_ns [number $calibrated] ns - \
+            "max [number $most]" [expr {$calibrated <= $most + 1e-9 ? "meets" : "short of the margin"}] \
+            "the prediction times [number $factor], the calibration table's bench over prediction"]
+    }
+
     # The loop's phase margin is a design margin of its own, with no row.
     set least [dict get $targets phase_margin_least]
     dict for {corner figures} [dict get $result ota figures] {

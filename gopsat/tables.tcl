@@ -8,7 +8,7 @@ namespace eval gopsat::tables {
 
     # Currents are interpolated in log, because below threshold they rise
     # exponentially with VGS and a straight line reads them high.
-    variable currents {id_w ioff ioff_body}
+    variable currents {id_w id_w_body ioff ioff_body}
 }
 
 # ------------------------------------------------------------------------------

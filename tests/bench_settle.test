@@ -588,13 +588,22 @@ test settle-short-stretched {a stretched run that stops before its p2 window end
     measure_error [run_case [clocked_points {} {6 0}] [lrange $points 0 end-2]]
 } -match glob -result {*/settle_stretched_0.txt: the waveform runs from 0.000 ns to 552.013 ns and does not cover 0 to 1050.063 ns}
 
-test settle-time-back {a time that does not rise names the file and line} -body {
+test settle-time-back {a time that falls names the file and line} -body {
     set folder [good_case]
     set path [file join $folder settle_clocked_0.txt]
     set lines [split [gopsat::ngspice::read_file $path] \n]
-    gopsat::ngspice::write_file $path [join [linsert $lines 2 [lindex $lines 1]] \n]
+    gopsat::ngspice::write_file $path [join [linsert $lines 3 [lindex $lines 1]] \n]
     measure_error $folder
-} -match glob -result {*/settle_clocked_0.txt:3: time 0.000 ns does not rise}
+} -match glob -result {*/settle_clocked_0.txt:4: time 0.000 ns falls}
+
+test settle-time-repeated {a time printed twice keeps the later sample, and the figures stand} -body {
+    set folder [good_case]
+    set before [measure $folder]
+    set path [file join $folder settle_clocked_0.txt]
+    set lines [split [gopsat::ngspice::read_file $path] \n]
+    gopsat::ngspice::write_file $path [join [linsert $lines 2 [lindex $lines 2]] \n]
+    expr {[measure $folder] eq $before}
+} -result 1
 
 test settle-no-vout {a file without the vout column names it} -body {
     set folder [good_case]

@@ -140,7 +140,7 @@ proc gopsat::bench::coef::deck {context form cycles} {
     # near the sink bias, because the CMFB corrects only part of its error
     # per cycle.
     lappend lines "" {*}[gopsat::bench::rule "Run"]
-    foreach {node value} [list outp "{vdd/2}" outn "{vdd/2}" xdut.sump "{vcmi}" xdut.sumn "{vcmi}" \
+    foreach {node value} [list outp "{vcmo*vdd}" outn "{vcmo*vdd}" xdut.sump "{vcmi}" xdut.sumn "{vcmi}" \
             xdut.vcmfb [gopsat::bench::number $vcmfb]] {
         lappend lines ".ic v($node)=$value"
     }

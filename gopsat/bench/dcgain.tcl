@@ -215,7 +215,7 @@ proc gopsat::bench::dcgain::deck {context form} {
             1       { set level peak }
             default { set level $fraction*peak }
         }
-        set common [expr {$offset == 0 ? "vdd/2" : [format "vdd/2%+g" $offset]}]
+        set common [expr {$offset == 0 ? "vcmo*vdd" : [format "vcmo*vdd%+g" $offset]}]
         lappend lines [format "x%-12s outp_%s outn_%s inp_%s inn_%s vcmfb_%s vdd 0 gainpoint level={%s} common={%s}" \
             $name $name $name $name $name $name $level $common]
     }
@@ -231,7 +231,7 @@ proc gopsat::bench::dcgain::deck {context form} {
         "vhold hold 0 {vcmi}" \
         "vtop  top  0 {vcmi+[gopsat::bench::number $lift]}" \
         "vdac  dac  0 {vdd/2-fullscale/2}" \
-        "vvcmo vcmo 0 {vdd/2}"
+        "vvcmo vcmo 0 {vcmo*vdd}"
 
     # Middlebrook's double injection in Tian's form: one copy takes the
     # voltage and the other the current, both antiphase on the two sides
@@ -351,8 +351,9 @@ proc gopsat::bench::dcgain::devices {context} {
             }
         }
     }
+    # Every sink finger may sit on vcmfb, so the sink alone may be missing.
     foreach {kind pattern} $kinds {
-        if {![llength [lsearch -all -index 1 $devices $kind]]} {
+        if {![llength [lsearch -all -index 1 $devices $kind]] && $kind ne "sink"} {
             error "$path: the OTA netlist has no $kind device"
         }
     }
@@ -517,6 +518,9 @@ proc gopsat::bench::dcgain::headroom {corner devices points voltages} {
             if {[lindex $row 1] ne $group} continue
             set row
         }]
+        if {![llength $kept]} {
+            continue
+        }
         lappend lines [format "%-22s = %.3f" vds_margin_${group}_mv [expr {1000 * [lindex [least $kept] 5]}]]
     }
     lappend lines [format "least VDS - VDSAT: %s (%s) at the %s point, VDS %.1f mV against VDSAT %.1f mV" \

@@ -114,8 +114,8 @@ proc gopsat::bench::noise::amplifier_deck {context band} {
         "ibias 0 ibias {ibias}" \
         "vcm inn 0 {vcmi}" \
         "vin inp inn dc 0 ac 1" \
-        "voutp outp 0 {vdd/2}" \
-        "voutn outn 0 {vdd/2}" \
+        "voutp outp 0 {vcmo*vdd}" \
+        "voutn outn 0 {vcmo*vdd}" \
         "hcurrentp currentp 0 voutp 1" \
         "hcurrentn currentn 0 voutn 1" \
         "bservo servo 0 v={vcmfb_guess}+1e6*(i(voutp)+i(voutn))" \
@@ -258,7 +258,7 @@ proc gopsat::bench::noise::record_deck {context form} {
         "inoisen outn 0 dc 0 trnoise({ota_noise} {noise_step} 0 0)"
 
     lappend lines "" {*}[gopsat::bench::rule "Run"]
-    foreach {node value} [list outp "{vdd/2}" outn "{vdd/2}" xdut.sump "{vcmi}" xdut.sumn "{vcmi}" \
+    foreach {node value} [list outp "{vcmo*vdd}" outn "{vcmo*vdd}" xdut.sump "{vcmi}" xdut.sumn "{vcmi}" \
             xdut.vcmfb [$number $vcmfb]] {
         lappend lines ".ic v($node)=$value"
     }

@@ -158,13 +158,16 @@ proc gopsat::bench::settle::deck {context form starts step stretched_step} {
     lappend lines {*}[gopsat::bench::dut] {*}[gopsat::bench::int2_load $context] ""
 
     # vcmfb starts at the sink bias of the corner, which the operating point
-    # gives before the transients, so the SC CMFB starts near its own level.
+    # gives before the transients, and the refresh capacitors hold vcmo less
+    # that bias, so the SC CMFB starts at its own balance rather than
+    # spending the three cycles on its own transient.
     # reltol is set 100 times under its default, which moved the held
     # output by up to 0.3 mV between steps of 0.05 ns and 0.025 ns, more
     # than the band.
     lappend lines {*}[gopsat::bench::rule "Runs"]
     lappend lines "* start state" \
-        ".ic v(outp)={vdd/2+state/2} v(outn)={vdd/2-state/2} v(xdut.sump)={vcmi} v(xdut.sumn)={vcmi} v(xdut.vcmfb)={sink}" \
+        ".ic v(outp)={vcmo*vdd+state/2} v(outn)={vcmo*vdd-state/2} v(xdut.sump)={vcmi} v(xdut.sumn)={vcmi} v(xdut.vcmfb)={sink}" \
+        ".ic v(xdut.rtp)={sink} v(xdut.rtn)={sink} v(xdut.rbp)={vcmo*vdd} v(xdut.rbn)={vcmo*vdd}" \
         ".option method=gear klu reltol=1e-5" \
         ".save v(outp) v(outn) v(ibias) v(vcmo) [join $floors]"
 
@@ -235,18 +238,32 @@ proc gopsat::bench::settle::timing {context} {
     return $timing
 }
 
-# columns of a wrdata file, time rising from 0 or before to at least end
+# Columns of a wrdata file, time rising from 0 or before to at least end.
+# At a breakpoint ngspice can print one time several times over, the later
+# samples after the earlier, so only the last of them is kept.
 proc gopsat::bench::settle::read_record {path columns end} {
     set data [gopsat::ngspice::read_data $path $columns]
     set times [dict get $data time]
+    set kept {}
     set previous -Inf
     set row 1
     foreach time $times {
         incr row
-        if {!($time > $previous)} {
-            error [format "%s:%d: time %.3f ns does not rise" $path $row [expr {$time * 1e9}]]
+        if {$time < $previous} {
+            error [format "%s:%d: time %.3f ns falls" $path $row [expr {$time * 1e9}]]
+        }
+        if {$time == $previous} {
+            set kept [lreplace $kept end end [expr {$row - 2}]]
+        } else {
+            lappend kept [expr {$row - 2}]
         }
         set previous $time
+    }
+    if {[llength $kept] < [llength $times]} {
+        dict for {name values} $data {
+            dict set data $name [lmap index $kept {lindex $values $index}]
+        }
+        set times [dict get $data time]
     }
     if {[lindex $times 0] > 0 || $previous < $end} {
         error [format "%s: the waveform runs from %.3f ns to %.3f ns and does not cover 0 to %.3f ns" \

@@ -89,7 +89,7 @@ proc gopsat::bench::supply::deck {context form} {
     set start [gopsat::bench::number [expr {[lindex $outputs 0] / 2}]]
     lappend lines \
         ".ic v(xdut.vcmfb)=$vcmfb v(xdut.sump)={vcmi} v(xdut.sumn)={vcmi}" \
-        ".ic v(outp)={vdd/2+$start} v(outn)={vdd/2-$start}"
+        ".ic v(outp)={vcmo*vdd+$start} v(outn)={vcmo*vdd-$start}"
 
     # The window opens and closes halfway through p1, away from the
     # switching edges, and holds whole cycles. The mean is the charge over
