@@ -12,21 +12,22 @@ be met stops the tool with the row, the corner and the best value found,
 and nothing is written.
 
 The figures in this datasheet come from `tclsh bin/gopsat size`, the
-command of `make size`, run on this machine on 2026-12-25 at 11:52 UTC in
-42.7 s of wall time.
+command of `make size`, run on this machine on 2026-12-25 at 21:03 UTC in
+about 80 s of wall time, with the calibration table of section 6.
 
 The design that the run chose is given in the following table.
 
 | Part | Value |
 |---|---|
-| a1, full scale (refp - refn) | 1/4, 0.276 V |
-| input and output common mode | VDD/2 |
-| vcmi | 0.11 V |
+| a1, full scale (refp - refn) | 1/4, 0.247 V |
+| input common mode | VDD/2 |
+| output common mode (vcmo) | 0.481 VDD, 0.519 V at ss_lv |
+| vcmi | 0.21 V |
 | unit capacitor | 4.85 um by 4.85 um MIM, 50.0 fF at tt |
-| Cs, Ci per side | 12 and 48 units (0.60 and 2.40 pF at tt) |
+| Cs, Ci per side | 15 and 60 units (0.75 and 3.00 pF at tt) |
 | CMFB sense and refresh capacitors per side | 3 and 2 units |
-| int2 load per side | Cs2 = 0.30 pF, 20 fF of wiring, switches of the S1 finger |
-| OTA current (tail 204 uA, output branches 2 x 40.7 uA, bias 25 uA) | 311 uA |
+| int2 load per side | Cs2 = 0.375 pF, 20 fF of wiring, switches of the S1 finger |
+| OTA current (tail 199 uA, output branches 2 x 40 uA, bias 30 uA) | 309 uA |
 
 The phases of one 25 ns period are given in the following table. Every
 edge takes 50 ps, and the windows end one edge before the early phase
@@ -44,16 +45,18 @@ The integration window (p2 rising to p2e falling) and the recovery window
 
 The switches are given in the following table. Each is a row of
 swfinger cells of 2 um width. S3 is a d (or db) switch in series with a p2
-switch, both of the size given.
+switch, both of the size given. The dummies have their drain and source on
+one node, so they take back the channel charge that the switch leaves
+there when it opens.
 
-| Switch | Gate | Device | Fingers |
-|---|---|---|---|
-| S1 | p1 | nfet_03v3_nvt, L = 0.5 um | 4 |
-| S2 | p1e | nfet_01v8_lvt, L = 0.35 um | 3 |
-| S3 | p2 and d or db | nfet_03v3_nvt, L = 0.5 um | 34 |
-| S4 | p2e | nfet_01v8_lvt, L = 0.35 um | 15 |
-| CMFB | p1 and p2 | nfet_03v3_nvt, L = 0.5 um | 1 |
-| int2 input | p1, p2, p1e | as S1 | 4 |
+| Switch | Gate | Device | Fingers | Dummy |
+|---|---|---|---|---|
+| S1 | p1 | nfet_03v3_nvt, L = 0.5 um | 4 | |
+| S2 | p1e | nfet_01v8_lvt, L = 0.35 um | 5 | |
+| S3 | p2 and d or db | nfet_03v3_nvt, L = 0.5 um | 36 | 18 on p2b at the bottom plate |
+| S4 | p2e | nfet_01v8_lvt, L = 0.35 um | 24 | 12 on p2eb at the summing node |
+| CMFB | p1 and p2 | nfet_03v3_nvt, L = 0.5 um | 1 | 2 on p1b at vcmfb |
+| int2 input | p1, p2, p1e | as S1 | 4 | |
 
 The folded-cascode OTA is given in the following table. The input pair is
 made of quads of 4 um by 0.5 um units, and every other device of 2 um
@@ -61,19 +64,23 @@ fingers.
 
 | Device | Role | L (um) | Fingers | Current |
 |---|---|---|---|---|
-| M1 | PMOS input pair, gm/ID 11 at ss_lv | 0.5 | 7 quads | 102 uA per side |
-| M0 | PMOS tail | 2 | 286 | 204 uA |
-| M2 | NMOS sink, 3 of 29 fingers on vcmfb | 2 | 29 per side | 143 uA per side |
-| M3 | NMOS cascode | 0.5 | 27 per side | 40.7 uA per side |
-| M4 | PMOS cascode | 2 | 109 per side | 40.7 uA per side |
-| M5 | PMOS load | 2 | 57 per side | 40.7 uA per side |
+| M1 | PMOS input pair, gm/ID 13 at ss_lv | 0.5 | 13 quads | 99.3 uA per side |
+| M0 | PMOS tail, on vbpt | 2 | 278 | 199 uA |
+| M2 | NMOS sink, 27 of 28 fingers on vcmfb | 2 | 28 per side | 139 uA per side |
+| M3 | NMOS cascode | 0.5 | 26 per side | 40 uA per side |
+| M4 | PMOS cascode | 0.5 | 28 per side | 40 uA per side |
+| M5 | PMOS load, on vbp | 2 | 56 per side | 40 uA per side |
 
-The bias branch is fed from ibias (10 uA) into the vbn diode. Three
-branches at half of it feed the vbp diode and the cascode diodes. The
-vbnc diode is a 0.5 um wide finger at L = 1 um, and the vbpc diode three
-0.5 um fingers at L = 1 um, the nearest of the lengths and finger widths to
-the VGS the cascodes need. The vbnc diode misses its VGS by 41 mV, inside
-the 50 mV margin of the sink.
+The bias is fed from ibias (10 uA) into the vbn diode, which sits under a
+cascode on vbnc, so that it runs at the fold node's VDS as the sinks do and
+the SC CMFB's reference (the ibias node) is the sinks' own. Four branches
+at half of ibias feed the vbp diode of the loads, cascoded on vbpc so that
+it runs at the loads' VSD, the vbpt diode of the tail, which sits over a
+replica of the input pair with its gate at ground so that it runs near the
+tail's VSD, and the two cascode diodes. The vbnc diode is one 0.55 um
+finger at L = 2 um and the vbpc diode one 1.41 um finger at L = 1 um, on a
+10 nm grid, sized at ss_lv with the cascodes' body effect and, for the
+PMOS cascode, the lower current it carries at the output's top.
 
 ## 2. Procedure
 
@@ -81,25 +88,41 @@ The tool takes the steps of the plan in order. Every choice and its reason
 are written to the sizes file, and the main ones are given here.
 
 1. **Cs** is the least whole number of units whose kT/C (both phases and
-   halves, in band) takes no more than the noise share (0.36) of the
+   halves, in band) takes no more than the noise share (0.3) of the
    noise target squared, at the corner of least unit capacitance for its
    temperature. At ff_hv the MIM sits at its low corner (42.8 fF a unit),
-   and 11.96 units are needed, so Cs takes 12.
+   and 14.35 units are needed, so Cs takes 15. At a share of 0.36 no OTA
+   met the noise target together with the calibrated settle time, and of
+   0.3 and 0.25 the larger share needs less current (323 against 377 uA
+   in sizing runs of 2026-12-25), so the share is a designer's choice
+   written beside it in the targets.
 2. **a1 and full scale** come from a difference-equation run of the ideal
    loop (int2 coefficient 0.5, feedback 2 a1 a2, 16384 samples, 17 cycles).
-   The full scale is the ss_lv output swing over the peak first state at
-   -6 dBFS, and the largest a1 whose full scale reaches the floor of
-   0.22 V is kept. The swing at ss_lv is 0.188 V, because the sink, the
-   NMOS cascode, the PMOS cascode and the load each keep their saturation
-   voltage plus 50 mV. a1 = 1/2 and 1/3 give 0.138 V and 0.207 V, so a1 is
-   1/4 with a peak state of 0.678 times the reference. The loop stays
-   stable up to 0.95 of full scale.
+   The stack's range at ss_lv runs from 0.426 to 0.613 V a side, because
+   the sink, the NMOS cascode, the PMOS cascode and the load each keep
+   their saturation voltage plus 50 mV. vcmo sits at its centre, as a
+   share of VDD (0.481), and the range gives up the 10 mV common-mode
+   window of the cm_error row at each end. The full scale is the rest
+   (0.168 V) over the peak first state at -6 dBFS, and the largest a1
+   whose full scale reaches the floor of 0.22 V is kept. a1 = 1/2 and 1/3
+   give 0.123 V and 0.185 V, so a1 is 1/4 with a peak state of 0.678
+   times the reference and a full scale of 0.247 V. The loop stays stable
+   up to 0.95 of full scale.
 3. **Ci** is Cs/a1, an exact unit ratio. The unit is the drawn unitcap,
    whose bottom plate adds 2.4 % to the unit.
-4. **vcmi** is the lowest level that keeps the summing node 50 mV above
-   ground after it drops by FS Cs/(Cs + Ci) when S4 closes, because the
-   NMOS top-plate switches then have the most overdrive. The tail allows
-   up to 0.30 V.
+4. **vcmi** is the lowest level, on a 10 mV grid, that keeps the summing
+   node 50 mV above ground where S4 closes, because the NMOS top-plate
+   switches then have the most overdrive. There the bottom plate steps by
+   up to the full scale, and the top plate and summing node share the
+   step with Cin and with Ci in series with the output load, so the
+   summing node falls by FS Cs/(Cs + Cin + Ci CL/(Ci + CL)), 0.143 V at
+   ss_lv. Where S4 opens, its half-size dummy on p2eb takes back the
+   channel charge that it leaves on the summing node. Cin and CL come from
+   the OTA, so the search runs first with the output held and again at
+   the vcmi of the OTA it chose, until vcmi no longer moves (0.1 V, then
+   0.21 V). The tail allows up to 0.27 V. S3 gets a half-size dummy on
+   p2b at the bottom plate, because with both plates of Cs floating after
+   S4 has opened, S3's charge pulled the top plate under ground.
 5. **Switches.** Each position tries the lvt NMOS, the lvt PMOS, a
    transmission gate and the native NMOS, each with the fewest fingers
    (up to 64) that meet its Ron limit at every level and corner with
@@ -127,9 +150,32 @@ are written to the sizes file, and the main ones are given here.
    whose pole is in the loop. With all three lengths at 2 um, as an
    earlier sizing with no stability target chose, the loop rang in an
    int1 transient, so the phase margin of 60 degrees is a target. It
-   leaves the NMOS cascode at 0.5 um, and gm/ID 11 needs the least gate
-   area. No design met the earlier gain margin of 52 dB with it on the
-   gain model, so the gain margin is 49.5 dB, 3.5 dB over the row.
+   leaves the NMOS cascode at 0.5 um. The settle times are held after
+   the calibration table's factor (bench over prediction, section 6), at
+   10 ns less the table check's 5 %, 9.52 ns, and the switches' Ron
+   limits take the same calibrated target. The gain margin is 49 dB: the
+   gain model reads 0.2 to 2.4 dB under the dcgain bench, and at the
+   output's extremes the cascodes sit at their drops.
+7. **Common mode.** The vcmfb fingers take up what the mirrors leave over.
+   The sizing predicts the static error from each mirror's drain bias
+   against its diode's, with the current ratio integrated from gm/ID over
+   gm/gds in the tables, and a design whose error with every sink finger
+   on vcmfb exceeds 7 mV (0.7 of the 10 mV window) at any corner is
+   rejected. The share starts at half the sink and grows until the error
+   fits (27 of 28 fingers). The sense capacitors are the fewest, three at
+   least, that keep one time constant of the continuous common-mode loop
+   in the window, because the refresh sets the level once a cycle. Three
+   units hold the charge of the CMFB switches that the two-finger dummy
+   leaves over (about 8 mV at ff_hv on one unit, in variant runs of the
+   supply bench) under 3 mV. Where the noise target needs more load on the
+   output, more sense units are taken. The refresh capacitors are half
+   the sense capacitors, two at least.
+8. **Bias.** The vbnc and vbpc diodes are sized at ss_lv for the
+   cascodes' VGS at their own VSB (the sink's and the load's drop), read
+   from the id_w_body rows of the tables, and the vbpc diode also for the
+   PMOS cascode's lower current at the output's top, where its VSD is its
+   own drop. The vbnc diode errs low and the vbpc diode high, each within
+   10 nm of width.
 
 The OTA's figures at each corner come from these models.
 
@@ -144,6 +190,9 @@ The OTA's figures at each corner come from these models.
   designed drops, and each cascode takes the rest of the way to the
   output, so gm/gds is read at each device's own drain bias from the
   tables (VDS = 0.15, 0.25, 0.4 and 0.6 V).
+- **Load** takes the drain junctions of the fingers on the output and the
+  fold node, from the cj_area and cj_perim rows at the output's centre and
+  the sink's drop, and the fold pole takes the fold node's.
 - **Settling in p2** is slewing at min(I1, I2) until the OTA input is
   back within ID/gm, then settling into 0.1 % of the per-side step with
   tau_amp plus the switch path RC. The step is the largest bottom-plate
@@ -167,29 +216,34 @@ The OTA's figures at each corner come from these models.
 
 ## 3. Predicted rows
 
-The predicted rows at each corner are given in the following table. Each
-design margin of the targets is met at its worst corner. Area and offset
-are stretch rows and are predicted to miss.
+The predicted rows at each corner are given in the following table. The
+settle rows are the model's own figures, and the calibrated row is what
+the table expects of the settle bench. Area and offset are stretch rows
+and are predicted to miss.
 
 | Row | Limit | Margin | tt | ss_lv | ff_hv |
 |---|---|---|---|---|---|
-| ota_gain (dB) | 46 min | 49.5 min | 52.3 | 51.6 | 50.0 |
-| settle (ns) | 11 max | 9 max | 7.98 | 8.97 | 7.26 |
-| settle in p1 (ns) | | 9 max | 6.99 | 7.85 | 6.34 |
-| coef (%) | -2 to 2 | within 1 | -0.32 | -0.35 | -0.43 |
-| noise (uVrms) | 60 max | 53 max | 47.4 | 42.8 | 52.5 |
+| ota_gain (dB) | 46 min | 49 min | 50.7 | 49.8 | 50.1 |
+| settle, model (ns) | 11 max | | 9.03 | 10.19 | 8.21 |
+| settle, calibrated (ns) | 11 max | 9.52 max | 8.11 | 9.50 | 7.79 |
+| settle in p1, model (ns) | 11.55 max | | 8.00 | 8.97 | 7.26 |
+| coef (%) | -2 to 2 | within 1 | -0.40 | -0.44 | -0.43 |
+| noise (uVrms) | 60 max | 53 max | 42.4 | 38.1 | 47.1 |
 | sndr (dB) | 60 min | | 54.6 | 54.7 | 54.5 |
-| current (uA) | 600 max | 450 max | 311 | 311 | 311 |
-| area (um2) | 30000 max | | 34941 | 34941 | 34941 |
-| offset (mV, 3 sigma) | -5 to 5 | | 6.76 | 6.72 | 6.80 |
-| phase margin (degrees) | | 60 min | 77.6 | 78.2 | 76.7 |
+| current (uA) | 600 max | 450 max | 309 | 309 | 309 |
+| area (um2) | 30000 max | | 34421 | 34421 | 34421 |
+| offset (mV, 3 sigma) | -5 to 5 | | 5.12 | 5.09 | 5.16 |
+| phase margin (degrees) | | 60 min | 72.3 | 72.6 | 72.0 |
+| cm_error, static part (mV) | -10 to 10 | | 4.9 | 2.5 | 6.9 |
+| summing_floor where S4 closes (mV) | 50 min | | 74 | 67 | 82 |
 
-Settle at ss_lv sits at the margin because the tail is the least that
-meets it. Noise is worst at ff_hv, where the MIM is at its low corner and
-the NMOS noise factor is highest. The sndr row adds the predicted noise to
-the ideal loop's own noise and distortion. The ideal loop reaches 54.9 dB
-(54.6 to 55.5 dB over eight tones of 17 to 43 cycles, power average), so
-the row is a predicted miss whatever int1 does, as design review DR9 found.
+Settle at ss_lv sits at the calibrated margin because the tail is the
+least that meets it. Noise is worst at ff_hv, where the MIM is at its low
+corner and the NMOS noise factor is highest. The sndr row adds the
+predicted noise to the ideal loop's own noise and distortion. The ideal
+loop reaches 54.9 dB (54.6 to 55.5 dB over eight tones of 17 to 43
+cycles, power average), so the row is a predicted miss whatever int1
+does, as design review DR9 found.
 
 ## 4. Faults
 
@@ -198,33 +252,32 @@ following table. The other corners are in the predictions file.
 
 | Fault | Judged by | Nominal | Faulted | Verdict |
 |---|---|---|---|---|
-| switch_w_div8 | spec:settle | 8.97 ns | 25 ns (3.1 ns sampling leaves 2.4 % of the step) | caught |
-| open_fb_unit | spec:coef | -0.35 % | +0.72 % (one of 48 units open, +1.06 %) | predicted miss |
+| switch_w_div8 | spec:settle | 10.19 ns | 25 ns (4.6 ns sampling leaves 8 % of the step) | caught |
+| open_fb_unit | spec:coef | -0.44 % | +0.41 % (one of 60 units open, +0.85 %) | predicted miss |
 | open_fb_unit | lvs | | an unconnected capacitor | caught |
-| early_phase_swapped | spec:coef | -0.35 % | +0.19 % (S1 step 5.4 mV per V of input) | predicted miss |
-| ln_eps_inverted | check-predict | 8.93 ns | -8.93 ns, rejected by t_settle | caught |
-| cin_dropped_from_beta | check-predict | beta 0.755 | 0.800, and beta_divider reads 91 % high | caught |
-| tiler_bottom_plate_flipped | check-layout | -0.35 % | -0.35 % (73 fF on the summing node) | caught by the layout check only |
+| early_phase_swapped | spec:coef | -0.44 % | -0.003 % (S1 step 4.3 mV per V of input) | predicted miss |
+| ln_eps_inverted | check-predict | 10.14 ns | -10.14 ns, rejected by t_settle | caught |
+| cin_dropped_from_beta | check-predict | beta 0.744 | 0.800, and beta_divider reads 91 % high | caught |
+| tiler_bottom_plate_flipped | check-layout | -0.44 % | -0.45 % (91 fF on the summing node) | caught by the layout check only |
 | guard_segment_removed | check-layout | | an open ring | caught |
 
-switch_w_div8 is predicted to be caught at tt and ss_lv and to miss at
-ff_hv, where an eighth of S1 and S2 still samples in time. The two coefficient
-faults stay inside the row at every corner. They stay as predicted misses,
-and the design is not changed to show them.
+switch_w_div8 is predicted to be caught at every corner. The two
+coefficient faults stay inside the row at every corner. They stay as
+predicted misses, and the design is not changed to show them.
 
 ## 5. Limits of the predictions
 
-- The phase margin leaves out the junction capacitance of the fold and
-  output nodes, which lowers the margin. The dcgain bench prints the
-  simulated margin of both loops, and the predictions datasheet compares
-  the two.
-- The tables are taken at VSB = 0 for gm/ID, so the cascodes' body effect
-  is left out, and the cascode bias diodes are sized without it.
-- Junction capacitances are not in the tables, so the drains of the
-  cascodes load the output and fold nodes more than the model holds.
+- The static common-mode error takes each mirror's drain bias from the
+  plan, and it leaves out how the output's level moves the current that
+  the vcmfb fingers must take up. The settle bench's large steps read the
+  common mode 10 to 20 mV higher than the supply bench's small ones.
+- The CMFB switches' charge is not modelled; its share of the window is
+  set from variant runs of the supply bench.
+- vcmi takes the closing edge with the charge shared at once. The settle
+  bench's lowest summing node reads 20 to 25 mV over the prediction.
 - The sampled OTA noise takes one pole for the loop, and the p1 recovery
-  takes the kick as charge shared at once. Both are to be held against the
-  settle and noise benches.
+  takes the kick as charge shared at once. The settle times are held to
+  the bench through the calibration table.
 - The offset leaves out the mismatch of the switches' charge.
 
 ## 6. Calibration table
