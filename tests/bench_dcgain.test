@@ -39,13 +39,18 @@ proc sizes_with {pattern replacement} {
     return $path
 }
 
+# one value of the committed sizes file
+proc sized {block item quantity} {
+    set path $gopsat::bench::sizes
+    gopsat::netlist::size [gopsat::netlist::read_sizes $path] $path $block $item $quantity
+}
+
 # One run on a stand-in, kept for the tests that read it. Each element
 # subcircuit of the p side's voltage copies, and Ci with its output held,
 # is also placed alone behind an AC source at its node's level, the
-# stand-in's output sitting at VDD/2, so that the hand figures take the
-# same kit devices. The kit
-# library and the stand-in go after the title, and the end marker before
-# the end of the control block.
+# stand-in's output sitting at vcmo's share of VDD, so that the hand
+# figures take the same kit devices. The kit library and the stand-in go
+# after the title, and the end marker before the end of the control block.
 proc dcgain_run {standin form {sizes ""}} {
     global dcgain_runs
     set key $standin,$form,$sizes
@@ -59,9 +64,9 @@ proc dcgain_run {standin form {sizes ""}} {
         set names {}
         set reads {}
         foreach {name pattern source} {
-            yload_p2 {^xload_p_p2_v\s+out_p_p2_v\s+(.+)$} "0 dc {vdd/2}"
+            yload_p2 {^xload_p_p2_v\s+out_p_p2_v\s+(.+)$} "0 dc {vcmo*vdd}"
             ysum_p2  {^xsum_p_p2_v\s+sum_p_p2_v\s+(.+)$}  "inn_mid dc 0"
-            yload_p1 {^xload_p_p1_v\s+out_p_p1_v\s+(.+)$} "0 dc {vdd/2}"
+            yload_p1 {^xload_p_p1_v\s+out_p_p1_v\s+(.+)$} "0 dc {vcmo*vdd}"
             ysum_p1  {^xsum_p_p1_v\s+sum_p_p1_v\s+(.+)$}  "inn_mid dc 0"
             yci      {^xci_p_p2_v\s+sum_p_p2_v\s+out_p_p2_v\s+(.+)$} "inn_mid dc 0"
         } {
@@ -70,7 +75,7 @@ proc dcgain_run {standin form {sizes ""}} {
             }
             if {$name eq "yci"} {
                 set ports "yci_out $ports"
-                lappend probes "vyci_out yci_out 0 dc {vdd/2}"
+                lappend probes "vyci_out yci_out 0 dc {vcmo*vdd}"
             }
             lappend probes "v$name $name $source ac 1" "x$name $name $ports"
             lappend names ${name}_re ${name}_im
@@ -222,21 +227,30 @@ test dcgain-vdd {every OTA is fed from {vdd} through vvdd alone} -body {
     }
 } -result {{1 1 7 7} {1 1 15 15}}
 
-test dcgain-points-short {the short form holds the peak states and zero at VDD/2} -body {
+test dcgain-points-short {the short form holds the peak states and zero at vcmo} -body {
     deck_points [dcgain_text short]
-} -result {{low -peak vdd/2} {mid 0 vdd/2} {high peak vdd/2}}
+} -result {{low -peak vcmo*vdd} {mid 0 vcmo*vdd} {high peak vcmo*vdd}}
 
 test dcgain-points-long {the long form adds half the peak and the common mode 30 mV either side} -body {
     deck_points [dcgain_text long]
-} -result {{low -peak vdd/2} {lowhalf -0.5*peak vdd/2} {mid 0 vdd/2} {highhalf 0.5*peak vdd/2} {high peak vdd/2} {low_cmdown -peak vdd/2-0.03} {mid_cmdown 0 vdd/2-0.03} {high_cmdown peak vdd/2-0.03} {low_cmup -peak vdd/2+0.03} {mid_cmup 0 vdd/2+0.03} {high_cmup peak vdd/2+0.03}}
+} -result {{low -peak vcmo*vdd} {lowhalf -0.5*peak vcmo*vdd} {mid 0 vcmo*vdd} {highhalf 0.5*peak vcmo*vdd} {high peak vcmo*vdd} {low_cmdown -peak vcmo*vdd-0.03} {mid_cmdown 0 vcmo*vdd-0.03} {high_cmdown peak vcmo*vdd-0.03} {low_cmup -peak vcmo*vdd+0.03} {mid_cmup 0 vcmo*vdd+0.03} {high_cmup peak vcmo*vdd+0.03}}
 
-# The bottom plate is 1.15697e-17 F/um2 and 4.88074e-17 F/um of the tt
-# table over a 4.85 um square, and the gain point's load is three sense
-# units and 20 fF of wiring.
+# The peak state is peak_tone of the full scale. The bottom plate is
+# 1.15697e-17 F/um2 and 4.88074e-17 F/um of the tt table over the unit's
+# area and perimeter, and the gain point's load is the sense units and
+# int2's wiring.
 test dcgain-values {peak state, gain point load, bottom plate per unit and wiring} -body {
     set text [dcgain_text short]
-    lmap name {peak cload cbottom wiring} {deck_param $text $name}
-} -result {0.187081 1.7e-13 1.21901e-15 2e-14}
+    set w [sized cap unit w]
+    set l [sized cap unit l]
+    set wiring [sized cap int2_wiring value]
+    set expected [list [expr {[sized loop peak_tone value] * [sized levels full_scale value]}] \
+        [expr {[sized cap cmfb_sense units] * [sized cap unit c] + $wiring}] \
+        [expr {1.15697e-17 * $w * $l + 4.88074e-17 * 2 * ($w + $l)}] $wiring]
+    lmap name {peak cload cbottom wiring} value $expected {
+        expr {[deck_param $text $name] eq [format %.6g $value] ? $name : "$name [deck_param $text $name] against [format %.6g $value]"}
+    }
+} -result {peak cload cbottom wiring}
 
 # capacitors of an element subcircuit as name, top, bottom, W, L, units
 # and whether a bottom plate of the same count hangs on the bottom node
@@ -253,10 +267,20 @@ proc element_caps {text cell} {
     return $caps
 }
 
+# int2's Cs2 is given in farads and placed as the nearest whole unit.
 test dcgain-units {Ci, Cs and the loads are kit MIM units of the sizes, plates as in int1} -body {
     set text [dcgain_text short]
-    lmap cell {feedback summing_p2 load_p2 load_p1} {element_caps $text $cell}
-} -result {{{ci sum out 4.85 4.85 48 1}} {{cs cs_top cs_bottom 4.85 4.85 12 1}} {{sense vcmfb out 4.85 4.85 3 1}} {{sense vcmfb out 4.85 4.85 3 1} {refresh refresh_top refresh_bottom 4.85 4.85 2 1} {cs2 hold int2_bottom 4.85 4.85 6 1}}}
+    set w [sized cap unit w]
+    set l [sized cap unit l]
+    set sense [list sense vcmfb out $w $l [sized cap cmfb_sense units] 1]
+    set cs2 [expr {int(round([sized cap cs2 value] / [sized cap unit c]))}]
+    set expected [list [list [list ci sum out $w $l [sized cap ci units] 1]] \
+        [list [list cs cs_top cs_bottom $w $l [sized cap cs units] 1]] [list $sense] \
+        [list $sense [list refresh refresh_top refresh_bottom $w $l [sized cap cmfb_refresh units] 1] \
+            [list cs2 hold int2_bottom $w $l $cs2 1]]]
+    set caps [lmap cell {feedback summing_p2 load_p2 load_p1} {element_caps $text $cell}]
+    expr {$caps eq $expected ? "units" : "$caps against $expected"}
+} -result units
 
 # switches of an element subcircuit as name, gate, device, W, L and fingers
 proc element_switches {text cell} {
@@ -269,10 +293,25 @@ proc element_switches {text cell} {
     }
 }
 
+# device, finger W and L and fingers of a switch position of the sizes
+proc sized_switch {position} {
+    lmap quantity {device finger_w finger_l fingers} {sized switch $position $quantity}
+}
+
+# int2's switches are the copy's fingers.
 test dcgain-switches {S3 and S4 closed in p2, S4 open in p1, the CMFB and int2 switches closed in p1 and open in p2} -body {
     set text [dcgain_text short]
-    lmap cell {summing_p2 summing_p1 load_p2 load_p1} {element_switches $text $cell}
-} -result {{{s4 vdd sky130_fd_pr__nfet_01v8_lvt 2 0.35 15} {s3 vdd sky130_fd_pr__nfet_03v3_nvt 2 0.5 34} {s3d vdd sky130_fd_pr__nfet_03v3_nvt 2 0.5 34}} {{s4 vss sky130_fd_pr__nfet_01v8_lvt 2 0.35 15}} {{cmfb vss sky130_fd_pr__nfet_03v3_nvt 2 0.5 1} {int2 vss sky130_fd_pr__nfet_03v3_nvt 2 0.5 4}} {{cmfb_out vdd sky130_fd_pr__nfet_03v3_nvt 2 0.5 1} {cmfb_feed vdd sky130_fd_pr__nfet_03v3_nvt 2 0.5 1} {int2 vdd sky130_fd_pr__nfet_03v3_nvt 2 0.5 4}}}
+    set s3 [sized_switch S3]
+    set s4 [sized_switch S4]
+    set cmfb [sized_switch CMFB]
+    set int2 [sized_switch [sized switch int2 copy]]
+    set expected [list [list [list s4 vdd {*}$s4] [list s3 vdd {*}$s3] [list s3d vdd {*}$s3]] \
+        [list [list s4 vss {*}$s4]] \
+        [list [list cmfb vss {*}$cmfb] [list int2 vss {*}$int2]] \
+        [list [list cmfb_out vdd {*}$cmfb] [list cmfb_feed vdd {*}$cmfb] [list int2 vdd {*}$int2]]]
+    set switches [lmap cell {summing_p2 summing_p1 load_p2 load_p1} {element_switches $text $cell}]
+    expr {$switches eq $expected ? "switches" : "$switches against $expected"}
+} -result switches
 
 test dcgain-copies {each phase has a voltage and a current copy, antiphase on the two sides} -body {
     set text [dcgain_text short]
@@ -283,7 +322,7 @@ test dcgain-copies {each phase has a voltage and a current copy, antiphase on th
         [regexp -all -line {^xload_[pn]_p1_[vi] +\S+ vcmfb_loop hold vdd 0 load_p1$} $text] \
         [regexp -all -line {^xsum_[pn]_p2_[vi] +\S+ dac vdd 0 summing_p2$} $text] \
         [regexp -all -line {^xload_[pn]_p2_[vi] +\S+ vcmfb_loop dac vcmo 0 load_p2$} $text]
-} -result {{{vhold hold 0 {vcmi}} {vtop  top  0 {vcmi+0.01}} {vdac  dac  0 {vdd/2-fullscale/2}} {vvcmo vcmo 0 {vdd/2}}} {{vprobe_p_p2_v sum_p_p2_v gate_p_p2_v dc 0 ac 1} {vprobe_n_p2_v sum_n_p2_v gate_n_p2_v dc 0 ac 1 180} {vprobe_p_p1_v sum_p_p1_v gate_p_p1_v dc 0 ac 1} {vprobe_n_p1_v sum_n_p1_v gate_n_p1_v dc 0 ac 1 180}} {{iinject_p_p2_i 0 gate_p_p2_i dc 0 ac 1} {iinject_n_p2_i 0 gate_n_p2_i dc 0 ac 1 180} {iinject_p_p1_i 0 gate_p_p1_i dc 0 ac 1} {iinject_n_p1_i 0 gate_n_p1_i dc 0 ac 1 180}} 4 4 4 4}
+} -result {{{vhold hold 0 {vcmi}} {vtop  top  0 {vcmi+0.01}} {vdac  dac  0 {vdd/2-fullscale/2}} {vvcmo vcmo 0 {vcmo*vdd}}} {{vprobe_p_p2_v sum_p_p2_v gate_p_p2_v dc 0 ac 1} {vprobe_n_p2_v sum_n_p2_v gate_n_p2_v dc 0 ac 1 180} {vprobe_p_p1_v sum_p_p1_v gate_p_p1_v dc 0 ac 1} {vprobe_n_p1_v sum_n_p1_v gate_n_p1_v dc 0 ac 1 180}} {{iinject_p_p2_i 0 gate_p_p2_i dc 0 ac 1} {iinject_n_p2_i 0 gate_n_p2_i dc 0 ac 1 180} {iinject_p_p1_i 0 gate_p_p1_i dc 0 ac 1} {iinject_n_p1_i 0 gate_n_p1_i dc 0 ac 1 180}} 4 4 4 4}
 
 test dcgain-servo {the common-mode servo drives vcmfb to the sink bias plus the common mode's offset from its level} -body {
     set text [dcgain_text short]
@@ -307,20 +346,28 @@ print cm_offset_mv
 } {let cm_offset_mv = 1000*((v(outp_mid) + v(outn_mid))/2 - v(vcmo))} {print cm_offset_mv}}
 
 # The devices, their kit types, L and nets come from the netlist writer
-# on the sizes file.
+# on the sizes file. The tail's gate is its own diode's, and a sink finger
+# on the bias is placed only where the vcmfb fingers leave one.
 test dcgain-devices {current sources and cascodes of the OTA, with kind, type, L and nets} -body {
-    join [gopsat::bench::dcgain::devices $context] \n
-} -result {M0 tail sky130_fd_pr__pfet_01v8_lvt 2 {tail vbp vdd vdd}
-M2P sink sky130_fd_pr__nfet_01v8_lvt 2 {foldp ibias vss vss}
-M2CP cmfb sky130_fd_pr__nfet_01v8_lvt 2 {foldp vcmfb vss vss}
-M2N sink sky130_fd_pr__nfet_01v8_lvt 2 {foldn ibias vss vss}
-M2CN cmfb sky130_fd_pr__nfet_01v8_lvt 2 {foldn vcmfb vss vss}
-M3P ncascode sky130_fd_pr__nfet_01v8_lvt 0.5 {outp vbnc foldp vss}
-M4P pcascode sky130_fd_pr__pfet_01v8_lvt 2 {outp vbpc loadp vdd}
-M5P load sky130_fd_pr__pfet_01v8_lvt 2 {loadp vbp vdd vdd}
-M3N ncascode sky130_fd_pr__nfet_01v8_lvt 0.5 {outn vbnc foldn vss}
-M4N pcascode sky130_fd_pr__pfet_01v8_lvt 2 {outn vbpc loadn vdd}
-M5N load sky130_fd_pr__pfet_01v8_lvt 2 {loadn vbp vdd vdd}}
+    set rows [list M0 tail M0 {tail vbpt vdd vdd}]
+    foreach side {p n} {
+        if {[sized ota M2 cmfb_fingers] < [sized ota M2 fingers]} {
+            lappend rows M2[string toupper $side] sink M2 [list fold$side ibias vss vss]
+        }
+        lappend rows M2C[string toupper $side] cmfb M2 [list fold$side vcmfb vss vss]
+    }
+    foreach side {p n} {
+        set up [string toupper $side]
+        lappend rows M3$up ncascode M3 [list out$side vbnc fold$side vss] \
+            M4$up pcascode M4 [list out$side vbpc load$side vdd] \
+            M5$up load M5 [list load$side vbp vdd vdd]
+    }
+    set expected [lmap {name kind size nets} $rows {
+        list $name $kind [sized ota $size device] [sized ota $size l] $nets
+    }]
+    set devices [gopsat::bench::dcgain::devices $context]
+    expr {$devices eq $expected ? "devices" : "[join $devices \n]\nagainst\n[join $expected \n]"}
+} -result devices
 
 test dcgain-devices-length {a cascode length changed in the sizes file reaches the headroom's devices} -body {
     set path [sizes_with {^(ota\tM3\tl\t)0\.5\t} "\\11\t"]
@@ -334,7 +381,7 @@ test dcgain-operating {the deck writes every OTA net of both peaks after the ope
     set text [dcgain_text short]
     list [regexp -all -line {^set wr_singlescale$} $text] [regexp -all -line {^set wr_vecnames$} $text] \
         [regexp -inline -line {^wrdata dcgain_op.txt .*$} $text]
-} -result {1 1 {{wrdata dcgain_op.txt v(xlow.xota.tail) v(xlow.xota.vbp) v(vdd) v(xlow.xota.foldp) v(xlow.ibias) v(vcmfb_low) v(xlow.xota.foldn) v(outp_low) v(xlow.xota.vbnc) v(xlow.xota.vbpc) v(xlow.xota.loadp) v(outn_low) v(xlow.xota.loadn) v(xhigh.xota.tail) v(xhigh.xota.vbp) v(xhigh.xota.foldp) v(xhigh.ibias) v(vcmfb_high) v(xhigh.xota.foldn) v(outp_high) v(xhigh.xota.vbnc) v(xhigh.xota.vbpc) v(xhigh.xota.loadp) v(outn_high) v(xhigh.xota.loadn)}}}
+} -result {1 1 {{wrdata dcgain_op.txt v(xlow.xota.tail) v(xlow.xota.vbpt) v(vdd) v(xlow.xota.foldp) v(xlow.ibias) v(vcmfb_low) v(xlow.xota.foldn) v(outp_low) v(xlow.xota.vbnc) v(xlow.xota.vbpc) v(xlow.xota.loadp) v(xlow.xota.vbp) v(outn_low) v(xlow.xota.loadn) v(xhigh.xota.tail) v(xhigh.xota.vbpt) v(xhigh.xota.foldp) v(xhigh.ibias) v(vcmfb_high) v(xhigh.xota.foldn) v(outp_high) v(xhigh.xota.vbnc) v(xhigh.xota.vbpc) v(xhigh.xota.loadp) v(xhigh.xota.vbp) v(outn_high) v(xhigh.xota.loadn)}}}
 
 test dcgain-differential {the loop quantities of both phases are taken between the sides} -body {
     set text [dcgain_text short]
@@ -365,7 +412,7 @@ test dcgain-no-refresh {a sizes file without the CMFB refresh capacitors is name
 } -returnCodes error -match glob -result {*/int1.sizes.tsv: no cap cmfb_refresh units}
 
 test dcgain-garbled-s4 {an S4 finger count that is not a number is named} -body {
-    dcgain_text short [gopsat::bench::context [sizes_with {^(switch\tS4\tfingers\t)15\t} "\\1fifteen\t"]]
+    dcgain_text short [gopsat::bench::context [sizes_with {^(switch\tS4\tfingers\t)[^\t]+\t} "\\1fifteen\t"]]
 } -returnCodes error -match glob -result {*/int1.sizes.tsv: switch S4 fingers is fifteen, not a count of one or more}
 
 test dcgain-no-table {without the tt table there is no bottom plate, and the file is named} -setup {
@@ -432,10 +479,10 @@ proc loop_misses {run phase} {
         [expr {abs($error) <= 0.2 ? "pm" : "pm off by $error degrees"}]
 }
 
-test dcgain-ci-run {Ci reads 48 MIM units at 1 MHz within 0.1 %, so m reaches the kit device} -body {
+test dcgain-ci-run {Ci reads its MIM units of the sizes at 1 MHz within 0.1 %, so m reaches the kit device} -body {
     set run [dcgain_run rising short]
     set y [admittance [dict get $run admittances] yci 1e6]
-    set ratio [expr {[lindex $y 1] / (2 * acos(-1) * 1e6) / (48 * [dict get $run context unit])}]
+    set ratio [expr {[lindex $y 1] / (2 * acos(-1) * 1e6) / ([sized cap ci units] * [sized cap unit c])}]
     expr {abs($ratio - 1) <= 0.001 ? "ci" : "ci ratio $ratio"}
 } -result ci
 
@@ -457,9 +504,9 @@ test dcgain-loop-falling {the loop figures do not depend on the stand-in's slope
 } -result {{1 1} {1 1}}
 
 # Which loop is worse, whether it is worse by more than a degree, and
-# whether pm_deg and ugf_mhz are its own. A Cs of 24 units lowers the p2
-# feedback factor and gives p2 the larger margin, and one of 4 units
-# raises it and gives p2 the smaller.
+# whether pm_deg and ugf_mhz are its own. Twice the sized Cs lowers the p2
+# feedback factor and gives p2 the larger margin, and a third of it raises
+# the factor and gives p2 the smaller.
 proc worse_loop {figures} {
     set p1 [dict get $figures pm_p1_deg]
     set p2 [dict get $figures pm_p2_deg]
@@ -470,14 +517,16 @@ proc worse_loop {figures} {
 }
 
 test dcgain-worse-p1 {with the p1 margin the smaller, pm_deg and ugf_mhz are p1's} -body {
-    worse_loop [dcgain_figures rising short [sizes_with {^(cap\tcs\tunits\t)12\t} "\\124\t"]]
+    set units [expr {2 * [sized cap cs units]}]
+    worse_loop [dcgain_figures rising short [sizes_with {^(cap\tcs\tunits\t)[^\t]+\t} "\\1$units\t"]]
 } -result {p1 1 1 1}
 
 test dcgain-worse-p2 {with the p2 margin the smaller, pm_deg and ugf_mhz are p2's} -body {
-    worse_loop [dcgain_figures rising short [sizes_with {^(cap\tcs\tunits\t)12\t} "\\14\t"]]
+    set units [expr {max(1, round([sized cap cs units] / 3.0))}]
+    worse_loop [dcgain_figures rising short [sizes_with {^(cap\tcs\tunits\t)[^\t]+\t} "\\1$units\t"]]
 } -result {p2 1 1 1}
 
-test dcgain-cm-rising {the rising stand-in centres its outputs on VDD/2, so the common mode reaches vcmo} -body {
+test dcgain-cm-rising {the rising stand-in centres its outputs on vcmo, so the common mode reaches it} -body {
     format %.3f [dict get [dcgain_figures rising short] cm_offset_mv]
 } -result 0.000
 
@@ -490,18 +539,19 @@ test dcgain-cm-shifted {the common mode settles where the stand-in needs vcmfb, 
 } -result cm
 
 # The stand-ins' inner nets are dividers of vdd, and their outputs sit the
-# peak apart about VDD/2.
+# peak apart about vcmo's share of VDD.
 test dcgain-standin-nets {the post reads each net of both peaks where the stand-in puts it} -body {
     set run [dcgain_run rising short]
     set voltages [gopsat::bench::dcgain::read_operating \
         [file join [dict get $run folder] dcgain_op.txt] $context {low high}]
     set peak [dict get $context peak]
+    set centre [expr {[sized levels vcmo value] * 1.2}]
     set misses {}
     foreach point {low high} sign {-1 1} {
         set levels [dict get $voltages $point]
-        set expected [dict create vdd 1.2 vss 0 tail 0.62 vbp 0.6 foldp 0.2 foldn 0.2 vbnc 0.77 \
+        set expected [dict create vdd 1.2 vss 0 tail 0.62 vbpt 0.55 vbp 0.6 foldp 0.2 foldn 0.2 vbnc 0.77 \
             vbpc 0.43 loadp 1.01 loadn 1.01 ibias 0.5 vcmfb 0.5 \
-            outp [expr {0.6 + $sign * $peak / 2}] outn [expr {0.6 - $sign * $peak / 2}]]
+            outp [expr {$centre + $sign * $peak / 2}] outn [expr {$centre - $sign * $peak / 2}]]
         dict for {net value} $expected {
             if {abs([dict get $levels $net] - $value) > 1e-5} {
                 lappend misses "$point $net [dict get $levels $net] V against $value V"
@@ -528,9 +578,9 @@ test dcgain-standin-post {gopsat post dcgain prints the headroom of a stand-in's
 # ------------------------------------------------------------------------------
 
 # Net levels of both peaks, every device clear of 50 mV on the tt table,
-# the outputs 0.1 V apart. The pcascodes are the least at 59.309 mV.
+# the outputs 0.1 V apart. The pcascodes are the least at 74.864 mV.
 proc base_levels {} {
-    set nets {vdd 1.2 vss 0 tail 0.8 vbp 0.65 foldp 0.3 foldn 0.3 ibias 0.6 vcmfb 0.6 vbnc 0.95 vbpc 0.3 loadp 0.9 loadn 0.9}
+    set nets {vdd 1.2 vss 0 tail 0.8 vbpt 0.65 vbp 0.65 foldp 0.3 foldn 0.3 ibias 0.6 vcmfb 0.6 vbnc 0.95 vbpc 0.4 loadp 0.9 loadn 0.9}
     dict create low [dict merge $nets {outp 0.55 outn 0.65}] high [dict merge $nets {outp 0.65 outn 0.55}]
 }
 
@@ -649,22 +699,22 @@ test dcgain-hand-ncascode {an NMOS cascode's margin with its body effect, as the
     }] [format %.3f [expr {1000 * [dict get $figures margin]}]]
 } -result {{vgs vds vsb shift gm_id vdsat margin} 123.172}
 
-# M4P at the high point, voltages as magnitudes: VSG = 0.90 - 0.30 =
-# 0.60 V, VBS = 1.20 - 0.90 = 0.30 V and VSD = 0.90 - 0.65 = 0.25 V. The
-# tt rows at L = 2 um give VTH 0.666808, 0.682573 and 0.700459 V at VSB =
-# 0, 0.2 and 0.4 V, a rise of 0.024708 V, and gm/ID at 0.575292 V between
-# 11.3698 (0.55 V) and 9.62689 (0.60 V) is 10.4882, so VDSAT = 0.190691 V
-# and the margin 59.309 mV.
+# M4P at the high point, voltages as magnitudes: VSG = 0.90 - 0.40 =
+# 0.50 V, VBS = 1.20 - 0.90 = 0.30 V and VSD = 0.90 - 0.65 = 0.25 V. The
+# tt rows at L = 0.5 um give VTH 0.595144, 0.614478 and 0.634328 V at VSB
+# = 0, 0.2 and 0.4 V, a rise of 0.029259 V, and gm/ID at 0.470741 V
+# between 12.1235 (0.45 V) and 10.4268 (0.50 V) is 11.4197, so VDSAT =
+# 0.175136 V and the margin 74.864 mV.
 test dcgain-hand-pcascode {a PMOS cascode's margin with its body effect, as the hand calculation} -body {
-    set shift [expr {(0.682573 + 0.700459) / 2 - 0.666808}]
-    set gm_id [expr {11.3698 + (9.62689 - 11.3698) * (0.6 - $shift - 0.55) / 0.05}]
-    set hand [dict create vgs 0.6 vds 0.25 vsb 0.3 shift $shift gm_id $gm_id \
+    set shift [expr {(0.614478 + 0.634328) / 2 - 0.595144}]
+    set gm_id [expr {12.1235 + (10.4268 - 12.1235) * (0.5 - $shift - 0.45) / 0.05}]
+    set hand [dict create vgs 0.5 vds 0.25 vsb 0.3 shift $shift gm_id $gm_id \
         vdsat [expr {2 / $gm_id}] margin [expr {0.25 - 2 / $gm_id}]]
     set figures [device_at M4P high [base_levels]]
-    list [lmap name [dict keys $hand] {
+    list [lindex [device_named M4P] 3] [lmap name [dict keys $hand] {
         expr {abs([dict get $figures $name] - [dict get $hand $name]) <= 1e-6 ? $name : "$name [dict get $figures $name]"}
     }] [format %.3f [expr {1000 * [dict get $figures margin]}]]
-} -result {{vgs vds vsb shift gm_id vdsat margin} 59.309}
+} -result {0.5 {vgs vds vsb shift gm_id vdsat margin} 74.864}
 
 # With ibias at 0.30 V the sink's gm/ID is 29.1812 and 2/(gm/ID) 68.5 mV,
 # so the floor of four thermal voltages holds: 103.460 mV at 27 C and
@@ -680,7 +730,7 @@ test dcgain-hand-floor {a sink in weak inversion takes four thermal voltages at 
 test dcgain-base {the base levels hold every kind clear of 50 mV, the pcascodes least} -body {
     set result [headroom_of [write_operating [base_levels]]]
     list [figures_in $result vds_margin_mv vds_margin_pcascode_mv] [lindex $result 1]
-} -result {{59.309 59.309} {least VDS - VDSAT: M4N (pcascode) at the low point, VDS 250.0 mV against VDSAT 190.7 mV}}
+} -result {{74.864 74.864} {least VDS - VDSAT: M4N (pcascode) at the low point, VDS 250.0 mV against VDSAT 175.1 mV}}
 
 # The headroom row's bound is 50 mV.
 test dcgain-past-bound {a load at 49.9 mV is the least and reads under the bound, one at 50.1 mV over it} -body {
@@ -745,7 +795,7 @@ vds_margin_sink_mv     = 131.245
 vds_margin_cmfb_mv     = 131.245
 vds_margin_load_mv     = 49.900
 vds_margin_ncascode_mv = 123.172
-vds_margin_pcascode_mv = 59.309
+vds_margin_pcascode_mv = 74.864
 least VDS - VDSAT: M5N (load) at the low point, VDS 225.8 mV against VDSAT 175.9 mV}
 
 # ------------------------------------------------------------------------------

@@ -4,13 +4,13 @@
 
 * The differential current is -1 uA (exp(-1000 vid') - 1) into 500 kOhm a
 * side, so the gain is 500 (1 - vod/0.5 V). vid' follows vid with a
-* time constant of 1 ns, and vcmfb above ibias pulls both outputs down. Each
-* input has 300 fF to ground.
+* time constant of 1 ns, and vcmfb above ibias pulls both outputs down from
+* the deck's vcmo share of vdd. Each input has 300 fF to ground.
 .subckt ota inp inn outp outn vcmfb ibias vdd vss
 rbias  ibias vss 50k
 cinp   inp vss 300f
 cinn   inn vss 300f
-emid   mid vss vdd vss 0.5
+emid   mid vss vdd vss {vcmo}
 bin    in vss v = v(inp) - v(inn)
 rpole  in lag 1k
 cpole  lag vss 1p
@@ -29,6 +29,8 @@ rtail   vdd   tail  580k
 rtail0  tail  vss   620k
 rvbp    vdd   vbp   600k
 rvbp0   vbp   vss   600k
+rvbpt   vdd   vbpt  650k
+rvbpt0  vbpt  vss   550k
 rfoldp  vdd   foldp 1000k
 rfoldp0 foldp vss   200k
 rfoldn  vdd   foldn 1000k

@@ -1,15 +1,15 @@
 * ------------------------------------------------------------------------------
-* shifted.spice: stand-in OTA, common mode 20 mV above VDD/2
+* shifted.spice: stand-in OTA, common mode 20 mV above vcmo
 * ------------------------------------------------------------------------------
 
-* The rising stand-in with its outputs centred 20 mV above VDD/2, and
-* vcmfb above ibias pulling both outputs down by 1 V/V, so that the
-* static balance of the common-mode servo can be worked by hand.
+* The rising stand-in with its outputs centred 20 mV above the deck's vcmo
+* share of vdd, and vcmfb above ibias pulling both outputs down by 1 V/V,
+* so that the static balance of the common-mode servo can be worked by hand.
 .subckt ota inp inn outp outn vcmfb ibias vdd vss
 rbias  ibias vss 50k
 cinp   inp vss 300f
 cinn   inn vss 300f
-bmid   mid vss v = v(vdd)/2 + 0.02
+bmid   mid vss v = {vcmo}*v(vdd) + 0.02
 bin    in vss v = v(inp) - v(inn)
 rpole  in lag 1k
 cpole  lag vss 1p
@@ -28,6 +28,8 @@ rtail   vdd   tail  580k
 rtail0  tail  vss   620k
 rvbp    vdd   vbp   600k
 rvbp0   vbp   vss   600k
+rvbpt   vdd   vbpt  650k
+rvbpt0  vbpt  vss   550k
 rfoldp  vdd   foldp 1000k
 rfoldp0 foldp vss   200k
 rfoldn  vdd   foldn 1000k
