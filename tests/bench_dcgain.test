@@ -786,6 +786,19 @@ test dcgain-least-microvolt {a tie within the microvolt goes by name, a margin 2
     }
 } -result {{{M5N (load) at the low point}} {{M5P (load) at the high point}}}
 
+# With every sink finger on vcmfb the netlist has no M2P or M2N, and the
+# headroom goes on without a sink figure.
+test dcgain-no-sink {a sink wholly on vcmfb leaves no sink device or figure, and the other kinds stand} -body {
+    set path [sizes_with {^(ota\tM2\tcmfb_fingers\t)[^\t]+\t} "\\1[sized ota M2 fingers]\t"]
+    set sized_context [gopsat::bench::context $path]
+    set devices [gopsat::bench::dcgain::devices $sized_context]
+    set voltages [gopsat::bench::dcgain::read_operating \
+        [file join [write_operating [base_levels]] dcgain_op.txt] $sized_context {low high}]
+    set lines [gopsat::bench::dcgain::headroom [tt_corner] $devices {low high} $voltages]
+    list [lmap device $devices {lindex $device 0}] [lmap line $lines {lindex $line 0}] \
+        [format %.3f [dict get [gopsat::ngspice::read_values [join $lines \n] headroom] vds_margin_cmfb_mv]]
+} -result {{M0 M2CP M2CN M3P M4P M5P M3N M4N M5N} {vds_margin_mv vds_margin_tail_mv vds_margin_cmfb_mv vds_margin_load_mv vds_margin_ncascode_mv vds_margin_pcascode_mv least} 131.245}
+
 test dcgain-post-output {gopsat post dcgain prints the figures and the least's line from SIGNOFF_DIR} -body {
     set folder [write_operating [with_margin [base_levels] M5N low 0.0499]]
     exec env SIGNOFF_DIR=$folder SIGNOFF_PROCESS=tt SIGNOFF_TEMP=27 [info nameofexecutable] $gopsat post dcgain
