@@ -299,14 +299,17 @@ proc sized_switch {position} {
 }
 
 # int2's switches are the copy's fingers.
-test dcgain-switches {S3 and S4 closed in p2, S4 open in p1, the CMFB and int2 switches closed in p1 and open in p2} -body {
+test dcgain-switches {S3 and S4 closed in p2, S4 open in p1, the dummies open in p2 and S4's on in p1, the CMFB and int2 switches closed in p1 and open in p2} -body {
     set text [dcgain_text short]
     set s3 [sized_switch S3]
     set s4 [sized_switch S4]
+    set s3x [lreplace $s3 end end [sized switch S3 dummy]]
+    set s4x [lreplace $s4 end end [sized switch S4 dummy]]
     set cmfb [sized_switch CMFB]
     set int2 [sized_switch [sized switch int2 copy]]
-    set expected [list [list [list s4 vdd {*}$s4] [list s3 vdd {*}$s3] [list s3d vdd {*}$s3]] \
-        [list [list s4 vss {*}$s4]] \
+    set expected [list [list [list s4 vdd {*}$s4] [list s4x vss {*}$s4x] [list s3 vdd {*}$s3] \
+            [list s3x vss {*}$s3x] [list s3d vdd {*}$s3]] \
+        [list [list s4 vss {*}$s4] [list s4x vdd {*}$s4x]] \
         [list [list cmfb vss {*}$cmfb] [list int2 vss {*}$int2]] \
         [list [list cmfb_out vdd {*}$cmfb] [list cmfb_feed vdd {*}$cmfb] [list int2 vdd {*}$int2]]]
     set switches [lmap cell {summing_p2 summing_p1 load_p2 load_p1} {element_switches $text $cell}]
@@ -318,7 +321,7 @@ test dcgain-copies {each phase has a voltage and a current copy, antiphase on th
     list [regexp -all -inline -line {^v(?:hold|top|dac|vcmo) .*$} $text] \
         [regexp -all -inline -line {^vprobe_\S+ .* ac 1.*$} $text] \
         [regexp -all -inline -line {^iinject_\S+ .*$} $text] \
-        [regexp -all -line {^xsum_[pn]_p1_[vi] +\S+ top 0 summing_p1$} $text] \
+        [regexp -all -line {^xsum_[pn]_p1_[vi] +\S+ top vdd 0 summing_p1$} $text] \
         [regexp -all -line {^xload_[pn]_p1_[vi] +\S+ vcmfb_loop hold vdd 0 load_p1$} $text] \
         [regexp -all -line {^xsum_[pn]_p2_[vi] +\S+ dac vdd 0 summing_p2$} $text] \
         [regexp -all -line {^xload_[pn]_p2_[vi] +\S+ vcmfb_loop dac vcmo 0 load_p2$} $text]
@@ -527,8 +530,9 @@ test dcgain-worse-p2 {with the p2 margin the smaller, pm_deg and ugf_mhz are p2'
 } -result {p2 1 1 1}
 
 test dcgain-cm-rising {the rising stand-in centres its outputs on vcmo, so the common mode reaches it} -body {
-    format %.3f [dict get [dcgain_figures rising short] cm_offset_mv]
-} -result 0.000
+    set offset [dict get [dcgain_figures rising short] cm_offset_mv]
+    expr {abs($offset) < 5e-4 ? "zero" : "cm_offset_mv $offset"}
+} -result zero
 
 # The shifted stand-in's outputs sit at 0.62 V - (vcmfb - ibias) and the
 # servo holds vcmfb - ibias = vocm - 0.6 V, so vocm - vcmo = 0.02 V - (vocm

@@ -81,6 +81,10 @@ proc gopsat::bench::dcgain::values {context} {
             [{*}$get switch $position finger_l number] \
             [{*}$get switch $position fingers count]]
     }
+    foreach position {S3 S4} {
+        dict set values ${position}x [lreplace [dict get $values $position] 3 3 \
+            [{*}$get switch $position dummy count]]
+    }
     dict set values int2 [list [dict get $context int2_device] [dict get $context int2_w] \
         [dict get $context int2_l] [dict get $context int2_fingers]]
     return $values
@@ -111,7 +115,8 @@ proc gopsat::bench::dcgain::transistor {name drain gate source values position} 
 
 # Ci, and each phase's elements on the summing node and the output as
 # one-port subcircuits. In p2, Cs reaches the summing node through S4 and
-# the DAC level through S3 and a decision switch. The far sides of the
+# the DAC level through S3 and a decision switch, and the dummies of S3
+# and S4 are off; in p1 S4's dummy is on. The far sides of the
 # open switches sit on the levels that the other phase's switches hold.
 proc gopsat::bench::dcgain::elements {context values} {
     set lines {}
@@ -120,12 +125,15 @@ proc gopsat::bench::dcgain::elements {context values} {
 
     lappend lines "* summing node in p2" ".subckt summing_p2 sum dac vdd vss" \
         [transistor s4 cs_top vdd sum $values S4] \
+        [transistor s4x sum vss sum $values S4x] \
         {*}[mim cs cs_top cs_bottom [dict get $context cs_units] $values] \
         [transistor s3 cs_bottom vdd dac_side $values S3] \
+        [transistor s3x cs_bottom vss cs_bottom $values S3x] \
         [transistor s3d dac_side vdd dac $values S3] \
         ".ends summing_p2" ""
-    lappend lines "* summing node in p1" ".subckt summing_p1 sum top vss" \
-        [transistor s4 top vss sum $values S4] ".ends summing_p1" ""
+    lappend lines "* summing node in p1" ".subckt summing_p1 sum top vdd vss" \
+        [transistor s4 top vss sum $values S4] \
+        [transistor s4x sum vdd sum $values S4x] ".ends summing_p1" ""
 
     set sense [mim sense vcmfb out [dict get $values sense] $values]
     lappend lines "* output in p2" ".subckt load_p2 out vcmfb dac vcmo vss" {*}$sense \
@@ -238,7 +246,7 @@ proc gopsat::bench::dcgain::deck {context form} {
     # and placed between the summing node and the OTA's gate. The copies
     # share the mid point's levels, so their operating point is its own.
     foreach phase {p2 p1} {
-        set summing [dict get {p2 "dac vdd 0 summing_p2" p1 "top 0 summing_p1"} $phase]
+        set summing [dict get {p2 "dac vdd 0 summing_p2" p1 "top vdd 0 summing_p1"} $phase]
         set load [dict get {p2 "vcmfb_loop dac vcmo 0 load_p2" p1 "vcmfb_loop hold vdd 0 load_p1"} $phase]
         foreach copy {v i} {
             set tag ${phase}_$copy
