@@ -29,10 +29,30 @@ proc deck_value {expression {extra {}}} {
     expr [regsub -all {([a-z]+)} $expression {$\1}]
 }
 
+# Design values as bench-context lists them, read from the sizes file apart
+# from the tool's own reader. Cs2 is given in farads and placed in whole
+# units, and int2's switch is a copy of the S1 finger.
+proc design_values {} {
+    set rows [dict create]
+    foreach line [split [gopsat::ngspice::read_file $::sizes_path] \n] {
+        set fields [split $line \t]
+        if {[llength $fields] == 6} {
+            dict set rows [lrange $fields 0 2] [lindex $fields 3]
+        }
+    }
+    lassign [split [dict get $rows {loop a1 ratio}] /] top bottom
+    set full [dict get $rows {levels full_scale value}]
+    list [expr {double($top) / $bottom}] [dict get $rows {cap cs units}] [dict get $rows {cap ci units}] $full \
+        [format %.4f [expr {[dict get $rows {loop peak_tone value}] * $full}]] \
+        [expr {round([dict get $rows {cap cs2 value}] / [dict get $rows {cap unit c}])}] \
+        [dict get $rows [list switch [dict get $rows {switch int2 copy}] fingers]] \
+        [format %.3g [dict get $rows {clock period value}]]
+}
+
 test bench-context {the design values come from the sizes file} -body {
     dict with context {}
     list $a1 $cs_units $ci_units $full_scale [format %.4f $peak] $cs2_units $int2_fingers [format %.3g $period]
-} -result {0.25 12 48 0.276 0.1871 6 4 2.5e-08}
+} -result [design_values]
 
 test bench-context-a1 {an a1 that is not a ratio of whole numbers names the file} -body {
     gopsat::bench::context [sizes_replaced {^loop\ta1\tratio\t1/4} "loop\ta1\tratio\tquarter"]
@@ -79,12 +99,12 @@ test bench-staircase {each value holds through its cycle and changes over one ed
     gopsat::bench::staircase vd d {0 1.2 0} 0.5
 } -result {vd d 0 pwl(0 0 {start+2.5*half} 0 {start+2.5*half+edge} 1.2 {start+4.5*half} 1.2 {start+4.5*half+edge} 0)}
 
-test bench-int2-load {int2's branch has Cs2 of six units and switches of the S1 finger on both outputs} -body {
+test bench-int2-load {int2's branch has Cs2 of eight units and switches of the S1 finger on both outputs} -body {
     set text [join [gopsat::bench::int2_load $context] \n]
     list [regexp -all {sky130_fd_pr__nfet_03v3_nvt W=2 L=0.5 nf=1 m=4} $text] \
         [regexp -inline {sky130_fd_pr__cap_mim_m3_1 \S+ \S+ m=\d+} $text] \
         [regexp -all -line {^xint2[pn] out[pn] int2dac[pn] hold2 sum2 p1 p1e p2 0 int2load$} $text]
-} -result {4 {{sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m=6}} 2}
+} -result {4 {{sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m=8}} 2}
 
 test bench-title {the title line names the generator and the sizes file} -body {
     gopsat::bench::title demo_short.spice "a demonstration" $context

@@ -170,7 +170,7 @@ test bench_coef-states {fitted steps start from zero and the output stays inside
         set largest [expr {max($largest, abs($state) * $fs)}]
     }
     list [lsort -unique $starts] [format %.4g $largest] [expr {$largest < [dict get $context peak]}]
-} -result {0 0.138 1}
+} -result [list 0 [format %.4g [expr {2 * $a1 * $fs}]] 1]
 
 # Inputs must change while S1 is open (p2), decisions and int2's DAC level
 # while S3 and int2's p2 switch are open (p1).
@@ -352,7 +352,7 @@ test bench_coef-data-level {an input that differs from the schedule is named} -b
     set text [gopsat::ngspice::read_file [lindex $paths 0]]
     gopsat::ngspice::write_file [lindex $paths 0] [regsub -line {^12\t0.666667\t} $text "12\t0.5\t"]
     fit_error $paths
-} -match glob -result {*coef.txt: input of cycle 12 is 0.184* V, where *coef.tsv gives 0.5 of 0.276 V}
+} -match glob -result {*coef.txt: input of cycle 12 is 0.1646* V, where *coef.tsv gives 0.5 of 0.247 V}
 
 test bench_coef-data-decision {a decision that differs from the schedule is named} -body {
     set paths [synthetic [scratch] [lines_of 0 0]]
@@ -394,9 +394,9 @@ test bench_coef-post {gopsat post coef prints the figures of the run folder} -se
 } -cleanup {
     unset -nocomplain ::env(SIGNOFF_DIR)
     array set ::env $saved
-} -result {err_pct = -0.512319
+} -result {err_pct = -0.554858
 err_in_pct = -0.4
-err_dac_pct = -0.512319
+err_dac_pct = -0.554858
 err_high_pct = -0.4
 err_low_pct = 0.1
 k_high = 0.249
@@ -429,16 +429,17 @@ test bench_coef-post-no-folder {without a data file or SIGNOFF_DIR the post fail
 # Stand-in int1 of ideal elements with gain A and Cin on each summing node.
 # Charge conservation on the summing node gives the step Cs/Ci (Vin - Vdac)
 # / (1 + x) with x = (1 + (Cs + Cin)/Ci)/A, so the error is -x/(1 + x),
-# about -(1 + (Cs + Cin)/Ci)/A. A = 100 and Cin = Cs make it -1.478 %.
+# about -(1 + (Cs + Cin)/Ci)/A. A = 100 and Cin = Cs make it -1.478 %
+# at Ci = 4 Cs.
 test bench_coef-finite-gain {the short deck reads a finite gain as the hand calculation} -body {
     set gain 100
-    set cin 600e-15
-    set cs [expr {[dict get $context cs_units] * 50e-15}]
-    set ci [expr {[dict get $context ci_units] * 50e-15}]
+    set cs [expr {[dict get $context cs_units] * [dict get $context unit]}]
+    set ci [expr {[dict get $context ci_units] * [dict get $context unit]}]
+    set cin $cs
     set x [expr {(1 + ($cs + $cin) / $ci) / $gain}]
     set expected [expr {-100 * $x / (1 + $x)}]
     set figures [coef_run stand-in [list [file join $cases int1_gain.spice]] \
-        ".param standin_gain=$gain standin_cin=$cin\n"]
+        ".param standin_gain=$gain standin_cin=$cin standin_cs=$cs standin_ci=$ci\n"]
     set outside {}
     foreach key {err err_in err_dac err_high err_low} {
         set ratio [expr {[dict get $figures $key] / $expected}]

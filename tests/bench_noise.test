@@ -196,7 +196,8 @@ test noise-figures-parts {each part is its variance over OSR, the OTA part acros
             ota_loop_pa} {
         format %.4g [dict get $figures $name]
     }
-} -result {47.43 15.81 27.39 27.39 27.39 38.73 15.81 29.38 3.707 1.718 8.246 6.819 6.325}
+} -result [list 47.43 15.81 27.39 27.39 27.39 38.73 15.81 [format %.4g [expr {1e6 * sqrt(4 * $kt / ($cs * 32))}]] \
+    3.707 1.718 8.246 6.819 6.325]
 
 test noise-figures-beside {static and summing-node parts ten times larger leave the sum alone} -body {
     lassign [parts 50e-6] amplifier switches clocked

@@ -295,12 +295,12 @@ test settle-schedule-starts {five starts each way in the short form and nine in 
 # Timing
 # ------------------------------------------------------------------------------
 
-test settle-timing {windows of 11.55 ns in the measured cycle, band of 138 uV, common mode over the last ns} -body {
+test settle-timing {windows of 11.55 ns in the measured cycle, band of 123.5 uV, common mode over the last ns} -body {
     lmap name {p1 p1_end p2 p2_end cm cycle_end stretched_p1_end stretched_p2_end band} {
         set value [dict get $timing $name]
         format %.4f [expr {$name eq "band" ? $value * 1e6 : $value * 1e9}]
     }
-} -result {51.0130 62.5630 63.5130 75.0630 74.0630 76.0130 550.0630 1050.0630 138.0000}
+} -result {51.0130 62.5630 63.5130 75.0630 74.0630 76.0130 550.0630 1050.0630 123.5000}
 
 # ------------------------------------------------------------------------------
 # Settling times
@@ -349,7 +349,7 @@ test settle-never-left {an output that never leaves the band gives 0} -body {
 # The window ends 1.5 bands (p1) and 0.5 bands (p2) over the references.
 test settle-levels {references and window-end levels in mV} -body {
     pick [run_case [clocked_points {0.5 100 11.45 2 11.85 0} [p2_entering 11.45]]] {ref_p1_mv out_p1_mv ref_p2_mv out_p2_mv}
-} -result {-188.0000 -187.7930 -50.0000 -49.9310}
+} -result {-188.0000 -187.8148 -64.5000 -64.4382}
 
 # v = step (1 - exp(-t/tau)) from the p2 edge enters a band of 1e-3 of the
 # step at tau ln(1000), 6.9078 ns for tau = 1 ns.
@@ -387,14 +387,14 @@ test settle-worst-start {the slower start gives ts and its levels, in both order
     lmap order [list $starts [lreverse $starts]] {
         pick [run_starts $order] {ts_ns ts_from_mv ts_to_mv ref_p2_mv}
     }
-} -result {{9.0000 -188.0000 -50.0000 -50.0000} {9.0000 -188.0000 -50.0000 -50.0000}}
+} -result {{9.0000 -188.0000 -64.5000 -64.5000} {9.0000 -188.0000 -64.5000 -64.5000}}
 
 test settle-worst-start-down {the slower start gives ts and its levels where it steps down, in both orders} -body {
     set starts [two_starts {4 7} {4 9}]
     lmap order [list $starts [lreverse $starts]] {
         pick [run_starts $order] {ts_ns ts_from_mv ts_to_mv ref_p2_mv}
     }
-} -result {{9.0000 100.0000 -38.0000 -38.0000} {9.0000 100.0000 -38.0000 -38.0000}}
+} -result {{9.0000 100.0000 -23.5000 -23.5000} {9.0000 100.0000 -23.5000 -23.5000}}
 
 # p1 enters at 0.5 + 0.99 (offset - 0.5) ns
 test settle-worst-phases {ts_p1 and ts_p2 each take their own worst start, in both orders} -body {
@@ -598,11 +598,11 @@ test settle-time-back {a time that falls names the file and line} -body {
 
 test settle-time-repeated {a time printed twice keeps the later sample, and the figures stand} -body {
     set folder [good_case]
-    set before [measure $folder]
+    set first [measure $folder]
     set path [file join $folder settle_clocked_0.txt]
     set lines [split [gopsat::ngspice::read_file $path] \n]
     gopsat::ngspice::write_file $path [join [linsert $lines 2 [lindex $lines 2]] \n]
-    expr {[measure $folder] eq $before}
+    expr {[measure $folder] eq $first}
 } -result 1
 
 test settle-no-vout {a file without the vout column names it} -body {
@@ -623,7 +623,7 @@ test settle-other-start {a run that starts away from the schedule's state names 
 
 test settle-other-step {a stretched run that steps the other way names both files} -body {
     measure_error [run_case [clocked_points {} {6 0}] [stretched_points $before [expr {$before - $step}]]]
-} -match glob -result {*/settle_stretched_0.txt: the measured cycle steps by -138.000 mV, where */settle.tsv gives 138.000 mV for start 0}
+} -match glob -result {*/settle_stretched_0.txt: the measured cycle steps by -123.500 mV, where */settle.tsv gives 123.500 mV for start 0}
 
 # ------------------------------------------------------------------------------
 # Bad schedules
@@ -682,11 +682,11 @@ test settle-post-folder {gopsat post settle prints name = value lines for a sche
 ts_p1_ns     = 8.4200
 ts_p2_ns     = 5.9940
 ts_from_mv   = -188.0000
-ts_to_mv     = -50.0000
+ts_to_mv     = -64.5000
 ref_p1_mv    = -188.0000
 out_p1_mv    = -188.0000
-ref_p2_mv    = -50.0000
-out_p2_mv    = -50.0000
+ref_p2_mv    = -64.5000
+out_p2_mv    = -64.5000
 vocm_err_mv  = 0.0000
 vocm_low_mv  = 0.0000
 vocm_high_mv = 0.0000

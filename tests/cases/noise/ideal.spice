@@ -24,7 +24,7 @@ rbias ibias vss 10k noisy=0
 * a resistor that its gate turns on smoothly; ngspice's own switch stays
 * open in an ac analysis.
 .subckt int1 vinp vinn outp outn refp refn d db vcmi vcmo ibias p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss
-.param cs = 600.0012f ci = 2400.0048f sampling = 1667 integrating = 1111
+.param cs = 750.0015f ci = 3000.006f sampling = 1667 integrating = 1111
 r1p vinp bpp r={1/(1/(sampling*(1+exp(-(v(p1,vss)-0.6)/0.02)))+1e-12)}
 r2p tpp vcmi r={1/(1/(sampling*(1+exp(-(v(p1e,vss)-0.6)/0.02)))+1e-12)}
 r3p bpp dacp r={1/(1/(integrating*(1+exp(-(v(p2,vss)-0.6)/0.02)))+1e-12)}
