@@ -596,14 +596,22 @@ test settle-time-back {a time that falls names the file and line} -body {
     measure_error $folder
 } -match glob -result {*/settle_clocked_0.txt:4: time 0.000 ns falls}
 
+# The earlier copy of the repeated time holds an output 50 mV off, which
+# the start check would refuse if that copy were kept.
 test settle-time-repeated {a time printed twice keeps the later sample, and the figures stand} -body {
     set folder [good_case]
     set first [measure $folder]
     set path [file join $folder settle_clocked_0.txt]
     set lines [split [gopsat::ngspice::read_file $path] \n]
-    gopsat::ngspice::write_file $path [join [linsert $lines 2 [lindex $lines 2]] \n]
-    expr {[measure $folder] eq $first}
-} -result 1
+    set row [regexp -all -inline {\S+} [lindex $lines 1]]
+    set earlier [lreplace $row 1 1 [expr {[lindex $row 1] + 0.05}]]
+    gopsat::ngspice::write_file $path [join [linsert $lines 1 " [join $earlier { }] "] \n]
+    set kept [measure $folder]
+
+    # the same copy alone, as the only sample at that time
+    gopsat::ngspice::write_file $path [join [lreplace $lines 1 1 " [join $earlier { }] "] \n]
+    list [expr {$kept eq $first}] [catch {measure $folder}]
+} -result {1 1}
 
 test settle-no-vout {a file without the vout column names it} -body {
     set folder [good_case]
