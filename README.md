@@ -37,7 +37,12 @@ sizing on its own. `make views` writes the netlists and benches under
 `.ci/run` runs it before the tests. `gopsat compare --values FILE` sets the
 predicted rows against the values of a sign-off run
 (`build/signoff/int1/spec/values.csv`) and exits 1 when one lies more than
-30 % from its prediction.
+30 % from its prediction. `gopsat calibrate` writes the calibration table
+`design/int1.calibration.tsv`, the settle bench's figure against the
+sizing's prediction per corner, from such a run, and the sizing reads only
+that table. `gopsat calibration check` runs after the sign-off in `.ci/run`
+and fails when a fresh figure or the current prediction lies more than 5 %
+from the table.
 
 ## 2. Tools
 
