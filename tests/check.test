@@ -146,7 +146,7 @@ test case-committed {the committed cases read against the locked limits, and eve
     set misses [file join $folder misses.tsv]
     list [llength $ids] [lsort -unique $tolerances] \
         [gopsat::check::match_misses $misses [gopsat::check::read_misses $misses] $committed]
-} -result {48 {0.1 0.3} {}}
+} -result {66 {0.02 0.03 0.1 0.3} {}}
 
 # ------------------------------------------------------------------------------
 # Tolerance and worst point

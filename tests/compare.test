@@ -55,6 +55,30 @@ proc row_verdict {row} {
 # Rows of the recorded run
 # ------------------------------------------------------------------------------
 
+# The recorded run must be of the committed design, or the rows below
+# compare its predictions with another design's figures. The calibration
+# table names the sign-off run that the sizing was held to, and its settle
+# figures are that run's, so the values file must give the same within the
+# calibration's own tolerance.
+test compare-fixture-run {the recorded run's settle figures are those of the calibration table's run} -body {
+    set held [gopsat::calibration::read [file join $gopsat::root design int1.calibration.tsv]]
+    set measured [gopsat::compare::read_measured $values_path]
+    set misses {}
+    dict for {corner figures} $held {
+        set entry [dict get $figures settle.ts_ns]
+        if {![dict exists $measured [list settle $corner]]} {
+            lappend misses "$corner not measured"
+            continue
+        }
+        set ratio [expr {[dict get $measured [list settle $corner]] / [dict get $entry measured]}]
+        if {![gopsat::calibration::within $ratio]} {
+            lappend misses [format "%s %.4g against %.4g ns of the %s, ratio %.4f" $corner \
+                [dict get $measured [list settle $corner]] [dict get $entry measured] [dict get $entry run] $ratio]
+        }
+    }
+    expr {[llength $misses] ? [join $misses "; "] : "same run"}
+} -result {same run}
+
 foreach row {ota_gain settle settle_p1 coef noise current} {
     test compare-$row "the measured $row lies within the tolerance of its prediction at every corner" \
         -body [list row_verdict $row] -result within

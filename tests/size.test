@@ -200,13 +200,20 @@ test size-better-current {past the current target the OTA of less current wins, 
 
 # Cs from the noise budget. At ff_hv the MIM is at its low corner:
 # 1.77994e-15 F/um2 x 4.85^2 um2 + 4.92949e-17 F/um x 19.4 um = 42.82 fF a
-# unit. The kT/C share is 0.36 x (53 uV)^2 = 1.0112e-9 V2, so
-# Cs = 4 k 300.15 K / (32 x 1.0112e-9 V2) = 0.5122 pF, or 11.96 units.
+# unit. With the targets' kT/C share of 0.3, 0.3 x (53 uV)^2 = 8.427e-10 V2,
+# so Cs = 4 k 300.15 K / (32 x 8.427e-10 V2) = 0.6147 pF, or 14.35 units.
+# The share, noise target and OSR are taken from the targets.
 test size-cs-hand {Cs from the noise budget agrees with the hand calculation within 1 %} -body {
     set design [gopsat::size::load $targets]
     set cs [gopsat::size::sampling_cap $design {4.85 4.85}]
-    list [dict get $cs corner] [expr {abs([dict get $cs exact] / 11.96 - 1) < 0.01}] [dict get $cs units]
-} -result {ff_hv 1 12}
+    set unit [expr {1.77994e-15 * 4.85 * 4.85 + 4.92949e-17 * 19.4}]
+    set share [expr {[dict get $design targets noise_share] * pow([dict get $design targets noise_most], 2)}]
+    set hand [expr {4 * 1.380649e-23 * 300.15 / ([dict get $design targets osr] * $share) / $unit}]
+    set ratio [expr {[dict get $cs exact] / $hand}]
+    list [dict get $cs corner] \
+        [expr {abs($ratio - 1) < 0.01 ? "within" : "ratio [format %.4f $ratio] to $hand units"}] \
+        [expr {[dict get $cs units] == int(ceil($hand)) ? "whole" : "[dict get $cs units] units"}]
+} -result {ff_hv within whole}
 
 # One-pole settling: no slewing when the step is inside the linear range,
 # so the time is tau ln(1/band). A step of 0.2 V with an edge of 0.05 V
@@ -285,6 +292,70 @@ test size-a1-least {a full scale floor just past what a1 = 1/2 reaches moves to 
     set picks
 } -result {1/2 1/3}
 
+# Full scale and vcmo at ss_lv, 1.08 V and 27 C. Under the output the sink
+# takes 2/9 + 0.05 = 0.2722 V and the NMOS cascode max(2/20, 4 kT/q) + 0.05
+# = 0.1535 V, over it the PMOS cascode 2/12 + 0.05 = 0.2167 V and the load
+# 2/10 + 0.05 = 0.25 V, so the output runs from 0.4257 to 0.6133 V. Less
+# 10 mV at each end, 0.1677 V over the loop's peak of 0.6778 gives 0.247 V,
+# and the centre, 0.5195 V, is 0.481 of VDD.
+test size-scale-hand {full scale and vcmo agree with the hand calculation and the sizes file} -body {
+    set design [gopsat::size::load $targets]
+    set goals [dict get $design targets]
+    set scale [gopsat::size::scale $design]
+    set vdd [dict get $design corners ss_lv vdd]
+    set margin [dict get $goals vds_margin]
+    set thermal [expr {4 * 1.380649e-23 * 300.15 / 1.602176634e-19}]
+    set low [expr {2.0 / [dict get $goals gm_id_sink] + $margin
+        + max(2.0 / [dict get $goals gm_id_ncascode], $thermal) + $margin}]
+    set high [expr {$vdd - 2.0 / [dict get $goals gm_id_pcascode] - $margin
+        - 2.0 / [dict get $goals gm_id_load] - $margin}]
+    set usable [expr {$high - $low - 2 * [dict get $goals cm_window]}]
+    set full [expr {floor(1000 * $usable / [dict get $scale tone_peak]) / 1000.0}]
+    set vcmo [expr {round(1000 * ($low + $high) / (2 * $vdd)) / 1000.0}]
+    set sizes [gopsat::netlist::read_sizes [file join $gopsat::root design int1.sizes.tsv]]
+    list [expr {[dict get $scale full_scale] == $full ? "full scale" : "[dict get $scale full_scale] against $full V"}] \
+        [expr {[dict get $scale vcmo] == $vcmo ? "vcmo" : "[dict get $scale vcmo] against $vcmo"}] \
+        [expr {[dict get $sizes {levels full_scale value}] == $full && [dict get $sizes {levels vcmo value}] == $vcmo}]
+} -result {{full scale} vcmo 1}
+
+# vcmi where S4 closes. With Cs = 1, Cin = 0.5 and Ci = 4 in series with
+# CL = 2, the summing node falls by FS / (1 + 0.5 + 4/3) = 0.353 FS, and with
+# Cin = 1.5 by FS / (1 + 1.5 + 4/3) = 0.261 FS. The greater, 0.0872 V at
+# FS = 0.247 V, and 50 mV of margin round up to 0.14 V in either order.
+# Without loads the output is held and the step is FS a1/(a1 + 1).
+test size-vcmi-hand {vcmi takes the greater closing step in either order, and the held step without loads} -body {
+    set design [gopsat::size::load $targets]
+    set full 0.247
+    set small [dict create cs 1.0 ci 4.0 cin 0.5 cl 2.0]
+    set large [dict create cs 1.0 ci 4.0 cin 1.5 cl 2.0]
+    set found {}
+    foreach loads [list [dict create tt $small ss_lv $large] [dict create tt $large ss_lv $small] {}] {
+        set common [gopsat::size::input_common_mode $design 13 $full 1/4 $loads]
+        lappend found [format "%s %.4f %.2f" [dict get $common where] [dict get $common drop] [dict get $common vcmi]]
+    }
+    set found
+} -result {{tt 0.0872 0.14} {ss_lv 0.0872 0.14} {held 0.0494 0.10}}
+
+# The tail keeps its saturation voltage and margin under VDD, so vcmi may
+# rise to VDD less those and the input pair's VSG. A step that puts vcmi
+# one 10 mV step over that bound fails, one under it does not.
+test size-vcmi-tail {a vcmi just over what the tail allows fails, one just under it does not} -body {
+    set design [gopsat::size::load $targets]
+    set full 0.247
+    set high [dict get [gopsat::size::input_common_mode $design 13 $full 1/4] high]
+    set found {}
+    foreach vcmi [list [expr {floor(100 * $high) / 100.0}] [expr {ceil(100 * $high) / 100.0}]] {
+        # Cs = 1 and Ci in series with a negligible load, so the step is
+        # FS / (1 + Cin), 5 mV under what rounds up to this vcmi
+        set drop [expr {$vcmi - 0.05 - 0.005}]
+        set load [dict create cs 1.0 ci 1.0 cin [expr {$full / $drop - 1}] cl 1e-30]
+        set code [catch {gopsat::size::input_common_mode $design 13 $full 1/4 [dict create ss_lv $load]} common]
+        lappend found [expr {$code ? [string match "size: input common mode cannot be met at ss_lv, best *" $common]
+            : [format %.2f [dict get $common vcmi]] == [format %.2f $vcmi]}] $code
+    }
+    set found
+} -result {1 0 1 1}
+
 # one whole run into a scratch folder, shared by the tests that need it
 proc sized {} {
     if {![info exists ::sized]} {
@@ -303,7 +374,7 @@ test size-switch-order {the switch type of least gate area does not depend on th
         dict set design a1 [dict get $result scale a1]
         set switches [gopsat::size::switches $design [dict get $result caps] \
             [dict get $result scale full_scale] [dict get $result switches vcmi] \
-            [dict get $result scale swing span] [dict get $result timing]]
+            [dict get $result scale usable] [dict get $result scale vcmo] [dict get $result timing]]
         lappend picks [lmap position {S1 S2 S3 S4} {
             list [dict get $switches $position type] [dict get $switches $position fingers]
         }]
@@ -346,13 +417,16 @@ test size-phase-margin-worse {the loop of higher unity-gain frequency sets the m
     }
 } -result {{2e+08 45.006} {2e+08 45.006}}
 
-# an OTA whose figures meet settle and noise everywhere, with the margins given
+# an OTA whose figures meet settle, noise and the static common-mode error
+# everywhere, with the margins given
 proc margin_ota {margins} {
     set figures [dict create]
+    set common [dict create]
     foreach corner {tt ss_lv ff_hv} margin $margins {
         dict set figures $corner [dict create ts_p2 5e-9 ts_p1 5e-9 noise 40e-6 phase_margin $margin]
+        dict set common $corner 0.001
     }
-    dict create figures $figures
+    dict create figures $figures cm_full $common
 }
 
 test size-phase-margin-short {a margin just under the target, at any corner, is the shortfall; one just over is not} -body {
@@ -381,8 +455,9 @@ test size-phase-margin-long-cascode {a 2 um NMOS cascode falls short of the marg
     set timing [gopsat::size::timing [dict get $design targets]]
     set common [gopsat::size::input_common_mode $design 12 [dict get $scale full_scale] [dict get $scale ratio]]
     dict set design a1 [dict get $scale a1]
+    dict set design window [dict get $timing integrate]
     set switches [gopsat::size::switches $design $caps [dict get $scale full_scale] [dict get $common vcmi] \
-        [dict get $scale swing span] $timing]
+        [dict get $scale usable] [dict get $scale vcmo] $timing]
     dict set switches vcmi [dict get $common vcmi]
     set plan [gopsat::size::plan $design 12 2 2 0.35]
     set margins {}
