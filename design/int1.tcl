@@ -48,9 +48,9 @@ target int2_switch       S1             -
 # Design margins, each at its worst corner
 # ------------------------------------------------------------------------------
 
-# The gain model reads 0.2 to 1.4 dB under the dcgain bench, so 49 dB
-# predicted keeps about 3 dB over the row at the output's extremes, where
-# the cascodes sit at their drops.
+# The gain model reads 1.0 to 3.2 dB under the dcgain bench, so 49 dB
+# predicted keeps at least 3 dB over the row at the output's extremes,
+# where the cascodes sit at their drops.
 target gain_least         49            dB
 
 # The settle bench's worst start, as the calibration table scales the

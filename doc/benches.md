@@ -25,15 +25,17 @@ The p side samples vinp on Cs, and its summing node (sump) is the OTA's inn,
 so Ci of the p side closes the loop from outp. d puts refp on the p side in
 p2, so the output steps by a1 ((vinp - vinn) - Vdac) with Vdac = +FS for d
 high. S3 is a p2 switch in series with a d switch to one reference and a db
-switch to the other. The CMFB's refresh capacitors join the output and vcmfb
-in p1 and are charged between vcmo and the sink bias (ibias) in p2. The
-complementary clock ports are not used by the NMOS switches of this sizing.
+switch to the other. S3's and S4's half-size dummies sit on p2b and p2eb,
+and the CMFB's two-finger dummy on p1b. The CMFB's refresh capacitors join
+the output and vcmfb in p1 and are charged between vcmo and the sink bias
+(ibias, the gate of the cascoded vbn diode) in p2. vcmo is a share of VDD
+(0.481), the benches' `{vcmo*vdd}`, and the outputs start there.
 
 Each bench is a signoff deck with a title line, fed from {vdd}, whose
 figures are printed as `name = value`. The short forms run in CI, and the
 long forms (finer steps, more points or cycles) run with `make spec-long`.
 Every int1 bench carries int2's input branch on both outputs as int2 will
-build it: Cs2 of six kit MIM units with 20 fF of wiring, whose bottom plate
+build it: Cs2 of eight kit MIM units with 20 fF of wiring, whose bottom plate
 samples int1's output in p1 and goes to int2's DAC level in p2, opposite to
 int1's output, and whose top plate is held by a p1e switch and taken to
 int2's summing node in p2. Its switches are four native fingers of the S1
@@ -101,116 +103,82 @@ figure errs high.
 
 ## 3. Results
 
-The figures come from the sign-off run of section 4, on the schematic
-netlists. The rows are given in the following table with their limits.
-The settle, coef, cm_error, summing_floor and headroom rows are missed on
-the schematic, and every row stays in `signoff/pending` until int1 and the
-OTA are laid out and judged on their extracted netlists.
+The figures come from the sign-off run of 2026-12-25 at 21:38 UTC, on the
+schematic netlists of the re-sized int1. The rows are given in the
+following table with their limits. The cm_error and headroom rows are
+missed on the schematic, and every row stays in `signoff/pending` until
+int1 and the OTA are laid out and judged on their extracted netlists.
 
 | Row | Figure | Limit | tt | ss_lv | ff_hv |
 |---|---|---|---|---|---|
-| ota_gain | dcgain.gain_db (dB) | 46 min | 52.52 | 52.37 | 51.41 |
-| settle | settle.ts_ns (ns) | 11 max | 11.24 | 25 | 9.84 |
-| settle_p1 | settle.ts_p1_ns (ns) | 11.55 max | 7.44 | 8.11 | 6.88 |
-| coef | coef.err_pct (%) | -2 to 2 | -1.131 | -0.564 | -2.321 |
-| noise | noise.vn_uvrms (uVrms) | 60 max | 41.61 | 39.91 | 48.96 |
-| current | supply.idd_ua (uA) | 600 max | 298.6 | 286.2 | 307.9 |
-| loop_p1 | dcgain.pm_p1_deg (degrees) | 60 min | 77.2 | 79.5 | 75.7 |
-| loop_p2 | dcgain.pm_p2_deg (degrees) | 60 min | 79.7 | 81.7 | 78.5 |
-| cm_error | settle.vocm_err_mv (mV) | -10 to 10 | +45.4 | +14.6 | +70.9 |
-| summing_floor | settle.vsum_min_mv (mV) | 50 min | -358.6 | -360.1 | -362.1 |
-| headroom | dcgain.vds_margin_mv (mV) | 50 min | -25.7 | -6.5 | -61.3 |
+| ota_gain | dcgain.gain_db (dB) | 46 min | 52.85 | 50.77 | 53.15 |
+| settle | settle.ts_ns (ns) | 11 max | 7.68 | 9.49 | 7.55 |
+| settle_p1 | settle.ts_p1_ns (ns) | 11.55 max | 6.44 | 7.81 | 5.60 |
+| coef | coef.err_pct (%) | -2 to 2 | -0.401 | -0.396 | -0.507 |
+| noise | noise.vn_uvrms (uVrms) | 60 max | 40.72 | 37.48 | 45.01 |
+| current | supply.idd_ua (uA) | 600 max | 326.7 | 316.2 | 337.2 |
+| loop_p1 | dcgain.pm_p1_deg (degrees) | 60 min | 77.5 | 79.1 | 76.5 |
+| loop_p2 | dcgain.pm_p2_deg (degrees) | 60 min | 79.1 | 80.8 | 78.1 |
+| cm_error | settle.vocm_err_mv (mV) | -10 to 10 | +19.9 | +12.6 | +29.0 |
+| summing_floor | settle.vsum_min_mv (mV) | 50 min | 102.3 | 89.6 | 90.9 |
+| headroom | dcgain.vds_margin_mv (mV) | 50 min | 45.1 | 32.0 | 53.5 |
 
 settle_p1, the loop rows, cm_error, summing_floor and headroom are the
 design's own, held in `signoff/int1.toml` beside the specification's rows,
-because signoff's goals see only a run's own figures. The lowest gain sits
-at the peak states, 0.4 dB (ff_hv) to 1.1 dB (ss_lv) under the gain at
-zero. The p1 loop is the worse one at every corner, at 141 to 152 MHz.
+because signoff's goals see only a run's own figures. Settle at ss_lv is
+held at 10 ns or less through the calibration table of the sizing
+datasheet, and the worst start is a step that ends at a peak at every
+corner.
 
-The settle time rises with the distance of the step's end from zero, so
-the worst start is a step that ends at a peak (49 to 187 mV at tt, -49 to
--187 mV at ff_hv). The step from the negative peak that the bench took
-before reads 8.96 ns at tt, and the step from -69 to +69 mV 9.78 ns. At
-ss_lv the four steps that end at 128 and 187 mV either way are still 0.1
-to 0.24 mV off the stretched run at the end of the window, on a tail of 2
-to 3 ns, against a band of 0.138 mV, so the row reads 25 ns. The p2 time
-sets ts at every corner.
+The coef bench's DAC path is the worse at every corner, -0.40, -0.40 and
+-0.51 % at tt, ss_lv and ff_hv against -0.23, -0.32 and -0.22 % for the
+input path. S3's dummy took most of the DAC path's error, which read
+-1.13 to -2.32 % before.
 
-The coef bench's DAC path is the worse at every corner. Its error is
--1.13, -0.56 and -2.32 % at tt, ss_lv and ff_hv, against -0.13, -0.10 and
--0.32 % for the input path, so the row misses at ff_hv. The decisions' c
-lie 1.4 (tt) to 2.9 mV (ff_hv) apart, and their mean, the offset, is under
-0.11 mV.
+The output common mode sits +19.9, +12.6 and +29.0 mV off vcmo in the
+last 1 ns before p2e falls, on the worst start, a step that ends at a
+peak. The dcgain bench's static balance of the CMFB gives +6.8, +3.7 and
++10.3 mV, and the supply bench's small steps read -1.5 to +2.8 mV in
+variant runs of 2026-12-25. The rest moves with the output's level: the
+SC CMFB moves vcmfb one for one with the common mode, so the part of the
+sink current that changes with the output's level is left as a
+common-mode error. Over the cycle the common mode moves from -59 to
++41 mV at tt.
 
-The output common mode sits +45.4, +14.6 and +70.9 mV off vcmo in the
-last 1 ns before p2e falls, and it grows with the step's end (+38.7 mV for
-the step from the negative peak at tt). The dcgain bench's static balance
-of the CMFB gives +18.6, -27.8 and +51.1 mV, so the clocked circuit adds
-20 to 42 mV to the static balance. Over the cycle the common
-mode moves from -128 to +138 mV at tt.
+The lowest summing node or Cs top plate sits 90 to 102 mV above ground.
+S4's half-size dummy on p2eb takes back the charge that S4 left on the
+summing node where p2e falls, and S3's dummy on p2b the charge that S3
+left on the floating bottom plate where p2 falls, which had pulled the top
+plates to -360 mV.
 
-The summing nodes alone reach -16.7, -9.4 and -30.1 mV after p2e falls.
-The lowest node is a Cs top plate, which falls to about -360 mV at every
-corner, 25 ps after p2 falls at tt. S4 has opened 0.4 ns before, so both
-plates of Cs float when S3 opens, and S3's channel charge moves them
-together. The schematic holds no junction capacitance on these nodes, so
-the extracted swing is expected to be smaller, but the lvt S2 and S4 see
-a VGS of about 0.36 V there.
-
-The least VDS - VDSAT lies in the vcmfb fingers at tt and ff_hv and in the
-sinks at ss_lv. The least of each kind of device is given in the
-following table, in mV.
+The least VDS - VDSAT lies in the PMOS loads at every corner. The least of
+each kind of device is given in the following table, in mV.
 
 | Device | tt | ss_lv | ff_hv |
 |---|---|---|---|
-| tail | 371.9 | 176.5 | 567.0 |
-| sinks on the bias | -9.9 | -6.5 | -12.9 |
-| sink fingers on vcmfb | -25.7 | 16.7 | -61.3 |
-| PMOS loads | -19.8 | -3.7 | -34.7 |
-| NMOS cascodes | 216.7 | 105.2 | 315.9 |
-| PMOS cascodes | 114.8 | 102.5 | 139.7 |
+| tail | 323.5 | 123.2 | 520.5 |
+| sinks on the bias | 70.7 | 63.5 | 66.4 |
+| sink fingers on vcmfb | 65.0 | 59.9 | 55.6 |
+| PMOS loads | 45.1 | 32.0 | 53.5 |
+| NMOS cascodes | 107.7 | 51.3 | 176.2 |
+| PMOS cascodes | 72.7 | 43.0 | 103.1 |
 
-The long forms of three benches were run once at each corner with
-`signoff sim signoff/int1.toml BENCH --corner C --schematic -D form=long`
-(2026-12-25, 17:48 to 17:59 UTC), and their rows are given in the
-following table. The long form of the noise bench takes about 40 minutes a
-corner and was not run, and the supply bench's long form was not run
-again, because its deck did not change.
-
-| Row | tt | ss_lv | ff_hv |
-|---|---|---|---|
-| ota_gain (dB), eleven points with the common mode 30 mV either side | 52.27 | 52.07 | 51.20 |
-| settle (ns), nine starts each way | 11.37 | 25 | 9.92 |
-| settle_p1 (ns) | 7.40 | 8.12 | 7.10 |
-| coef (%) | -1.043 | -0.489 | -2.314 |
+At ss_lv the loads keep a VSD of 241 mV against 209 mV of VDSAT, where
+the plan gives 250 and 200 mV, and the PMOS cascodes sit at 43 mV, so the
+PMOS side of the stack is about 25 mV short of the plan at that corner.
 
 The parts of the noise figure are given in the following table, in uVrms.
 
 | Part | tt | ss_lv | ff_hv |
 |---|---|---|---|
-| switches in p1 (static) | 20.71 | 19.32 | 22.30 |
-| switches in p2 (static) | 13.85 | 12.89 | 15.09 |
-| OTA, record across Ci | 32.70 | 31.78 | 40.39 |
-| OTA, static for comparison | 26.77 | 24.74 | 28.70 |
-| flicker | 6.43 | 6.58 | 6.40 |
-| total | 41.61 | 39.91 | 48.96 |
+| switches in p1 (static) | 17.60 | 16.54 | 18.84 |
+| switches in p2 (static) | 12.31 | 11.58 | 13.36 |
+| OTA, record across Ci | 34.17 | 31.10 | 38.27 |
+| OTA, static for comparison | 21.28 | 19.66 | 22.73 |
+| flicker | 5.33 | 5.41 | 5.29 |
+| total | 40.72 | 37.48 | 45.01 |
 
-The faults of the benches are given in the following table. Each is a
-patch to the netlist writer in `tests/faults/`, and signoff's faults check
-plants it in a copy and runs the row on the schematic.
-
-| Fault | Judged by | Clean | Faulted | Verdict |
-|---|---|---|---|---|
-| switch_w_div8 | spec:settle/schematic | 11.24, 25, 9.84 ns | 25, 25, 9.74 ns | not judged at tt and ss_lv, missed at ff_hv |
-| early_phase_swapped | spec:coef/schematic | -1.13, -0.56, -2.32 % | -1.02, -0.53, -2.04 % | not judged at ff_hv, a listed miss inside the row (design review DR4) |
-
-The clean design now misses the settle row at tt and ss_lv and the coef
-row at ff_hv, so signoff's faults check cannot judge the faults there,
-and both stand in `signoff/pending` until the sizing meets those rows.
-With the phases swapped, the input path moves from -0.13, -0.10 and
--0.32 % to +0.35, +0.28 and +0.37 %, but err_pct follows the DAC path. At
-ff_hv one finger of S1 and S2 still samples in time, as the sizing
-predicts.
+The long forms were not run on the re-sized design.
 
 The netlists and benches have these limits.
 
@@ -220,9 +188,13 @@ The netlists and benches have these limits.
 - The headroom figure takes gm/ID from the tables at VDS = 0.6 V and at
   27 C, where the sinks run at about 0.2 V, and it covers the long form's
   low and high points only, not its common-mode points.
-- int2's top-plate switches are native devices at vcmi (0.11 V), which
+- int2's top-plate switches are native devices at vcmi (0.2 V), which
   conduct with their gates at 0 V. Both plates they join sit at vcmi, so
   int1 sees the same load.
+- int2's Cs2 is half of Cs, 7.5 units, and the benches round it to eight.
+- The cm_error row reads the settle bench's three cycles; starting the
+  CMFB's refresh capacitors at its balance and six hold cycles in place of
+  two moved it by under 5 mV in a trial at the three corners.
 - The noise figure's OTA part holds a share of the summing node's noise,
   as section 2 says, and trnoise does not repeat under a fixed seed, so a
   run scatters by about 4 %.

@@ -115,6 +115,11 @@ to conduct.
 | leak_nvt_vsb | off_leak | ff_hv | as leak_nvt | off_leak with VSB = 0.33 V | 30 % |
 | amp_noise | amp_noise | tt | VCCS of 1.5 mS, CL = 0.3 pF, C2 = 1.1 pF, Cin = 0.2 pF, C1 = 0.55 pF through r = 0, 500, 1000 Ohm, 10 kOhm of noise at the input, total `.noise` across C2 | amp_noise times (C1/C2)^2 | 10 % |
 | amp_noise_cin | amp_noise | tt | as amp_noise with Cin = 0.5 pF | amp_noise times (C1/C2)^2 | 10 % |
+| cascode_vgs_n | vgs | all | diode-connected nfet_01v8_lvt 2 by 0.5 at the NMOS cascode's current a finger, source at VSB = 0, 0.2, 0.4 V over the body | vgs_body | 2 % |
+| cascode_vgs_n_l1, _l2 | vgs | all | as cascode_vgs_n at L = 1 and 2 um | vgs_body | 2 % |
+| cascode_vgs_p | vgs | all | diode-connected pfet_01v8_lvt 2 by 2 at the PMOS cascode's current a finger, VSB = 0, 0.2, 0.4 V | vgs_body | 2 % |
+| junction_nlvt | junction | all | four nfet_01v8_lvt 2 by 0.35 fingers with the symbol's ad and pd, drain at a reverse bias of 0.15, 0.45, 0.6 and 1.2 V, against twins with zero areas | junction | 3 % |
+| junction_plvt | junction | all | as junction_nlvt with pfet_01v8_lvt, against the body at VDD | junction | 3 % |
 
 Cov is the overlap row of the device tables, taken with the channel
 accumulated at VGS = -1.0 V.
@@ -176,6 +181,15 @@ of this network at r = 500 and 1000 Ohm and Cin = 0.2 and 0.5 pF (ngspice 45,
 0.80 against 0.73, and 0.50 to 0.55 against 0.52.
 
 ## 4. Results
+
+`make check-predict` was run again on 2026-12-25 at 21:50 UTC, with the
+body-effect and junction cases added. It printed `check-predict: 66 cases,
+59 pass whole; 169 points: 160 pass, 9 listed misses, 0 unlisted misses,
+0 failures` in 83.1 s of wall time. The cascode VGS cases lie within
+0.26 % at every corner and VSB, and the junction cases within 0.75 %; the
+linear interpolation between the tables' reverse biases reads high, on the
+safe side. The figures below are those of the earlier run; the cases they
+hold did not change.
 
 The results below come from `make check-predict`, run by `make test` on
 this machine on 2026-12-25 between 09:35 and 09:50 UTC, with ngspice 45 on
@@ -393,33 +407,37 @@ measured rows of a sign-off run by `gopsat compare`. A measured value may
 lie within 30 % either side of its prediction, as in this check where a
 kit device sets the value, and a gain in dB is compared as a voltage ratio.
 `tests/compare.test` runs the comparison on the values of the sign-off run
-of 2026-12-25 at 17:35 UTC, kept in `tests/fixtures/spec_values.csv`, one
+of 2026-12-25 at 21:38 UTC, kept in `tests/fixtures/spec_values.csv`, one
 test a row. The rows measured on the schematic are given in the following
 table as predicted and measured values and their ratio.
 
 | Row | tt | ss_lv | ff_hv | Verdict |
 |---|---|---|---|---|
-| ota_gain (dB) | 52.34 / 52.52 (1.02) | 51.62 / 52.37 (1.09) | 49.97 / 51.41 (1.18) | within |
-| settle (ns) | 7.98 / 11.24 (1.41) | 8.97 / 25 (2.79) | 7.26 / 9.84 (1.35) | listed miss |
-| settle_p1 (ns) | 6.99 / 7.44 (1.06) | 7.85 / 8.11 (1.03) | 6.34 / 6.88 (1.09) | within |
-| coef (%) | -0.323 / -1.131 (3.50) | -0.347 / -0.564 (1.62) | -0.430 / -2.321 (5.39) | listed miss |
-| noise (uVrms) | 47.39 / 41.61 (0.88) | 42.75 / 39.91 (0.93) | 52.54 / 48.96 (0.93) | within |
-| current (uA) | 310.7 / 298.6 (0.96) | 310.7 / 286.2 (0.92) | 310.7 / 307.9 (0.99) | within |
+| ota_gain (dB) | 50.55 / 52.85 (1.30) | 49.73 / 50.77 (1.13) | 49.93 / 53.15 (1.45) | listed miss |
+| settle (ns) | 8.90 / 7.68 (0.86) | 10.05 / 9.49 (0.94) | 8.09 / 7.55 (0.93) | within |
+| settle_p1 (ns) | 7.89 / 6.44 (0.82) | 8.85 / 7.81 (0.88) | 7.15 / 5.60 (0.78) | within |
+| coef (%) | -0.405 / -0.401 (0.99) | -0.439 / -0.396 (0.90) | -0.442 / -0.507 (1.15) | within |
+| noise (uVrms) | 42.37 / 40.72 (0.96) | 38.07 / 37.48 (0.98) | 47.08 / 45.01 (0.96) | within |
+| current (uA) | 314.3 / 326.7 (1.04) | 314.3 / 316.2 (1.01) | 314.3 / 337.2 (1.07) | within |
 
-The phase margin of the loop is predicted too. The sizing gives 77.6,
-78.2 and 76.7 degrees, and the dcgain bench's worse loop (p1), at the
-common mode that the CMFB reaches, reads 77.2, 79.5 and 75.7 degrees in
+The settle row is held to the bench by the calibration table (the
+sizing datasheet, section 6), whose factors of 0.87 to 0.95 come from the
+sign-off run of 21:21 UTC. The gain model reads 1.0 to 3.2 dB under the
+bench, because it takes each cascode's gm/gds at its drop at the output's
+extremes, so ota_gain is a listed miss (compare-ota_gain) on the safe
+side of the row. The coef bench judges the DAC path as well as the input
+path, and the DAC path is the worse at every corner, but with S3's dummy
+the two paths now lie within 0.3 % of each other and of the prediction.
+
+The phase margin of the loop is predicted too. The sizing gives 72.0,
+72.2 and 71.6 degrees, and the dcgain bench's worse loop (p1), at the
+common mode that the CMFB reaches, reads 77.5, 79.1 and 76.5 degrees in
 the same run. `size-phase-margin-ngspice` in `tests/size.test` holds the
 prediction at tt within 10 degrees of the bench run by ngspice.
 
-Two rows are listed misses. The settle bench takes the worst of five
-starts each way, and the worst step ends at the far peak, which the
-sizing's single step from the peak state does not model. Its prediction
-reads 29 % to 35 % under the bench at tt and ff_hv, and at ss_lv the
-bench never enters the band (printed as 25 ns), so the ratios are 1.35
-to 2.79 (compare-settle). The coef bench now judges the DAC path as well
-as the input path, and the DAC path is the worse at every corner. The
-sizing predicts the finite-gain error alone, which bears on both paths
-alike, so the DAC path's decision-dependent error is left out and the
-ratios are 1.62 to 5.39 (compare-coef). The settle prediction is to be
-held to the bench by the calibration table of the next repair issue.
+The design rows are predicted in part, given in the following table.
+
+| Row | Predicted | Measured | Note |
+|---|---|---|---|
+| cm_error (mV) | 4.9, 2.5, 6.9 | 19.9, 12.6, 29.0 | the prediction is the mirrors' static error; the dcgain bench's static balance reads 6.8, 3.7 and 10.3 mV, and the settle bench's full-scale steps add the part that moves with the output's level |
+| summing_floor (mV) | 64, 57, 72 | 102, 90, 91 | the closing edge with the charge shared at once |

@@ -12,7 +12,7 @@ be met stops the tool with the row, the corner and the best value found,
 and nothing is written.
 
 The figures in this datasheet come from `tclsh bin/gopsat size`, the
-command of `make size`, run on this machine on 2026-12-25 at 21:03 UTC in
+command of `make size`, run on this machine on 2026-12-25 at 21:37 UTC in
 about 80 s of wall time, with the calibration table of section 6.
 
 The design that the run chose is given in the following table.
@@ -22,12 +22,12 @@ The design that the run chose is given in the following table.
 | a1, full scale (refp - refn) | 1/4, 0.247 V |
 | input common mode | VDD/2 |
 | output common mode (vcmo) | 0.481 VDD, 0.519 V at ss_lv |
-| vcmi | 0.21 V |
+| vcmi | 0.20 V |
 | unit capacitor | 4.85 um by 4.85 um MIM, 50.0 fF at tt |
 | Cs, Ci per side | 15 and 60 units (0.75 and 3.00 pF at tt) |
 | CMFB sense and refresh capacitors per side | 3 and 2 units |
-| int2 load per side | Cs2 = 0.375 pF, 20 fF of wiring, switches of the S1 finger |
-| OTA current (tail 199 uA, output branches 2 x 40 uA, bias 30 uA) | 309 uA |
+| int2 load per side | Cs2 = 0.375 pF (the benches take eight units), 20 fF of wiring, switches of the S1 finger |
+| OTA current (tail 203 uA, output branches 2 x 40.7 uA, bias 30 uA) | 314 uA |
 
 The phases of one 25 ns period are given in the following table. Every
 edge takes 50 ps, and the windows end one edge before the early phase
@@ -53,8 +53,8 @@ there when it opens.
 |---|---|---|---|---|
 | S1 | p1 | nfet_03v3_nvt, L = 0.5 um | 4 | |
 | S2 | p1e | nfet_01v8_lvt, L = 0.35 um | 5 | |
-| S3 | p2 and d or db | nfet_03v3_nvt, L = 0.5 um | 36 | 18 on p2b at the bottom plate |
-| S4 | p2e | nfet_01v8_lvt, L = 0.35 um | 24 | 12 on p2eb at the summing node |
+| S3 | p2 and d or db | nfet_03v3_nvt, L = 0.5 um | 38 | 19 on p2b at the bottom plate |
+| S4 | p2e | nfet_01v8_lvt, L = 0.35 um | 22 | 11 on p2eb at the summing node |
 | CMFB | p1 and p2 | nfet_03v3_nvt, L = 0.5 um | 1 | 2 on p1b at vcmfb |
 | int2 input | p1, p2, p1e | as S1 | 4 | |
 
@@ -64,12 +64,12 @@ fingers.
 
 | Device | Role | L (um) | Fingers | Current |
 |---|---|---|---|---|
-| M1 | PMOS input pair, gm/ID 13 at ss_lv | 0.5 | 13 quads | 99.3 uA per side |
-| M0 | PMOS tail, on vbpt | 2 | 278 | 199 uA |
-| M2 | NMOS sink, 27 of 28 fingers on vcmfb | 2 | 28 per side | 139 uA per side |
-| M3 | NMOS cascode | 0.5 | 26 per side | 40 uA per side |
-| M4 | PMOS cascode | 0.5 | 28 per side | 40 uA per side |
-| M5 | PMOS load, on vbp | 2 | 56 per side | 40 uA per side |
+| M1 | PMOS input pair, gm/ID 13 at ss_lv | 0.5 | 13 quads | 101 uA per side |
+| M0 | PMOS tail, on vbpt | 2 | 284 | 203 uA |
+| M2 | NMOS sink, 27 of 28 fingers on vcmfb | 2 | 28 per side | 142 uA per side |
+| M3 | NMOS cascode | 0.5 | 27 per side | 40.7 uA per side |
+| M4 | PMOS cascode | 0.5 | 28 per side | 40.7 uA per side |
+| M5 | PMOS load, on vbp | 2 | 57 per side | 40.7 uA per side |
 
 The bias is fed from ibias (10 uA) into the vbn diode, which sits under a
 cascode on vbnc, so that it runs at the fold node's VDS as the sinks do and
@@ -78,7 +78,7 @@ at half of ibias feed the vbp diode of the loads, cascoded on vbpc so that
 it runs at the loads' VSD, the vbpt diode of the tail, which sits over a
 replica of the input pair with its gate at ground so that it runs near the
 tail's VSD, and the two cascode diodes. The vbnc diode is one 0.55 um
-finger at L = 2 um and the vbpc diode one 1.41 um finger at L = 1 um, on a
+finger at L = 2 um and the vbpc diode one 1.40 um finger at L = 1 um, on a
 10 nm grid, sized at ss_lv with the cascodes' body effect and, for the
 PMOS cascode, the lower current it carries at the output's top.
 
@@ -120,7 +120,7 @@ are written to the sizes file, and the main ones are given here.
    channel charge that it leaves on the summing node. Cin and CL come from
    the OTA, so the search runs first with the output held and again at
    the vcmi of the OTA it chose, until vcmi no longer moves (0.1 V, then
-   0.21 V). The tail allows up to 0.27 V. S3 gets a half-size dummy on
+   0.2 V). The tail allows up to 0.30 V. S3 gets a half-size dummy on
    p2b at the bottom plate, because with both plates of Cs floating after
    S4 has opened, S3's charge pulled the top plate under ground.
 5. **Switches.** Each position tries the lvt NMOS, the lvt PMOS, a
@@ -152,9 +152,9 @@ are written to the sizes file, and the main ones are given here.
    int1 transient, so the phase margin of 60 degrees is a target. It
    leaves the NMOS cascode at 0.5 um. The settle times are held after
    the calibration table's factor (bench over prediction, section 6), at
-   10 ns less the table check's 5 %, 9.52 ns, and the switches' Ron
+   10 ns over 1.05 (the table check's 5 %), 9.52 ns, and the switches' Ron
    limits take the same calibrated target. The gain margin is 49 dB: the
-   gain model reads 0.2 to 2.4 dB under the dcgain bench, and at the
+   gain model reads 1.0 to 3.2 dB under the dcgain bench, and at the
    output's extremes the cascodes sit at their drops.
 7. **Common mode.** The vcmfb fingers take up what the mirrors leave over.
    The sizing predicts the static error from each mirror's drain bias
@@ -223,19 +223,19 @@ and are predicted to miss.
 
 | Row | Limit | Margin | tt | ss_lv | ff_hv |
 |---|---|---|---|---|---|
-| ota_gain (dB) | 46 min | 49 min | 50.7 | 49.8 | 50.1 |
-| settle, model (ns) | 11 max | | 9.03 | 10.19 | 8.21 |
-| settle, calibrated (ns) | 11 max | 9.52 max | 8.11 | 9.50 | 7.79 |
-| settle in p1, model (ns) | 11.55 max | | 8.00 | 8.97 | 7.26 |
-| coef (%) | -2 to 2 | within 1 | -0.40 | -0.44 | -0.43 |
+| ota_gain (dB) | 46 min | 49 min | 50.5 | 49.7 | 49.9 |
+| settle, model (ns) | 11 max | | 8.90 | 10.05 | 8.09 |
+| settle, calibrated (ns) | 11 max | 9.52 max | 7.73 | 9.50 | 7.59 |
+| settle in p1, model (ns) | 11.55 max | | 7.89 | 8.85 | 7.15 |
+| coef (%) | -2 to 2 | within 1 | -0.40 | -0.44 | -0.44 |
 | noise (uVrms) | 60 max | 53 max | 42.4 | 38.1 | 47.1 |
 | sndr (dB) | 60 min | | 54.6 | 54.7 | 54.5 |
-| current (uA) | 600 max | 450 max | 309 | 309 | 309 |
-| area (um2) | 30000 max | | 34421 | 34421 | 34421 |
-| offset (mV, 3 sigma) | -5 to 5 | | 5.12 | 5.09 | 5.16 |
-| phase margin (degrees) | | 60 min | 72.3 | 72.6 | 72.0 |
+| current (uA) | 600 max | 450 max | 314 | 314 | 314 |
+| area (um2) | 30000 max | | 34906 | 34906 | 34906 |
+| offset (mV, 3 sigma) | -5 to 5 | | 5.12 | 5.09 | 5.15 |
+| phase margin (degrees) | | 60 min | 72.0 | 72.2 | 71.6 |
 | cm_error, static part (mV) | -10 to 10 | | 4.9 | 2.5 | 6.9 |
-| summing_floor where S4 closes (mV) | 50 min | | 74 | 67 | 82 |
+| summing_floor where S4 closes (mV) | 50 min | | 64 | 57 | 72 |
 
 Settle at ss_lv sits at the calibrated margin because the tail is the
 least that meets it. Noise is worst at ff_hv, where the MIM is at its low
@@ -252,11 +252,11 @@ following table. The other corners are in the predictions file.
 
 | Fault | Judged by | Nominal | Faulted | Verdict |
 |---|---|---|---|---|
-| switch_w_div8 | spec:settle | 10.19 ns | 25 ns (4.6 ns sampling leaves 8 % of the step) | caught |
+| switch_w_div8 | spec:settle | 10.05 ns | 25 ns (4.5 ns sampling leaves 7.6 % of the step) | caught |
 | open_fb_unit | spec:coef | -0.44 % | +0.41 % (one of 60 units open, +0.85 %) | predicted miss |
 | open_fb_unit | lvs | | an unconnected capacitor | caught |
-| early_phase_swapped | spec:coef | -0.44 % | -0.003 % (S1 step 4.3 mV per V of input) | predicted miss |
-| ln_eps_inverted | check-predict | 10.14 ns | -10.14 ns, rejected by t_settle | caught |
+| early_phase_swapped | spec:coef | -0.44 % | -0.006 % (S1 step 4.3 mV per V of input) | predicted miss |
+| ln_eps_inverted | check-predict | 10.00 ns | -10.00 ns, rejected by t_settle | caught |
 | cin_dropped_from_beta | check-predict | beta 0.744 | 0.800, and beta_divider reads 91 % high | caught |
 | tiler_bottom_plate_flipped | check-layout | -0.44 % | -0.45 % (91 fF on the summing node) | caught by the layout check only |
 | guard_segment_removed | check-layout | | an open ring | caught |
@@ -270,11 +270,12 @@ predicted misses, and the design is not changed to show them.
 - The static common-mode error takes each mirror's drain bias from the
   plan, and it leaves out how the output's level moves the current that
   the vcmfb fingers must take up. The settle bench's large steps read the
-  common mode 10 to 20 mV higher than the supply bench's small ones.
+  common mode 15 to 25 mV higher than the supply bench's small ones.
 - The CMFB switches' charge is not modelled; its share of the window is
   set from variant runs of the supply bench.
 - vcmi takes the closing edge with the charge shared at once. The settle
-  bench's lowest summing node reads 20 to 25 mV over the prediction.
+  bench's lowest summing node reads 19 to 38 mV over the prediction (the
+  sign-off run of 2026-12-25 21:38 UTC).
 - The sampled OTA noise takes one pole for the loop, and the p1 recovery
   takes the kick as charge shared at once. The settle times are held to
   the bench through the calibration table.
@@ -305,20 +306,23 @@ measured/predicted of each entry is what the sizing takes from it.
 | netlist | schematic, or layout for the extracted netlist, as the sign-off names it |
 | run | the run that measured the figure, as "sign-off run of YYYY-MM-DD HH:MM UTC" (`--run`, or the values file's time) |
 
-The first table comes from the sign-off run of 2026-12-25 at 17:35 UTC on
-the schematic, kept in `tests/fixtures/spec_values.csv`. Its entries are
-given in the following table.
+The table comes from the sign-off run of 2026-12-25 at 21:21 UTC on the
+schematic. The design was sized from the tables of the runs before it
+until one more pass moved it by no more than one step of the tail, and
+its entries are given in the following table.
 
 | Corner | Predicted (ns) | Measured (ns) | Factor |
 |---|---|---|---|
-| tt | 7.98 | 11.24 | 1.41 |
-| ss_lv | 8.97 | 25 | 2.79 |
-| ff_hv | 7.26 | 9.84 | 1.35 |
+| tt | 8.94 | 7.76 | 0.868 |
+| ss_lv | 10.09 | 9.53 | 0.945 |
+| ff_hv | 8.12 | 7.62 | 0.939 |
 
-At ss_lv the bench never entered the band in that run and printed the
-full clock period, so this factor is a lower bound and not a measured
-ratio. The extracted capacitances of the summing, fold, output and tail
-nets are to join the table once a tile exists.
+The committed design is the one that the sizing makes from this table.
+It is one tail step (two fingers) away from the design that the run
+measured, and the sign-off run of 21:38 UTC on it reads 7.68, 9.49 and
+7.55 ns, 0.99 of the table's figures. The extracted capacitances of the
+summing, fold, output and tail nets are to join the table once a tile
+exists.
 
 `gopsat calibration check` runs after `signoff run` in `.ci/run` and fails
 CI when the table no longer holds. It prints one line per entry with the
