@@ -180,6 +180,19 @@ The parts of the noise figure are given in the following table, in uVrms.
 
 The long forms were not run on the re-sized design.
 
+The faults of the benches are given in the following table. Each is a
+patch to the netlist writer in `tests/faults/`, and signoff's faults check
+plants it in a copy and runs the row on the schematic.
+
+| Fault | Judged by | Clean | Faulted | Verdict |
+|---|---|---|---|---|
+| switch_w_div8 | spec:settle/schematic | 7.68, 9.49, 7.55 ns | misses the row | caught |
+| early_phase_swapped | spec:coef/schematic | -0.40, -0.40, -0.51 % | -0.40, -0.40, -0.51 % | a listed miss inside the row (design review DR4) |
+
+With the phases swapped, the input path moves from -0.23, -0.32 and
+-0.22 % to +0.20, +0.04 and +0.26 %, but err_pct follows the DAC path,
+which the fault does not touch.
+
 The netlists and benches have these limits.
 
 - The settle and dcgain benches read the summing nodes, the Cs top
