@@ -32,36 +32,6 @@ proc gopsat::calibration::corners {limits} {
     lmap corner [gopsat::check::read_corners $limits] {dict get $corner name}
 }
 
-# {row where} -> {value unit netlist line} of signoff's spec/values.csv.
-# The netlist is kept, which the comparison of predicted rows drops.
-proc gopsat::calibration::read_values {path} {
-    if {![file readable $path]} {
-        error "$path: no values file"
-    }
-    set lines [split [string trim [gopsat::ngspice::read_file $path]] \n]
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "$path:1: expected the header row,where,value,unit,netlist"
-    }
-    set values [dict create]
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [csv::split $line]
-        if {[llength $fields] != 5} {
-            error "$path:$number: expected five fields, found [llength $fields]"
-        }
-        lassign $fields row where value unit netlist
-        if {![gopsat::ngspice::number $value]} {
-            error "$path:$number: $row at $where is '$value', not a number"
-        }
-        if {[dict exists $values [list $row $where]]} {
-            error "$path:$number: $row is measured twice at $where"
-        }
-        dict set values [list $row $where] [list $value $unit $netlist $number]
-    }
-    return $values
-}
-
 # {row corner} -> {value unit line} of the predicted rows that the table
 # holds. A row must predict the figure that the table gives it.
 proc gopsat::calibration::read_predictions {path} {
@@ -176,7 +146,7 @@ proc gopsat::calibration::read {path {limits ""}} {
 # figure at every corner, and nothing else of the values file's rows
 proc gopsat::calibration::collect {values_path predict_path names run} {
     variable entries
-    set measured [read_values $values_path]
+    set measured [gopsat::compare::read_values $values_path]
     set predicted [read_predictions $predict_path]
 
     set rows {}
@@ -288,7 +258,7 @@ proc gopsat::calibration::check {args} {
         -limits $limits] $args]
     set names [corners [dict get $options -limits]]
     set held [read [dict get $options -table] [dict get $options -limits]]
-    set measured [read_values [dict get $options -values]]
+    set measured [gopsat::compare::read_values [dict get $options -values]]
     set predicted [read_predictions [dict get $options -predict]]
 
     # every corner of each figure, then what only one side holds

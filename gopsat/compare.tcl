@@ -34,9 +34,10 @@ proc gopsat::compare::read_predicted {path} {
     return $rows
 }
 
-# {row corner} -> value of signoff's spec/values.csv. A row measured twice
-# at one corner is an error, because the comparison would pick one.
-proc gopsat::compare::read_measured {path} {
+# {row corner} -> {value unit netlist line} of signoff's spec/values.csv.
+# A row measured twice at one corner is an error, because a comparison
+# would pick one.
+proc gopsat::compare::read_values {path} {
     if {![file readable $path]} {
         error "$path: no values file"
     }
@@ -52,16 +53,21 @@ proc gopsat::compare::read_measured {path} {
         if {[llength $fields] != 5} {
             error "$path:$number: expected five fields, found [llength $fields]"
         }
-        lassign $fields row corner value
+        lassign $fields row corner value unit netlist
         if {![gopsat::ngspice::number $value]} {
             error "$path:$number: $row at $corner is '$value', not a number"
         }
         if {[dict exists $values [list $row $corner]]} {
             error "$path:$number: $row is measured twice at $corner"
         }
-        dict set values [list $row $corner] $value
+        dict set values [list $row $corner] [list $value $unit $netlist $number]
     }
     return $values
+}
+
+# {row corner} -> value
+proc gopsat::compare::read_measured {path} {
+    dict map {key fields} [read_values $path] {lindex $fields 0}
 }
 
 # ------------------------------------------------------------------------------
