@@ -797,8 +797,8 @@ proc gopsat::size::timing {targets} {
 }
 
 # Voltages at a corner. Input and references are centred on VDD/2 and the
-# output swings about vcmo (a share of VDD) over the range the loop uses, inside the
-# common-mode window.
+# output swings about vcmo, given as a share of VDD, over the range the loop
+# uses, inside the common-mode window.
 proc gopsat::size::levels {corner full_scale span vcmo} {
     variable level_count
     set vdd [dict get $corner vdd]
@@ -1079,7 +1079,6 @@ proc gopsat::size::switches {design caps full_scale vcmi span vcmo timing} {
         if {$fingers % 2} {
             dict set chosen $position fingers [incr fingers]
             dict set chosen $position area [gate_area [dict get $chosen $position type] $fingers]
-            dict set chosen $position even 1
         }
     }
     return $chosen
@@ -1257,9 +1256,10 @@ proc gopsat::size::ota_corner {corner ota context} {
 # and the vbp diode at the loads' VSD. The tail has a diode of its own,
 # vbpt, over a replica of the input pair, so it sits near the tail's VSD.
 # What is left is the replica's error and the mirrors into the vbp and
-# vbpt branches, whose drains sit at vbp. The vcmfb fingers take up the difference, and the SC
-# CMFB moves the output common mode by as much as it moves vcmfb. Returns
-# the error with every sink finger on vcmfb, which the share divides.
+# vbpt branches, whose drains sit at vbp. The vcmfb fingers take up the
+# difference, and the SC CMFB moves the output common mode by as much as it
+# moves vcmfb. Returns the error with every sink finger on vcmfb, which the
+# share divides.
 proc gopsat::size::common_mode {corner ota plan replica vcmi sink_drop load_drop} {
     variable lookups
     set key [list common_mode [dict get $corner table file] [dict get $corner vdd] $plan $replica $vcmi $sink_drop $load_drop]
