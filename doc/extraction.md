@@ -24,7 +24,7 @@ written. All transistors share one gate, one drain and one body source, and
 each has its own drain and gate ammeter. The PMOS nodes are driven through
 unity inverting controlled sources, so one sweep serves both polarities and
 every PMOS voltage, current and gm in the tables is a magnitude. Junction
-areas are left at zero.
+areas are left at zero, except in the junction runs.
 
 The measurements are listed in the following table.
 
@@ -42,6 +42,8 @@ The measurements are listed in the following table.
 | noise factor | VDS = 0.6 V, VGS = 0.6, 0.8 and 1.0 V | input-referred `.noise` density at 100 MHz times the terminal gm, over 4kT |
 | Ioff | VGS = 0 to -1.32 V in 0.11 V steps, VDS = 0.05, 0.66 and 1.32 V | drain current per um of W |
 | Ioff with body bias | VSB = 0.33 and 0.66 V, VGS and VDS as Ioff | drain current per um of W, with the body lowered below the source |
+| ID/W with body bias (id_w_body) | VSB = 0.1, 0.2, 0.3 and 0.4 V, VDS = 0.6 V, VGS as ID/W | drain current per um of W, with the body lowered below the source, at every swept L of the lvt devices |
+| junction (cj_area, cj_perim) | reverse bias 0, 0.3, 0.6, 1.0 and 1.32 V, device off | drain capacitance of one finger with the kit symbol's ad and pd at W = 0.5 and 4 um, each less a twin with zero areas, split into per um2 of ad and per um of pd less W, checked at W = 2 um |
 | MIM | library sections of the corner, hh and ll | capacitance per area and per perimeter from a 1 MHz AC run |
 | bottom plate | Magic extraction of `unitcap` | capacitance from the bottom plate to substrate per area and per perimeter |
 
@@ -87,14 +89,14 @@ following table.
 |---|---|
 | device | kit device name |
 | l_um | drawn L in um, `-` for the MIM and for cox |
-| quantity | vth, vth0, gamma, 2phif, mucox, theta, slope_factor, vth_shift, cov, cox, gm_id, id_w, gm_gds, ft, ioff, ioff_body, flicker_k, flicker_af, thermal_gamma, c_area, c_perim, c_area_high, c_perim_high, c_area_low, c_perim_low, cbot_area, cbot_perim |
+| quantity | vth, vth0, gamma, 2phif, mucox, theta, slope_factor, vth_shift, cov, cox, gm_id, id_w, id_w_body, gm_gds, ft, ioff, ioff_body, flicker_k, flicker_af, thermal_gamma, cj_area, cj_perim, c_area, c_perim, c_area_high, c_perim_high, c_area_low, c_perim_low, cbot_area, cbot_perim |
 | vgs, vds, vsb | bias in V, `-` where it does not apply |
 | value | SI value, six digits |
 | unit | unit of the value |
 
 `gopsat::tables::value table device l quantity ?vgs V? ?vds V? ?vsb V?`
-interpolates in VGS and never extrapolates. The currents (id_w, ioff and
-ioff_body) are interpolated linearly in their logarithm, because they rise
+interpolates in VGS and never extrapolates. The currents (id_w, id_w_body,
+ioff and ioff_body) are interpolated linearly in their logarithm, because they rise
 exponentially with VGS below threshold, and every other quantity linearly.
 A current at or below zero on either side of the requested VGS is an error
 that names the file. VDS and VSB must match a tabulated bias, so a lookup of
@@ -454,7 +456,7 @@ the deck of these cases run on its own with the committed tables on
 - The PMOS overlap capacitance is mostly bias dependent in the kit's model,
   and in the off state it is an order of magnitude below the NMOS value.
 - The off currents leave out junction leakage, because the junction areas
-  are zero. Values under about 1e-14 A/um are set by the floor of the model
+  of those sweeps are zero. Values under about 1e-14 A/um are set by the floor of the model
   and of gmin (section 1).
 - gm and gds are slopes of the terminal current. The model's internal gm is
   up to 6.9 % higher, by the source and drain series resistance.
