@@ -220,13 +220,14 @@ on this machine with other work going, per corner at tt, ss_lv and ff_hv.
 
 | Run | Command | Date (UTC) | Time |
 |---|---|---|---|
-| sign-off | `signoff run signoff/int1.toml` | 2026-12-25 17:35 | 9 min 16 s wall on 8 cores, with the Tcl tests running on two others |
-| dcgain, short form | part of the sign-off | | 8, 2, 4 s |
-| settle, short form | part of the sign-off | | 93, 85, 92 s |
-| coef, short form | part of the sign-off | | 21, 22, 21 s |
-| noise, short form | part of the sign-off | | 388, 378, 385 s |
-| supply, short form | part of the sign-off | | 11, 11, 11 s |
-| faults | part of the sign-off | | 151 s wall |
-| long forms | `signoff sim signoff/int1.toml BENCH --corner C --schematic -D form=long` | 2026-12-25 17:48 to 17:59 | settle about 200 s a corner |
-| CI, clean clone | `CI=true HOME=$(mktemp -d) bash .ci/run` | 2026-12-25 18:05 | 987 s wall on 8 cores |
-| CI, clean clone on 2 cores | the same under `taskset -c 0,1` | 2026-12-25 18:26 | 1584 s wall |
+| sign-off | `signoff run signoff/int1.toml` | 2026-12-25 21:38 | spec 577 s and faults about 330 s wall on 7 cores |
+| dcgain, short form | part of the sign-off | | 6, 3, 3 s |
+| settle, short form | part of the sign-off | | 118, 116, 119 s |
+| coef, short form | part of the sign-off | | 32, 28, 30 s |
+| noise, short form | part of the sign-off | | 548, 536, 545 s |
+| supply, short form | part of the sign-off | | 16, 16, 16 s |
+| sign-off, calibration run | `signoff run signoff/int1.toml` | 2026-12-25 21:21 | on the design one tail step before the committed one, whose settle figures the calibration table holds |
+| supply bench variants | `signoff sim signoff/int1.toml supply --corner C --schematic` on netlists with other CMFB dummies, sense capacitors and bias diodes, the common mode read over the last 1 ns before p2e falls in the last cycle | 2026-12-25 20:06 to 20:39 | about 20 s a corner |
+| settle with six hold cycles | `signoff sim signoff/int1.toml settle --corner C --schematic`, with `measured` at 6 | 2026-12-25 20:46 to 20:50 | 242 to 252 s a corner |
+| CI, clean clone | `CI=true HOME=$(mktemp -d) bash .ci/run` under `taskset -c 2-7` | 2026-12-25 22:05 | 1517 s wall on 6 cores |
+| CI, clean clone on 2 cores | the same under `taskset -c 0,1`, beside the run above | 2026-12-25 22:05 | WALL2 s wall |
