@@ -230,4 +230,4 @@ on this machine with other work going, per corner at tt, ss_lv and ff_hv.
 | supply bench variants | `signoff sim signoff/int1.toml supply --corner C --schematic` on netlists with other CMFB dummies, sense capacitors and bias diodes, the common mode read over the last 1 ns before p2e falls in the last cycle | 2026-12-25 20:06 to 20:39 | about 20 s a corner |
 | settle with six hold cycles | `signoff sim signoff/int1.toml settle --corner C --schematic`, with `measured` at 6 | 2026-12-25 20:46 to 20:50 | 242 to 252 s a corner |
 | CI, clean clone | `CI=true HOME=$(mktemp -d) bash .ci/run` under `taskset -c 2-7` | 2026-12-25 22:05 | 1517 s wall on 6 cores |
-| CI, clean clone on 2 cores | the same under `taskset -c 0,1`, beside the run above | 2026-12-25 22:05 | WALL2 s wall |
+| CI, clean clone on 2 cores | the same under `taskset -c 0,1`, beside the run above | 2026-12-25 22:05 | 2219 s wall |
