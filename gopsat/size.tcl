@@ -1411,8 +1411,9 @@ proc gopsat::size::candidate {design caps scale switches plan count} {
         l_input $l_input l_source $l_source l_cascode $l_cascode l_pcascode $l_pcascode]
 
     # The sink fingers on vcmfb take up what the mirrors leave over, so the
-    # least share whose static common-mode error stays within half the
-    # window at every corner is kept, from the share of the targets up.
+    # least share whose static common-mode error stays within the static
+    # share of the window at every corner is kept, from the share of the
+    # targets up.
     set nfet sky130_fd_pr__nfet_01v8_lvt
     variable cm_static_share
     set window [expr {$cm_static_share * [dict get $targets cm_window]}]
@@ -1434,7 +1435,7 @@ proc gopsat::size::candidate {design caps scale switches plan count} {
     # The CMFB switches' charge that the dummy leaves over moves the common
     # mode by about 8 mV at ff_hv on one sense unit and half of that on two
     # (supply bench, variant runs of 2026-12-25). Three units hold it under
-    # 3 mV, beside the static error's half of the window.
+    # 3 mV, beside the static error's share of the window.
     set sense_least 3
 
     # Sense capacitors from the speed of the common-mode loop at the design
@@ -1444,9 +1445,9 @@ proc gopsat::size::candidate {design caps scale switches plan count} {
     # common-mode load over that share of the vcmfb fingers' gm. The refresh
     # sets the level once a cycle, so the loop needs only one time constant
     # in the integration window, and larger sense capacitors would load the
-    # output for nothing. The refresh capacitors
-    # are half the sense capacitors and two units at least, so that the
-    # charge of one CMFB switch finger stays inside the margin.
+    # output for nothing. The refresh capacitors are half the sense
+    # capacitors and two units at least, so that the charge of one CMFB
+    # switch finger stays inside the margin.
     set corner [dict get $design corners $design_corner]
     set values [dict get $caps values $design_corner]
     set unit [dict get $values unit]
