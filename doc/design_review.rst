@@ -189,9 +189,9 @@ following table.
      - int2's sampling capacitance, wiring and sampling phase become design
        targets, the sizing includes them, and every int1 bench connects that
        switched load.
-     - int2's branch is a design target, and the sizing takes its load in
-       p1 and its kick into the recovery (the int1 sizing datasheet, section 2); every
-       int1 bench carries the branch as int2 will build it
+     - int2's branch is a design target, and the sizing takes its load in p1
+       and its kick into the recovery (the int1 sizing datasheet, section 2);
+       every int1 bench carries the branch as int2 will build it
        (``bench-int2-load`` in ``tests/bench.test`` and each bench's deck
        tests)
    * - SR4
@@ -378,15 +378,16 @@ stand in ``signoff/pending`` with their figures and reasons.
        node's VDS. The settle bench prints the output common mode against
        vcmo, held by the design row cm_error, and the dcgain bench runs at
        the common mode that the CMFB reaches.
-     - the sizing predicts the mirrors' static error and puts sink fingers
-       on vcmfb until it fits 7 mV (27 of 28), the vbn and vbp diodes are
-       cascoded and the tail has its own diode over an input replica, and
-       the CMFB gets a two-finger dummy on vcmfb; the dcgain bench's static
-       balance reads CMSTAT mV, but the settle bench's full-scale steps
-       read CMERR mV, a miss at RUN (``int1:spec:cm_error``): the
-       SC CMFB's one-to-one correction leaves the part of the sink current
-       that moves with the output's level, and more loop gain needs an
-       architecture change and its review
+     - the sizing predicts the mirrors' static error and puts sink fingers on
+       vcmfb until it fits 7 mV (27 of 28), the vbn and vbp diodes are cascoded
+       and the tail has its own diode over an input replica, and the CMFB gets
+       a two-finger dummy on vcmfb; the dcgain bench's static balance reads
+       +6.8, +3.7 and +10.3 mV at tt, ss_lv and ff_hv, but the settle bench's
+       full-scale steps read +19.9, +12.6 and +29.0 mV in the sign-off run of
+       2026-12-25 21:38 UTC, a miss (``int1:spec:cm_error``): the SC CMFB's
+       one-to-one correction leaves the part of the sink current that moves
+       with the output's level, and more loop gain needs an architecture change
+       and its review
    * - DR16
      - Within 0.25 ns of p2e falling, the summing nodes reached -32, -15
        and -43 mV, against the sizing's rule of 50 mV above ground.
@@ -395,10 +396,11 @@ stand in ``signoff/pending`` with their figures and reasons.
        where vcmi alone cannot hold the margin. The settle bench prints the
        lowest summing node over the cycle, held by the design row
        summing_floor.
-     - S4 has a half-size dummy on p2eb and S3 one on p2b, whose charge
-       had pulled the floating top plates to -360 mV; the settle bench's
-       lowest summing node or top plate reads FLOOR mV at RUN,
-       met (``settle-sum-*`` in ``tests/bench_settle.test``)
+     - S4 has a half-size dummy on p2eb and S3 one on p2b, whose charge had
+       pulled the floating top plates to -360 mV; the settle bench's lowest
+       summing node or top plate reads 90 to 102 mV in the sign-off run of
+       2026-12-25 21:38 UTC, met (``settle-sum-*`` in
+       ``tests/bench_settle.test``)
    * - DR17
      - The cascode bias diodes ignore the cascodes' body effect, so the
        sinks kept 32 to 38 mV and the loads 2 to 35 mV of VDS - VDSAT.
@@ -408,10 +410,10 @@ stand in ``signoff/pending`` with their figures and reasons.
        row headroom.
      - the tables hold ID against VSB (id_w_body), ``gopsat::eq::vgs_body``
        reads the cascodes' VGS from them (``cascode_vgs_*`` cases of the
-       prediction check, within 0.26 %), and the vbpc diode also takes the
-       PMOS cascode's lower current at the output's top; headroom reads
-       HEAD mV at RUN, a miss at tt and ss_lv in the loads
-       (``int1:spec:headroom``)
+       prediction check, within 0.26 %), and the vbpc diode also takes the PMOS
+       cascode's lower current at the output's top; headroom reads 45.1, 32.0
+       and 53.5 mV at tt, ss_lv and ff_hv in the sign-off run of 2026-12-25
+       21:38 UTC, a miss at tt and ss_lv in the loads (``int1:spec:headroom``)
    * - DR18
      - The netlists give no junction areas, so the models leave out every
        drain and source junction, and the schematic settling does not
@@ -433,11 +435,12 @@ stand in ``signoff/pending`` with their figures and reasons.
      - The settle bench takes the worst of at least five starting states
        across the output range in both directions, each with the
        full-scale step.
-     - the settle bench runs five starts each way, nine in the long
-       form (``settle-decks-schedule``, ``settle-schedule-starts``,
+     - the settle bench runs five starts each way, nine in the long form
+       (``settle-decks-schedule``, ``settle-schedule-starts``,
        ``settle-worst-start``, ``settle-worst-start-down``,
-       ``settle-worst-phases``); the worst start reads SETTLE ns at
-       RUN, met, and at most 10 ns at ss_lv
+       ``settle-worst-phases``); the worst start reads 7.68, 9.49 and 7.55 ns
+       at tt, ss_lv and ff_hv in the sign-off run of 2026-12-25 21:38 UTC, met
+       there and at most 10 ns at ss_lv (see ST1 for ss at 1.32 V)
    * - DR20
      - With Vin equal to the DAC level the output still moved with the
        decision, a DAC-path gain of -1.06 % at tt against -0.31 % on the
@@ -445,11 +448,11 @@ stand in ``signoff/pending`` with their figures and reasons.
      - high
      - The DAC path's gain follows from the difference of c between the
        decisions over the DAC step, and err_pct is the worse path.
-     - the coef post prints err_in_pct, err_dac_pct and the worse as
-       err_pct (``bench_coef-dac-path``, ``bench_coef-path-*``,
+     - the coef post prints err_in_pct, err_dac_pct and the worse as err_pct
+       (``bench_coef-dac-path``, ``bench_coef-path-*``,
        ``bench_coef-dac-past-high``, ``bench_coef-dac-past-low`` in
-       ``tests/bench_coef.test``); coef reads COEF % at RUN,
-       met
+       ``tests/bench_coef.test``); coef reads -0.40, -0.40 and -0.51 % at tt,
+       ss_lv and ff_hv in the sign-off run of 2026-12-25 21:38 UTC, met
    * - DR21
      - Raising vcmi alone fails at ff_hv, because S4 grows as its overdrive
        falls, and a complementary S4 has no PMOS channel at this level.
@@ -491,7 +494,8 @@ stand in ``signoff/pending`` with their figures and reasons.
      - the settle post averages the common mode over the last 1 ns
        before p2e falls and prints vocm_low_mv and vocm_high_mv apart
        (``settle-cm-hand``, ``settle-cm-excursion``), and the settle deck
-       starts the CMFB's refresh capacitors at its balance
+       starts the CMFB's refresh capacitors between vcmo and the sink
+       bias
    * - DR25
      - A sizing that reads an extraction back finds none on a clean clone,
        so ``make test`` either fails or sizes from estimates.
@@ -502,3 +506,27 @@ stand in ``signoff/pending`` with their figures and reasons.
      - the sizing reads only the committed table, named in the targets,
        and ``make test`` sizes the committed design from it on a clean
        clone; the net capacitances join it with the tiles
+
+6. Findings after the third review
+==================================
+
+Runs outside the project's benches gave the finding in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - ST1
+     - From int1's steady state, the full-scale step misses 11 ns at ss
+       with 1.32 V, and with 1.08 V at -40 C and 85 C; the settle bench
+       starts from .ic two cycles before.
+     - high
+     - none yet
+     - ``int1:spec:settle`` and ``gopsat:crossings`` in
+       ``signoff/pending``

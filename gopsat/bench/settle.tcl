@@ -157,10 +157,11 @@ proc gopsat::bench::settle::deck {context form starts step stretched_step} {
     lappend lines {*}[gopsat::bench::rule "Integrator and load"]
     lappend lines {*}[gopsat::bench::dut] {*}[gopsat::bench::int2_load $context] ""
 
-    # vcmfb starts at the sink bias of the corner, which the operating point
-    # gives before the transients, and the refresh capacitors hold vcmo less
-    # that bias, so the SC CMFB starts at its own balance rather than
-    # spending the three cycles on its own transient.
+    # The start state puts the differential output at the start about vcmo,
+    # the summing nodes at vcmi, vcmfb at the sink bias of the corner, which
+    # the operating point gives before the transients, and the refresh
+    # capacitors between vcmo and that bias. It is set two cycles before the
+    # measured one and is not int1's steady state.
     # reltol is set 100 times under its default, which moved the held
     # output by up to 0.3 mV between steps of 0.05 ns and 0.025 ns, more
     # than the band.

@@ -4,7 +4,7 @@ GOPSAT sizes and lays out switched-capacitor integrators for sigma-delta
 modulators on SKY130. It is a Tcl tool that runs under tclsh and inside Magic
 8.3, and it drives ngspice 45 and netgen. Its first block is int1, the first
 integrator of a fully differential, second-order, 1-bit modulator at 1.2 V
-+-10 %, fs = 40 MHz and OSR 32.
++-10 %, 27 C, fs = 40 MHz and OSR 32.
 
 ## 1. Use
 

@@ -48,22 +48,22 @@ The benches are described in the following table.
 | Bench | Cell | Measurement | Figures |
 |---|---|---|---|
 | dcgain | ota | One OTA copy per output point, held by a differential servo and by a common-mode servo that sets vcmfb to the sink bias plus the output common mode less vcmo, as int1's SC CMFB holds it in steady state, both through 1 GOhm and 1 F; gain from .ac at 10 Hz. Two more copies close the p1 and p2 loops of int1 with kit capacitors and switches, and double injection gives their loop gain. The OTA's nets at the two peaks are written after the operating point, and a post takes VDS - VDSAT of every current source and cascode from them. | gain_db (least of the points), gain_db_low, _mid, _high, pm_p1_deg, pm_p2_deg, ugf_p1_mhz, ugf_p2_mhz, cm_offset_mv, vds_margin_mv and the least of each kind of device |
-| settle | int1 | Five starting states each way (nine in the long form) across the output range of +-peak, each stepped by the full-scale input against the opposite DAC level, upward from -peak to peak less the step and downward as its mirror. For each start, two cycles with Vin = Vdac hold the state and leave the bottom plates at the opposite DAC level, int2's DAC level is opposite to the start, and a second run stretches only the measured cycle to 500 ns a phase. The starts are listed in `bench/settle_FORM.tsv`. | ts_ns, ts_p1_ns and ts_p2_ns, each the worst over the starts, the start and end of the worst (ts_from_mv, ts_to_mv), vocm_err_mv, vocm_low_mv, vocm_high_mv, vsum_min_mv, and in the long form every start's own figures |
+| settle | int1 | Five starting states each way (nine in the long form) across the output range of +-peak, each stepped by the full-scale input against the opposite DAC level, upward from -peak to peak less the step and downward as its mirror. For each start, two cycles with Vin = Vdac hold the state and leave the bottom plates at the opposite DAC level, int2's DAC level is opposite to the start, and a second run stretches only the measured cycle to 500 ns a phase. The runs start from .ic two cycles before the measured one, not from int1's steady state. The starts are listed in `bench/settle_FORM.tsv`. | ts_ns, ts_p1_ns and ts_p2_ns, each the worst over the starts, the start and end of the worst (ts_from_mv, ts_to_mv), vocm_err_mv, vocm_low_mv, vocm_high_mv, vsum_min_mv, and in the long form every start's own figures |
 | coef | int1 | Seven input levels (thirteen in the long form), each with d high and d low, every fitted step from the same state; a least-squares line step = k (Vin - Vdac) + c per decision | err_pct, the worse of err_in_pct and err_dac_pct; err_high_pct, err_low_pct, k and c per decision, offset_mv |
 | noise | int1 | The switch loops' sampled noise from static .noise runs of int1 in p1 and p2 across Cs, with each loop's noise set to 4kT R. The OTA's white part from a clocked transient of 256 cycles (1024 in the long form) with trnoise currents at the outputs, sized from an OTA-alone .noise, read across Ci at the end of p1. Its flicker from fs/16384 to 625 kHz. | vn_uvrms, vn_white_uvrms, vn_flicker_uvrms, the switch and OTA parts |
 | supply | int1 | Zero input with alternating decisions, as the loop idles, ten settling cycles and eight averaged (twenty and forty in the long form) | idd_ua, ivdd_ua, ibias_ua |
 
-The settle band is 0.1 % of the full-scale output step (a1 2 FS, 138 uV)
-around the stretched run's value at the end of the same window. An output
-that is still outside the band when its window ends is printed as the full
-period, 25 ns. Each start's clocked run also gives the output common mode
-against vcmo. vocm_err_mv is its mean over the last 1 ns before p2e falls,
-so that S4's kick at that edge is left out, and it is the worst start's by
-magnitude. vocm_low_mv and vocm_high_mv are its extremes over the measured
-cycle. vsum_min_mv is the lowest of both summing nodes and both Cs top
-plates over the measured cycle, which ends at the next p1 edge and so
-holds both edges of p2. These nodes are read by their schematic names
-(xdut.sump, sumn, tpp, tpn), so int1's layout must label them.
+The settle band is 124 uV, 0.1 % of the full-scale output step (a1 2 FS =
+0.1235 V), around the stretched run's value at the end of the same window.
+An output that is still outside the band when its window ends is printed as
+the full period, 25 ns. Each start's clocked run also gives the output
+common mode against vcmo. vocm_err_mv is its mean over the last 1 ns before
+p2e falls, so that S4's kick at that edge is left out, and it is the worst
+start's by magnitude. vocm_low_mv and vocm_high_mv are its extremes over
+the measured cycle. vsum_min_mv is the lowest of both summing nodes and
+both Cs top plates over the measured cycle, which ends at the next p1 edge
+and so holds both edges of p2. These nodes are read by their schematic
+names (xdut.sump, sumn, tpp, tpn), so int1's layout must label them.
 
 The coef bench reads the input path's error as k/(Cs/Ci) - 1, the worse of
 the two decisions. The DAC path's gain is the difference between the
@@ -104,10 +104,12 @@ figure errs high.
 ## 3. Results
 
 The figures come from the sign-off run of 2026-12-25 at 21:38 UTC, on the
-schematic netlists of the re-sized int1. The rows are given in the
-following table with their limits. The cm_error and headroom rows are
-missed on the schematic, and every row stays in `signoff/pending` until
-int1 and the OTA are laid out and judged on their extracted netlists.
+schematic netlists of the re-sized int1. Every figure is at 27 C, and int1
+is specified at 27 C only. At ss with 1.08 V, the settle row fails at
+-40 C and at 85 C. The rows are given in the following table with their
+limits. The cm_error and headroom rows are missed on the schematic, and
+every row stays in `signoff/pending` until int1 and the OTA are laid out
+and judged on their extracted netlists.
 
 | Row | Figure | Limit | tt | ss_lv | ff_hv |
 |---|---|---|---|---|---|
@@ -122,6 +124,9 @@ int1 and the OTA are laid out and judged on their extracted netlists.
 | cm_error | settle.vocm_err_mv (mV) | -10 to 10 | +19.9 | +12.6 | +29.0 |
 | summing_floor | settle.vsum_min_mv (mV) | 50 min | 102.3 | 89.6 | 90.9 |
 | headroom | dcgain.vds_margin_mv (mV) | 50 min | 45.1 | 32.0 | 53.5 |
+
+At ss with VDD at 1.32 V, a crossing that the specification's range
+allows, the full-scale step from int1's steady state fails the settle row.
 
 settle_p1, the loop rows, cm_error, summing_floor and headroom are the
 design's own, held in `signoff/int1.toml` beside the specification's rows,
@@ -205,9 +210,9 @@ The netlists and benches have these limits.
   conduct with their gates at 0 V. Both plates they join sit at vcmi, so
   int1 sees the same load.
 - int2's Cs2 is half of Cs, 7.5 units, and the benches round it to eight.
-- The cm_error row reads the settle bench's three cycles; starting the
-  CMFB's refresh capacitors at its balance and six hold cycles in place of
-  two moved it by under 5 mV in a trial at the three corners.
+- The cm_error row reads the settle bench's three cycles; six hold
+  cycles in place of two moved it by under 5 mV in a trial at the three
+  corners.
 - The noise figure's OTA part holds a share of the summing node's noise,
   as section 2 says, and trnoise does not repeat under a fixed seed, so a
   run scatters by about 4 %.
